@@ -1,0 +1,67 @@
+source [file join [file dirname [info script]] .. scripts sweep.tcl]
+
+bench::init
+
+lassign [sweep::centre] fcode qcode
+set r [bench::ac $fcode $qcode]
+set freq [dict get $r freq]
+set mag [dict get $r mag]
+lassign [measure::peak $freq $mag] f0 peak
+set q [measure::q $freq $mag]
+set growing [measure::growing $freq [dict get $r re] [dict get $r im]]
+if {$growing} {error "centre: codes $fcode and $qcode grow"}
+
+# NOISE AT THE PEAK
+# Contributions are the listed devices' shares of the output noise power.
+set groups {
+    m1 {xres.xm1p xres.xm1n}
+    m2 {xres.xm2p xres.xm2n}
+    ib_source {xres.xmpp xres.xmpn}
+    g1 {xq.xmg1p xq.xmg1n}
+    g1_load {xq.xml1p xq.xml1n}
+    g2 {xq.xmg2p xq.xmg2n}
+    input_pair {xin.xmip xin.xmin}
+    input_load {xin.xmlp xin.xmln}
+}
+set vectors {}
+dict for {group devices} $groups {
+    foreach device $devices {
+        set model [expr {[string match *xmp* $device] || [string match *xml* $device] ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        lappend vectors onoise_n.xdut.$device.n$model
+    }
+}
+set body [join [list \
+    [bench::core_lines $fcode $qcode] \
+    [bench::source_lines "ac 1"] \
+    ".control" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "noise v(outp,outn) vsrc lin 1 $f0 $f0 1" \
+    "setplot noise1" \
+    "wrdata noise.dat inoise_spectrum onoise_spectrum $vectors" \
+    ".endc"] \n]
+bench::ngspice [bench::deck noise $body] noise.dat
+set table [measure::read_table [file join $bench::dir noise.dat]]
+set nf [measure::nf_db [dict get $table frequency] [dict get $table inoise_spectrum] $f0 50]
+set total [expr {[lindex [dict get $table onoise_spectrum] 0] ** 2}]
+
+bench::note "schematic, corner $bench::corner, f0 code $fcode, Q code $qcode, $bench::runs ngspice runs"
+bench::note "source resistors held at 290 K, NF against 4 k T0 50 ohm"
+bench::figure f0_ghz [expr {$f0 / 1e9}]
+bench::figure q $q
+bench::figure gain_db [expr {20.0 * log10($peak)}]
+bench::figure rejection_db [measure::rejection_db $freq $mag 1.8e9]
+bench::figure nf_db $nf
+dict for {group devices} $groups {
+    set share 0.0
+    foreach device $devices {
+        foreach name [dict keys $table] {
+            if {[string match "onoise_n.xdut.$device.n*" $name]} {
+                set share [expr {$share + [lindex [dict get $table $name] 0] ** 2 / $total}]
+            }
+        }
+    }
+    bench::figure noise_${group}_pct [expr {100.0 * $share}]
+}
+bench::figure f0_code $fcode
+bench::figure q_code $qcode

@@ -1,0 +1,44 @@
+source [file join [file dirname [info script]] .. scripts sweep.tcl]
+
+bench::init
+
+lassign [sweep::centre] fcode qcentre
+
+# EVERY Q CODE AT THE CENTRE F0 CODE
+set stable {}
+set growing 0
+for {set code 0} {$code < 64} {incr code} {
+    set r [bench::response $fcode $code]
+    if {[dict get $r growing]} {
+        incr growing
+        continue
+    }
+    lappend stable [list $code [dict get $r q] [dict get $r f0]]
+}
+if {[llength $stable] == 0} {error "qtune: no stable Q code at f0 code $fcode"}
+
+# Q RANGE AND F0 SHIFT
+# Only stable codes count, and the shift is taken between the codes nearest Q 4 and Q 12.
+proc nearest {rows target} {
+    set best ""
+    foreach row $rows {
+        set error [expr {abs([lindex $row 1] - $target)}]
+        if {$best eq "" || $error < [lindex $best 0]} {set best [list $error {*}$row]}
+    }
+    return [lrange $best 1 end]
+}
+set qvalues [lmap row $stable {lindex $row 1}]
+set qmin [tcl::mathfunc::min {*}$qvalues]
+set qmax [tcl::mathfunc::max {*}$qvalues]
+lassign [nearest $stable 4] code4 q4 f4
+lassign [nearest $stable 12] code12 q12 f12
+set shift [expr {100.0 * abs($f12 - $f4) / $f4}]
+
+bench::note "schematic, corner $bench::corner, f0 code $fcode, $bench::runs ngspice runs"
+bench::note "Q 4 nearest at Q code $code4 (Q $q4), Q 12 nearest at Q code $code12 (Q $q12)"
+bench::figure q_low $qmin
+bench::figure q_high $qmax
+bench::figure f0_shift_pct $shift
+bench::figure growing_codes $growing
+bench::figure f0_code $fcode
+bench::figure f0_ghz [expr {$f4 / 1e9}]

@@ -1,0 +1,50 @@
+source [file join [file dirname [info script]] .. scripts sweep.tcl]
+
+bench::init
+
+# STEP RESPONSE AT THE TOP Q CODE
+# A 2 mV step keeps the first ring well inside the G1 pair's linear range, so a pole pair
+# that grows cannot hide behind compression. Three equal windows are compared, and the
+# worse ratio counts, so a ring that settles at a constant amplitude reads near 1.
+set early {3e-9 8e-9}
+set late {23e-9 28e-9}
+set later {43e-9 48e-9}
+set worst 0
+
+# Below 20 uV the ring is lost in the solver's tolerances, so a ring that has fallen that far
+# between the first two windows is not judged on the third.
+set floor 20e-6
+foreach fcode {0 32 63} {
+    set name ring_f$fcode
+    set body [join [list \
+        [bench::core_lines $fcode 63] \
+        [bench::source_lines "pwl(0 0 1n 0 1.02n 2m)"] \
+        ".save v(xdut.xp) v(xdut.xn)" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 2p 49n 0 4p" \
+        "let vx = v(xdut.xp) - v(xdut.xn)" \
+        "wrdata $name.dat vx" \
+        ".endc"] \n]
+    bench::ngspice [bench::deck $name $body] $name.dat
+    set table [measure::read_table [file join $bench::dir $name.dat]]
+    set time [dict get $table time]
+    set vx [dict get $table vx]
+    set a1 [measure::envelope $time $vx {*}$early]
+    set a2 [measure::envelope $time $vx {*}$late]
+    set a3 [measure::envelope $time $vx {*}$later]
+    if {$a1 > 0.010} {error "ringdown: first ring [format %.1f [expr {$a1 * 1e3}]] mV is above 10 mV"}
+    set ratio [expr {$a2 / $a1}]
+    if {$a2 > $floor} {
+        set ratio [expr {max($ratio, $a3 / $a2)}]
+        if {![measure::still_falling $time $vx [list $early $late $later]]} {
+            set ratio [expr {max($ratio, 1.0)}]
+        }
+    }
+    bench::figure ratio_f$fcode $ratio
+    bench::figure first_ring_mv_f$fcode [expr {$a1 * 1e3}]
+    set worst [expr {max($worst, $ratio)}]
+}
+bench::note "schematic, corner $bench::corner, Q code 63, f0 codes 0 32 63"
+bench::figure decay_ratio $worst

@@ -1,0 +1,43 @@
+source [file join [file dirname [info script]] .. scripts sweep.tcl]
+
+bench::init
+
+# CODES
+lassign [sweep::centre] fcode qcode
+set f0 [dict get [bench::response $fcode $qcode] f0]
+
+# TONE THROUGH THE WHOLE CIRCUIT
+# The logic runs in d_cosim with test held low, so div_en and boost_en come from it.
+# A 2 mV tone at 2.44 GHz is read over 24 whole cycles after 20 ns of settling.
+set tone 2.44e9
+set amplitude 2e-3
+set start 20e-9
+set stop [expr {$start + 24 / $tone}]
+set name whole_tone
+set body [join [list \
+    [bench::whole_lines $fcode $qcode ""] \
+    [bench::source_lines "sin(0 $amplitude $tone)"] \
+    ".save v(outp) v(outn) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(done) v(xdut.div_en) v(xdut.boost_en)" \
+    ".control" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "tran 2p [format %.6g $stop] 0 4p" \
+    "let vout = v(outp) - v(outn)" \
+    "wrdata $name.dat vout v(done) v(xdut.div_en) v(xdut.boost_en)" \
+    ".endc"] \n]
+bench::ngspice [bench::deck $name $body 1] $name.dat
+set table [measure::read_table [file join $bench::dir $name.dat]]
+set time [dict get $table time]
+set out [measure::tone_amplitude $time [dict get $table vout] $tone $start $stop]
+foreach signal {v(done) v(xdut.div_en) v(xdut.boost_en)} {
+    if {[tcl::mathfunc::max {*}[dict get $table $signal]] > $bench::vdd / 2} {
+        error "whole: $signal rose in filter mode"
+    }
+}
+
+bench::note "schematic with the logic in d_cosim, corner $bench::corner, f0 code $fcode, Q code $qcode"
+bench::figure tone_gain_db [expr {20.0 * log10($out / $amplitude)}]
+bench::figure ac_gain_db_at_tone [measure::db_at [dict get [bench::ac $fcode $qcode] freq] [dict get [bench::ac $fcode $qcode] mag] $tone]
+bench::figure f0_ghz [expr {$f0 / 1e9}]
+bench::figure f0_code $fcode
+bench::figure q_code $qcode

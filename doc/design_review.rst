@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second reading of the plan and
+the specification added four cases. Each finding is kept below with the case that shows it,
+the fix that went into the first cut, and the run that covers it. "Not run yet" means that
+the part is not built and the finding stands on the open list in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Q 12 needs G1 within a few percent of gX, while a Q DAC fed from a fixed
+       reference moves G1 by 1.5 times over corners, so the top code oscillates
+       somewhere.
+     - high
+     - The Q DAC multiplies the Ib reference, G1 runs near M2's current density, and
+       G1 and the input pair have current-source loads, so most of gX follows gm2.
+       The full-scale ratio was set from the four-corner sweep.
+     - ringdown at Q code 63 and f0 codes 0, 32 and 63 at every corner; the mismatch
+       run of ringdown; qtune.q_high. The G1/gX print of the bias block is not made
+       yet; the remaining spread is in ``doc/notes/q_temperature.rst``.
+   * - 2
+     - At the lowest f0 code the Q DAC still gave the current that Q 12 needed at
+       2.44 GHz, so the lowest code grew even at typical.
+     - high
+     - as 1
+     - ringdown at f0 code 0 and Q code 63 at every corner
+   * - 3
+     - An AC magnitude cannot tell a growing pole pair from its stable mirror, so a
+       sweep could pick an oscillating code.
+     - high
+     - ``measure::growing`` reads the phase slope through the peak. The code sweep
+       treats a growing code as too high, and qtune.q_high counts stable codes only.
+     - the mirrored-pair tcltest case; qtune.growing_codes; ringdown on Q code 63
+   * - 4
+     - A fixed reference moves f0 at a fixed code by about +30% and -20% over
+       temperature, so a 5-bit DAC spanning 1.9 to 3.2 GHz misses both ends.
+     - high
+     - 6-bit f0 DAC from 0.2 to 0.89 mA of Ib, about 1.5 to 3.3 GHz at typical.
+     - range.f0_low_ghz, range.f0_high_ghz and range.step_max_pct at every corner
+   * - 5
+     - The resonator stack runs out of supply at ss_cold and ss_hot on the top f0
+       code.
+     - high
+     - vb comes from a replica (M1 at its density under a weakly inverted NMOS), so X
+       follows Y less Vdsat2 over corners instead of a fixed voltage.
+     - powerup prints Vds - Vdsat of the resonator, Q-cell and follower devices at
+       f0 codes 0 and 63 at every corner
+   * - 6
+     - Node capacitance and noise budgets did not add up, with the Ib source's noise
+       left out.
+     - medium
+     - The noise of every group is printed beside the noise figure. The first cut
+       misses the 18 dB row, and ``doc/notes/noise_figure.rst`` has the fix that is
+       being drawn.
+     - centre.nf_db with the M1, M2, Ib source, G1 and G2 shares at every corner
+   * - 7
+     - NMOS followers fall below threshold at ss_cold.
+     - medium
+     - PMOS followers with the n-well tied to the source, AC-coupled, with a gate
+       bias near 0.16 V.
+     - powerup margins of the follower and its source; centre.gain_db at ss_cold
+   * - 8
+     - ``done`` could rise over a count that was still moving or was never made.
+     - medium
+     - Window-closed flag returned from the div_clk domain, ``done`` only on it or
+       after a timeout with a zero count, asynchronous clear while test is low.
+     - testmode in the whole circuit. The self-checking logic bench and the reset test
+       are not built yet.
+   * - 9
+     - Test mode had no frequency budget, so a 1.3% filter-mode shift read about 3%
+       low in test mode.
+     - medium
+     - The boost is a quarter of the full-scale Q current.
+     - testmode prints the oscillation frequency at X beside the filter-mode f0 and the
+       count at every corner
+   * - 10
+     - A model that compresses only in its input stage would read the 1 dB point 30 dB
+       too high.
+     - medium
+     - G1 and G2 as tail-limited pairs in the model.
+     - not run yet: the model is not built
+   * - 11
+     - A noise figure taken with the source at the corner's temperature reads low at
+       85 C.
+     - medium
+     - The source resistors are held at 290 K with ``dtemp`` and NF is taken against
+       4 k T0 Rs.
+     - the tcltest case of a 50 ohm series resistor at 85 C (3.49 dB); centre.nf_db at
+       ss_hot and ss_cold
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Outcome
+     - Covered by
+   * - 1
+     - rppd drain loads cannot carry G1's current and stay a small part of gX.
+     - Held. G1 and the input pair are loaded by PMOS current sources, with rppd
+       only as common-mode sense.
+     - qtune and ringdown at every corner
+   * - 2
+     - The test-mode swing is too small for a CML divider, which then counts its own
+       frequency.
+     - Held. A limiting amplifier enabled by div_en sits ahead of the CML stage, and
+       a built-in input offset keeps the divider static with no input.
+     - testmode at every corner; the divider's own block deck
+   * - 3
+     - The decay bench could pass a filter that oscillates at a small amplitude.
+     - Held. The step is 2 mV, the first ring must stay under 10 mV, and three equal
+       windows are compared so a ring that settles reads near 1.
+     - ringdown; the still-falling tcltest cases
+   * - 4
+     - G2 does not follow the loss at Y over f0 codes.
+     - Held in part. G2 runs in weak inversion from a copy of Ib. The top Q code is
+       run at f0 codes 0, 32 and 63.
+     - ringdown at every corner

@@ -1,0 +1,219 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval bench {
+    variable root ""
+    variable dir ""
+    variable header ""
+    variable netlist ""
+    variable corner ""
+    variable vdd 0
+    variable temp 27
+    variable runs 0
+    variable acmemo [dict create]
+}
+
+# ENVIRONMENT
+# signoff starts a command bench in the project root with SIGNOFF_* set; make sets the same.
+proc bench::init {} {
+    variable root; variable dir; variable header; variable netlist
+    variable corner; variable vdd; variable temp
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "bench: $name is not set"
+        }
+    }
+    set root [pwd]
+    set dir $::env(SIGNOFF_DIR)
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    set corner $::env(SIGNOFF_CORNER)
+    set vdd $::env(SIGNOFF_VDD)
+    set temp $::env(SIGNOFF_TEMP)
+    foreach path [list $header $netlist [file join $root spice narrow_gyre.spice]] {
+        if {![file readable $path]} {error "bench: cannot read $path"}
+    }
+    file mkdir $dir
+    bench::write_spiceinit
+}
+
+proc bench::write_spiceinit {} {
+    variable dir
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set lines [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        set path [file join $osdi $model.osdi]
+        if {![file exists $path]} {error "bench: missing $path"}
+        lappend lines "osdi $path"
+    }
+    set out [open [file join $dir .spiceinit] w]
+    puts $out [join $lines \n]
+    close $out
+}
+
+# DECKS
+proc bench::deck {name body {logic 0}} {
+    variable dir; variable header; variable netlist; variable root
+    set path [file join $dir $name.sp]
+    set out [open $path w]
+    puts $out "* $name"
+    puts $out ".include $header"
+    puts $out ".include $netlist"
+    puts $out ".include [file join $root spice narrow_gyre.spice]"
+    if {$logic} {
+        # ngspice lowercases the d_cosim path and opens it from the run folder, so a copy
+        # of the compiled logic sits there under a plain name.
+        set vvp [file join $root build rtl test_counter.vvp]
+        if {![file exists $vvp]} {error "bench: $vvp is not built (make rtl)"}
+        file copy -force $vvp [file join $dir test_counter.vvp]
+        puts $out ".include [file join $root spice test_logic.spice]"
+        puts $out ".param test_logic_vvp=\"test_counter.vvp\""
+    }
+    puts $out ".options method=gear reltol=1e-4"
+    puts $out $body
+    puts $out ".end"
+    close $out
+    return $path
+}
+
+# A run fails on a non-zero exit, on any ngspice error line, or on a missing output file.
+proc bench::ngspice {deck args} {
+    variable dir; variable runs
+    set log [file rootname $deck].log
+    set old [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
+    cd $old
+    incr runs
+    if {$status} {error "bench: ngspice failed on $deck: $message (see $log)"}
+    set in [open $log]
+    set text [read $in]
+    close $in
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|fatal|singular matrix|timestep too small|failed!$} $line]} {
+            error "bench: ngspice reported '$line' in $log"
+        }
+    }
+    foreach file $args {
+        if {![file exists [file join $dir $file]]} {error "bench: $deck wrote no $file"}
+    }
+    return $text
+}
+
+# Code pins are driven through 1 kohm from ideal levels.
+proc bench::code_sources {prefix code} {
+    variable vdd
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+        lappend lines "v${prefix}$bit ${prefix}s$bit 0 $level" "r${prefix}$bit ${prefix}s$bit ${prefix}$bit 1k"
+    }
+    return [join $lines \n]
+}
+
+# The 50 ohm differential source is held at 290 K, whatever the corner's temperature.
+proc bench::source_lines {ac} {
+    variable temp
+    set dtemp [format %.4f [expr {16.85 - $temp}]]
+    return [join [list \
+        "vsrc sp sn dc 0 $ac" \
+        "rsp sp inp 25 dtemp=$dtemp" \
+        "rsn inn sn 25 dtemp=$dtemp" \
+        "rgp sp 0 1meg dtemp=$dtemp" \
+        "rgn sn 0 1meg dtemp=$dtemp"] \n]
+}
+
+proc bench::core_lines {fcode qcode {boost 0} {div 0}} {
+    variable vdd
+    set b [expr {$boost ? $vdd : 0}]
+    set d [expr {$div ? $vdd : 0}]
+    return [join [list \
+        "xdut inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 boost_en div_en div_clk vdd 0 filter_core" \
+        "vdd vdd 0 {vdd}" \
+        "iref vdd iref 50u" \
+        "cmixp outp 0 20f" \
+        "cmixn outn 0 20f" \
+        "cdivclk div_clk 0 5f" \
+        "vboost bs 0 $b" "rboost bs boost_en 1k" \
+        "vdiven ds 0 $d" "rdiven ds div_en 1k" \
+        [bench::code_sources f0_ $fcode] \
+        [bench::code_sources q_ $qcode]] \n]
+}
+
+# WHOLE CIRCUIT
+# The tester pins are driven through 50 ohm with 50 ps edges; test rises at t_test,
+# or never when t_test is empty.
+proc bench::whole_lines {fcode qcode t_test} {
+    variable vdd
+    set test [expr {$t_test eq "" ? "vtest ts 0 0" : "vtest ts 0 pwl(0 0 $t_test 0 [expr {$t_test + 50e-12}] $vdd)"}]
+    return [join [list \
+        "xdut inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 test tclk rst_n count0 count1 count2 count3 count4 count5 count6 count7 done vdd 0 narrow_gyre" \
+        "vdd vdd 0 {vdd}" \
+        "iref vdd iref 50u" \
+        "cmixp outp 0 20f" \
+        "cmixn outn 0 20f" \
+        "vtclk tcs 0 pulse(0 $vdd 2n 50p 50p 4.95n 10n)" "rtclk tcs tclk 50" \
+        $test "rtest ts test 50" \
+        "vrst rs 0 pwl(0 0 5n 0 5.05n $vdd)" "rrst rs rst_n 50" \
+        [bench::code_sources f0_ $fcode] \
+        [bench::code_sources q_ $qcode]] \n]
+}
+
+# Logic outputs read as bits at the last time point of a transient table.
+proc bench::count_value {table} {
+    variable vdd
+    set count 0
+    for {set bit 0} {$bit < 8} {incr bit} {
+        if {[lindex [dict get $table "v(count$bit)"] end] > $vdd / 2} {incr count [expr {1 << $bit}]}
+    }
+    return $count
+}
+
+# AC RESPONSE
+# Returns frequency, real and imaginary parts of the source-to-mixer-gate gain.
+proc bench::ac {fcode qcode} {
+    variable acmemo
+    set key $fcode,$qcode
+    if {[dict exists $acmemo $key]} {return [dict get $acmemo $key]}
+    set name ac_f${fcode}_q$qcode
+    set body [join [list \
+        [bench::core_lines $fcode $qcode] \
+        [bench::source_lines "ac 1"] \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "ac dec 2000 0.8e9 6e9" \
+        "let hr = real(v(outp)-v(outn))" \
+        "let hi = imag(v(outp)-v(outn))" \
+        "wrdata $name.dat hr hi" \
+        ".endc"] \n]
+    bench::ngspice [bench::deck $name $body] $name.dat
+    variable dir
+    set table [measure::read_table [file join $dir $name.dat]]
+    set freq [dict get $table frequency]
+    set re [dict get $table hr]
+    set im [dict get $table hi]
+    set mag {}
+    foreach r $re i $im {lappend mag [expr {hypot($r, $i)}]}
+    set result [dict create freq $freq re $re im $im mag $mag]
+    dict set acmemo $key $result
+    return $result
+}
+
+# f0, Q and the growing-pole flag of one code pair.
+proc bench::response {fcode qcode} {
+    set r [bench::ac $fcode $qcode]
+    set freq [dict get $r freq]
+    set mag [dict get $r mag]
+    lassign [measure::peak $freq $mag] f0 peak
+    set q [measure::q $freq $mag]
+    set growing [measure::growing $freq [dict get $r re] [dict get $r im]]
+    return [dict create f0 $f0 q $q peak $peak growing $growing]
+}
+
+proc bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc bench::note {text} {
+    puts "# $text"
+}

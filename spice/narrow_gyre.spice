@@ -1,0 +1,40 @@
+
+* ANALOG CORE
+* The benches that need no logic (AC, noise, bias start-up) use this level and drive
+* boost_en and div_en themselves, as the logic holds both low in filter mode.
+.subckt filter_core inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5
++ boost_en div_en div_clk vdd vss
+xbias iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 boost_en div_en
++ vpb vb vq vq2 vcm vpf vbf idiv vdd vss bias
+xin inp inn xp xn vcm iref vdd vss gm_input
+xres xp xn yp yn vb vpb vdd vss resonator
+xq xp xn yp yn vq vq2 vb vcm vdd vss qcell
+xbuf xp xn outp outn vbf vpf vdd vss buffer
+xdiv outp outn div_en idiv div_clk vdd vss divider
+
+* INTER-CELL WIRE LOADS
+* Estimated from a floorplan with the Q cell and the input pair on either side of the
+* resonator and the followers below it, about 60 um of route on X and 30 um on Y.
+cwxp xp vss 6f
+cwxn xn vss 6f
+cwyp yp vss 3f
+cwyn yn vss 3f
+cwop outp vss 8f
+cwon outn vss 8f
+cwvb vb vss 10f
+cwvpb vpb vss 10f
+cwvq vq vss 10f
+cwvcm vcm vss 10f
+cwdc div_clk vss 5f
+.ends
+
+* WHOLE IP WITH ITS LOGIC
+.subckt narrow_gyre inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5
++ test tclk rst_n count0 count1 count2 count3 count4 count5 count6 count7 done vdd vss
+xcore inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5
++ boost_en div_en div_clk vdd vss filter_core
+xlogic tclk test rst_n div_clk div_en boost_en count0 count1 count2 count3 count4 count5 count6 count7
++ done vdd vss test_logic
+cwben boost_en vss 10f
+cwden div_en vss 10f
+.ends
