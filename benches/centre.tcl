@@ -36,14 +36,14 @@ set body [join [list \
     ".control" \
     "set wr_singlescale" \
     "set wr_vecnames" \
-    "noise v(outp,outn) vsrc lin 1 $f0 $f0 1" \
+    "noise v(outp,outn) vsrc lin 3 [expr {0.999 * $f0}] [expr {1.001 * $f0}] 1" \
     "setplot noise1" \
     "wrdata noise.dat inoise_spectrum onoise_spectrum $vectors" \
     ".endc"] \n]
 bench::ngspice [bench::deck noise $body] noise.dat
 set table [measure::read_table [file join $bench::dir noise.dat]]
 set nf [measure::nf_db [dict get $table frequency] [dict get $table inoise_spectrum] $f0 50]
-set total [expr {[lindex [dict get $table onoise_spectrum] 0] ** 2}]
+set total [expr {[lindex [dict get $table onoise_spectrum] 1] ** 2}]
 
 bench::note "schematic, corner $bench::corner, f0 code $fcode, Q code $qcode, $bench::runs ngspice runs"
 bench::note "source resistors held at 290 K, NF against 4 k T0 50 ohm"
@@ -57,7 +57,7 @@ dict for {group devices} $groups {
     foreach device $devices {
         foreach name [dict keys $table] {
             if {[string match "onoise_n.xdut.$device.n*" $name]} {
-                set share [expr {$share + [lindex [dict get $table $name] 0] ** 2 / $total}]
+                set share [expr {$share + [lindex [dict get $table $name] 1] ** 2 / $total}]
             }
         }
     }

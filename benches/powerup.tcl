@@ -87,5 +87,55 @@ foreach {label fcode} {f0lo 0 f0hi 63} {
         bench::figure margin_mv_${device}_$label [expr {1e3 * (abs($vds) - abs($vdss))}]
     }
 }
+
+# G1 / gX AT FULL SCALE
+# The cells are wired as in filter_core, with the same wire loads, but the Q cell reaches X
+# through zero-volt probes and a differential AC current is injected at X. At the parallel
+# resonance, where the imaginary part of the admittance at X crosses zero, the probe gives
+# -G1 and the rest of the real part is gX, the loss of everything else at X.
+proc g1_over_gx {fcode boost} {
+    set name g1gx_f${fcode}_b$boost
+    set b [expr {$boost ? "{vdd}" : "0"}]
+    set body [join [list \
+        "xbias iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 boost_en div_en vpb vb vq vq2 vcm vpf vbf idiv vdd 0 bias" \
+        "xin inp inn xp xn vcm iref vdd 0 gm_input" \
+        "xres xp xn yp yn vb vpb vdd 0 resonator" \
+        "xq qxp qxn yp yn vq vq2 vb vcm vdd 0 qcell" \
+        "xbuf xp xn outp outn vbf vpf vdd 0 buffer" \
+        "xdiv outp outn div_en idiv div_clk vdd 0 divider" \
+        "vprobep xp qxp 0" "vproben xn qxn 0" \
+        "cwxp xp 0 6f" "cwxn xn 0 6f" "cwyp yp 0 3f" "cwyn yn 0 3f" "cwop outp 0 8f" "cwon outn 0 8f" \
+        "cwvb vb 0 10f" "cwvpb vpb 0 10f" "cwvq vq 0 10f" "cwvcm vcm 0 10f" "cwdc div_clk 0 5f" \
+        "vdd vdd 0 {vdd}" "iref vdd iref 50u" \
+        "cmixp outp 0 20f" "cmixn outn 0 20f" "cdivclk div_clk 0 5f" \
+        "vboost boost_en 0 $b" "rdiven div_en 0 1k" \
+        "rsp inp 0 25" "rsn inn 0 25" \
+        "iinjp 0 xp dc 0 ac 1u" "iinjn 0 xn dc 0 ac 1u 180" \
+        [bench::code_sources f0_ $fcode] \
+        [bench::code_sources q_ 63] \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "ac dec 2000 0.8e9 6e9" \
+        "let vd = v(xp) - v(xn)" \
+        "let yt = 2e-6 / vd" \
+        "let yq = (i(vprobep) - i(vproben)) / vd" \
+        "let yreal = real(yt)" "let yimag = imag(yt)" "let qreal = real(yq)" \
+        "wrdata $name.dat yreal yimag qreal" \
+        ".endc"] \n]
+    bench::ngspice [bench::deck $name $body] $name.dat
+    set table [measure::read_table [file join $bench::dir $name.dat]]
+    set freq [dict get $table frequency]
+    set f [measure::rising_root $freq [dict get $table yimag]]
+    set gq [measure::lookup $freq [dict get $table qreal] $f]
+    set gt [measure::lookup $freq [dict get $table yreal] $f]
+    if {!($gq < 0)} {error "powerup: the Q cell shows no negative conductance at X ($gq S)"}
+    return [expr {-$gq / ($gt - $gq)}]
+}
+foreach {label fcode} {f0lo 0 f0hi 63} {
+    bench::figure g1_over_gx_$label [g1_over_gx $fcode 0]
+    bench::figure g1_over_gx_boost_$label [g1_over_gx $fcode 1]
+}
+
 bench::note "schematic, corner $bench::corner, Q code 63, supply ramp 0 to $bench::vdd V in 100 ns"
 bench::figure settle_ns [expr {max($worst, 0) * 1e9}]

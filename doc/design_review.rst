@@ -27,8 +27,10 @@ Findings of the first review
        G1 and the input pair have current-source loads, so most of gX follows gm2.
        The full-scale ratio was set from the four-corner sweep.
      - ringdown at Q code 63 and f0 codes 0, 32 and 63 at every corner; the mismatch
-       run of ringdown; qtune.q_high. The G1/gX print of the bias block is not made
-       yet; the remaining spread is in ``doc/notes/q_temperature.rst``.
+       run of ringdown; qtune.q_high; powerup prints G1 / gX at full scale, with and
+       without the boost, at f0 codes 0 and 63. The spread that remains (0.84 to 1.00
+       over the corners) misses q_high at ss_hot and decay at ff_cold, see
+       ``doc/notes/q_temperature.rst``.
    * - 2
      - At the lowest f0 code the Q DAC still gave the current that Q 12 needed at
        2.44 GHz, so the lowest code grew even at typical.

@@ -603,17 +603,42 @@ proc measure::tone_amplitude {times values f t1 t2} {
     lassign [window_indices $times $t1 $t2] first last
     set span [expr {[lindex $times $last] - [lindex $times $first]}]
     if {$span * $f < 1.0} {fail "window {$t1 $t2} holds less than one cycle of $f Hz"}
+    # The window mean is taken off first, so a DC offset does not leak into the bin.
+    set area 0.0
+    for {set i $first} {$i < $last} {incr i} {
+        set area [expr {$area + 0.5 * ([lindex $times [expr {$i + 1}]] - [lindex $times $i]) \
+            * ([lindex $values $i] + [lindex $values [expr {$i + 1}]])}]
+    }
+    set mean [expr {$area / $span}]
     set w [expr {2.0 * acos(-1) * $f}]
     set re 0.0
     set im 0.0
     for {set i $first} {$i < $last} {incr i} {
         set ta [lindex $times $i]
         set tb [lindex $times [expr {$i + 1}]]
-        set va [lindex $values $i]
-        set vb [lindex $values [expr {$i + 1}]]
+        set va [expr {[lindex $values $i] - $mean}]
+        set vb [expr {[lindex $values [expr {$i + 1}]] - $mean}]
         set dt [expr {$tb - $ta}]
         set re [expr {$re + 0.5 * $dt * ($va * cos($w * $ta) + $vb * cos($w * $tb))}]
         set im [expr {$im + 0.5 * $dt * ($va * sin($w * $ta) + $vb * sin($w * $tb))}]
     }
     return [expr {2.0 * hypot($re, $im) / $span}]
+}
+
+# ZERO CROSSING
+# The first x where ys changes sign from below to above zero, interpolated; the imaginary
+# part of an admittance crosses this way at a parallel resonance.
+proc measure::rising_root {xs ys} {
+    lassign [ascending xs $xs ys $ys 2] xs ys
+    set count [llength $xs]
+    for {set i 1} {$i < $count} {incr i} {
+        set y0 [lindex $ys [expr {$i - 1}]]
+        set y1 [lindex $ys $i]
+        if {$y0 < 0 && $y1 >= 0} {
+            set x0 [lindex $xs [expr {$i - 1}]]
+            set x1 [lindex $xs $i]
+            return [expr {$x0 - double($y0) * ($x1 - $x0) / ($y1 - $y0)}]
+        }
+    }
+    fail "no rising zero crossing between [lindex $xs 0] and [lindex $xs end]"
 }

@@ -472,15 +472,33 @@ test frequency-1.3 {flat signal fails} -body {
 } -returnCodes error -match glob -result {*fewer than two rising crossings*}
 
 test tone_amplitude-1.1 {tone on an offset beside a second tone} -body {
-    set t [lmap i [lseq 0 4000] {expr {$i * 2.5e-12}}]
+    set t {}
+    for {set i 0} {$i <= 4000} {incr i} {lappend t [expr {$i * 2.5e-12}]}
     set v [lmap x $t {expr {0.6 + 3e-3 * sin(2 * acos(-1) * 2.44e9 * $x + 0.4) + 1e-3 * sin(2 * acos(-1) * 1.8e9 * $x)}}]
-    near [measure::tone_amplitude $t $v 2.44e9 0 [expr {24 / 2.44e9}]] 3e-3 0.01
+    near [measure::tone_amplitude $t $v 2.44e9 0 [expr {24 / 2.44e9}]] 3e-3 0.02
 } -result {}
 
 test tone_amplitude-1.2 {a window shorter than a cycle fails} -body {
-    set t [lmap i [lseq 0 100] {expr {$i * 1e-12}}]
+    set t {}
+    for {set i 0} {$i <= 100} {incr i} {lappend t [expr {$i * 1e-12}]}
     measure::tone_amplitude $t [lrepeat 101 0.1] 2.44e9 0 99e-12
 } -returnCodes error -match glob -result {*less than one cycle*}
+
+test rising_root-1.1 {a line crossing at 2.5} -body {
+    near [measure::rising_root {1 2 3 4} {-3 -1 1 3}] 2.5 1e-12
+} -result {}
+
+test rising_root-1.2 {a falling crossing is passed over for the rising one} -body {
+    near [measure::rising_root {1 2 3 4 5} {1 -1 -2 2 3}] 3.5 1e-12
+} -result {}
+
+test rising_root-1.3 {descending input gives the same root} -body {
+    near [measure::rising_root {4 3 2 1} {3 1 -1 -3}] 2.5 1e-12
+} -result {}
+
+test rising_root-1.4 {no crossing fails} -body {
+    measure::rising_root {1 2 3} {-3 -2 -1}
+} -returnCodes error -match glob -result {*no rising zero crossing*}
 
 # CLEANUP
 

@@ -44,20 +44,20 @@ C {lab_pin.sym} 20 200 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 20 170 0 1 {name=l107 lab=vss}
 T {base leg 50 uA, lowest f0 code near 1.5 GHz at
 tt} -60 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Mf0 l=1u w=0.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Mf0 l=1u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 140 0 1 {name=l108 lab=a0}
 C {lab_pin.sym} 400 170 0 0 {name=l109 lab=iref}
 C {lab_pin.sym} 440 200 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 440 170 0 1 {name=l111 lab=vss}
-T {LSB 2.75 uA, 11 uA of Ib, under 3%% f0 step at
-the lowest code} 360 212 0 0 0.15 0.15 {}
+T {LSB 3 uA, 12 uA of Ib, so the top code
+clears 2.7 GHz at ss_hot} 360 212 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 170 0 0 {name=Msf0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 140 0 1 {name=l112 lab=vpb}
 C {lab_pin.sym} 820 170 0 0 {name=l113 lab=f0_0}
 C {lab_pin.sym} 860 200 0 1 {name=l114 lab=a0}
 C {lab_pin.sym} 860 170 0 1 {name=l115 lab=vss}
 T {switch on the reference side} 780 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 170 0 0 {name=Mf1 l=1u w=0.88u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 170 0 0 {name=Mf1 l=1u w=0.96u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 140 0 1 {name=l116 lab=a1}
 C {lab_pin.sym} 1240 170 0 0 {name=l117 lab=iref}
 C {lab_pin.sym} 1280 200 0 1 {name=l118 lab=vss}
@@ -69,7 +69,7 @@ C {lab_pin.sym} -20 340 0 0 {name=l121 lab=f0_1}
 C {lab_pin.sym} 20 370 0 1 {name=l122 lab=a1}
 C {lab_pin.sym} 20 340 0 1 {name=l123 lab=vss}
 T {switch on the reference side} -60 382 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 0 {name=Mf2 l=1u w=1.76u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 0 {name=Mf2 l=1u w=1.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 310 0 1 {name=l124 lab=a2}
 C {lab_pin.sym} 400 340 0 0 {name=l125 lab=iref}
 C {lab_pin.sym} 440 370 0 1 {name=l126 lab=vss}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 820 340 0 0 {name=l129 lab=f0_2}
 C {lab_pin.sym} 860 370 0 1 {name=l130 lab=a2}
 C {lab_pin.sym} 860 340 0 1 {name=l131 lab=vss}
 T {switch on the reference side} 780 382 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 340 0 0 {name=Mf3 l=1u w=3.52u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 340 0 0 {name=Mf3 l=1u w=3.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 310 0 1 {name=l132 lab=a3}
 C {lab_pin.sym} 1240 340 0 0 {name=l133 lab=iref}
 C {lab_pin.sym} 1280 370 0 1 {name=l134 lab=vss}
@@ -93,7 +93,7 @@ C {lab_pin.sym} -20 510 0 0 {name=l137 lab=f0_3}
 C {lab_pin.sym} 20 540 0 1 {name=l138 lab=a3}
 C {lab_pin.sym} 20 510 0 1 {name=l139 lab=vss}
 T {switch on the reference side} -60 552 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 510 0 0 {name=Mf4 l=1u w=7.04u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 510 0 0 {name=Mf4 l=1u w=7.68u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 480 0 1 {name=l140 lab=a4}
 C {lab_pin.sym} 400 510 0 0 {name=l141 lab=iref}
 C {lab_pin.sym} 440 540 0 1 {name=l142 lab=vss}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 820 510 0 0 {name=l145 lab=f0_4}
 C {lab_pin.sym} 860 540 0 1 {name=l146 lab=a4}
 C {lab_pin.sym} 860 510 0 1 {name=l147 lab=vss}
 T {switch on the reference side} 780 552 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 510 0 0 {name=Mf5 l=1u w=14.08u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 510 0 0 {name=Mf5 l=1u w=15.36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 480 0 1 {name=l148 lab=a5}
 C {lab_pin.sym} 1240 510 0 0 {name=l149 lab=iref}
 C {lab_pin.sym} 1280 540 0 1 {name=l150 lab=vss}

@@ -1,0 +1,43 @@
+Q spread over temperature
+=========================
+
+At the top Q code the first cut's Q depends strongly on temperature. With the f0 code
+nearest 2.44 GHz, ``qtune`` reads a highest stable Q of 15.8 at tt, 9.6 at ss_hot, 63 at
+ss_cold and 50 at ff_cold (schematic, the first corner run of the whole configuration).
+The q_high row therefore misses at ss_hot, and ``ringdown`` at f0 code 63 and Q code 63
+reads a decay ratio of 0.77 at ff_cold, against 0.5, so the top codes ring on at the cold
+fast corner.
+
+Cause
+-----
+
+An operating-point run at f0 code 27 and Q code 63 (schematic, the four corners) gives
+G1 / gm2 of 1.77 to 1.82, so the multiplying Q DAC and the matched pairs hold the ratio of
+the two transconductances as planned. The spread is in the rest of the loss at X. Q 12
+needs the net loss gX - G1 within about 5% of gX, and the net loss at the top code changes
+by about 6% of gX between ss_cold and ss_hot. The same operating points give the sum of
+the output conductances at X (M1, M2, the G1 pair and its loads, the input pair) as 0.41
+gm2 at ss_cold and 0.52 gm2 at ss_hot, a shift of the same size. The excess phase of the
+gyrator transconductors, which lowers the loss as fT rises, may add to it; that part has
+not been separated by a run yet.
+
+Attempts
+--------
+
+Three changes were tried on the first cut, each in AC runs of the schematic at the four
+corners, and none narrowed the spread noticeably (the decks of those runs were not kept):
+
+1. G1 narrowed to 52 um a side, closer to M2's current density.
+2. G2 moved from weak into moderate inversion.
+3. Larger coupling capacitors at the G1 gates and drains.
+
+Next steps
+----------
+
+- Separate the excess-phase part from the output conductances with a run that takes the
+  gyrator alone at 2.44 GHz over temperature.
+- Take part of the Q DAC reference from a current that follows the net loss over
+  temperature (a gds replica of M1 and M2), or lower the gds terms with longer devices
+  where headroom allows.
+- Set the full-scale Q current from the whole 2a expression at every f0 code, as the top
+  f0 code is where the cold corners ring on.
