@@ -25,7 +25,7 @@ set body [join [list \
     "wrdata $name.dat vx v(test) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)" \
     ".endc"] \n]
 bench::ngspice [bench::deck $name $body 1] $name.dat
-set table [measure::read_table [file join $bench::dir $name.dat]]
+set table [measure::drop_repeats [measure::read_table [file join $bench::dir $name.dat]]]
 set time [dict get $table time]
 set vx [dict get $table vx]
 if {[lindex [dict get $table v(done)] end] < $bench::vdd / 2} {error "testmode: done never rose"}

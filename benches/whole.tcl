@@ -26,7 +26,7 @@ set body [join [list \
     "wrdata $name.dat vout v(done) v(xdut.div_en) v(xdut.boost_en)" \
     ".endc"] \n]
 bench::ngspice [bench::deck $name $body 1] $name.dat
-set table [measure::read_table [file join $bench::dir $name.dat]]
+set table [measure::drop_repeats [measure::read_table [file join $bench::dir $name.dat]]]
 set time [dict get $table time]
 set out [measure::tone_amplitude $time [dict get $table vout] $tone $start $stop]
 foreach signal {v(done) v(xdut.div_en) v(xdut.boost_en)} {

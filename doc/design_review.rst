@@ -83,9 +83,12 @@ Findings of the first review
      - Test mode had no frequency budget, so a 1.3% filter-mode shift read about 3%
        low in test mode.
      - medium
-     - The boost is a quarter of the full-scale Q current.
+     - The boost lifts G1 above gX at every corner; it is 60% of the full-scale Q
+       current because of the G1 / gX spread. The tank then runs well below its
+       filter-mode f0 (about 9% at tt), which misses the count row, see
+       ``doc/notes/test_mode_frequency.rst``.
      - testmode prints the oscillation frequency at X beside the filter-mode f0 and the
-       count at every corner
+       count at every corner; powerup prints G1 / gX with the boost
    * - 10
      - A model that compresses only in its input stage would read the 1 dB point 30 dB
        too high.
@@ -113,23 +116,31 @@ Cases of the second reading
      - Outcome
      - Covered by
    * - 1
-     - rppd drain loads cannot carry G1's current and stay a small part of gX.
-     - Held. G1 and the input pair are loaded by PMOS current sources, with rppd
-       only as common-mode sense.
-     - qtune and ringdown at every corner
+     - rppd drain loads cannot carry G1's current and stay a small part of gX, so
+       G1 / gX does not hold over corners.
+     - G1 and the input pair are loaded by PMOS current sources, with rppd only as
+       common-mode sense, and G1 / gm2 holds at 1.77 to 1.82 over the corners. G1 / gX
+       at full scale still spreads from 0.84 to 1.00, mostly from the tank's own loss
+       over temperature and partly from the input pair's 0.55 mS, which does not
+       follow the code. Open.
+     - powerup.g1_over_gx_*; qtune.q_high and ringdown at every corner
    * - 2
      - The test-mode swing is too small for a CML divider, which then counts its own
        frequency.
-     - Held. A limiting amplifier enabled by div_en sits ahead of the CML stage, and
-       a built-in input offset keeps the divider static with no input.
-     - testmode at every corner; the divider's own block deck
+     - A limiting amplifier enabled by div_en sits ahead of the CML stage, and a
+       built-in input offset keeps the divider static with no input. The tank's swing
+       at X is 100 mV or more in test mode, and 30 mV fails at ss_hot in the block
+       bench, see ``doc/notes/divider_sensitivity.rst``. Test mode at f0 codes 0 and 63
+       is not run yet.
+     - testmode at every corner; ``benches/blocks/divider_tb.sp``
    * - 3
      - The decay bench could pass a filter that oscillates at a small amplitude.
-     - Held. The step is 2 mV, the first ring must stay under 10 mV, and three equal
-       windows are compared so a ring that settles reads near 1.
+     - The step is 2 mV, the first ring must stay under 10 mV, and three equal windows
+       are compared, so a ring that settles reads near 1.
      - ringdown; the still-falling tcltest cases
    * - 4
-     - G2 does not follow the loss at Y over f0 codes.
-     - Held in part. G2 runs in weak inversion from a copy of Ib. The top Q code is
-       run at f0 codes 0, 32 and 63.
-     - ringdown at every corner
+     - G2 does not follow the loss at Y over f0 codes, so the lowest f0 codes grow at
+       the top Q code.
+     - G2 runs in weak inversion from a copy of Ib. At f0 code 0 and Q code 63, G1 / gX
+       is 0.84 to 0.98 and the ring decays at every corner.
+     - ringdown.ratio_f0; powerup.g1_over_gx_f0lo

@@ -642,3 +642,29 @@ proc measure::rising_root {xs ys} {
     }
     fail "no rising zero crossing between [lindex $xs 0] and [lindex $xs end]"
 }
+
+# REPEATED TIME POINTS
+# A transient with event-driven parts (d_cosim, bridges) writes some time points twice.
+# Of each run of equal times the last sample is kept; a time that goes backwards fails.
+proc measure::drop_repeats {table} {
+    if {![dict exists $table time]} {fail "the table has no time column"}
+    set times [dict get $table time]
+    check_numbers time $times 2
+    set keep {}
+    set count [llength $times]
+    for {set i 0} {$i < $count} {incr i} {
+        set t [lindex $times $i]
+        if {$i + 1 < $count} {
+            set next [lindex $times [expr {$i + 1}]]
+            if {$next < $t} {fail "time goes backwards at $next"}
+            if {$next == $t} {continue}
+        }
+        lappend keep $i
+    }
+    set result [dict create]
+    dict for {name values} $table {
+        if {[llength $values] != $count} {fail "column $name has [llength $values] values, not $count"}
+        dict set result $name [lmap i $keep {lindex $values $i}]
+    }
+    return $result
+}

@@ -38,3 +38,33 @@ xlogic tclk test rst_n div_clk div_en boost_en count0 count1 count2 count3 count
 cwben boost_en vss 10f
 cwden div_en vss 10f
 .ends
+
+* TEST-MODE DIVIDER
+.subckt divider inp inn div_en idiv div_clk vdd vss
+
+* LIMITER
+* idiv is the diode node inside div_amp and runs on as the tail gate line of the CML cells.
+xamp inp inn div_en idiv clkp clkn vdd vss div_amp
+
+* CML DIVIDE BY 2
+xcml clkp clkn idiv halfp halfn vdd vss cml_div2
+
+* CML TO CMOS
+xconv halfp halfn idiv div_en clk2 vdd vss cml2cmos
+
+* TSPC CHAIN
+xtspc1 clk2 div_en clk4 vdd vss tspc_div2
+xtspc2 clk4 div_en clk8 vdd vss tspc_div2
+xtspc3 clk8 div_en div_clk vdd vss tspc_div2
+
+* WIRE LOADS
+* Estimated for a row of cells about 40 um long, with the tail gate line along all of it.
+cwckp clkp vss 3f
+cwckn clkn vss 3f
+cwhp halfp vss 3f
+cwhn halfn vss 3f
+cwc2 clk2 vss 3f
+cwc4 clk4 vss 2f
+cwc8 clk8 vss 2f
+cwid idiv vss 15f
+.ends

@@ -500,6 +500,19 @@ test rising_root-1.4 {no crossing fails} -body {
     measure::rising_root {1 2 3} {-3 -2 -1}
 } -returnCodes error -match glob -result {*no rising zero crossing*}
 
+test drop_repeats-1.1 {the last sample of a repeated time is kept} -body {
+    set table [measure::drop_repeats [dict create time {0 1 1 2 3 3} v {10 11 12 13 14 15}]]
+    list [dict get $table time] [dict get $table v]
+} -result {{0 1 2 3} {10 12 13 15}}
+
+test drop_repeats-1.2 {a time that goes backwards fails} -body {
+    measure::drop_repeats [dict create time {0 2 1} v {1 2 3}]
+} -returnCodes error -match glob -result {*goes backwards*}
+
+test drop_repeats-1.3 {a table without time fails} -body {
+    measure::drop_repeats [dict create frequency {1 2} v {1 2}]
+} -returnCodes error -match glob -result {*no time column*}
+
 # CLEANUP
 
 file delete -force -- $scratch

@@ -1,0 +1,43 @@
+Divider sensitivity at the slow corners
+=======================================
+
+The test-mode divider (limiter, CML /2, converter, three TSPC /2) divides by 16 at tt
+and ff_cold from 1.2 to 4.0 GHz with 30 mV and 100 mV peak differential at its input.
+At the slow corners the 30 mV input fails in some cases, and the limiter's resting
+output is smaller than planned. The figures below come from the block bench
+``benches/blocks/divider_tb.sp`` (schematic), run once at each corner from copies of the
+deck with the corner's model sections, supply and temperature.
+
+=========  ===============  ===============  ===============  ==================
+Corner     1.2 GHz          2.44 GHz         4.0 GHz          current, test mode
+           30 / 100 mV      30 / 100 mV      30 / 100 mV
+=========  ===============  ===============  ===============  ==================
+tt         ok / ok          ok / ok          ok / ok          1.29 to 1.41 mA
+ss_hot     fail / ok        fail / ok        fail / ok        1.05 to 1.18 mA
+ss_cold    ok / ok          ok / ok          fail / ok        1.00 to 1.17 mA
+ff_cold    ok / ok          ok / ok          ok / ok          1.45 to 1.59 mA
+=========  ===============  ===============  ===============  ==================
+
+In every failing case div_clk stays static, so the counter times out with a zero count
+and never reads a wrong one. With no input, no run gave a div_clk edge, and with div_en
+low the divider draws under 0.1 uA and holds div_clk at 0 V.
+
+Cause
+-----
+
+- The CML stages reach a gain of only about 1.7 a stage at 4 GHz. A self-biased inverter
+  stage gave no more, so the transistors' own speed sets the limit at ss.
+- The built-in offset (one stage-1 load 5% long) leaves the limiter's output at 40 to 60
+  mV with no input, not at full swing. The divider is static in every run, but the
+  random offset of the stage-1 pair is of the same order, so this is not yet shown under
+  mismatch. A larger offset made the 30 mV case fail at 4 GHz.
+- The divider starts 6 to 16 ns after div_en rises, while 20 uA charges about 200 fF of
+  tail gates.
+
+Fix being drawn
+---------------
+
+- A fourth limiter stage, so that the offset can be raised until the resting output is
+  at full swing while 30 mV still overrides it.
+- A mismatch run of the block bench with the divider idle.
+- A start-up pulse on the tail gate line when div_en rises.
