@@ -30,7 +30,7 @@ Findings of the first review
        run of ringdown; qtune.q_high; powerup prints G1 / gX at full scale, with and
        without the boost, at f0 codes 0 and 63. The spread that remains (0.84 to 1.00
        over the corners) misses q_high at ss_hot and decay at ff_cold, see
-       ``doc/notes/q_temperature.rst``.
+       the note *Q spread over temperature*.
    * - 2
      - At the lowest f0 code the Q DAC still gave the current that Q 12 needed at
        2.44 GHz, so the lowest code grew even at typical.
@@ -48,7 +48,8 @@ Findings of the first review
      - A fixed reference moves f0 at a fixed code by about +30% and -20% over
        temperature, so a 5-bit DAC spanning 1.9 to 3.2 GHz misses both ends.
      - high
-     - 6-bit f0 DAC from 0.2 to 0.89 mA of Ib, about 1.5 to 3.3 GHz at typical.
+     - 6-bit f0 DAC from 0.2 to 0.96 mA of Ib, 1.47 to 3.39 GHz at typical and 1.22 to
+       2.76 GHz at ss_hot.
      - range.f0_low_ghz, range.f0_high_ghz and range.step_max_pct at every corner
    * - 5
      - The resonator stack runs out of supply at ss_cold and ss_hot on the top f0
@@ -57,13 +58,14 @@ Findings of the first review
      - vb comes from a replica (M1 at its density under a weakly inverted NMOS), so X
        follows Y less Vdsat2 over corners instead of a fixed voltage.
      - powerup prints Vds - Vdsat of the resonator, Q-cell and follower devices at
-       f0 codes 0 and 63 at every corner
+       f0 codes 0 and 63 at every corner. The thinnest margin is M1's 26 mV at ss_hot
+       on the top code.
    * - 6
      - Node capacitance and noise budgets did not add up, with the Ib source's noise
        left out.
      - medium
      - The noise of every group is printed beside the noise figure. The first cut
-       misses the 18 dB row, and ``doc/notes/noise_figure.rst`` has the fix that is
+       misses the 18 dB row, and the note *Noise figure of the first cut* has the fix that is
        being drawn.
      - centre.nf_db with the M1, M2, Ib source, G1 and G2 shares at every corner
    * - 7
@@ -86,7 +88,7 @@ Findings of the first review
      - The boost lifts G1 above gX at every corner; it is 60% of the full-scale Q
        current because of the G1 / gX spread. The tank then runs well below its
        filter-mode f0 (about 9% at tt), which misses the count row, see
-       ``doc/notes/test_mode_frequency.rst``.
+       the note *Test-mode frequency*.
      - testmode prints the oscillation frequency at X beside the filter-mode f0 and the
        count at every corner; powerup prints G1 / gX with the boost
    * - 10
@@ -130,7 +132,7 @@ Cases of the second reading
      - A limiting amplifier enabled by div_en sits ahead of the CML stage, and a
        built-in input offset keeps the divider static with no input. The tank's swing
        at X is 100 mV or more in test mode, and 30 mV fails at ss_hot in the block
-       bench, see ``doc/notes/divider_sensitivity.rst``. Test mode at f0 codes 0 and 63
+       bench, see the note *Divider sensitivity at the slow corners*. Test mode at f0 codes 0 and 63
        is not run yet.
      - testmode at every corner; ``benches/blocks/divider_tb.sp``
    * - 3

@@ -1,8 +1,9 @@
 Noise figure of the first cut
 =============================
 
-The first cut reads 21.3 dB at 2.44 GHz and Q 8 at typical, against 18 dB at the worst
-corner and the 14 dB stretch row (``centre`` at tt, schematic). Both rows stay open.
+The first cut reads 21.3 dB at 2.44 GHz and Q 8 at typical and 22.9 dB at ss_hot, against
+18 dB at the worst corner and the 14 dB stretch row (``centre`` in the ``signoff run`` of
+the whole configuration, schematic). Both rows stay open.
 
 Cause
 -----
@@ -25,9 +26,10 @@ input pair             6
 G2 pair                1
 =====================  =========
 
-M2 and the Ib source dominate because every noise current at Y reaches X multiplied by r,
-and r is near 4 in the first cut, not the 1 to 2 of the plan. The G1 loads are PMOS current
-sources sized for headroom, with a short length and no degeneration.
+M2 and the Ib source dominate because every noise current at Y reaches X multiplied by
+r = gm1 CX / (gm2 CY). r has not been taken from the first cut by a run yet; the
+architecture aims at 1 to 2. The G1 loads are PMOS current sources sized for headroom,
+with a short length and no degeneration.
 
 Attempts
 --------
@@ -39,6 +41,12 @@ Attempts
    schematic, but the G1 loads could no longer carry their current at ss_cold, and the top
    f0 code at ss_hot fell to 2.39 GHz, below the range row. It was set aside, and the
    decks of that run were not kept.
+3. Lower transconductance in the PMOS sources at the same currents: every mirror from
+   vpb (the Ib sources, the vpb diode and the Q DAC legs) lengthened from 0.3 to 0.6 um
+   and the G1 loads from 0.2 to 0.4 um, at the same widths. ``centre`` at tt on the
+   schematic read 21.0 dB, with the Ib source's share down from 19% to 17% and the G1
+   loads' from 18% to 16%. The gain of 0.3 dB did not justify the lost headroom, so the
+   change was not kept.
 
 Fix being drawn
 ---------------

@@ -2,11 +2,20 @@ Q spread over temperature
 =========================
 
 At the top Q code the first cut's Q depends strongly on temperature. With the f0 code
-nearest 2.44 GHz, ``qtune`` reads a highest stable Q of 15.8 at tt, 9.6 at ss_hot, 63 at
-ss_cold and 50 at ff_cold (schematic, the first corner run of the whole configuration).
-The q_high row therefore misses at ss_hot, and ``ringdown`` at f0 code 63 and Q code 63
-reads a decay ratio of 0.77 at ff_cold, against 0.5, so the top codes ring on at the cold
-fast corner.
+nearest 2.44 GHz, ``qtune`` reads a highest stable Q of 16.0 at tt, 9.6 at ss_hot, 62.9
+at ss_cold and 49.8 at ff_cold (schematic, the ``signoff run`` of the whole
+configuration). The q_high row therefore misses at ss_hot. ``ringdown`` at f0 code 63
+and Q code 63 reads a decay ratio of 0.94 at ff_cold, against 0.5, so the top codes ring
+on at the cold fast corner. ``powerup`` gives G1 / gX at full scale as:
+
+=========  ============  =============
+Corner     f0 code 0     f0 code 63
+=========  ============  =============
+tt         0.90          0.95
+ss_hot     0.84          0.86
+ss_cold    0.96          0.94
+ff_cold    0.98          1.00
+=========  ============  =============
 
 Cause
 -----
@@ -21,13 +30,22 @@ gm2 at ss_cold and 0.52 gm2 at ss_hot, a shift of the same size. The excess phas
 gyrator transconductors, which lowers the loss as fT rises, may add to it; that part has
 not been separated by a run yet.
 
+Copies of the ``powerup`` AC deck with zero-volt probes at every cell's X pins split the
+real admittance at X at the resonance (f0 code 0, Q code 63). The input pair adds 0.55 mS
+at every corner, which does not follow the code. The ratio of G1 to the resonator's own
+loss moves from 0.97 at ss_hot to 1.09 at ss_cold, so most of the spread is in the
+resonator. Turning G2 off moved every ratio down by about 0.05 and left the spread as it
+was.
+
 Attempts
 --------
 
 Three changes were tried on the first cut, each in AC runs of the schematic at the four
 corners, and none narrowed the spread noticeably (the decks of those runs were not kept):
 
-1. G1 narrowed to 52 um a side, closer to M2's current density.
+1. G1 narrowed to 52 um a side, closer to M2's current density. Narrowing it further to
+   40 and 24 um (the same probe decks) lowered every ratio and left the ratio of ss_hot
+   to ff_cold at 0.84 to 0.87.
 2. G2 moved from weak into moderate inversion.
 3. Larger coupling capacitors at the G1 gates and drains.
 

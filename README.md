@@ -34,7 +34,38 @@ not built. What is open stands in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no block is extracted yet), in the
+`signoff run signoff/narrow_gyre.toml` that `make test` made on the circuit of commit
+6f416b7. "Worst" is the worst of the four corners; decay_mismatch is ten fixed-seed
+mismatch samples at tt.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| f0 range (codes 0 to 63, Q near 8) | covers 2.2 to 2.7 GHz | 1.47 to 3.39 GHz | 2.76 GHz top at ss_hot, 1.79 GHz bottom at ff_cold | met |
+| largest f0 step | (design target: under 3%) | 4.2% | 5.6% at ss_cold | printed; the centre code lies within 0.44% of 2.44 GHz at every corner |
+| q_low at 2.44 GHz | at most 4 | 2.8 | 3.3 at ss_cold | met |
+| q_high at 2.44 GHz, stable codes | at least 12 | 16.0 | 9.6 at ss_hot | missed at ss_hot, pending |
+| f0 shift, Q 4 to 12 | at most 3% | 1.08% | 1.14% at ff_cold | met |
+| noise figure at Q 8 | at most 18 dB | 21.3 dB | 22.9 dB at ss_hot | missed, pending |
+| noise figure at tt (stretch) | at most 14 dB | 21.3 dB | | missed, printed |
+| gain at the centre | at least 0 dB | 8.7 dB | 7.7 dB at ss_hot | met |
+| rejection at 1.8 GHz | at least 10 dB | 13.9 dB | 13.8 dB at ff_cold | met |
+| decay, top Q code | ratio at most 0.5 | 0.0005 | 0.94 at ff_cold, f0 code 63 | missed at ff_cold, pending |
+| decay under mismatch | ratio at most 0.5 | 0.0007 worst sample | | met |
+| start-up after the supply ramp | at most 1000 ns | 163 ns | 215 ns at ss_hot | met |
+| test-mode start | at most 100 ns | 6.1 ns | 14.0 ns at ss_hot | met |
+| test-mode count | within 2% plus one count | 22 against 30.6 (ratio 5.4) | ratio 5.9 at ss_cold | missed, pending |
+| whole circuit, 2.44 GHz tone, tt | at least 0 dB | 8.7 dB | | met |
+| whole circuit, every corner | at least 0 dB | 8.7 dB | 7.6 dB at ss_hot | met |
+| filter-mode power, top codes | at most 9 mW | 8.59 mW | | met |
+| G1 / gX at full scale (f0 codes 0 and 63) | (design target: at most 0.98) | 0.90, 0.95 | 1.00 at ff_cold, code 63 | see pending |
+| model f0, p1db, logic bench, reset test, flow | | | | not built, pending |
+
+The test-mode tank runs 15 to 31% below its filter-mode f0 (1.78 GHz at tt), so the
+count misses. The causes and the fixes being drawn are in `doc/notes/`, one note for each
+failure: the Q spread over temperature, the noise figure, the test-mode frequency, and the
+divider's sensitivity at the slow corners. A whole `signoff run` takes about 47 minutes on
+8 cores, most of it in the four testmode transients.
 
 ## Set-up and use
 
