@@ -20,9 +20,13 @@ all: run
 # MAIN JOB
 # The whole filter at typical: codes from the sweep, then f0, Q, gain, NF and the
 # whole-circuit tone gain.
+# Both benches run even when the first misses a row; the exit status still reports it.
 run: build
-	signoff sim signoff/narrow_gyre.toml centre --corner tt
-	signoff sim signoff/narrow_gyre.toml whole --corner tt
+	status=0; \
+	signoff sim signoff/narrow_gyre.toml centre --corner tt || status=1; \
+	signoff sim signoff/narrow_gyre.toml whole --corner tt || status=1; \
+	if [ $$status -ne 0 ]; then echo "run: a row above is missed or a run failed (open items: signoff/pending)"; fi; \
+	exit $$status
 
 build: netlist rtl
 

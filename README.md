@@ -64,7 +64,7 @@ mismatch samples at tt.
 The test-mode tank runs 15 to 31% below its filter-mode f0 (1.78 GHz at tt), so the
 count misses. The causes and the fixes being drawn are in `doc/notes/`, one note for each
 failure: the Q spread over temperature, the noise figure, the test-mode frequency, and the
-divider's sensitivity at the slow corners. A whole `signoff run` takes about 47 minutes on
+divider's sensitivity at the slow corners. A whole `signoff run` takes about 36 minutes on
 8 cores, most of it in the four testmode transients.
 
 ## Set-up and use
@@ -74,7 +74,7 @@ with d_cosim, xschem, Icarus Verilog, tclsh, GNU make, and the sign-off command 
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists and the logic, then runs the main job: the whole filter at typical on the codes its sweep picks, printing f0, Q, gain, rejection, NF and the whole-circuit tone gain with the run that made them |
+| `make` | builds the netlists and the logic, then runs the main job: the whole filter at typical on the codes its sweep picks, printing f0, Q, gain, rejection, NF and the whole-circuit tone gain with the run that made them; it exits non-zero while a row it prints is missed |
 | `make test` | builds everything, runs the tcltest cases of the measurement library and `signoff run` on each configuration in `signoff/`, prints `signoff/pending`, and ends with `N passed, N failed` |
 
 `.ci/run` installs what it needs and calls `make test`.
