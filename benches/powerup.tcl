@@ -89,23 +89,43 @@ foreach {label fcode} {f0lo 0 f0hi 63} {
 }
 
 # G1 / gX AT FULL SCALE
-# The cells are wired as in filter_core, with the same wire loads, but the Q cell reaches X
-# through zero-volt probes and a differential AC current is injected at X. At the parallel
+# filter_core's own lines are placed at the top level, with the Q cell reaching X through
+# zero-volt probes, and a differential AC current is injected at X. At the parallel
 # resonance, where the imaginary part of the admittance at X crosses zero, the probe gives
 # -G1 and the rest of the real part is gX, the loss of everything else at X.
+proc core_body_with_probes {} {
+    set in [open [file join $bench::root spice narrow_gyre.spice]]
+    set text [read $in]
+    close $in
+    set start [string first "\n.subckt filter_core " $text]
+    if {$start < 0} {error "powerup: no filter_core in spice/narrow_gyre.spice"}
+    set stop [string first "\n.ends" $text $start]
+    if {$stop < 0} {error "powerup: filter_core has no .ends"}
+    set body [string range $text $start $stop]
+    set body [string map [list "\n+" ""] $body]
+    set body [join [lrange [split [string trim $body] \n] 1 end] \n]
+    set lines {}
+    set probed 0
+    foreach line [split $body \n] {
+        if {[string match {\**} $line] || [string trim $line] eq ""} {continue}
+        set words [lmap word $line {expr {$word eq "vss" ? "0" : $word}}]
+        if {[lindex $words 0] eq "xq"} {
+            if {[lrange $words 1 2] ne {xp xn}} {error "powerup: xq in filter_core does not start at xp xn"}
+            set words [lreplace $words 1 2 qxp qxn]
+            incr probed
+        }
+        lappend lines [join $words " "]
+    }
+    if {$probed != 1} {error "powerup: expected one xq line in filter_core, found $probed"}
+    lappend lines "vprobep xp qxp 0" "vproben xn qxn 0"
+    return [join $lines \n]
+}
+
 proc g1_over_gx {fcode boost} {
     set name g1gx_f${fcode}_b$boost
     set b [expr {$boost ? "{vdd}" : "0"}]
     set body [join [list \
-        "xbias iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 boost_en div_en vpb vb vq vq2 vcm vpf vbf idiv vdd 0 bias" \
-        "xin inp inn xp xn vcm iref vdd 0 gm_input" \
-        "xres xp xn yp yn vb vpb vdd 0 resonator" \
-        "xq qxp qxn yp yn vq vq2 vb vcm vdd 0 qcell" \
-        "xbuf xp xn outp outn vbf vpf vdd 0 buffer" \
-        "xdiv outp outn div_en idiv div_clk vdd 0 divider" \
-        "vprobep xp qxp 0" "vproben xn qxn 0" \
-        "cwxp xp 0 6f" "cwxn xn 0 6f" "cwyp yp 0 3f" "cwyn yn 0 3f" "cwop outp 0 8f" "cwon outn 0 8f" \
-        "cwvb vb 0 10f" "cwvpb vpb 0 10f" "cwvq vq 0 10f" "cwvcm vcm 0 10f" "cwdc div_clk 0 5f" \
+        [core_body_with_probes] \
         "vdd vdd 0 {vdd}" "iref vdd iref 50u" \
         "cmixp outp 0 20f" "cmixn outn 0 20f" "cdivclk div_clk 0 5f" \
         "vboost boost_en 0 $b" "rdiven div_en 0 1k" \

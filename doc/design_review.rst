@@ -23,9 +23,10 @@ Findings of the first review
        reference moves G1 by 1.5 times over corners, so the top code oscillates
        somewhere.
      - high
-     - The Q DAC multiplies the Ib reference, G1 runs near M2's current density, and
-       G1 and the input pair have current-source loads, so most of gX follows gm2.
-       The full-scale ratio was set from the four-corner sweep.
+     - The Q DAC multiplies the Ib reference, G1 runs at about 0.6 of M2's current
+       density, and G1 and the input pair have current-source loads, so G1 / gm2 holds
+       at 1.77 to 1.82 over the corners. The full scale sits between ss_hot and
+       ff_cold, where it meets neither end yet.
      - ringdown at Q code 63 and f0 codes 0, 32 and 63 at every corner; the mismatch
        run of ringdown; qtune.q_high; powerup prints G1 / gX at full scale, with and
        without the boost, at f0 codes 0 and 63. The spread that remains (0.84 to 1.00

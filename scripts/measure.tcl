@@ -604,12 +604,7 @@ proc measure::tone_amplitude {times values f t1 t2} {
     set span [expr {[lindex $times $last] - [lindex $times $first]}]
     if {$span * $f < 1.0} {fail "window {$t1 $t2} holds less than one cycle of $f Hz"}
     # The window mean is taken off first, so a DC offset does not leak into the bin.
-    set area 0.0
-    for {set i $first} {$i < $last} {incr i} {
-        set area [expr {$area + 0.5 * ([lindex $times [expr {$i + 1}]] - [lindex $times $i]) \
-            * ([lindex $values $i] + [lindex $values [expr {$i + 1}]])}]
-    }
-    set mean [expr {$area / $span}]
+    set mean [time_mean $times $values [lindex $times $first] [lindex $times $last]]
     set w [expr {2.0 * acos(-1) * $f}]
     set re 0.0
     set im 0.0

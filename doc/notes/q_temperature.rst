@@ -20,7 +20,8 @@ ff_cold    0.98          1.00
 Cause
 -----
 
-An operating-point run at f0 code 27 and Q code 63 (schematic, the four corners) gives
+An operating-point run at f0 code 27 and Q code 63 (schematic, the four corners, made
+before the f0 DAC step was widened) gives
 G1 / gm2 of 1.77 to 1.82, so the multiplying Q DAC and the matched pairs hold the ratio of
 the two transconductances as planned. The spread is in the rest of the loss at X. Q 12
 needs the net loss gX - G1 within about 5% of gX, and the net loss at the top code changes
@@ -31,7 +32,9 @@ gyrator transconductors, which lowers the loss as fT rises, may add to it; that 
 not been separated by a run yet.
 
 Copies of the ``powerup`` AC deck with zero-volt probes at every cell's X pins split the
-real admittance at X at the resonance (f0 code 0, Q code 63). The input pair adds 0.55 mS
+real admittance at X at the resonance (f0 code 0, Q code 63). They were run before the
+divider was built, with 5 fF on each buffer output in its place, and their G1 / gX
+agrees with the table above to three digits. The input pair adds 0.55 mS
 at every corner, which does not follow the code. The ratio of G1 to the resonator's own
 loss moves from 0.97 at ss_hot to 1.09 at ss_cold, so most of the spread is in the
 resonator. Turning G2 off moved every ratio down by about 0.05 and left the spread as it

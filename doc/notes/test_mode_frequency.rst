@@ -24,11 +24,13 @@ Cause
 -----
 
 The small-signal resonance barely moves with the boost: copies of the AC deck that
-``powerup`` uses for G1 / gX, run with boosts of 40% and 50% of full scale, found the
-resonance at f0 codes 0 and 63 within 1% of the one without the boost at all four
-corners. The shift comes from the amplitude. The oscillation grows until the G1 pair has
-compressed by the excess of G1 over gX. Y swings about twice as far as X, so M1 has compressed much further by then,
-and w0, which follows the square root of gm1 gm2, falls with it. The boost cannot be made
+``powerup`` uses for G1 / gX, run before the divider was built with boosts of 39% and 53%
+of full scale, found the resonance at f0 codes 0 and 63 within 1% of the one without the
+boost at all four corners. The shift comes from the amplitude. The oscillation grows
+until the G1 pair has compressed by the excess of G1 over gX. Y should swing about twice
+as far as X (the swing at Y has not been read from a run yet), so M1 is likely to have
+compressed much further by then, and w0, which follows the square root of gm1 gm2, falls
+with it. The boost cannot be made
 small, because G1 / gX at full scale spreads from 0.84 at ss_hot to 1.00 at ff_cold (see
 the note *Q spread over temperature*) and the tank must start at every corner.
 
