@@ -12,8 +12,9 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 include rtl/build.mk
+include model/build.mk
 
-.PHONY: all run netlist build check test clean
+.PHONY: all run netlist build check test flow datasheet clean
 
 all: run
 
@@ -28,7 +29,7 @@ run: build
 	if [ $$status -ne 0 ]; then echo "run: a row above is missed or a run failed (open items: signoff/pending)"; fi; \
 	exit $$status
 
-build: netlist rtl
+build: netlist rtl model
 
 # LEAF NETLISTS
 # xschem wants a writable $HOME/.xschem, and a memory undo buffer when several start at once.
@@ -47,6 +48,23 @@ check:
 
 test: build
 	bash scripts/test.sh $(CONFIGS)
+
+# LOGIC FLOW
+# Stock OpenROAD flow of test_counter in build/flow, timed at the slow and fast corners.
+flow:
+	tclsh flow/flow.tcl
+
+# DATASHEET
+# Tables and plots come from the last `make test` (its signoff run of the whole configuration).
+# make test also writes one into build/datasheet, to show that the generator reads the run.
+DATASHEET_RUN ?= $(BUILD)/signoff/narrow_gyre
+DATASHEET_DIR ?= doc
+
+datasheet:
+	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	mkdir -p $(DATASHEET_DIR)
+	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) signoff/narrow_gyre.limits.toml \
+	    doc/datasheet.md.in $(DATASHEET_DIR)/datasheet.md $(DATASHEET_DIR)
 
 clean:
 	rm -rf $(BUILD)

@@ -30,17 +30,24 @@ dict for {group devices} $groups {
         lappend vectors onoise_n.xdut.$device.n$model
     }
 }
-set body [join [list \
-    [bench::core_lines $fcode $qcode] \
-    [bench::source_lines "ac 1"] \
-    ".control" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "noise v(outp,outn) vsrc lin 3 [expr {0.999 * $f0}] [expr {1.001 * $f0}] 1" \
-    "setplot noise1" \
-    "wrdata noise.dat inoise_spectrum onoise_spectrum $vectors" \
-    ".endc"] \n]
-bench::ngspice [bench::deck noise $body] noise.dat
+# One .noise run at the centre codes; extra lines go ahead of the analysis.
+proc noise_run {name sweep vectors {extra {}}} {
+    global fcode qcode
+    set body [join [list \
+        [bench::core_lines $fcode $qcode] \
+        [bench::source_lines "ac 1"] \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        {*}$extra \
+        "noise v(outp,outn) vsrc $sweep 1" \
+        "setplot noise1" \
+        "wrdata $name.dat $vectors" \
+        ".endc"] \n]
+    return [bench::ngspice [bench::deck $name $body] $name.dat]
+}
+
+noise_run noise "lin 3 [expr {0.999 * $f0}] [expr {1.001 * $f0}]" "inoise_spectrum onoise_spectrum $vectors"
 set table [measure::read_table [file join $bench::dir noise.dat]]
 set nf [measure::nf_db [dict get $table frequency] [dict get $table inoise_spectrum] $f0 50]
 set total [expr {[lindex [dict get $table onoise_spectrum] 1] ** 2}]
@@ -65,3 +72,18 @@ dict for {group devices} $groups {
 }
 bench::figure f0_code $fcode
 bench::figure q_code $qcode
+
+# NOISE OVER THE BAND
+# For the datasheet only, at the same codes; the row above is taken at the peak.
+set log [noise_run noise_band "lin 19 2.0e9 2.9e9" inoise_spectrum {op "print v(outp) v(outn)"}]
+foreach side {outp outn} {
+    if {![regexp -line "^v\\($side\\)\\s*=\\s*(\\S+)" $log -> level($side)]} {
+        error "centre: no operating point of $side in noise_band.log"
+    }
+}
+bench::figure out_dc_v [expr {($level(outp) + $level(outn)) / 2.0}]
+set band [measure::read_table [file join $bench::dir noise_band.dat]]
+foreach f [dict get $band frequency] {
+    set mhz [expr {round($f / 1e6)}]
+    bench::figure nf_${mhz}_mhz_db [measure::nf_db [dict get $band frequency] [dict get $band inoise_spectrum] $f 50]
+}

@@ -7,10 +7,12 @@ lassign [sweep::centre] fcode qcentre
 # EVERY Q CODE AT THE CENTRE F0 CODE
 set stable {}
 set growing 0
+set grown {}
 for {set code 0} {$code < 64} {incr code} {
     set r [bench::response $fcode $code]
     if {[dict get $r growing]} {
         incr growing
+        lappend grown $code
         continue
     }
     lappend stable [list $code [dict get $r q] [dict get $r f0]]
@@ -42,3 +44,14 @@ bench::figure f0_shift_pct $shift
 bench::figure growing_codes $growing
 bench::figure f0_code $fcode
 bench::figure f0_ghz [expr {$f4 / 1e9}]
+
+# CODE TABLE
+# For the datasheet, Q and f0 of every stable Q code; a growing code prints a flag alone.
+foreach row $stable {
+    lassign $row code q f0
+    bench::figure [format "code_%02d_q" $code] $q
+    bench::figure [format "code_%02d_f0_ghz" $code] [expr {$f0 / 1e9}]
+}
+foreach code $grown {
+    bench::figure [format "code_%02d_growing" $code] 1
+}

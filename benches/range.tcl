@@ -14,8 +14,10 @@ lassign [sweep::centre] fcentre qcentre
 set previous ""
 set step_max 0
 set step_code 0
+set table {}
 for {set code 0} {$code < 64} {incr code} {
     set f0 [dict get [bench::response $code $qcentre] f0]
+    lappend table $code $f0
     if {$previous ne ""} {
         set step [expr {100.0 * ($f0 - $previous) / $previous}]
         if {$step <= 0} {error "range: f0 falls from code [expr {$code - 1}] to $code"}
@@ -38,3 +40,9 @@ bench::figure q_at_f0_high [dict get $high q]
 bench::figure step_max_pct $step_max
 bench::figure centre_code $fcentre
 bench::figure centre_error_pct [expr {100.0 * ($fnear - $sweep::f0_target) / $sweep::f0_target}]
+
+# CODE TABLE
+# For the datasheet, every f0 code at the centre Q code.
+foreach {code f0} $table {
+    bench::figure [format "code_%02d_f0_ghz" $code] [expr {$f0 / 1e9}]
+}

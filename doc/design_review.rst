@@ -80,8 +80,11 @@ Findings of the first review
      - medium
      - Window-closed flag returned from the div_clk domain, ``done`` only on it or
        after a timeout with a zero count, asynchronous clear while test is low.
-     - testmode in the whole circuit. The self-checking logic bench and the reset test
-       are not built yet.
+     - testmode in the whole circuit; logic.failures, the self-checking counter bench
+       in Icarus (div_clk absent, at the counts for 2.2, 2.44 and 2.7 GHz with fifty
+       fixed-seed phases each, stopping mid-window, test dropped for 0.2, 2 and 50 ns,
+       rst_n mid-count, two runs back to back, count held after done), 0 failures in
+       161 cases; logic.reset_unknown, the Icarus reset test, 0 unknown outputs
    * - 9
      - Test mode had no frequency budget, so a 1.3% filter-mode shift read about 3%
        low in test mode.
@@ -96,8 +99,15 @@ Findings of the first review
      - A model that compresses only in its input stage would read the 1 dB point 30 dB
        too high.
      - medium
-     - G1 and G2 as tail-limited pairs in the model.
-     - not run yet: the model is not built
+     - G1 and G2 are tail-limited tanh pairs in the model and the gyrator currents are
+       limited by Ib. The tanh limits of G1, G2 and the input stage are fitted from
+       transients of the Q cell and the input stage in filter_core at the swings of a
+       -30 dBm source.
+     - model.p1db_dbm at every corner, and the model bench's transistor tones at tt.
+       There the schematic read 8.69 and 7.58 dB at -50 and -30 dBm and the model 8.71
+       and 7.44 dB, both compressing through G1 and the gyrator with f0 falling. The
+       model's f0 pull is about twice the schematic's (phase at the tone -38.7 against
+       -19.0 degrees), see the model note.
    * - 11
      - A noise figure taken with the source at the corner's temperature reads low at
        85 C.
@@ -147,3 +157,29 @@ Cases of the second reading
      - G2 runs in weak inversion from a copy of Ib. At f0 code 0 and Q code 63, G1 / gX
        is 0.84 to 0.98 and the ring decays at every corner.
      - ringdown.ratio_f0; powerup.g1_over_gx_f0lo
+
+Items of the revision after the first cut
+-----------------------------------------
+
+The first cut was measured and the plan revised. The items below are those built so far.
+Findings R1 to R5 of the review of that revision concern the corners, the test-mode
+amplitude and the CPU time, and are not covered yet. Their parts stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Item
+     - Case
+     - Fix
+     - Covered by
+   * - 8, logic reset
+     - With test and rst_n low from time zero and no edge at all, the div_clk domain
+       stayed unknown in Icarus and the first count after power-up read 0.
+     - ``enable`` is written as an ``always_comb``, which runs once at time zero after
+       every flop process waits on it, so a low ``enable`` clears both domains
+       without a clock edge.
+     - logic.reset_unknown (0) and the reset test's first count after power-up
+       (within one of 30.5) in three power-up states; the first cut's RTL read
+       reset_unknown 27 in the same test

@@ -39,7 +39,11 @@ module test_counter #(
     logic [7:0] edges;
 
     // TEST MODE ENABLES
-    assign enable   = test & rst_n;
+    // enable is an always_comb, not an assign, so that it settles at time zero
+    // after every flop process waits on it. With pins low from power-up an assign
+    // could settle first, and a domain with no clock edge would stay unknown.
+    always_comb enable = test & rst_n;
+
     assign div_en   = enable;
     assign boost_en = enable;
 

@@ -29,13 +29,35 @@ if [ $# -eq 0 ]; then
 fi
 for config in "$@"; do
     echo "=== signoff run $config"
-    signoff run "$config" 2>&1 | tee build/signoff.$(basename "$config" .toml).log
+    name=$(basename "$config" .toml)
+    signoff run "$config" 2>&1 | tee build/signoff.$name.log
     if [ "${PIPESTATUS[0]}" -eq 0 ]; then
         passed=$((passed + 1))
     else
         failed=$((failed + 1))
     fi
+
+    # The datasheet names the run that made its figures.
+    if [ -d "build/signoff/$name" ]; then
+        commit=$(git rev-parse --short HEAD 2>/dev/null || echo unknown)
+        changes=""
+        if [ -n "$(git status --porcelain --untracked-files=no 2>/dev/null)" ]; then
+            changes=" with uncommitted changes"
+        fi
+        echo "\`signoff run $config\` of \`make test\` on commit $commit$changes" > "build/signoff/$name/commit"
+    fi
 done
+
+# DATASHEET
+# Written from the run above into build/datasheet; doc/datasheet.md is renewed by hand with
+# `make datasheet`.
+echo "=== datasheet from build/signoff/narrow_gyre"
+if make --no-print-directory datasheet DATASHEET_DIR=build/datasheet; then
+    passed=$((passed + 1))
+else
+    echo "datasheet: the generator could not read the run" >&2
+    failed=$((failed + 1))
+fi
 
 # OPEN ITEMS
 echo "=== signoff/pending"

@@ -1,0 +1,380 @@
+# Writes doc/datasheet.md and its plots from a signoff run folder.
+#
+# Usage: tclsh scripts/datasheet.tcl RUN_DIR LIMITS TEMPLATE OUTPUT PLOT_DIR
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval datasheet {
+    variable corners {tt ss_hot ss_cold ff_cold}
+}
+
+proc datasheet::fail {message} {
+    error "datasheet: $message"
+}
+
+proc datasheet::read_text {path} {
+    if {![file readable $path]} {fail "cannot read $path"}
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+proc datasheet::is_number {text} {
+    return [expr {[string is double -strict $text] && ![string match -nocase *nan* $text]
+                  && ![string match -nocase *inf* $text]}]
+}
+
+# BENCH OUTPUT
+# A command bench prints "# note" lines and "name = number" lines and nothing else, so any
+# other line means the run broke off or printed an error.
+proc datasheet::read_figures {path} {
+    set figures [dict create]
+    set count 0
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]} {
+            fail "unparsed line '$line' in $path"
+        }
+        if {![is_number $value]} {fail "$name is not a number ('$value') in $path"}
+        if {[dict exists $figures $name]} {fail "$name is printed twice in $path"}
+        dict set figures $name $value
+        incr count
+    }
+    if {$count == 0} {fail "no figure in $path"}
+    return $figures
+}
+
+proc datasheet::bench_figures {run bench corner} {
+    return [read_figures [file join $run spec $bench $corner command.log]]
+}
+
+proc datasheet::figure {figures name path} {
+    if {![dict exists $figures $name]} {fail "$name is missing from $path"}
+    return [dict get $figures $name]
+}
+
+# Every NN of the figures code_NN_SUFFIX, in ascending order.
+proc datasheet::codes {figures suffix} {
+    set codes {}
+    foreach name [dict keys $figures] {
+        if {[regexp "^code_(\\d\\d)_$suffix\$" $name -> code]} {lappend codes [scan $code %d]}
+    }
+    return [lsort -integer $codes]
+}
+
+# LIMITS
+# The [[spec]] tables of the limits file, as a list of dicts in file order.
+proc datasheet::read_limits {path} {
+    set rows {}
+    set inside 0
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$inside} {lappend rows $row}
+            set inside [expr {$line eq {[[spec]]}}]
+            set row [dict create]
+            continue
+        }
+        if {!$inside || ![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} continue
+        set value [string trim $value]
+        if {[string index $value 0] eq "\""} {set value [string trim $value \"]}
+        dict set row $key $value
+    }
+    if {$inside} {lappend rows $row}
+    if {[llength $rows] == 0} {fail "no \[\[spec\]\] row in $path"}
+    foreach row $rows {
+        foreach key {name figure} {
+            if {![dict exists $row $key]} {fail "a row of $path has no $key"}
+        }
+    }
+    return $rows
+}
+
+proc datasheet::limit_text {row} {
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    set parts {}
+    if {[dict exists $row min]} {lappend parts "at least [dict get $row min]$unit"}
+    if {[dict exists $row max]} {lappend parts "at most [dict get $row max]$unit"}
+    return [join $parts ", "]
+}
+
+proc datasheet::meets {row value} {
+    if {[dict exists $row min] && $value < [dict get $row min]} {return 0}
+    if {[dict exists $row max] && $value > [dict get $row max]} {return 0}
+    return 1
+}
+
+# VALUES
+# signoff's values.csv: row, where, value, unit, netlist.
+proc datasheet::read_values {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
+        fail "unexpected header in $path"
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split [string trim $line] ,]
+        if {[llength $fields] != 5} {fail "unparsed line '$line' in $path"}
+        lassign $fields row where value unit netlist
+        if {![is_number $value]} {fail "row $row at $where is not a number in $path"}
+        lappend values [dict create row $row where $where value $value unit $unit netlist $netlist]
+    }
+    if {[llength $values] == 0} {fail "no value in $path"}
+    return $values
+}
+
+# The netlists (schematic, extracted) behind a row, as signoff labelled them.
+proc datasheet::netlist_of {values name} {
+    set netlists {}
+    foreach value $values {
+        if {[dict get $value row] eq $name && [lsearch -exact $netlists [dict get $value netlist]] < 0} {
+            lappend netlists [dict get $value netlist]
+        }
+    }
+    if {[llength $netlists] == 0} {fail "row $name has no value"}
+    return [join $netlists ", "]
+}
+
+proc datasheet::fmt {value {digits 3}} {
+    if {$value == 0} {return 0}
+    set magnitude [expr {int(floor(log10(abs($value))))}]
+    set places [expr {max(0, $digits - 1 - $magnitude)}]
+    return [format "%.${places}f" $value]
+}
+
+# TABLES
+
+proc datasheet::results_table {limits values} {
+    variable corners
+    set lines [list "| Row | Limit | [join $corners { | }] | Samples | Netlist | Status |" \
+                    "|---|---|[string repeat ---| [llength $corners]]---|---|---|"]
+    foreach row $limits {
+        set name [dict get $row name]
+        set cells [dict create]
+        set samples {}
+        set netlists {}
+        set status met
+        foreach value $values {
+            if {[dict get $value row] ne $name} continue
+            set where [dict get $value where]
+            set v [dict get $value value]
+            if {[lsearch -exact $netlists [dict get $value netlist]] < 0} {
+                lappend netlists [dict get $value netlist]
+            }
+            if {![meets $row $v]} {set status missed}
+            if {[lsearch -exact $corners $where] >= 0} {
+                dict set cells $where [fmt $v]
+            } else {
+                lappend samples $v
+            }
+        }
+        if {[llength $netlists] == 0} {
+            set status "not run"
+        }
+        if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
+            set status "$status (stretch, gates nothing)"
+        }
+        set columns [list $name [limit_text $row]]
+        foreach corner $corners {
+            if {[dict exists $cells $corner]} {
+                lappend columns [dict get $cells $corner]
+            } else {
+                lappend columns ""
+            }
+        }
+        if {[llength $samples] > 0} {
+            set worst [lindex [lsort -real $samples] [expr {[dict exists $row min] ? 0 : "end"}]]
+            lappend columns "worst of [llength $samples]: [fmt $worst]"
+        } else {
+            lappend columns ""
+        }
+        lappend columns [join $netlists ", "] $status
+        lappend lines "| [join $columns { | }] |"
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::f0_table {run} {
+    variable corners
+    set columns {}
+    foreach corner $corners {
+        set path [file join $run spec range $corner command.log]
+        set figures [read_figures $path]
+        set codes [codes $figures f0_ghz]
+        if {[llength $codes] != 64} {fail "$path has [llength $codes] f0 codes, not 64"}
+        dict set columns $corner $figures
+    }
+    set lines [list "| f0 code | [join [lmap c $corners {string cat $c { (GHz)}}] { | }] |" \
+                    "|---|[string repeat ---| [llength $corners]]"]
+    for {set code 0} {$code < 64} {incr code} {
+        set cells [list $code]
+        foreach corner $corners {
+            lappend cells [format %.3f [dict get $columns $corner [format code_%02d_f0_ghz $code]]]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::q_table {run} {
+    variable corners
+    set header "| Q code |"
+    set rule "|---|"
+    set columns {}
+    foreach corner $corners {
+        set path [file join $run spec qtune $corner command.log]
+        set figures [read_figures $path]
+        set fcode [figure $figures f0_code $path]
+        append header " Q at $corner (f0 code [format %.0f $fcode]) |"
+        append rule "---|"
+        dict set columns $corner $figures
+    }
+    set lines [list $header $rule]
+    for {set code 0} {$code < 64} {incr code} {
+        set cells [list $code]
+        foreach corner $corners {
+            set figures [dict get $columns $corner]
+            set key [format code_%02d $code]
+            if {[dict exists $figures ${key}_q]} {
+                lappend cells [format %.2f [dict get $figures ${key}_q]]
+            } elseif {[dict exists $figures ${key}_growing]} {
+                lappend cells grows
+            } else {
+                fail "Q code $code is missing at $corner"
+            }
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::count_table {run} {
+    variable corners
+    set lines [list "| Corner | f0 code | Q code (filter mode) | Filter-mode f0 (GHz) | Oscillation (GHz) | Expected count | Read count | Error ratio |" \
+                    "|---|---|---|---|---|---|---|---|"]
+    foreach corner $corners {
+        set path [file join $run spec testmode $corner command.log]
+        set figures [read_figures $path]
+        set centre [read_figures [file join $run spec centre $corner command.log]]
+        set cells [list $corner [format %.0f [dict get $centre f0_code]] [format %.0f [dict get $centre q_code]]]
+        foreach name {f0_filter_ghz f_osc_ghz} {lappend cells [format %.3f [figure $figures $name $path]]}
+        lappend cells [format %.1f [figure $figures expected_count $path]]
+        lappend cells [format %.0f [figure $figures count $path]]
+        lappend cells [format %.2f [figure $figures count_error_ratio $path]]
+        lappend lines "| [join $cells { | }] |"
+    }
+    return [join $lines \n]
+}
+
+# PLOTS
+# gnuplot's pngcairo terminal, small images.
+
+proc datasheet::gnuplot {script} {
+    if {[auto_execok gnuplot] eq ""} {fail "gnuplot is not installed (Debian package gnuplot-nox)"}
+    if {[catch {exec gnuplot << $script} message]} {fail "gnuplot failed: $message"}
+}
+
+proc datasheet::ac_plot {run work png netlist} {
+    set dir [file join $run spec qtune tt]
+    set figures [read_figures [file join $dir command.log]]
+    set fcode [format %.0f [dict get $figures f0_code]]
+    set plots {}
+    foreach target {4 6 8 10 12} {
+        set best ""
+        foreach code [codes $figures q] {
+            set error [expr {abs([dict get $figures [format code_%02d_q $code]] - $target)}]
+            if {$best eq "" || $error < [lindex $best 1]} {set best [list $code $error]}
+        }
+        set code [lindex $best 0]
+        if {[lsearch -exact [lmap p $plots {lindex $p 0}] $code] >= 0} continue
+        set table [measure::read_table [file join $dir ac_f${fcode}_q$code.dat]]
+        set data [file join $work ac_q$code.txt]
+        set out [open $data w]
+        foreach f [dict get $table frequency] re [dict get $table hr] im [dict get $table hi] {
+            if {$f < 1.5e9 || $f > 3.5e9} continue
+            puts $out "[expr {$f / 1e9}] [expr {20.0 * log10(hypot($re, $im))}]"
+        }
+        close $out
+        set q [format %.1f [dict get $figures [format code_%02d_q $code]]]
+        lappend plots [list $code "'$data' with lines lw 2 title 'Q code $code (Q $q)'"]
+    }
+    gnuplot [join [list \
+        "set terminal pngcairo size 600,360 font 'sans,9' noenhanced" \
+        "set output '$png'" \
+        "set xlabel 'Frequency (GHz)'" \
+        "set ylabel 'Gain, source EMF to mixer gates (dB)'" \
+        "set title 'AC response at f0 code $fcode, tt ($netlist)'" \
+        "set grid" \
+        "set key top right" \
+        "plot [join [lmap p $plots {lindex $p 1}] {, }]"] \n]
+}
+
+proc datasheet::nf_plot {run work png netlist} {
+    variable corners
+    set plots {}
+    foreach corner $corners {
+        set figures [bench_figures $run centre $corner]
+        set points {}
+        foreach name [dict keys $figures] {
+            if {[regexp {^nf_(\d+)_mhz_db$} $name -> mhz]} {lappend points [list $mhz [dict get $figures $name]]}
+        }
+        if {[llength $points] < 2} {fail "centre at $corner has no noise over the band"}
+        set data [file join $work nf_$corner.txt]
+        set out [open $data w]
+        foreach point [lsort -integer -index 0 $points] {
+            puts $out "[expr {[lindex $point 0] / 1e3}] [lindex $point 1]"
+        }
+        close $out
+        lappend plots "'$data' with linespoints lw 2 title '$corner'"
+    }
+    gnuplot [join [list \
+        "set terminal pngcairo size 600,360 font 'sans,9' noenhanced" \
+        "set output '$png'" \
+        "set xlabel 'Frequency (GHz)'" \
+        "set ylabel 'Noise figure (dB)'" \
+        "set title 'Noise figure at the centre codes, Q near 8 ($netlist)'" \
+        "set grid" \
+        "plot [join $plots {, }]"] \n]
+}
+
+# MAIN
+
+proc datasheet::main {argv} {
+    if {[llength $argv] != 5} {
+        fail "usage: tclsh scripts/datasheet.tcl RUN_DIR LIMITS TEMPLATE OUTPUT PLOT_DIR"
+    }
+    lassign $argv run limits template output plots
+    set stamp [string trim [read_text [file join $run commit]]]
+    set work [file join $run datasheet]
+    file mkdir $work $plots
+
+    set text [read_text $template]
+    set values [read_values [file join $run spec values.csv]]
+    set fields [dict create \
+        @RUN@ $stamp \
+        @OUT_DC@ [format %.2f [figure [bench_figures $run centre tt] out_dc_v centre]] \
+        @RANGE_NETLIST@ [netlist_of $values f0_low] \
+        @Q_NETLIST@ [netlist_of $values q_high] \
+        @COUNT_NETLIST@ [netlist_of $values count] \
+        @RESULTS@ [results_table [read_limits $limits] $values] \
+        @F0_TABLE@ [f0_table $run] \
+        @Q_TABLE@ [q_table $run] \
+        @COUNT_TABLE@ [count_table $run]]
+    foreach key [regexp -all -inline {@[A-Z0-9_]+@} $text] {
+        if {![dict exists $fields $key]} {fail "unknown field $key in $template"}
+    }
+    set text [string map $fields $text]
+
+    ac_plot $run $work [file join $plots datasheet_ac.png] [netlist_of $values q_high]
+    nf_plot $run $work [file join $plots datasheet_nf.png] [netlist_of $values nf]
+
+    set out [open $output w]
+    puts -nonewline $out $text
+    close $out
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "datasheet.tcl"} {
+    datasheet::main $argv
+}

@@ -8,9 +8,11 @@ gyrator's inner node, so that Q can be tuned while f0 stays put. Binary current 
 f0 and Q from code pins. In test mode a boost current makes the tank oscillate and on-chip
 logic counts the divided frequency for a production tester.
 
-This is the first cut: every block is drawn as transistors and simulated as a schematic.
-No block is laid out yet, and the Verilog-A model, the logic's own bench and its flow are
-not built. What is open stands in `signoff/pending`.
+Every analog block is drawn as transistors and simulated as a schematic; no block is laid
+out yet. A Verilog-A model built from block runs at each corner stands beside the
+transistors, the test-mode logic has its own self-checking bench, reset test and routed
+flow, and `doc/datasheet.md` holds the code tables and the test procedure. What is open
+stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -70,12 +72,17 @@ divider's sensitivity at the slow corners. A whole `signoff run` takes about 36 
 ## Set-up and use
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45
-with d_cosim, xschem, Icarus Verilog, tclsh, GNU make, and the sign-off command `signoff`.
+with d_cosim, xschem, Icarus Verilog, OpenVAF, Yosys and OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), tclsh, GNU make,
+gnuplot (Debian's `gnuplot-nox`, for the datasheet's plots) and the sign-off command
+`signoff`.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists and the logic, then runs the main job: the whole filter at typical on the codes its sweep picks, printing f0, Q, gain, rejection, NF and the whole-circuit tone gain with the run that made them; it exits non-zero while a row it prints is missed |
-| `make test` | builds everything, runs the tcltest cases of the measurement library and `signoff run` on each configuration in `signoff/`, prints `signoff/pending`, and ends with `N passed, N failed` |
+| `make test` | builds everything, runs the tcltest cases and `signoff run` on each configuration in `signoff/`, writes a datasheet from that run into `build/datasheet`, prints `signoff/pending`, and ends with `N passed, N failed` |
+| `make datasheet` | renews `doc/datasheet.md` and its plots from the last `make test` run |
+| `make flow` | runs the stock OpenROAD flow on test_counter in `build/flow` and prints its slack and route violations |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -98,6 +105,13 @@ with `signoff sim signoff/narrow_gyre.toml BENCH --corner tt`.
 | testmode | osc_start, count | whole circuit with the logic in d_cosim, test raised, seeded source noise |
 | whole | whole_typical, whole | whole circuit with the logic, 2.44 GHz tone to the mixer gates |
 | power | power | whole circuit at the top codes in filter mode |
+| model | model_f0, p1db | block runs of filter_core at the centre codes, then the Verilog-A model's AC, noise and 2.44 GHz power sweep; at tt a filter_core tone at -50 and -30 dBm against the model |
+| logic | logic_bench, logic_reset | test_counter in Icarus: counter bench at 2.2, 2.44 and 2.7 GHz with 50 fixed-seed phases each and interrupted windows, and the power-up reset test |
+| flow | setup_slack, hold_slack, route_violations | stock OpenROAD flow of test_counter on sg13g2_stdcell, timed at the slow and fast Liberty corners with a 5% derate |
+
+Two planted faults are run by `signoff run` on copies of the tree: the window of
+test_counter one tclk cycle too long (caught by logic_bench), and the Q cell's G2 tail
+drawn ten times too wide (caught by q_low, and it moves the model's G2, Q and gain).
 
 ## Layout of the repository
 
@@ -106,8 +120,10 @@ with `signoff sim signoff/narrow_gyre.toml BENCH --corner tt`.
 | `xschem/` | leaf cells, one schematic each |
 | `spice/` | hand-written top level (`narrow_gyre.spice`) and the logic's d_cosim wrapper |
 | `rtl/` | `test_counter.sv` and its build rule |
+| `model/` | Verilog-A model and its build rule |
+| `flow/` | the OpenROAD flow script, its configuration and constraints |
 | `benches/` | sign-off benches; `benches/blocks/` holds block benches used while designing |
-| `scripts/` | measurement library, bench and sweep helpers, test driver |
+| `scripts/` | measurement library, bench, sweep and model helpers, datasheet generator, test driver |
 | `signoff/` | configuration, the copy of the locked limits, and the open items |
-| `tests/` | tcltest cases; inputs in `tests/cases/` |
-| `doc/` | design review, block notes, and a note on each design failure in `doc/notes/` |
+| `tests/` | tcltest cases; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet and its template, design review, block notes (logic, model, measurement library), and a note on each design failure in `doc/notes/` |
