@@ -146,9 +146,20 @@ proc datasheet::fmt {value {digits 3}} {
 
 # TABLES
 
+# What a row's figure comes from. signoff labels every row by the netlist of the cells, so
+# the model's, the logic's and the flow's figures are named here by their bench.
+proc datasheet::source {row netlists} {
+    switch -glob -- [dict get $row figure] {
+        model.* {return "model, from block runs of the [join $netlists { and }] netlist"}
+        logic.* {return "RTL simulation in Icarus"}
+        flow.*  {return "routed layout, slow and fast Liberty"}
+        default {return [join $netlists ", "]}
+    }
+}
+
 proc datasheet::results_table {limits values} {
     variable corners
-    set lines [list "| Row | Limit | [join $corners { | }] | Samples | Netlist | Status |" \
+    set lines [list "| Row | Limit | [join $corners { | }] | Samples | Source | Status |" \
                     "|---|---|[string repeat ---| [llength $corners]]---|---|---|"]
     foreach row $limits {
         set name [dict get $row name]
@@ -190,7 +201,11 @@ proc datasheet::results_table {limits values} {
         } else {
             lappend columns ""
         }
-        lappend columns [join $netlists ", "] $status
+        if {[llength $netlists] == 0} {
+            lappend columns "" $status
+        } else {
+            lappend columns [source $row $netlists] $status
+        }
         lappend lines "| [join $columns { | }] |"
     }
     return [join $lines \n]
@@ -263,6 +278,33 @@ proc datasheet::count_table {run} {
         lappend cells [format %.1f [figure $figures expected_count $path]]
         lappend cells [format %.0f [figure $figures count $path]]
         lappend cells [format %.2f [figure $figures count_error_ratio $path]]
+        lappend lines "| [join $cells { | }] |"
+    }
+    return [join $lines \n]
+}
+
+# The bench prints the transistors' figures under schematic_*, whatever netlist they ran on,
+# so the labels take the netlist from signoff's values.
+proc datasheet::model_table {run netlist} {
+    variable corners
+    set names [string map [list @ $netlist] {
+        schematic_f0_ghz "f0, @ (GHz)" model_f0_ghz "f0, model (GHz)"
+        f0_error_pct "f0 error (%)" schematic_q "Q, @" model_q "Q, model"
+        schematic_gain_db "Gain, @ (dB)" model_gain_db "Gain, model (dB)"
+        schematic_nf_db "NF, @ (dB)" model_nf_db "NF, model (dB)"
+        p1db_dbm "Input 1 dB compression, model (dBm)"
+    }]
+    set lines [list "| Figure | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"]
+    set columns {}
+    foreach corner $corners {
+        dict set columns $corner [bench_figures $run model $corner]
+    }
+    foreach {name label} $names {
+        set cells [list $label]
+        foreach corner $corners {
+            set path [file join $run spec model $corner command.log]
+            lappend cells [fmt [figure [dict get $columns $corner] $name $path] 4]
+        }
         lappend lines "| [join $cells { | }] |"
     }
     return [join $lines \n]
@@ -361,7 +403,8 @@ proc datasheet::main {argv} {
         @RESULTS@ [results_table [read_limits $limits] $values] \
         @F0_TABLE@ [f0_table $run] \
         @Q_TABLE@ [q_table $run] \
-        @COUNT_TABLE@ [count_table $run]]
+        @COUNT_TABLE@ [count_table $run] \
+        @MODEL_TABLE@ [model_table $run [netlist_of $values model_f0]]]
     foreach key [regexp -all -inline {@[A-Z0-9_]+@} $text] {
         if {![dict exists $fields $key]} {fail "unknown field $key in $template"}
     }

@@ -102,6 +102,11 @@ test results-not-run {a stretch row without values reads not run and says it gat
         "row,where,value,unit,netlist\nnf,tt,16,dB,schematic\n"
 } -result {| p1db | at least -20 |  |  |  |  |  |  | not run (stretch, gates nothing) |}
 
+test results-source-model {a model row names the model and the netlist it was built from} -body {
+    one_row {name model_f0 figure model.f0_error_pct max 2 unit %} \
+        "row,where,value,unit,netlist\nmodel_f0,tt,0.5,%,extracted\nmodel_f0,ss_hot,2.5,%,extracted\n"
+} -result {| model_f0 | at most 2 % | 0.500 | 2.50 |  |  |  | model, from block runs of the extracted netlist | missed |}
+
 # CODE TABLES
 
 test f0-table-complete {64 codes at each corner give 66 lines} -body {

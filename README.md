@@ -36,38 +36,51 @@ stands in `signoff/pending`.
 
 ## Results
 
-All figures below are from the schematic (no block is extracted yet), in the
-`signoff run signoff/narrow_gyre.toml` that `make test` made on the circuit of commit
-6f416b7. "Worst" is the worst of the four corners; decay_mismatch is ten fixed-seed
-mismatch samples at tt.
+The figures below come from the `signoff run signoff/narrow_gyre.toml` that `.ci/run`
+(`make test`) made in a clean clone of commit 5550fc0, in about 31 minutes on 8 cores.
+That run ended SIGNOFF FAIL only because the planted G2 fault went uncaught at ff_cold,
+which now stands as a listed miss; the circuit and the benches behind the figures have not
+changed since. Every analog figure is from the
+schematic, because no block is extracted yet. Model figures come from the Verilog-A model
+built at each corner from block runs of that schematic. Logic figures come from RTL
+simulation in Icarus and from the routed layout of the flow. "Worst" is the worst of the
+four corners, and decay_mismatch is ten fixed-seed mismatch samples at tt. The datasheet
+has every corner.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| f0 range (codes 0 to 63, Q near 8) | covers 2.2 to 2.7 GHz | 1.47 to 3.39 GHz | 2.76 GHz top at ss_hot, 1.79 GHz bottom at ff_cold | met |
-| largest f0 step | (design target: under 3%) | 4.2% | 5.6% at ss_cold | printed; the centre code lies within 0.44% of 2.44 GHz at every corner |
-| q_low at 2.44 GHz | at most 4 | 2.8 | 3.3 at ss_cold | met |
-| q_high at 2.44 GHz, stable codes | at least 12 | 16.0 | 9.6 at ss_hot | missed at ss_hot, pending |
-| f0 shift, Q 4 to 12 | at most 3% | 1.08% | 1.14% at ff_cold | met |
-| noise figure at Q 8 | at most 18 dB | 21.3 dB | 22.9 dB at ss_hot | missed, pending |
-| noise figure at tt (stretch) | at most 14 dB | 21.3 dB | | missed, printed |
-| gain at the centre | at least 0 dB | 8.7 dB | 7.7 dB at ss_hot | met |
-| rejection at 1.8 GHz | at least 10 dB | 13.9 dB | 13.8 dB at ff_cold | met |
-| decay, top Q code | ratio at most 0.5 | 0.0005 | 0.94 at ff_cold, f0 code 63 | missed at ff_cold, pending |
-| decay under mismatch | ratio at most 0.5 | 0.0007 worst sample | | met |
-| start-up after the supply ramp | at most 1000 ns | 163 ns | 215 ns at ss_hot | met |
-| test-mode start | at most 100 ns | 6.1 ns | 14.0 ns at ss_hot | met |
-| test-mode count | within 2% plus one count | 22 against 30.6 (ratio 5.4) | ratio 5.9 at ss_cold | missed, pending |
-| whole circuit, 2.44 GHz tone, tt | at least 0 dB | 8.7 dB | | met |
-| whole circuit, every corner | at least 0 dB | 8.7 dB | 7.6 dB at ss_hot | met |
-| filter-mode power, top codes | at most 9 mW | 8.59 mW | | met |
-| G1 / gX at full scale (f0 codes 0 and 63) | (design target: at most 0.98) | 0.90, 0.95 | 1.00 at ff_cold, code 63 | see pending |
-| model f0, p1db, logic bench, reset test, flow | | | | not built, pending |
+| Row | Limit | Source | tt | Worst corner | Status |
+|---|---|---|---|---|---|
+| f0 range (codes 0 to 63, Q near 8) | covers 2.2 to 2.7 GHz | schematic | 1.47 to 3.39 GHz | 2.76 GHz top at ss_hot, 1.79 GHz bottom at ff_cold | met |
+| largest f0 step | (design target: under 3%) | schematic | 4.2% | 5.6% at ss_cold | printed; the centre code lies within 0.44% of 2.44 GHz at every corner |
+| q_low at 2.44 GHz | at most 4 | schematic | 2.8 | 3.3 at ss_cold | met |
+| q_high at 2.44 GHz, stable codes | at least 12 | schematic | 16.0 | 9.6 at ss_hot | missed at ss_hot, pending |
+| f0 shift, Q 4 to 12 | at most 3% | schematic | 1.08% | 1.14% at ff_cold | met |
+| noise figure at Q 8 | at most 18 dB | schematic | 21.3 dB | 22.9 dB at ss_hot | missed, pending |
+| noise figure at tt (stretch) | at most 14 dB | schematic | 21.3 dB | | missed, printed |
+| gain at the centre | at least 0 dB | schematic | 8.7 dB | 7.7 dB at ss_hot | met |
+| rejection at 1.8 GHz | at least 10 dB | schematic | 13.9 dB | 13.8 dB at ff_cold | met |
+| decay, top Q code | ratio at most 0.5 | schematic | 0.0005 | 0.94 at ff_cold, f0 code 63 | missed at ff_cold, pending |
+| decay under mismatch | ratio at most 0.5 | schematic | 0.0007 worst sample | | met |
+| start-up after the supply ramp | at most 1000 ns | schematic | 163 ns | 215 ns at ss_hot | met |
+| test-mode start | at most 100 ns | schematic | 6.1 ns | 14.0 ns at ss_hot | met |
+| test-mode count | within 2% plus one count | schematic | 22 against 30.6 (ratio 5.4) | ratio 5.9 at ss_cold | missed, pending |
+| whole circuit, 2.44 GHz tone, tt | at least 0 dB | schematic | 8.7 dB | | met |
+| whole circuit, every corner | at least 0 dB | schematic | 8.7 dB | 7.6 dB at ss_hot | met |
+| filter-mode power, top codes | at most 9 mW | schematic | 8.59 mW | | met |
+| G1 / gX at full scale (f0 codes 0 and 63) | (design target: at most 0.98) | schematic | 0.90, 0.95 | 1.00 at ff_cold, code 63 | see pending |
+| model f0 against the transistors | at most 2% | model against schematic | 0.018% | 0.033% at ss_hot | met |
+| input 1 dB compression (stretch) | at least -20 dBm | model | -30.8 dBm | -34.3 dBm at ff_cold | missed, printed |
+| counter bench | no count more than one away | RTL, Icarus | 0 failures in 161 cases | | met |
+| reset test | no unknown output after reset | RTL, Icarus | 0 unknown bits | | met |
+| setup slack, slow and fast, 5% derate | at least 0 ns | routed layout, OpenRCX | | 3.63 ns at slow | met |
+| hold slack, slow and fast, 5% derate | at least 0 ns | routed layout, OpenRCX | | 0.12 ns at fast | met |
+| route violations | none | routed layout | 0 | | met |
 
 The test-mode tank runs 15 to 31% below its filter-mode f0 (1.78 GHz at tt), so the
 count misses. The causes and the fixes being drawn are in `doc/notes/`, one note for each
 failure: the Q spread over temperature, the noise figure, the test-mode frequency, and the
-divider's sensitivity at the slow corners. A whole `signoff run` takes about 36 minutes on
-8 cores, most of it in the four testmode transients.
+divider's sensitivity at the slow corners. The model's compression at tt agrees with a
+transistor transient within 0.2 dB at -30 dBm, but its f0 pull is about twice the
+schematic's (`doc/model.md`).
 
 ## Set-up and use
 
@@ -109,9 +122,12 @@ with `signoff sim signoff/narrow_gyre.toml BENCH --corner tt`.
 | logic | logic_bench, logic_reset | test_counter in Icarus: counter bench at 2.2, 2.44 and 2.7 GHz with 50 fixed-seed phases each and interrupted windows, and the power-up reset test |
 | flow | setup_slack, hold_slack, route_violations | stock OpenROAD flow of test_counter on sg13g2_stdcell, timed at the slow and fast Liberty corners with a 5% derate |
 
-Two planted faults are run by `signoff run` on copies of the tree: the window of
-test_counter one tclk cycle too long (caught by logic_bench), and the Q cell's G2 tail
-drawn ten times too wide (caught by q_low, and it moves the model's G2, Q and gain).
+Three planted faults are run by `signoff run` on copies of the tree. The window of
+test_counter one tclk cycle too long is caught by logic_bench. The input stage's output
+coupling capacitors drawn a hundred times too small are caught by the gain row, and they
+move the model's input transconductance, gain and P1dB. The Q cell's G2 tail drawn ten
+times too wide fails q_low at three corners, but at ff_cold the qtune sweep stops with an
+error, so it stands as a listed miss in `signoff/pending`.
 
 ## Layout of the repository
 

@@ -78,21 +78,26 @@ At tt the bench also drives filter_core with a 2.44 GHz tone at -50 and -30 dBm 
 
 Both compress through the same mechanism. G1 gives way first (2.2% at the -30 dBm swing at tt), the net loss at X grows, and Q falls, while the gyrator's compression pulls f0 down. A falling phase at the tone means f0 has moved below it. The amount of compression agrees within 0.2 dB, but the model's f0 pull is twice the schematic's, and the bench prints that disagreement. The model has not been adjusted to close it. The likely cause is the gyrator limit, since a tanh limited at Ib compresses faster than the square-law devices, whose fundamental stays nearly linear while their bias point falls. A fit of the resonator's own compression needs a drive that leaves its bias free at low frequency, which the bench does not have yet.
 
-## Planted fault
+## Planted faults
 
-`tests/faults/circuit_g2_tail_width.patch` draws the G2 tail device of the Q cell at 160 um instead of 16 um, a slipped zero. It is caught by the q_low row of the qtune bench. It was applied with `patch -p1` to a copy of the tree in /tmp, the netlists were rebuilt with `make netlist`, and the qtune and model benches were run there with `signoff sim`. The clean figures come from another copy of the same tree.
+Two circuit faults are planted by `signoff run` in copies of the tree. Each is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug.
+
+`circuit_output_coupling.patch` draws the output coupling capacitors of the input stage 1.6 um square instead of 16 um, a slipped decimal point, so they hold about a hundredth of their 380 fF. It is caught by the gain row of the centre bench. It was applied by hand to a copy of the tree in /tmp, the netlists were rebuilt, and the centre and model benches were run there with `signoff sim`.
 
 | Figure | Clean | With the fault |
 |---|---|---|
-| q_low at tt (at most 4), schematic | 2.78 | 15.27 |
-| q_low at ss_cold (at most 4), schematic | 3.33 | 218.2 |
-| model g2 at tt | 0.178 mS | 1.25 mS |
-| model Q at tt | 7.83 | 14.08 |
-| model gain at tt | 8.72 dB | 14.10 dB |
-| model P1dB at tt | -30.8 dBm | -40.0 dBm |
-| f0 error at tt | 0.018% | 0.009% |
+| gain at tt (at least 0 dB), schematic | 8.72 dB | -17.39 dB |
+| gain at ss_hot, schematic | 7.66 dB | -18.01 dB |
+| gain at ss_cold, schematic | 9.44 dB | -16.23 dB |
+| gain at ff_cold, schematic | 9.58 dB | -17.26 dB |
+| model gmi at tt | 4.10 mS | 0.17 mS |
+| model gain at tt | 8.72 dB | -17.38 dB |
+| model P1dB at tt | -30.8 dBm | -14.7 dBm |
+| f0 error at tt | 0.018% | 0.078% |
 
-G2 then overcompensates the loss at Y, so the loaded Q stays far above 4 even at Q code 0, and most Q codes grow. The sweep therefore picks Q code 0 at tt, and the model built there follows the fault while its f0 still agrees with the transistors.
+The model's gain follows the transistors' to 0.01 dB with the fault in, because gmi is read from the same block run. Its P1dB rises, because the input stage now delivers far less current into X for the same source power.
+
+`circuit_g2_tail_width.patch` draws the G2 tail device of the Q cell at 160 um instead of 16 um, a slipped zero, so G2 overcompensates the loss at Y. It is aimed at the q_low row of the qtune bench. In the sign-off run on commit 5550fc0 it read q_low 15.3 at tt, 5.2 at ss_hot and 218 at ss_cold (schematic), against at most 4, but at ff_cold even Q code 0 grows on the f0 code that the sweep probes, so qtune stops with an error. signoff counts a run without a value as no catch, so this fault is listed as a miss in `signoff/pending`. In an earlier hand run at tt the model's G2 moved from 0.178 to 1.25 mS, its Q from 7.83 to 14.08 and its gain from 8.72 to 14.10 dB.
 
 ## Not run
 
@@ -100,5 +105,5 @@ G2 then overcompensates the loss at Y, so the loaded Q stays far above 4 even at
 - No mismatch sample and no crossing of the ranges was run for the model.
 - The transistor transients at -50 and -30 dBm run at tt only, and no transistor power sweep was run, so the P1dB is the model's alone.
 - The f0 pull is compared through the phase at one tone, not through a swept large-signal f0.
-- The planted fault was run at tt and ss_cold only, not at ss_hot and ff_cold.
+- The model bench was run with the planted faults at tt only.
 - The model has no common mode, no buffer compression and no bias shift, and the absolute phase of its gain differs from the schematic's because gmi and abuf are taken as real.
