@@ -33,17 +33,10 @@ dict for {group devices} $groups {
 # One .noise run at the centre codes; extra lines go ahead of the analysis.
 proc noise_run {name sweep vectors {extra {}}} {
     global fcode qcode
-    set body [join [list \
-        [bench::core_lines $fcode $qcode] \
-        [bench::source_lines "ac 1"] \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        {*}$extra \
+    set body [bench::small_signal_body $fcode $qcode [list {*}$extra \
         "noise v(outp,outn) vsrc $sweep 1" \
         "setplot noise1" \
-        "wrdata $name.dat $vectors" \
-        ".endc"] \n]
+        "wrdata $name.dat $vectors"]]
     return [bench::ngspice [bench::deck $name $body] $name.dat]
 }
 

@@ -378,7 +378,7 @@ if {$bench::corner eq "tt"} {
 
 # FIGURES
 bench::note "model from block runs on the schematic, corner $bench::corner, f0 code $fcode, Q code $qcode, $bench::runs ngspice runs"
-bench::note "model parameters are half-circuit values fitted at the schematic f0 of [format %.4f [expr {$f0 / 1e9}]] GHz"
+bench::note "model parameters are half-circuit values taken from block runs at the schematic f0 of [format %.4f [expr {$f0 / 1e9}]] GHz"
 bench::note "model tanh limits from schematic block runs at the linear model's swings for a $fit_dbm dBm source, large over small signal: [join [lmap {key ratio} $fits {format "%s %.3f" $key $ratio}] {, }]"
 foreach key {il1 il2 imi} {
     if {[dict get $p $key] == $unlimited} {bench::note "model: $key shows no compression at its fit swing, so it is left linear"}

@@ -168,6 +168,20 @@ proc bench::count_value {table} {
     return $count
 }
 
+# SMALL-SIGNAL DECKS
+# The core at the given codes, driven by the source with an AC amplitude of 1, and the
+# control lines given.
+proc bench::small_signal_body {fcode qcode lines} {
+    return [join [list \
+        [bench::core_lines $fcode $qcode] \
+        [bench::source_lines "ac 1"] \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        {*}$lines \
+        ".endc"] \n]
+}
+
 # AC RESPONSE
 # Returns frequency, real and imaginary parts of the source-to-mixer-gate gain.
 proc bench::ac {fcode qcode} {
@@ -175,17 +189,11 @@ proc bench::ac {fcode qcode} {
     set key $fcode,$qcode
     if {[dict exists $acmemo $key]} {return [dict get $acmemo $key]}
     set name ac_f${fcode}_q$qcode
-    set body [join [list \
-        [bench::core_lines $fcode $qcode] \
-        [bench::source_lines "ac 1"] \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
+    set body [bench::small_signal_body $fcode $qcode [list \
         "ac dec 2000 0.8e9 6e9" \
         "let hr = real(v(outp)-v(outn))" \
         "let hi = imag(v(outp)-v(outn))" \
-        "wrdata $name.dat hr hi" \
-        ".endc"] \n]
+        "wrdata $name.dat hr hi"]]
     bench::ngspice [bench::deck $name $body] $name.dat
     variable dir
     set table [measure::read_table [file join $dir $name.dat]]

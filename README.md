@@ -37,10 +37,9 @@ stands in `signoff/pending`.
 ## Results
 
 The figures below come from the `signoff run signoff/narrow_gyre.toml` that `.ci/run`
-(`make test`) made in a clean clone of commit 5550fc0, in about 31 minutes on 8 cores.
-That run ended SIGNOFF FAIL only because the planted G2 fault went uncaught at ff_cold,
-which now stands as a listed miss; the circuit and the benches behind the figures have not
-changed since. Every analog figure is from the
+(`make test`) made in a clean clone of commit eeed488, which took about 33 minutes on 8
+cores and ended SIGNOFF OPEN. The circuit has not changed since, and the earlier run on
+5550fc0 gave the same figures. Every analog figure is from the
 schematic, because no block is extracted yet. Model figures come from the Verilog-A model
 built at each corner from block runs of that schematic. Logic figures come from RTL
 simulation in Icarus and from the routed layout of the flow. "Worst" is the worst of the

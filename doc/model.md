@@ -28,7 +28,7 @@ Every tanh is odd, so the model has no rectification and no bias shift. Its gyra
 
 ## Parameters
 
-The bench writes every parameter into the `.model` card. All of them come from one copy of filter_core at the corner and the centre codes, with the real bias block, the wire loads and the mixer load. The bench reads filter_core from `spice/narrow_gyre.spice` and writes it out flat with a 0 V source in series with each block's connection to X and Y, so each block's current is read where it sits. A node is driven or held through 10 nF, which leaves its bias to the circuit. The Y matrix is solved from the node voltages as they are, so the small swing left on a held node does not matter. Nothing is read from a device operating point, so the runs stay valid once the resonator and the Q cell are extracted.
+The bench writes every parameter into the `.model` card. All of them come from one copy of filter_core at the corner and the centre codes, with the real bias block, the wire loads and the mixer load. The bench reads filter_core from `spice/narrow_gyre.spice` and writes it out flat with a 0 V source in series with each block's connection to X and Y, so each block's current is read where it sits. A node is driven or held through 10 nF, which leaves its bias to the circuit. The Y matrix is solved from the node voltages as they are, so the small swing left on a held node does not matter. Nothing is read from a device operating point or by device name, because extraction renames the devices of the resonator and the Q cell. The bench has not been run on an extracted netlist yet.
 
 | Parameter | Meaning | Block run |
 |---|---|---|
