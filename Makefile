@@ -13,6 +13,7 @@ export PDK := ihp-sg13g2
 
 include rtl/build.mk
 include model/build.mk
+include layout/build.mk
 
 .PHONY: all run netlist build check test flow datasheet clean
 
@@ -29,7 +30,7 @@ run: build
 	if [ $$status -ne 0 ]; then echo "run: a row above is missed or a run failed (open items: signoff/pending)"; fi; \
 	exit $$status
 
-build: netlist rtl model
+build: netlist rtl model layout
 
 # LEAF NETLISTS
 # xschem wants a writable $HOME/.xschem, and a memory undo buffer when several start at once.

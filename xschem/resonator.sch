@@ -20,14 +20,14 @@ C {lab_pin.sym} 20 30 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l103 lab=vss}
 T {CS device, width keeps Vdsat near 0.2 V at the
 top f0 code so Y clears both Vdsats} -60 42 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M2p l=0.2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M2p l=0.2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l104 lab=yp}
 C {lab_pin.sym} 400 0 0 0 {name=l105 lab=vb}
 C {lab_pin.sym} 440 30 0 1 {name=l106 lab=xp}
 C {lab_pin.sym} 440 0 0 1 {name=l107 lab=vss}
 T {CG device, gm2 + gmb2 is the main loss at X,
 width sets w0 with CX and CY} 360 42 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=Mpp l=0.3u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=Mpp l=0.3u w=60u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 30 0 1 {name=l108 lab=yp}
 C {lab_pin.sym} 820 0 0 0 {name=l109 lab=vpb}
 C {lab_pin.sym} 860 -30 0 1 {name=l110 lab=vdd}
@@ -41,42 +41,32 @@ C {lab_pin.sym} -20 170 0 0 {name=l113 lab=yn}
 C {lab_pin.sym} 20 200 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 20 170 0 1 {name=l115 lab=vss}
 T {matched to xm1p} -60 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=M2n l=0.2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=M2n l=0.2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 140 0 1 {name=l116 lab=yn}
 C {lab_pin.sym} 400 170 0 0 {name=l117 lab=vb}
 C {lab_pin.sym} 440 200 0 1 {name=l118 lab=xn}
 C {lab_pin.sym} 440 170 0 1 {name=l119 lab=vss}
 T {matched to xm2p} 360 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 170 0 0 {name=Mpn l=0.3u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 170 0 0 {name=Mpn l=0.3u w=60u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 200 0 1 {name=l120 lab=yn}
 C {lab_pin.sym} 820 170 0 0 {name=l121 lab=vpb}
 C {lab_pin.sym} 860 140 0 1 {name=l122 lab=vdd}
 C {lab_pin.sym} 860 170 0 1 {name=l123 lab=vdd}
 T {matched to xmpp} 780 212 0 0 0.15 0.15 {}
 T {NODE CAPACITANCE} -20 265 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 340 0 0 {name=Cx model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 340 0 0 {name=Cxa model=cap_cmim w=2.83e-6 l=2.83e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 310 0 0 {name=l124 lab=xp}
 C {lab_pin.sym} 0 370 0 0 {name=l125 lab=xn}
 T {small trim of CX, most of CX is the Q cell and
-coupling capacitors} -60 382 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 340 0 0 {name=Cy model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+coupling capacitors; two halves with their plates
+swapped load both sides alike} -60 382 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 210 340 0 0 {name=Cxb model=cap_cmim w=2.83e-6 l=2.83e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 210 310 0 0 {name=l136 lab=xn}
+C {lab_pin.sym} 210 370 0 0 {name=l137 lab=xp}
+C {sg13g2_pr/cap_cmim.sym} 420 340 0 0 {name=Cya model=cap_cmim w=3.54e-6 l=3.54e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 310 0 0 {name=l126 lab=yp}
 C {lab_pin.sym} 420 370 0 0 {name=l127 lab=yn}
+C {sg13g2_pr/cap_cmim.sym} 630 340 0 0 {name=Cyb model=cap_cmim w=3.54e-6 l=3.54e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 630 310 0 0 {name=l138 lab=yn}
+C {lab_pin.sym} 630 370 0 0 {name=l139 lab=yp}
 T {CY trim, holds r = gm1 CX / (gm2 CY) near 3} 360 382 0 0 0.15 0.15 {}
-T {WIRE LOADS} -20 435 0 0 0.3 0.3 {}
-C {capa.sym} 0 510 0 0 {name=Cwxp m=1 value=3f}
-C {lab_pin.sym} 0 480 0 0 {name=l128 lab=xp}
-C {lab_pin.sym} 0 540 0 0 {name=l129 lab=vss}
-T {estimated wire load} -60 552 0 0 0.15 0.15 {}
-C {capa.sym} 420 510 0 0 {name=Cwxn m=1 value=3f}
-C {lab_pin.sym} 420 480 0 0 {name=l130 lab=xn}
-C {lab_pin.sym} 420 540 0 0 {name=l131 lab=vss}
-T {estimated wire load} 360 552 0 0 0.15 0.15 {}
-C {capa.sym} 840 510 0 0 {name=Cwyp m=1 value=2f}
-C {lab_pin.sym} 840 480 0 0 {name=l132 lab=yp}
-C {lab_pin.sym} 840 540 0 0 {name=l133 lab=vss}
-T {estimated wire load} 780 552 0 0 0.15 0.15 {}
-C {capa.sym} 1260 510 0 0 {name=Cwyn m=1 value=2f}
-C {lab_pin.sym} 1260 480 0 0 {name=l134 lab=yn}
-C {lab_pin.sym} 1260 540 0 0 {name=l135 lab=vss}
-T {estimated wire load} 1200 552 0 0 0.15 0.15 {}

@@ -1,0 +1,261 @@
+# Drawing procedures shared by the cell scripts. Every coordinate is in um on the
+# 5 nm grid. A row is a line of two-finger islands (source, drain, source) of one
+# device type, each island belonging to device A, device B or a dummy. Source and
+# drain stripes reach horizontal buses on metal2 or metal3 over the diffusion, gates
+# reach a metal2 bus above or below the row, and every bus ends on a vertical metal4
+# trunk at the right of the cell.
+
+namespace eval draw {
+    variable trunk_x {}
+    variable pins {}
+    variable serial 0
+}
+
+proc draw::snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# VIAS
+# A stack from metal1 or metal2 up to metal4, centred on (x, y), with a 0.4 um
+# landing pad on each metal between.
+proc draw::via_stack {x y from to} {
+    set layers {metal1 metal2 metal3 metal4 metal5}
+    set cuts {via1 via2 via3 via4}
+    for {set i [expr {$from - 1}]} {$i < $to - 1} {incr i} {
+        rect [lindex $layers $i] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect [lindex $layers [expr {$i + 1}]] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect [lindex $cuts $i] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# TRUNKS
+# One vertical metal4 line for each net, 0.4 um wide at a 0.8 um pitch.
+proc draw::trunks {x0 nets y1 y2} {
+    variable trunk_x
+    set trunk_x {}
+    set x $x0
+    foreach net $nets {
+        rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        dict set trunk_x $net $x
+        pin $net metal4 [expr {$x - 0.2}] [expr {$y2 - 0.6}] [expr {$x + 0.2}] $y2
+        set x [expr {$x + 0.8}]
+    }
+    return $x
+}
+
+proc draw::pin {net layer x1 y1 x2 y2} {
+    variable pins
+    lappend pins [list $net $layer $x1 $y1 $x2 $y2]
+}
+
+proc draw::label_pins {} {
+    variable pins
+    foreach p $pins {
+        lassign $p net layer x1 y1 x2 y2
+        box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+        label $net c $layer
+        port make
+    }
+}
+
+# A bus on metal2 or metal3 from x1 to the net's trunk, 0.3 um high, centred on y.
+proc draw::bus {net layer x1 y} {
+    variable trunk_x
+    set xt [dict get $trunk_x $net]
+    rect $layer $x1 [expr {$y - 0.15}] [expr {$xt + 0.15}] [expr {$y + 0.15}]
+    via_stack $xt $y [expr {$layer eq "metal2" ? 2 : 3}] 4
+}
+
+# ROW OF TWO-FINGER ISLANDS
+# kind is n or p. pattern is a string of A, B and D (dummy). nets is a dict with
+# keys A and B, each a dict of gate, drain, source and gate side (top or bottom).
+# dummy is the net of the dummies. buses maps each source or drain net to a
+# layer and a height above the diffusion's lower edge. Returns the row's extent.
+proc draw::row {kind x0 y0 w l pattern nets dummy buses} {
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set contact [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    set end 0.34
+    set mid 0.38
+    set island [expr {2 * $end + 2 * $l + $mid}]
+    set gap 0.42
+    set x $x0
+    set first_stripe {}
+    set last_stripe {}
+    set gate_ends [dict create]
+    set top_pad [expr {$y0 + $w + 0.31}]
+    set bottom_pad [expr {$y0 - 0.31}]
+
+    foreach unit [split $pattern ""] {
+        rect $diff $x $y0 [expr {$x + $island}] [expr {$y0 + $w}]
+        set stripes [list [expr {$x + 0.15}] [expr {$x + $end + $l + $mid / 2}] [expr {$x + $island - 0.15}]]
+        set gates [list [expr {$x + $end}] [expr {$x + $end + $l + $mid}]]
+        if {$unit eq "D"} {
+            set roles [list $dummy $dummy $dummy]
+            set gate_net $dummy
+            set side top
+        } else {
+            set device [dict get $nets $unit]
+            set roles [list [dict get $device source] [dict get $device drain] [dict get $device source]]
+            set gate_net [dict get $device gate]
+            set side [dict get $device side]
+        }
+
+        # contacts and their metal1 stripes
+        foreach sx $stripes net $roles {
+            rect $contact [expr {$sx - 0.08}] [expr {$y0 + 0.07}] [expr {$sx + 0.08}] [expr {$y0 + $w - 0.07}]
+            rect metal1 [expr {$sx - 0.13}] [expr {$y0 + 0.07}] [expr {$sx + 0.13}] [expr {$y0 + $w - 0.07}]
+            if {$unit ne "D"} {
+                lassign [dict get $buses $net] layer height
+                set y [expr {$y0 + $height}]
+                if {$layer eq "metal2"} {
+                    rect via1 [expr {$sx - 0.1}] [expr {$y - 0.1}] [expr {$sx + 0.1}] [expr {$y + 0.1}]
+                } else {
+                    rect via1 [expr {$sx - 0.1}] [expr {$y - 0.1}] [expr {$sx + 0.1}] [expr {$y + 0.1}]
+                    rect metal2 [expr {$sx - 0.15}] [expr {$y - 0.25}] [expr {$sx + 0.15}] [expr {$y + 0.25}]
+                    rect via2 [expr {$sx - 0.1}] [expr {$y - 0.1}] [expr {$sx + 0.1}] [expr {$y + 0.1}]
+                }
+                dict lappend gate_ends bus:$net $sx
+            }
+        }
+
+        # gates and their contacts
+        foreach gx $gates {
+            set gc [expr {$gx + $l / 2}]
+            if {$side eq "top"} {
+                rect poly $gx [expr {$y0 - 0.18}] [expr {$gx + $l}] [expr {$y0 + $w + 0.16}]
+                set pad $top_pad
+            } else {
+                rect poly $gx [expr {$y0 - 0.16}] [expr {$gx + $l}] [expr {$y0 + $w + 0.18}]
+                set pad $bottom_pad
+            }
+            rect poly [expr {$gc - 0.15}] [expr {$pad - 0.15}] [expr {$gc + 0.15}] [expr {$pad + 0.15}]
+            rect polycont [expr {$gc - 0.08}] [expr {$pad - 0.08}] [expr {$gc + 0.08}] [expr {$pad + 0.08}]
+            rect metal1 [expr {$gc - 0.13}] [expr {$pad - 0.2}] [expr {$gc + 0.13}] [expr {$pad + 0.2}]
+            if {$unit ne "D"} {
+                rect via1 [expr {$gc - 0.1}] [expr {$pad - 0.1}] [expr {$gc + 0.1}] [expr {$pad + 0.1}]
+                dict lappend gate_ends gate:$gate_net:$side $gc
+            }
+        }
+
+        # a dummy ties its gates to its stripes in metal1
+        if {$unit eq "D"} {
+            foreach sx $stripes {
+                rect metal1 [expr {$sx - 0.13}] [expr {$y0 + $w - 0.1}] [expr {$sx + 0.13}] [expr {$top_pad + 0.2}]
+            }
+            rect metal1 [lindex $stripes 0] [expr {$top_pad - 0.2}] [lindex $stripes end] [expr {$top_pad + 0.2}]
+        }
+        set x [expr {$x + $island + $gap}]
+    }
+    set x_end [expr {$x - $gap}]
+
+    # buses
+    dict for {key xs} $gate_ends {
+        set parts [split $key :]
+        if {[lindex $parts 0] eq "bus"} {
+            set net [lindex $parts 1]
+            lassign [dict get $buses $net] layer height
+            bus $net $layer [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y0 + $height}]
+        } else {
+            lassign $parts - net side
+            set y [expr {$side eq "top" ? $top_pad : $bottom_pad}]
+            bus $net metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $y
+        }
+    }
+
+    # well, taps and the dummies' ties
+    set tap_w 0.5
+    set left [expr {$x0 - 0.3 - $tap_w}]
+    set right [expr {$x_end + 0.3}]
+    foreach tx [list $left $right] {
+        if {$kind eq "n"} {
+            rect psd $tx $y0 [expr {$tx + $tap_w}] [expr {$y0 + $w}]
+            rect psc [expr {$tx + 0.17}] [expr {$y0 + 0.07}] [expr {$tx + 0.33}] [expr {$y0 + $w - 0.07}]
+        } else {
+            rect nsd $tx $y0 [expr {$tx + $tap_w}] [expr {$y0 + $w}]
+            rect nsc [expr {$tx + 0.17}] [expr {$y0 + 0.07}] [expr {$tx + 0.33}] [expr {$y0 + $w - 0.07}]
+        }
+        rect metal1 [expr {$tx + 0.12}] [expr {$y0 + 0.07}] [expr {$tx + 0.38}] [expr {$top_pad + 0.2}]
+    }
+    rect metal1 [expr {$left + 0.12}] [expr {$top_pad - 0.2}] [expr {$x0 + 0.28}] [expr {$top_pad + 0.2}]
+    rect metal1 [expr {$x_end - 0.28}] [expr {$top_pad - 0.2}] [expr {$right + 0.38}] [expr {$top_pad + 0.2}]
+
+    # the taps reach the dummy net's bus, or a bus of their own below the row
+    if {[dict exists $buses $dummy]} {
+        lassign [dict get $buses $dummy] layer height
+        set y [expr {$y0 + $height}]
+        foreach tx [list $left $right] {
+            via_stack [expr {$tx + 0.25}] $y 1 [expr {$layer eq "metal2" ? 2 : 3}]
+        }
+        bus $dummy $layer [expr {$left + 0.05}] $y
+    } else {
+        foreach tx [list $left $right] {
+            rect metal1 [expr {$tx + 0.12}] [expr {$bottom_pad - 0.2}] [expr {$tx + 0.38}] [expr {$y0 + 0.1}]
+            via_stack [expr {$tx + 0.25}] $bottom_pad 1 2
+        }
+        bus $dummy metal2 [expr {$left + 0.05}] $bottom_pad
+    }
+    if {$kind eq "p"} {
+        rect nwell [expr {$left - 0.31}] [expr {$y0 - 0.31 - 0.45}] [expr {$right + $tap_w + 0.31}] [expr {$y0 + $w + 0.31 + 0.45}]
+    }
+    return [list $left [expr {$bottom_pad - 0.3}] [expr {$right + $tap_w}] [expr {$top_pad + 0.3}]]
+}
+
+# RESISTORS
+# A resistor is a line of straight rppd segments of length len, 2 um apart, joined in
+# series by metal2 at alternate ends; an even count leaves both ends at the bottom.
+# Each end drops on metal2 to its own height below the line and runs right on metal3
+# to its trunk. drops gives the two heights.
+proc draw::resistor {x0 y0 len count from to drops} {
+    if {$count % 2} {error "draw: a resistor needs an even count of segments"}
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$x0 + 2.0 * $i}]
+        box ${x}um ${y0}um ${x}um ${y0}um
+        magic::gencell sg13g2::rppd r[incr ::draw::serial] w 0.5 l $len nx 1 bar 0 guard 0 doports 0
+    }
+    set top [expr {$y0 + $len + 0.71}]
+    set bottom [expr {$y0 + 0.15}]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set x [expr {$x0 + 2.0 * $i}]
+        set y [expr {$i % 2 ? $bottom : $top}]
+        rect metal2 [expr {$x + 0.05}] [expr {$y - 0.25}] [expr {$x + 2.45}] [expr {$y + 0.25}]
+    }
+    foreach x [list $x0 [expr {$x0 + 2.0 * ($count - 1)}]] net [list $from $to] drop $drops {
+        set y [expr {$y0 - $drop}]
+        rect metal2 [expr {$x + 0.05}] [expr {$y - 0.2}] [expr {$x + 0.45}] [expr {$bottom + 0.25}]
+        via_stack [expr {$x + 0.25}] $y 2 3
+        bus $net metal3 [expr {$x + 0.05}] $y
+    }
+    return [expr {$x0 + 2.0 * $count}]
+}
+
+# CAPACITORS
+# A kit cap_cmim of side size at (x, y). The bottom plate (metal5) reaches its trunk on a
+# metal5 strap, the top plate comes down through TopVia1 left of the capacitor to a metal5
+# strap of its own.
+proc draw::capacitor {x y size top_net bottom_net} {
+    variable trunk_x
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::cap_cmim c[incr ::draw::serial] w $size l $size doports 0
+    set plate [expr {$size + 1.2}]
+    rect metal6 [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x + $plate - 0.3}] [expr {$y + $plate - 0.3}]
+
+    set xb [dict get $trunk_x $bottom_net]
+    set yb [expr {$y + 0.5}]
+    via_stack $xb $yb 4 5
+    rect metal5 [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$x + 0.5}] [expr {$yb + 0.2}]
+
+    set xt [dict get $trunk_x $top_net]
+    set yt [expr {$y + $plate - 1.2}]
+    set xv [expr {$x - 1.0}]
+    via_stack $xt $yt 4 5
+    rect metal5 [expr {$xt - 0.2}] [expr {$yt - 0.31}] [expr {$xv + 0.31}] [expr {$yt + 0.31}]
+    rect via5 [expr {$xv - 0.31}] [expr {$yt - 0.31}] [expr {$xv + 0.31}] [expr {$yt + 0.31}]
+    rect metal6 [expr {$xv - 0.82}] [expr {$yt - 0.82}] [expr {$x + 1.2}] [expr {$yt + 0.82}]
+    return [expr {$y + $plate}]
+}
