@@ -20,8 +20,9 @@ set groups {
     g1 {xq.xmg1p xq.xmg1n}
     g1_load {xq.xml1p xq.xml1n}
     g2 {xq.xmg2p xq.xmg2n}
-    input_pair {xin.xmip xin.xmin}
-    input_load {xin.xmlp xin.xmln}
+    input_nmos {xin.xmip xin.xmin}
+    input_cascode {xin.xmcp xin.xmcn}
+    input_pmos {xin.xmpp xin.xmpn}
 }
 set vectors {}
 dict for {group devices} $groups {

@@ -13,90 +13,149 @@ C {ipin.sym} -300 140 0 0 {name=p6 lab=vtail}
 C {iopin.sym} -300 160 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 180 0 0 {name=p8 lab=vss}
 T {INPUT COUPLING} -20 -75 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cip model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cnp model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l100 lab=inp}
-C {lab_pin.sym} 0 30 0 0 {name=l101 lab=gp}
-T {600 fF, ten times the gate load with its Miller
-part} -60 42 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=Cin model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 30 0 0 {name=l101 lab=gnp}
+T {3.8 pF, ten times the NMOS gate node} -60 42 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=Cnn model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l102 lab=inn}
-C {lab_pin.sym} 420 30 0 0 {name=l103 lab=gn}
+C {lab_pin.sym} 420 30 0 0 {name=l103 lab=gnn}
 T {matched} 360 42 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=Rbp w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 -30 0 0 {name=l104 lab=gp}
-C {lab_pin.sym} 840 30 0 0 {name=l105 lab=vcm}
-T {gate bias, 11 kohm is far above the 25 ohm
-source} 780 42 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=Rbn w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 -30 0 0 {name=l106 lab=gn}
-C {lab_pin.sym} 1260 30 0 0 {name=l107 lab=vcm}
-T {gate bias} 1200 42 0 0 0.15 0.15 {}
-T {PAIR AND TAIL} -20 95 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=Cpp model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 -30 0 0 {name=l104 lab=inp}
+C {lab_pin.sym} 840 30 0 0 {name=l105 lab=gpp}
+T {3.8 pF, ten times the PMOS gate node
+with its Miller part} 780 42 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=Cpn model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 -30 0 0 {name=l106 lab=inn}
+C {lab_pin.sym} 1260 30 0 0 {name=l107 lab=gpn}
+T {matched} 1200 42 0 0 0.15 0.15 {}
+T {NMOS PAIR WITH CASCODES} -20 95 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 170 0 0 {name=Mip l=0.2u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 140 0 1 {name=l108 lab=dn}
-C {lab_pin.sym} -20 170 0 0 {name=l109 lab=gp}
-C {lab_pin.sym} 20 200 0 1 {name=l110 lab=s}
+C {lab_pin.sym} 20 140 0 1 {name=l108 lab=sn}
+C {lab_pin.sym} -20 170 0 0 {name=l109 lab=gnp}
+C {lab_pin.sym} 20 200 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 20 170 0 1 {name=l111 lab=vss}
-T {6 mS a side at 0.45 mA for the noise budget, L
-0.2 for low output conductance} -60 212 0 0 0.15 0.15 {}
+T {sources at vss, gate at 1/1.2 of the
+drain common mode} -60 212 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Min l=0.2u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 140 0 1 {name=l112 lab=dp}
-C {lab_pin.sym} 400 170 0 0 {name=l113 lab=gn}
-C {lab_pin.sym} 440 200 0 1 {name=l114 lab=s}
+C {lab_pin.sym} 440 140 0 1 {name=l112 lab=sp}
+C {lab_pin.sym} 400 170 0 0 {name=l113 lab=gnn}
+C {lab_pin.sym} 440 200 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 440 170 0 1 {name=l115 lab=vss}
 T {matched to xmip} 360 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 170 0 0 {name=Mt l=1u w=144u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 140 0 1 {name=l116 lab=s}
-C {lab_pin.sym} 820 170 0 0 {name=l117 lab=vtail}
-C {lab_pin.sym} 860 200 0 1 {name=l118 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 170 0 0 {name=Mcp l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 140 0 1 {name=l116 lab=dn}
+C {lab_pin.sym} 820 170 0 0 {name=l117 lab=vcm}
+C {lab_pin.sym} 860 200 0 1 {name=l118 lab=sn}
 C {lab_pin.sym} 860 170 0 1 {name=l119 lab=vss}
-T {18x the iref diode, 0.9 mA} 780 212 0 0 0.15 0.15 {}
-T {LOADS} -20 265 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=Mlp l=0.2u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l120 lab=dp}
-C {lab_pin.sym} -20 340 0 0 {name=l121 lab=c}
-C {lab_pin.sym} 20 310 0 1 {name=l122 lab=vdd}
-C {lab_pin.sym} 20 340 0 1 {name=l123 lab=vdd}
-T {current-source load, keeps the resistive part
-of gX small} -60 382 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 340 0 0 {name=Mln l=0.2u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 370 0 1 {name=l124 lab=dn}
-C {lab_pin.sym} 400 340 0 0 {name=l125 lab=c}
-C {lab_pin.sym} 440 310 0 1 {name=l126 lab=vdd}
-C {lab_pin.sym} 440 340 0 1 {name=l127 lab=vdd}
-T {matched to xlp} 360 382 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 340 0 0 {name=Rcp w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 310 0 0 {name=l128 lab=dp}
-C {lab_pin.sym} 840 370 0 0 {name=l129 lab=c}
-T {common-mode sense} 780 382 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1260 340 0 0 {name=Rcn w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 310 0 0 {name=l130 lab=dn}
-C {lab_pin.sym} 1260 370 0 0 {name=l131 lab=c}
-T {common-mode sense} 1200 382 0 0 0.15 0.15 {}
-T {OUTPUT COUPLING} -20 435 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 510 0 0 {name=Cop model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 480 0 0 {name=l132 lab=dp}
-C {lab_pin.sym} 0 540 0 0 {name=l133 lab=xp}
-T {380 fF into X, keeps the pair's DC current out
-of the resonator} -60 552 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 510 0 0 {name=Con model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 480 0 0 {name=l134 lab=dn}
-C {lab_pin.sym} 420 540 0 0 {name=l135 lab=xn}
-T {matched} 360 552 0 0 0.15 0.15 {}
-T {WIRE LOADS} -20 605 0 0 0.3 0.3 {}
-C {capa.sym} 0 680 0 0 {name=Cwdp m=1 value=3f}
-C {lab_pin.sym} 0 650 0 0 {name=l136 lab=dp}
-C {lab_pin.sym} 0 710 0 0 {name=l137 lab=vss}
-T {estimated wire load} -60 722 0 0 0.15 0.15 {}
-C {capa.sym} 420 680 0 0 {name=Cwdn m=1 value=3f}
-C {lab_pin.sym} 420 650 0 0 {name=l138 lab=dn}
-C {lab_pin.sym} 420 710 0 0 {name=l139 lab=vss}
-T {estimated wire load} 360 722 0 0 0.15 0.15 {}
-C {capa.sym} 840 680 0 0 {name=Cwgp m=1 value=2f}
-C {lab_pin.sym} 840 650 0 0 {name=l140 lab=gp}
-C {lab_pin.sym} 840 710 0 0 {name=l141 lab=vss}
-T {estimated wire load} 780 722 0 0 0.15 0.15 {}
-C {capa.sym} 1260 680 0 0 {name=Cwgn m=1 value=2f}
-C {lab_pin.sym} 1260 650 0 0 {name=l142 lab=gn}
-C {lab_pin.sym} 1260 710 0 0 {name=l143 lab=vss}
-T {estimated wire load} 1200 722 0 0 0.15 0.15 {}
+T {cuts the conductance and the Cgd
+feedback that X sees by half} 780 212 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 170 0 0 {name=Mcn l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 140 0 1 {name=l120 lab=dp}
+C {lab_pin.sym} 1240 170 0 0 {name=l121 lab=vcm}
+C {lab_pin.sym} 1280 200 0 1 {name=l122 lab=sp}
+C {lab_pin.sym} 1280 170 0 1 {name=l123 lab=vss}
+T {matched to xmcp} 1200 212 0 0 0.15 0.15 {}
+T {PMOS PAIR} -20 265 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=Mpp l=0.2u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l124 lab=dn}
+C {lab_pin.sym} -20 340 0 0 {name=l125 lab=gpp}
+C {lab_pin.sym} 20 310 0 1 {name=l126 lab=vdd}
+C {lab_pin.sym} 20 340 0 1 {name=l127 lab=vdd}
+T {signal device on the same current, no
+load of its own} -60 382 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 340 0 0 {name=Mpn l=0.2u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 370 0 1 {name=l128 lab=dp}
+C {lab_pin.sym} 400 340 0 0 {name=l129 lab=gpn}
+C {lab_pin.sym} 440 310 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} 440 340 0 1 {name=l131 lab=vdd}
+T {matched to xmpp} 360 382 0 0 0.15 0.15 {}
+T {PMOS GATE BIAS} -20 435 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=Mr l=1u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 480 0 1 {name=l132 lab=vg}
+C {lab_pin.sym} -20 510 0 0 {name=l133 lab=vtail}
+C {lab_pin.sym} 20 540 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 20 510 0 1 {name=l135 lab=vss}
+T {27 uA from the iref diode} -60 552 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 510 0 0 {name=Mpr l=0.2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 540 0 1 {name=l136 lab=vg}
+C {lab_pin.sym} 400 510 0 0 {name=l137 lab=vg}
+C {lab_pin.sym} 440 480 0 1 {name=l138 lab=vdd}
+C {lab_pin.sym} 440 510 0 1 {name=l139 lab=vdd}
+T {replica of xmpp at 1/13, sets the
+stage current} 360 552 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 840 510 0 0 {name=Rgpp w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 480 0 0 {name=l141 lab=vg}
+C {lab_pin.sym} 840 540 0 0 {name=l142 lab=gpp}
+T {10 kohm gate feed} 780 552 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1260 510 0 0 {name=Rgpn w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 480 0 0 {name=l143 lab=vg}
+C {lab_pin.sym} 1260 540 0 0 {name=l144 lab=gpn}
+T {matched} 1200 552 0 0 0.15 0.15 {}
+T {DRAIN COMMON MODE} -20 605 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 680 0 0 {name=Rsp w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 650 0 0 {name=l145 lab=dp}
+C {lab_pin.sym} 0 710 0 0 {name=l146 lab=c}
+T {42 kohm sense} -60 722 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 680 0 0 {name=Rsn w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 650 0 0 {name=l147 lab=dn}
+C {lab_pin.sym} 420 710 0 0 {name=l148 lab=c}
+T {matched} 360 722 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 840 680 0 0 {name=Rd w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 650 0 0 {name=l149 lab=c}
+C {lab_pin.sym} 840 710 0 0 {name=l150 lab=vss}
+T {sets the drain common mode at
+1.2 Vgs of the pair} 780 722 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1260 680 0 0 {name=Rf w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 650 0 0 {name=l151 lab=c}
+C {lab_pin.sym} 1260 710 0 0 {name=l152 lab=f}
+T {110 kohm, with xcf the dominant pole
+of the loop near 0.65 MHz} 1200 722 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 850 0 0 {name=Cf model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 820 0 0 {name=l153 lab=f}
+C {lab_pin.sym} 0 880 0 0 {name=l154 lab=vss}
+T {1.9 pF} -60 892 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 850 0 0 {name=Rgnp w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 820 0 0 {name=l155 lab=f}
+C {lab_pin.sym} 420 880 0 0 {name=l156 lab=gnp}
+T {10 kohm gate feed} 360 892 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 840 850 0 0 {name=Rgnn w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 820 0 0 {name=l157 lab=f}
+C {lab_pin.sym} 840 880 0 0 {name=l158 lab=gnn}
+T {matched} 780 892 0 0 0.15 0.15 {}
+T {OUTPUT COUPLING} -20 945 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1020 0 0 {name=Cop model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 990 0 0 {name=l159 lab=dp}
+C {lab_pin.sym} 0 1050 0 0 {name=l160 lab=xp}
+T {2.4 pF into X, keeps the stage's DC
+current out of the resonator} -60 1062 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1020 0 0 {name=Con model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 990 0 0 {name=l161 lab=dn}
+C {lab_pin.sym} 420 1050 0 0 {name=l162 lab=xn}
+T {matched} 360 1062 0 0 0.15 0.15 {}
+T {WIRE LOADS} -20 1115 0 0 0.3 0.3 {}
+C {capa.sym} 0 1190 0 0 {name=Cwdp m=1 value=3f}
+C {lab_pin.sym} 0 1160 0 0 {name=l163 lab=dp}
+C {lab_pin.sym} 0 1220 0 0 {name=l164 lab=vss}
+T {estimated wire load} -60 1232 0 0 0.15 0.15 {}
+C {capa.sym} 420 1190 0 0 {name=Cwdn m=1 value=3f}
+C {lab_pin.sym} 420 1160 0 0 {name=l165 lab=dn}
+C {lab_pin.sym} 420 1220 0 0 {name=l166 lab=vss}
+T {estimated wire load} 360 1232 0 0 0.15 0.15 {}
+C {capa.sym} 840 1190 0 0 {name=Cwgnp m=1 value=2f}
+C {lab_pin.sym} 840 1160 0 0 {name=l167 lab=gnp}
+C {lab_pin.sym} 840 1220 0 0 {name=l168 lab=vss}
+T {estimated wire load} 780 1232 0 0 0.15 0.15 {}
+C {capa.sym} 1260 1190 0 0 {name=Cwgnn m=1 value=2f}
+C {lab_pin.sym} 1260 1160 0 0 {name=l169 lab=gnn}
+C {lab_pin.sym} 1260 1220 0 0 {name=l170 lab=vss}
+T {estimated wire load} 1200 1232 0 0 0.15 0.15 {}
+C {capa.sym} 0 1360 0 0 {name=Cwgpp m=1 value=2f}
+C {lab_pin.sym} 0 1330 0 0 {name=l171 lab=gpp}
+C {lab_pin.sym} 0 1390 0 0 {name=l172 lab=vss}
+T {estimated wire load} -60 1402 0 0 0.15 0.15 {}
+C {capa.sym} 420 1360 0 0 {name=Cwgpn m=1 value=2f}
+C {lab_pin.sym} 420 1330 0 0 {name=l173 lab=gpn}
+C {lab_pin.sym} 420 1390 0 0 {name=l174 lab=vss}
+T {estimated wire load} 360 1402 0 0 0.15 0.15 {}
