@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 140 0 1 {name=l108 lab=sn}
 C {lab_pin.sym} -20 170 0 0 {name=l109 lab=gnp}
 C {lab_pin.sym} 20 200 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 20 170 0 1 {name=l111 lab=vss}
-T {sources at vss, gate at 1/1.2 of the
+T {sources at vss, gate at 1/1.45 of the
 drain common mode} -60 212 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Min l=0.2u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 140 0 1 {name=l112 lab=sp}
@@ -44,46 +44,46 @@ C {lab_pin.sym} 400 170 0 0 {name=l113 lab=gnn}
 C {lab_pin.sym} 440 200 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 440 170 0 1 {name=l115 lab=vss}
 T {matched to xmip} 360 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 170 0 0 {name=Mcp l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 170 0 0 {name=Mcp l=0.13u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 140 0 1 {name=l116 lab=dn}
 C {lab_pin.sym} 820 170 0 0 {name=l117 lab=vcm}
 C {lab_pin.sym} 860 200 0 1 {name=l118 lab=sn}
 C {lab_pin.sym} 860 170 0 1 {name=l119 lab=vss}
 T {cuts the conductance and the Cgd
 feedback that X sees by half} 780 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 170 0 0 {name=Mcn l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 170 0 0 {name=Mcn l=0.13u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 140 0 1 {name=l120 lab=dp}
 C {lab_pin.sym} 1240 170 0 0 {name=l121 lab=vcm}
 C {lab_pin.sym} 1280 200 0 1 {name=l122 lab=sp}
 C {lab_pin.sym} 1280 170 0 1 {name=l123 lab=vss}
 T {matched to xmcp} 1200 212 0 0 0.15 0.15 {}
 T {PMOS PAIR} -20 265 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=Mpp l=0.2u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=Mpp l=0.2u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l124 lab=dn}
 C {lab_pin.sym} -20 340 0 0 {name=l125 lab=gpp}
 C {lab_pin.sym} 20 310 0 1 {name=l126 lab=vdd}
 C {lab_pin.sym} 20 340 0 1 {name=l127 lab=vdd}
 T {signal device on the same current, no
 load of its own} -60 382 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 340 0 0 {name=Mpn l=0.2u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 340 0 0 {name=Mpn l=0.2u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 370 0 1 {name=l128 lab=dp}
 C {lab_pin.sym} 400 340 0 0 {name=l129 lab=gpn}
 C {lab_pin.sym} 440 310 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} 440 340 0 1 {name=l131 lab=vdd}
 T {matched to xmpp} 360 382 0 0 0.15 0.15 {}
 T {PMOS GATE BIAS} -20 435 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=Mr l=1u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=Mr l=1u w=6.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 480 0 1 {name=l132 lab=vg}
 C {lab_pin.sym} -20 510 0 0 {name=l133 lab=vtail}
 C {lab_pin.sym} 20 540 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 20 510 0 1 {name=l135 lab=vss}
-T {27 uA from the iref diode} -60 552 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 510 0 0 {name=Mpr l=0.2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {39 uA from the iref diode} -60 552 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 510 0 0 {name=Mpr l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 540 0 1 {name=l136 lab=vg}
 C {lab_pin.sym} 400 510 0 0 {name=l137 lab=vg}
 C {lab_pin.sym} 440 480 0 1 {name=l138 lab=vdd}
 C {lab_pin.sym} 440 510 0 1 {name=l139 lab=vdd}
-T {replica of xmpp at 1/13, sets the
+T {replica of xmpp at 1/10, sets the
 stage current} 360 552 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 840 510 0 0 {name=Rgpp w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 480 0 0 {name=l141 lab=vg}
@@ -102,11 +102,11 @@ C {sg13g2_pr/rppd.sym} 420 680 0 0 {name=Rsn w=0.5e-6 l=80e-6 model=rppd body=vs
 C {lab_pin.sym} 420 650 0 0 {name=l147 lab=dn}
 C {lab_pin.sym} 420 710 0 0 {name=l148 lab=c}
 T {matched} 360 722 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 680 0 0 {name=Rd w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 680 0 0 {name=Rd w=0.5e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 650 0 0 {name=l149 lab=c}
 C {lab_pin.sym} 840 710 0 0 {name=l150 lab=vss}
 T {sets the drain common mode at
-1.2 Vgs of the pair} 780 722 0 0 0.15 0.15 {}
+1.45 Vgs of the pair} 780 722 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1260 680 0 0 {name=Rf w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 650 0 0 {name=l151 lab=c}
 C {lab_pin.sym} 1260 710 0 0 {name=l152 lab=f}
