@@ -31,14 +31,14 @@ C {lab_pin.sym} 1260 -30 0 0 {name=l106 lab=inn}
 C {lab_pin.sym} 1260 30 0 0 {name=l107 lab=gpn}
 T {matched} 1200 42 0 0 0.15 0.15 {}
 T {NMOS PAIR WITH CASCODES} -20 95 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 170 0 0 {name=Mip l=0.2u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 170 0 0 {name=Mip l=0.2u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 140 0 1 {name=l108 lab=sn}
 C {lab_pin.sym} -20 170 0 0 {name=l109 lab=gnp}
 C {lab_pin.sym} 20 200 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 20 170 0 1 {name=l111 lab=vss}
-T {sources at vss, gate at 1/1.45 of the
+T {sources at vss, gate at 2/3 of the
 drain common mode} -60 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Min l=0.2u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Min l=0.2u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 140 0 1 {name=l112 lab=sp}
 C {lab_pin.sym} 400 170 0 0 {name=l113 lab=gnn}
 C {lab_pin.sym} 440 200 0 1 {name=l114 lab=vss}
@@ -72,12 +72,12 @@ C {lab_pin.sym} 440 310 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} 440 340 0 1 {name=l131 lab=vdd}
 T {matched to xmpp} 360 382 0 0 0.15 0.15 {}
 T {PMOS GATE BIAS} -20 435 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=Mr l=1u w=6.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=Mr l=1u w=6.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 480 0 1 {name=l132 lab=vg}
 C {lab_pin.sym} -20 510 0 0 {name=l133 lab=vtail}
 C {lab_pin.sym} 20 540 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 20 510 0 1 {name=l135 lab=vss}
-T {39 uA from the iref diode} -60 552 0 0 0.15 0.15 {}
+T {40 uA from the iref diode} -60 552 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 510 0 0 {name=Mpr l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 540 0 1 {name=l136 lab=vg}
 C {lab_pin.sym} 400 510 0 0 {name=l137 lab=vg}
@@ -102,11 +102,11 @@ C {sg13g2_pr/rppd.sym} 420 680 0 0 {name=Rsn w=0.5e-6 l=80e-6 model=rppd body=vs
 C {lab_pin.sym} 420 650 0 0 {name=l147 lab=dn}
 C {lab_pin.sym} 420 710 0 0 {name=l148 lab=c}
 T {matched} 360 722 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 680 0 0 {name=Rd w=0.5e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 680 0 0 {name=Rd w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 650 0 0 {name=l149 lab=c}
 C {lab_pin.sym} 840 710 0 0 {name=l150 lab=vss}
 T {sets the drain common mode at
-1.45 Vgs of the pair} 780 722 0 0 0.15 0.15 {}
+1.5 Vgs of the pair} 780 722 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1260 680 0 0 {name=Rf w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 650 0 0 {name=l151 lab=c}
 C {lab_pin.sym} 1260 710 0 0 {name=l152 lab=f}
