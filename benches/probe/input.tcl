@@ -171,6 +171,8 @@ proc input_probe::stage {} {
         "let zin = vin / -i(vsrc)" \
         [input_probe::show zin_re {real(zin)}] \
         [input_probe::show zin_im {imag(zin)}] \
+        [input_probe::show nmos_coupling {mag(v(xin.gnp) / v(inp))}] \
+        [input_probe::show pmos_coupling {mag(v(xin.gpp) / v(inp))}] \
         "alterparam ain=0" \
         "alterparam ainj=1u" \
         "reset" \
@@ -181,9 +183,11 @@ proc input_probe::stage {} {
         "let isc = ac1.idrive - y * ac1.vdrive" \
         [input_probe::show gm_eff {mag(isc)}] \
         ".endc"] \n]
-    set name stage
-    set log [bench::ngspice [bench::deck $name $body]]
-    return [input_probe::values $log]
+    set values [input_probe::values [bench::ngspice [bench::deck stage $body]]]
+    foreach name {mip_ids mcp_margin mpp_margin mpp_ids mpr_ids yx_re yx_im gm_eff zin_re zin_im} {
+        if {![dict exists $values $name]} {error "input probe: stage run gave no $name"}
+    }
+    return $values
 }
 
 # COMMON-MODE LOOP
@@ -206,7 +210,6 @@ proc input_probe::loop {} {
         "meas ac ugf when tdb=0" \
         "meas ac phase find tph at=ugf" \
         "meas ac dcgain find tdb at=1e3" \
-        "meas ac f180 when tph=-180" \
         [input_probe::show loop_dc_db dcgain] \
         [input_probe::show loop_ugf_hz ugf] \
         [input_probe::show loop_pm_deg {180 + phase}] \

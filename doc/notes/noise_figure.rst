@@ -1,17 +1,152 @@
-Noise figure of the first cut
-=============================
+Noise figure and the input stage
+================================
 
-The first cut reads 21.3 dB at 2.44 GHz and Q 8 at typical and 22.9 dB at ss_hot, against
-18 dB at the worst corner and the 14 dB stretch row (``centre`` in the ``signoff run`` of
-the whole configuration, schematic). Both rows stay open.
+The input stage is a complementary transconductor. An NMOS pair and a PMOS pair are
+driven from the same input through their own cap_cmim couplings and carry one current, so
+the PMOS devices add their transconductance instead of loading the drains. The drains reach
+X through cap_cmim, so none of the stage's DC current flows in the resonator.
 
-Cause
------
+Design
+------
 
-The input pair (80/0.2 um at 0.45 mA a side) has a small transconductance next to the
-noise conductance at X, so the tank's own noise dominates the output and the source
-accounts for under 1% of it. The ``centre`` run prints the shares of the output noise at
-f0:
+- The NMOS pair (160/0.2 um) has its sources at vss. Its gates are fed from the drain
+  common mode through a divider and an RC filter, so the drains settle at about 1.5 times
+  the pair's Vgs. The drain common mode is ground-referenced and does not follow vdd.
+- Each NMOS device has a cascode (60/0.13 um) with its gate on vcm. The cascode halves the
+  conductance that X sees and keeps the NMOS Cgd feedback off X.
+- The PMOS pair (80/0.2 um) has its sources at vdd. Its gates are biased from a PMOS
+  replica at one tenth of its width, fed with 40 uA from the iref diode, and this replica
+  sets the stage current.
+- Input couplings are 3.8 pF a gate and pass 0.91 to 0.96 of the input voltage to the
+  gates, so each is at least ten times its gate node. Output couplings are 2.4 pF a side
+  against a drain node near 100 fF.
+- The common-mode loop has one dominant pole at the filter node (110 kohm rhigh and
+  1.9 pF), near 0.65 MHz.
+
+The stage takes 0.85 mA at typical, replica included, against 0.84 mA in the first cut.
+
+Its gate load is 21 - j125 ohm a leg at 2.44 GHz and typical, five times the 25 ohm
+source. The PMOS pair was kept at 80 um because its drain capacitance reaches X. With a
+160 um PMOS pair the stage added 151 fF at X and the top f0 code at ss_hot fell to
+2.63 GHz, below the range row.
+
+Centre results
+--------------
+
+Schematic, ``signoff sim signoff/narrow_gyre.toml centre --corner C`` at each corner in
+turn, on commit bfb7acd:
+
+========  ========  =========  ==============  =======  ======
+Corner    NF (dB)   Gain (dB)  Rejection (dB)  f0 code  Q code
+========  ========  =========  ==============  =======  ======
+tt        14.13     16.04      13.43           25       42
+ss_hot    16.45     14.33      13.58           44       51
+ss_cold   13.27     15.56      13.41           26       29
+ff_cold   11.56     18.01      13.89           14       33
+========  ========  =========  ==============  =======  ======
+
+The 18 dB row is met at every corner, and the aim of 16 dB at typical and 17 dB at the
+worst corner holds on the schematic. The margin at ss_hot is 0.55 dB. The 14 dB stretch
+row is missed at typical by 0.13 dB.
+
+The same runs print the shares of the output noise at f0, in percent:
+
+=================  ====  ======  =======  =======
+Group              tt    ss_hot  ss_cold  ff_cold
+=================  ====  ======  =======  =======
+M2                 22.3  23.3    22.3     20.3
+Ib source          18.2  18.1    19.7     18.4
+G1 PMOS loads      16.3  17.9    15.8     14.6
+G1 pair            10.2  11.0    9.0      9.3
+M1                 7.7   8.4     7.5      6.8
+input PMOS pair    9.5   8.0     9.1      11.0
+input NMOS pair    6.3   5.1     6.0      7.4
+input cascodes     0.8   0.9     0.9      0.8
+G2 pair            0.5   0.5     0.5      0.5
+=================  ====  ======  =======  =======
+
+The source now gives 3.9% of the output noise at typical and 2.3% at ss_hot, against 0.74%
+in the first cut. The tank still dominates, so the lower-noise Q cell will take NF down
+further without a change here.
+
+Stage at X
+----------
+
+``make probe-input`` (benches/probe/input.tcl) places filter_core's lines at the top level
+at f0 code 25 and Q code 0, with the stage reaching X through zero-volt probes. Gm is the
+short-circuit current into X over the source EMF, and gX and CX are the real and imaginary
+parts of the stage's own admittance at X with the source legs on its input, all at
+2.44 GHz. The margins are Vds - Vdsat of the cascode and the PMOS device, whose drains
+reach X, and of the NMOS pair device. Schematic, with the circuit of commit bfb7acd:
+
+==============  ======  =======  =======  =======  ========  ========  ========
+Case            I (mA)  Gm (mS)  gX (mS)  CX (fF)  Cascode   PMOS      NMOS
+                                                   (mV)      (mV)      (mV)
+==============  ======  =======  =======  =======  ========  ========  ========
+tt              0.848   4.82     0.303    98       262       402       71
+ss_hot          0.767   4.06     0.294    99       268       247       64
+ss_cold         0.681   4.72     0.335    98       434       185       92
+ff_cold         0.945   5.86     0.324    97       271       554       80
+tt 1.08 V 85 C  0.824   4.22     0.304    99       187       324       46
+tt 1.32 V 85 C  0.921   4.62     0.291    97       173       552       64
+tt 1.08 V -40 C 0.749   4.94     0.335    99       357       255       75
+tt 1.32 V -40 C 0.877   5.59     0.313    97       339       482       96
+ss 1.32 V -40 C 0.812   5.42     0.301    97       412       411       116
+ff 1.08 V 85 C  0.882   4.42     0.314    98       119       397       30
+==============  ======  =======  =======  =======  ========  ========  ========
+
+The stage's conductance at X is 0.29 to 0.34 mS a side, about half of the first cut's
+0.58 mS, and moves by under 5% between 1.08 and 1.32 V at either temperature. The first
+cut's cell gave 2.03 mS of Gm, 0.556 mS and 90 fF at X at typical in a one-off deck of the
+same kind that was not kept.
+
+The NMOS pair keeps only 30 to 116 mV of Vds - Vdsat, because the cascode gate sits on vcm.
+Its drain does not reach X. The stage current follows the PMOS replica, which sees a
+smaller Vds than the pair, so it moves by about 12% over the supply.
+
+Common-mode loop
+----------------
+
+The same make target opens the loop at the sense resistors, closed at DC through 1 GH and
+driven in AC through 1 F. T is the returned drain common mode over the injected one. The
+deck holds the input at 25 ohm a leg and X at the tank, so the drain node carries its full
+coupling capacitance, the slow case for this loop.
+
+========  ================  ==========  ===================
+Corner    DC loop gain (dB)  UGF (MHz)   Phase margin (deg)
+========  ================  ==========  ===================
+tt        29.0              3.9         75
+ss_hot    27.2              3.4         81
+ss_cold   26.9              2.5         86
+ff_cold   30.6              5.7         68
+========  ================  ==========  ===================
+
+Steps taken
+-----------
+
+All schematic, ``centre`` at the corners named, on working copies that were not committed
+unless stated.
+
+1. Complementary stage with a 160 um PMOS pair and no cascode: 14.3 dB at tt and 16.5 dB
+   at ss_hot, but 0.67 mS at X at typical, and ss_hot needed Q code 60 for Q 8.
+2. The NMOS cascode added: 14.1 dB at tt and 16.4 dB at ss_hot, with Q code 54 at ss_hot.
+   The stage added 151 fF at X and ``range`` at ss_hot read 2.63 GHz at the top f0 code.
+3. PMOS pair narrowed to 80 um, cascodes to 60 um, NMOS pair widened to 160 um behind the
+   cascodes: the design above, committed as bfb7acd.
+
+On bfb7acd, ``range`` at ss_hot reads 2.739 GHz at the top f0 code (2.76 GHz in the first
+cut), and ``qtune`` at ss_hot reads q_high 13.3 (9.6 in the first cut), because the Q cell
+now cancels less conductance at X. Both are schematic runs of ``signoff sim`` at ss_hot
+alone.
+
+First cut
+---------
+
+The first cut read 21.3 dB at 2.44 GHz and Q 8 at typical and 22.9 dB at ss_hot
+(``centre`` in the ``signoff run`` of the whole configuration, schematic). Its input pair
+(80/0.2 um at 0.45 mA a side) had a small transconductance next to the noise conductance
+at X, and only 64% of it reached X, so the source gave under 1% of the output noise. The
+``centre`` run printed these shares at f0:
 
 =====================  =========
 Group                  Share (%)
@@ -27,12 +162,10 @@ G2 pair                1
 =====================  =========
 
 M2 and the Ib source dominate because every noise current at Y reaches X multiplied by
-r = gm1 CX / (gm2 CY). r has not been taken from the first cut by a run yet; the
-architecture aims at 1 to 2. The G1 loads are PMOS current sources sized for headroom,
-with a short length and no degeneration.
+r = gm1 CX / (gm2 CY). The G1 loads are PMOS current sources sized for headroom, with a
+short length and no degeneration.
 
-Attempts
---------
+Three attempts were made on the first cut:
 
 1. First cut as described: 21.3 dB at tt.
 2. The input pair widened to 200/0.3 um at 0.9 mA a side, and rppd degeneration added
@@ -47,13 +180,3 @@ Attempts
    schematic read 21.0 dB, with the Ib source's share down from 19% to 17% and the G1
    loads' from 18% to 16%. The gain of 0.3 dB did not justify the lost headroom, so the
    change was not kept.
-
-Fix being drawn
----------------
-
-- Bring r down towards 2 by moving capacitance from X to Y (CY up, CX down), which also
-  lowers the share of M2 and the Ib source.
-- Degenerate the Ib sources and the G1 loads only as far as the ss_cold headroom allows,
-  using the margins that ``powerup`` prints.
-- Keep the wider input pair, and recover its Miller load with a smaller output coupling
-  capacitor.
