@@ -124,38 +124,52 @@ C {sg13g2_pr/rppd.sym} 840 850 0 0 {name=Rgnn w=0.5e-6 l=20e-6 model=rppd body=v
 C {lab_pin.sym} 840 820 0 0 {name=l157 lab=f}
 C {lab_pin.sym} 840 880 0 0 {name=l158 lab=gnn}
 T {matched} 780 892 0 0 0.15 0.15 {}
-T {OUTPUT COUPLING} -20 945 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1020 0 0 {name=Cop model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 990 0 0 {name=l159 lab=dp}
-C {lab_pin.sym} 0 1050 0 0 {name=l160 lab=xp}
+T {START-UP} -20 945 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1020 0 0 {name=Msp l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 990 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} -20 1020 0 0 {name=l160 lab=dp}
+C {lab_pin.sym} 20 1050 0 1 {name=l161 lab=f}
+C {lab_pin.sym} 20 1020 0 1 {name=l162 lab=vss}
+T {pulls f up while the drains sit near vdd
+at power-up, off once the loop holds them} -60 1062 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1020 0 0 {name=Msn l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 990 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 400 1020 0 0 {name=l164 lab=dn}
+C {lab_pin.sym} 440 1050 0 1 {name=l165 lab=f}
+C {lab_pin.sym} 440 1020 0 1 {name=l166 lab=vss}
+T {matched to xmsp} 360 1062 0 0 0.15 0.15 {}
+T {OUTPUT COUPLING} -20 1115 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1190 0 0 {name=Cop model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1160 0 0 {name=l167 lab=dp}
+C {lab_pin.sym} 0 1220 0 0 {name=l168 lab=xp}
 T {2.4 pF into X, keeps the stage's DC
-current out of the resonator} -60 1062 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1020 0 0 {name=Con model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 990 0 0 {name=l161 lab=dn}
-C {lab_pin.sym} 420 1050 0 0 {name=l162 lab=xn}
-T {matched} 360 1062 0 0 0.15 0.15 {}
-T {WIRE LOADS} -20 1115 0 0 0.3 0.3 {}
-C {capa.sym} 0 1190 0 0 {name=Cwdp m=1 value=3f}
-C {lab_pin.sym} 0 1160 0 0 {name=l163 lab=dp}
-C {lab_pin.sym} 0 1220 0 0 {name=l164 lab=vss}
-T {estimated wire load} -60 1232 0 0 0.15 0.15 {}
-C {capa.sym} 420 1190 0 0 {name=Cwdn m=1 value=3f}
-C {lab_pin.sym} 420 1160 0 0 {name=l165 lab=dn}
-C {lab_pin.sym} 420 1220 0 0 {name=l166 lab=vss}
-T {estimated wire load} 360 1232 0 0 0.15 0.15 {}
-C {capa.sym} 840 1190 0 0 {name=Cwgnp m=1 value=2f}
-C {lab_pin.sym} 840 1160 0 0 {name=l167 lab=gnp}
-C {lab_pin.sym} 840 1220 0 0 {name=l168 lab=vss}
-T {estimated wire load} 780 1232 0 0 0.15 0.15 {}
-C {capa.sym} 1260 1190 0 0 {name=Cwgnn m=1 value=2f}
-C {lab_pin.sym} 1260 1160 0 0 {name=l169 lab=gnn}
-C {lab_pin.sym} 1260 1220 0 0 {name=l170 lab=vss}
-T {estimated wire load} 1200 1232 0 0 0.15 0.15 {}
-C {capa.sym} 0 1360 0 0 {name=Cwgpp m=1 value=2f}
-C {lab_pin.sym} 0 1330 0 0 {name=l171 lab=gpp}
+current out of the resonator} -60 1232 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1190 0 0 {name=Con model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 1160 0 0 {name=l169 lab=dn}
+C {lab_pin.sym} 420 1220 0 0 {name=l170 lab=xn}
+T {matched} 360 1232 0 0 0.15 0.15 {}
+T {WIRE LOADS} -20 1285 0 0 0.3 0.3 {}
+C {capa.sym} 0 1360 0 0 {name=Cwdp m=1 value=3f}
+C {lab_pin.sym} 0 1330 0 0 {name=l171 lab=dp}
 C {lab_pin.sym} 0 1390 0 0 {name=l172 lab=vss}
 T {estimated wire load} -60 1402 0 0 0.15 0.15 {}
-C {capa.sym} 420 1360 0 0 {name=Cwgpn m=1 value=2f}
-C {lab_pin.sym} 420 1330 0 0 {name=l173 lab=gpn}
+C {capa.sym} 420 1360 0 0 {name=Cwdn m=1 value=3f}
+C {lab_pin.sym} 420 1330 0 0 {name=l173 lab=dn}
 C {lab_pin.sym} 420 1390 0 0 {name=l174 lab=vss}
 T {estimated wire load} 360 1402 0 0 0.15 0.15 {}
+C {capa.sym} 840 1360 0 0 {name=Cwgnp m=1 value=2f}
+C {lab_pin.sym} 840 1330 0 0 {name=l175 lab=gnp}
+C {lab_pin.sym} 840 1390 0 0 {name=l176 lab=vss}
+T {estimated wire load} 780 1402 0 0 0.15 0.15 {}
+C {capa.sym} 1260 1360 0 0 {name=Cwgnn m=1 value=2f}
+C {lab_pin.sym} 1260 1330 0 0 {name=l177 lab=gnn}
+C {lab_pin.sym} 1260 1390 0 0 {name=l178 lab=vss}
+T {estimated wire load} 1200 1402 0 0 0.15 0.15 {}
+C {capa.sym} 0 1530 0 0 {name=Cwgpp m=1 value=2f}
+C {lab_pin.sym} 0 1500 0 0 {name=l179 lab=gpp}
+C {lab_pin.sym} 0 1560 0 0 {name=l180 lab=vss}
+T {estimated wire load} -60 1572 0 0 0.15 0.15 {}
+C {capa.sym} 420 1530 0 0 {name=Cwgpn m=1 value=2f}
+C {lab_pin.sym} 420 1500 0 0 {name=l181 lab=gpn}
+C {lab_pin.sym} 420 1560 0 0 {name=l182 lab=vss}
+T {estimated wire load} 360 1572 0 0 0.15 0.15 {}
