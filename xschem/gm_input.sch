@@ -125,14 +125,14 @@ C {lab_pin.sym} 840 820 0 0 {name=l157 lab=f}
 C {lab_pin.sym} 840 880 0 0 {name=l158 lab=gnn}
 T {matched} 780 892 0 0 0.15 0.15 {}
 T {START-UP} -20 945 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1020 0 0 {name=Msp l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1020 0 0 {name=Msp l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} -20 1020 0 0 {name=l160 lab=dp}
 C {lab_pin.sym} 20 1050 0 1 {name=l161 lab=f}
 C {lab_pin.sym} 20 1020 0 1 {name=l162 lab=vss}
 T {pulls f up while the drains sit near vdd
 at power-up, off once the loop holds them} -60 1062 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1020 0 0 {name=Msn l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1020 0 0 {name=Msn l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 990 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 400 1020 0 0 {name=l164 lab=dn}
 C {lab_pin.sym} 440 1050 0 1 {name=l165 lab=f}

@@ -60,8 +60,8 @@ proc input_probe::setup {name process vdd temp passives} {
 }
 
 # LOOP-BREAK COPY OF THE STAGE
-# The drains and the far ends of the sense resistors become ports, so that the deck can
-# close the common-mode loop at DC and open it in AC.
+# The drains, and the far ends of the sense resistors with the start-up gates, become
+# ports, so that the deck can close the common-mode loop at DC and open it in AC.
 proc input_probe::open_cell {path} {
     set in [open $path]
     set text [read $in]
@@ -78,10 +78,16 @@ proc input_probe::open_cell {path} {
         } elseif {[regexp {^(XRsn) dn (c .*)$} $line -> name rest]} {
             set line "$name sense_n $rest"
             incr found
+        } elseif {[regexp {^(XMsp) vdd dp (f .*)$} $line -> name rest]} {
+            set line "$name vdd sense_p $rest"
+            incr found
+        } elseif {[regexp {^(XMsn) vdd dn (f .*)$} $line -> name rest]} {
+            set line "$name vdd sense_n $rest"
+            incr found
         }
         lappend lines $line
     }
-    if {$found != 3} {error "input probe: $path has no gm_input with XRsp and XRsn on dp and dn"}
+    if {$found != 5} {error "input probe: $path has no gm_input with XRsp, XRsn, XMsp and XMsn on dp and dn"}
     return [join $lines \n]
 }
 
@@ -222,6 +228,54 @@ proc input_probe::loop {} {
     return $values
 }
 
+# POWER-UP
+# The supply ramp of the powerup bench at f0 code 0 and Q code 63, with the stage's own
+# bias nodes saved. Returns the time from the ramp's end until every one of them stays
+# within 2% of its final value.
+proc input_probe::startup {} {
+    set codes {}
+    foreach {prefix code} {f0_ 0 q_ 63} {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            set level [expr {(($code >> $bit) & 1) ? "vdd" : "0"}]
+            lappend codes "r${prefix}$bit $level ${prefix}$bit 1k"
+        }
+    }
+    set nodes {xin.dp xin.dn xin.f xin.vg}
+    set body [join [list \
+        [input_probe::core_body {xin inp inn xp xn vcm iref vdd 0 gm_input}] \
+        "rsp inp 0 25" "rsn inn 0 25" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 0.5n 2u 0 2n" \
+        "wrdata startup.dat [join [lmap node $nodes {string cat "v(" $node ")"}] " "]" \
+        ".endc"] \n]
+    set lines {}
+    foreach line [split $body \n] {
+        if {[regexp {^(vdd|iref|r(f0|q)_\d) } $line]} continue
+        lappend lines $line
+    }
+    set body [join [list \
+        "vdd vdd 0 pwl(0 0 100n {vdd})" \
+        "iref vdd iref pwl(0 0 100n 50u)" \
+        {*}$codes \
+        {*}$lines] \n]
+    bench::ngspice [bench::deck startup $body] startup.dat
+    set table [measure::read_table [file join $bench::dir startup.dat]]
+    set times [dict get $table time]
+    set settle 0
+    foreach node $nodes {
+        set values [dict get $table "v($node)"]
+        set final [lindex $values end]
+        set last 0
+        foreach t $times v $values {
+            if {abs($v - $final) > 0.02 * abs($final)} {set last $t}
+        }
+        set settle [expr {max($settle, $last - 100e-9)}]
+    }
+    return [dict create startup_ns [expr {max($settle, 0) * 1e9}]]
+}
+
 # TABLE
 set rows {}
 dict for {name case} $input_probe::cases {
@@ -229,7 +283,7 @@ dict for {name case} $input_probe::cases {
     input_probe::setup $name $process $vdd $temp $passives
     set values [input_probe::stage]
     if {$name in $input_probe::loop_cases} {
-        set values [dict merge $values [input_probe::loop]]
+        set values [dict merge $values [input_probe::loop] [input_probe::startup]]
     }
     foreach {figure value} $values {
         puts [format "%s %s = %.6g" $name $figure $value]
@@ -239,15 +293,16 @@ dict for {name case} $input_probe::cases {
 
 puts ""
 puts "# schematic, gm_input in filter_core at f0 code $input_probe::fcode and Q code $input_probe::qcode, 2.44 GHz"
-puts [format "%-14s %8s %8s %8s %8s %8s %8s %8s %8s" case "I (mA)" "Gm (mS)" "gX (mS)" "CX (fF)" "Vcp (mV)" "Vpp (mV)" "Vip (mV)" "PM (deg)"]
+puts [format "%-14s %8s %8s %8s %8s %8s %8s %8s %8s %8s" case "I (mA)" "Gm (mS)" "gX (mS)" "CX (fF)" "Vcp (mV)" "Vpp (mV)" "Vip (mV)" "PM (deg)" "up (ns)"]
 foreach row $rows {
     lassign $row name values
     set current [expr {2.0 * [dict get $values mpp_ids] + [dict get $values mpr_ids]}]
     set omega [expr {2.0 * acos(-1) * $input_probe::frequency}]
     set pm [expr {[dict exists $values loop_pm_deg] ? [format %.0f [dict get $values loop_pm_deg]] : "-"}]
-    puts [format "%-14s %8.3f %8.2f %8.3f %8.0f %8.0f %8.0f %8.0f %8s" $name [expr {1e3 * $current}] \
+    set up [expr {[dict exists $values startup_ns] ? [format %.0f [dict get $values startup_ns]] : "-"}]
+    puts [format "%-14s %8.3f %8.2f %8.3f %8.0f %8.0f %8.0f %8.0f %8s %8s" $name [expr {1e3 * $current}] \
         [expr {1e3 * [dict get $values gm_eff]}] [expr {1e3 * [dict get $values yx_re]}] \
         [expr {1e15 * [dict get $values yx_im] / $omega}] \
         [expr {1e3 * [dict get $values mcp_margin]}] [expr {1e3 * [dict get $values mpp_margin]}] \
-        [expr {1e3 * [dict get $values mip_margin]}] $pm]
+        [expr {1e3 * [dict get $values mip_margin]}] $pm $up]
 }
