@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 140 0 1 {name=l108 lab=sn}
 C {lab_pin.sym} -20 170 0 0 {name=l109 lab=gnp}
 C {lab_pin.sym} 20 200 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 20 170 0 1 {name=l111 lab=vss}
-T {sources at vss, gate at 2/3 of the
+T {sources at vss, gate at 0.64 of the
 drain common mode} -60 212 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Min l=0.2u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 140 0 1 {name=l112 lab=sp}
@@ -102,11 +102,11 @@ C {sg13g2_pr/rppd.sym} 420 680 0 0 {name=Rsn w=0.5e-6 l=80e-6 model=rppd body=vs
 C {lab_pin.sym} 420 650 0 0 {name=l147 lab=dn}
 C {lab_pin.sym} 420 710 0 0 {name=l148 lab=c}
 T {matched} 360 722 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 680 0 0 {name=Rd w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 680 0 0 {name=Rd w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 650 0 0 {name=l149 lab=c}
 C {lab_pin.sym} 840 710 0 0 {name=l150 lab=vss}
 T {sets the drain common mode at
-1.5 Vgs of the pair} 780 722 0 0 0.15 0.15 {}
+1.55 Vgs of the pair} 780 722 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1260 680 0 0 {name=Rf w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 650 0 0 {name=l151 lab=c}
 C {lab_pin.sym} 1260 710 0 0 {name=l152 lab=f}
