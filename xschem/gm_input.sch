@@ -110,8 +110,8 @@ T {sets the drain common mode at
 C {sg13g2_pr/rhigh.sym} 1260 680 0 0 {name=Rf w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 650 0 0 {name=l151 lab=c}
 C {lab_pin.sym} 1260 710 0 0 {name=l152 lab=f}
-T {110 kohm, with xcf the dominant pole
-of the loop near 0.65 MHz} 1200 722 0 0 0.15 0.15 {}
+T {110 kohm, sets the loop's dominant pole
+with xcf and the NMOS input couplings} 1200 722 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 850 0 0 {name=Cf model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 820 0 0 {name=l153 lab=f}
 C {lab_pin.sym} 0 880 0 0 {name=l154 lab=vss}
@@ -131,7 +131,7 @@ C {lab_pin.sym} -20 1020 0 0 {name=l160 lab=dp}
 C {lab_pin.sym} 20 1050 0 1 {name=l161 lab=f}
 C {lab_pin.sym} 20 1020 0 1 {name=l162 lab=vss}
 T {pulls f up while the drains sit near vdd
-at power-up, off once the loop holds them} -60 1062 0 0 0.15 0.15 {}
+at power-up, idle in operation} -60 1062 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1020 0 0 {name=Msn l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 990 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 400 1020 0 0 {name=l164 lab=dn}

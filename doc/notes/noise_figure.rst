@@ -10,7 +10,7 @@ Design
 ------
 
 - The NMOS pair (160/0.2 um) has its sources at vss. Its gates are fed from the drain
-  common mode through a divider and an RC filter, so the drains settle at about 1.5 times
+  common mode through a divider and an RC filter, so the drains settle at about 1.55 times
   the pair's Vgs. The drain common mode is ground-referenced and does not follow vdd.
 - Each NMOS device has a cascode (60/0.13 um) with its gate on vcm. The cascode halves the
   conductance that X sees and keeps the NMOS Cgd feedback off X.
@@ -20,13 +20,18 @@ Design
 - Input couplings are 3.8 pF a gate and pass 0.91 to 0.96 of the input voltage to the
   gates, so each is at least ten times its gate node. Output couplings are 2.4 pF a side
   against a drain node near 100 fF.
-- The common-mode loop has one dominant pole at the filter node (110 kohm rhigh and
-  1.9 pF), near 0.65 MHz.
+- The common-mode loop has its dominant pole at the filter node (110 kohm rhigh with
+  1.9 pF, plus the NMOS input couplings through the gate resistors).
+- Two start-up devices (1/2 um) from vdd to the filter node are gated by the drains. At
+  power-up the drains rise to vdd with the NMOS pair off, and the filter node would charge
+  through 110 kohm for over 2 us. The devices pull it up until the pair conducts, and leak
+  about 0.13 uA into it at ff, 1.08 V and 85 C once the loop holds the drains. The loop
+  has no state at zero current, because the PMOS pair is biased from iref and always
+  drives the drains up.
 
 The stage takes 0.85 mA at typical, replica included, against 0.84 mA in the first cut.
 
-Its gate load is 21 - j125 ohm a leg at 2.44 GHz and typical, five times the 25 ohm
-source. The PMOS pair was kept at 80 um because its drain capacitance reaches X. With a
+The PMOS pair was kept at 80 um because its drain capacitance reaches X. With a
 160 um PMOS pair the stage added 151 fF at X and the top f0 code at ss_hot fell to
 2.63 GHz, below the range row.
 
@@ -34,39 +39,39 @@ Centre results
 --------------
 
 Schematic, ``signoff sim signoff/narrow_gyre.toml centre --corner C`` at each corner in
-turn, on commit bfb7acd:
+turn, on commit e686b48:
 
 ========  ========  =========  ==============  =======  ======
 Corner    NF (dB)   Gain (dB)  Rejection (dB)  f0 code  Q code
 ========  ========  =========  ==============  =======  ======
-tt        14.13     16.04      13.43           25       42
-ss_hot    16.45     14.33      13.58           44       51
-ss_cold   13.27     15.56      13.41           26       29
-ff_cold   11.56     18.01      13.89           14       33
+tt        14.22     15.86      13.64           26       42
+ss_hot    16.52     14.14      13.60           45       51
+ss_cold   13.43     15.25      13.50           27       29
+ff_cold   11.61     17.93      13.80           14       33
 ========  ========  =========  ==============  =======  ======
 
 The 18 dB row is met at every corner, and the aim of 16 dB at typical and 17 dB at the
-worst corner holds on the schematic. The margin at ss_hot is 0.55 dB. The 14 dB stretch
-row is missed at typical by 0.13 dB.
+worst corner holds on the schematic. The margin at ss_hot is 0.48 dB. The 14 dB stretch
+row is missed at typical by 0.22 dB.
 
 The same runs print the shares of the output noise at f0, in percent:
 
 =================  ====  ======  =======  =======
 Group              tt    ss_hot  ss_cold  ff_cold
 =================  ====  ======  =======  =======
-M2                 22.3  23.3    22.3     20.3
-Ib source          18.2  18.1    19.7     18.4
+M2                 22.4  23.4    22.5     20.4
+Ib source          18.3  18.2    19.8     18.5
 G1 PMOS loads      16.3  17.9    15.8     14.6
 G1 pair            10.2  11.0    9.0      9.3
-M1                 7.7   8.4     7.5      6.8
-input PMOS pair    9.5   8.0     9.1      11.0
-input NMOS pair    6.3   5.1     6.0      7.4
-input cascodes     0.8   0.9     0.9      0.8
-G2 pair            0.5   0.5     0.5      0.5
+M1                 7.7   8.4     7.6      6.8
+input PMOS pair    9.3   7.8     9.0      10.9
+input NMOS pair    6.2   5.0     5.8      7.4
+input cascodes     0.8   0.9     1.0      0.8
+G2 pair            0.5   0.6     0.6      0.5
 =================  ====  ======  =======  =======
 
-The source now gives 3.9% of the output noise at typical and 2.3% at ss_hot, against 0.74%
-in the first cut. The tank still dominates, so the lower-noise Q cell will take NF down
+The source now gives 3.8% of the output noise at typical and 2.2% at ss_hot, against 0.74%
+in the first cut. The rest of each column is the source, the resistors and the bias and buffer devices. The tank still dominates, so the lower-noise Q cell will take NF down
 further without a change here.
 
 Stage at X
@@ -77,49 +82,55 @@ at f0 code 25 and Q code 0, with the stage reaching X through zero-volt probes. 
 short-circuit current into X over the source EMF, and gX and CX are the real and imaginary
 parts of the stage's own admittance at X with the source legs on its input, all at
 2.44 GHz. The margins are Vds - Vdsat of the cascode and the PMOS device, whose drains
-reach X, and of the NMOS pair device. Schematic, with the circuit of commit bfb7acd:
+reach X, and of the NMOS pair device. Schematic, with the circuit of commit e686b48:
 
 ==============  ======  =======  =======  =======  ========  ========  ========
 Case            I (mA)  Gm (mS)  gX (mS)  CX (fF)  Cascode   PMOS      NMOS
                                                    (mV)      (mV)      (mV)
 ==============  ======  =======  =======  =======  ========  ========  ========
-tt              0.848   4.82     0.303    98       262       402       71
-ss_hot          0.767   4.06     0.294    99       268       247       64
-ss_cold         0.681   4.72     0.335    98       434       185       92
-ff_cold         0.945   5.86     0.324    97       271       554       80
-tt 1.08 V 85 C  0.824   4.22     0.304    99       187       324       46
-tt 1.32 V 85 C  0.921   4.62     0.291    97       173       552       64
-tt 1.08 V -40 C 0.749   4.94     0.335    99       357       255       75
-tt 1.32 V -40 C 0.877   5.59     0.313    97       339       482       96
-ss 1.32 V -40 C 0.812   5.42     0.301    97       412       411       116
-ff 1.08 V 85 C  0.882   4.42     0.314    98       119       397       30
+tt              0.846   4.80     0.302    102      269       395       71
+ss_hot          0.766   4.05     0.293    103      272       243       65
+ss_cold         0.672   4.66     0.342    102      457       161       94
+ff_cold         0.942   5.83     0.323    101      283       541       81
+tt 1.08 V 85 C  0.825   4.21     0.302    104      184       328       46
+tt 1.32 V 85 C  0.923   4.61     0.290    102      167       558       64
+tt 1.08 V -40 C 0.743   4.89     0.338    102      376       236       77
+tt 1.32 V -40 C 0.872   5.55     0.313    101      357       463       98
+ss 1.32 V -40 C 0.805   5.37     0.302    101      435       387       118
+ff 1.08 V 85 C  0.885   4.42     0.313    104      108       408       29
 ==============  ======  =======  =======  =======  ========  ========  ========
 
 The stage's conductance at X is 0.29 to 0.34 mS a side, about half of the first cut's
-0.58 mS, and moves by under 5% between 1.08 and 1.32 V at either temperature. The first
+0.58 mS, and moves by under 8% between 1.08 and 1.32 V at either temperature. The first
 cut's cell gave 2.03 mS of Gm, 0.556 mS and 90 fF at X at typical in a one-off deck of the
 same kind that was not kept.
 
-The NMOS pair keeps only 30 to 116 mV of Vds - Vdsat, because the cascode gate sits on vcm.
+The input couplings pass 0.91 to 0.96 of the input voltage to the gates at the four
+corners. The gate load is 22 - j125 ohm a leg at 2.44 GHz and typical, five times the
+25 ohm source.
+
+The NMOS pair keeps only 29 to 118 mV of Vds - Vdsat, because the cascode gate sits on vcm.
 Its drain does not reach X. The stage current follows the PMOS replica, which sees a
 smaller Vds than the pair, so it moves by about 12% over the supply.
 
-Common-mode loop
-----------------
+Common-mode loop and power-up
+-----------------------------
 
-The same make target opens the loop at the sense resistors, closed at DC through 1 GH and
-driven in AC through 1 F. T is the returned drain common mode over the injected one. The
-deck holds the input at 25 ohm a leg and X at the tank, so the drain node carries its full
-coupling capacitance, the slow case for this loop.
+The same make target opens the loop at the sense resistors and at the start-up gates,
+closed at DC through 1 GH and driven in AC through 1 F. T is the returned drain common mode
+over the injected one. The deck holds the input at 25 ohm a leg and X at the tank, so the
+drain node carries its full coupling capacitance, the slow case for this loop. It also
+runs the powerup bench's supply ramp (f0 code 0, Q code 63) and gives the time from the
+ramp's end until the drains, the NMOS gate line and the PMOS gate bias stay within 2%.
 
-========  ================  ==========  ===================
-Corner    DC loop gain (dB)  UGF (MHz)   Phase margin (deg)
-========  ================  ==========  ===================
-tt        29.0              3.9         75
-ss_hot    27.2              3.4         81
-ss_cold   26.9              2.5         86
-ff_cold   30.6              5.7         68
-========  ================  ==========  ===================
+========  =================  =========  ==================  ===============
+Corner    DC loop gain (dB)  UGF (MHz)  Phase margin (deg)  Power-up (ns)
+========  =================  =========  ==================  ===============
+tt        29.4               5.8        70                  414
+ss_hot    27.7               4.7        75                  499
+ss_cold   26.3               2.5        88                  562
+ff_cold   30.8               7.1        66                  490
+========  =================  =========  ==================  ===============
 
 Steps taken
 -----------
@@ -132,10 +143,16 @@ unless stated.
 2. The NMOS cascode added: 14.1 dB at tt and 16.4 dB at ss_hot, with Q code 54 at ss_hot.
    The stage added 151 fF at X and ``range`` at ss_hot read 2.63 GHz at the top f0 code.
 3. PMOS pair narrowed to 80 um, cascodes to 60 um, NMOS pair widened to 160 um behind the
-   cascodes: the design above, committed as bfb7acd.
+   cascodes: 14.13 dB at tt and 16.45 dB at ss_hot (commit bfb7acd). A ramp deck at
+   ss_cold then showed the drains at vdd and the NMOS gate line still charging at 2 us.
+4. Start-up devices added. Gated by the drains at 2/0.5 um, they leaked about 0.25 uA
+   into the gate line at ff, 1.08 V and 85 C and cut the cascode margin there to 81 mV.
+   Gated by the sense node instead, they left the stage unsettled at 2 us at ss_cold. At
+   1/2 um on the drains the leak fell to about 0.13 uA, and with the drain common mode
+   raised from 1.5 to 1.55 times Vgs this is the design above (commit e686b48).
 
-On bfb7acd, ``range`` at ss_hot reads 2.739 GHz at the top f0 code (2.76 GHz in the first
-cut), and ``qtune`` at ss_hot reads q_high 13.3 (9.6 in the first cut), because the Q cell
+On e686b48, ``range`` at ss_hot reads 2.729 GHz at the top f0 code (2.76 GHz in the first
+cut), and ``qtune`` at ss_hot reads q_high 13.1 (9.6 in the first cut), because the Q cell
 now cancels less conductance at X. Both are schematic runs of ``signoff sim`` at ss_hot
 alone.
 
