@@ -132,6 +132,29 @@ ss_cold   26.3               2.5        88                  562
 ff_cold   30.8               7.1        66                  490
 ========  =================  =========  ==================  ===============
 
+Open points
+-----------
+
+- The stage takes about 0.28 mS less from X than the first cut, so the Q cell's full scale
+  now sits about 4% closer to the loss it cancels. ``ringdown`` (schematic, ``signoff sim``
+  at each corner on commit d9c13aa, nominal only) reads these decay ratios, against 0.0005,
+  0.0023, 0.060 and 0.94 in the first cut:
+
+  ========  ===========  ==============================
+  Corner    Decay ratio  Top Q code grows at f0 codes
+  ========  ===========  ==============================
+  tt        0.036        none
+  ss_hot    0.026        none
+  ss_cold   4.56         0 and 32
+  ff_cold   5.72         0, 32 and 63
+  ========  ===========  ==============================
+
+  The Q DAC's full scale has to take the new conductance at X.
+- ``testmode``, ``whole`` and ``model`` were not run with this stage.
+- The powerup bench does not watch this stage's nodes. The ramp in the probe stands in.
+- After extraction the bottom plates of the 2.4 pF output couplings sit on X, and the
+  3.8 pF input couplings load the gates with their plates.
+
 Steps taken
 -----------
 
