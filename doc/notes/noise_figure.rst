@@ -71,7 +71,8 @@ G2 pair            0.5   0.6     0.6      0.5
 =================  ====  ======  =======  =======
 
 The source now gives 3.8% of the output noise at typical and 2.2% at ss_hot, against 0.74%
-in the first cut. The rest of each column is the source, the resistors and the bias and buffer devices. The tank still dominates, so the lower-noise Q cell will take NF down
+in the first cut. The rest of each column is the source, the resistors and the bias and
+buffer devices. The tank still dominates, so the lower-noise Q cell will take NF down
 further without a change here.
 
 Stage at X
