@@ -14,6 +14,7 @@ export PDK := ihp-sg13g2
 include rtl/build.mk
 include model/build.mk
 include layout/build.mk
+include benches/probe/input.mk
 
 .PHONY: all run netlist build check test flow datasheet clean
 

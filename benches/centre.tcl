@@ -12,7 +12,8 @@ set growing [measure::growing $freq [dict get $r re] [dict get $r im]]
 if {$growing} {error "centre: codes $fcode and $qcode grow"}
 
 # NOISE AT THE PEAK
-# Contributions are the listed devices' shares of the output noise power.
+# Contributions are the listed devices' shares of the output noise power. A drawn cell's
+# devices are found by their nets, since extraction renames them.
 set groups {
     m1 {xres.xm1p xres.xm1n}
     m2 {xres.xm2p xres.xm2n}
@@ -27,8 +28,9 @@ set groups {
 set vectors {}
 dict for {group devices} $groups {
     foreach device $devices {
-        set model [expr {[string match *xmp* $device] || [string match *xml* $device] ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
-        lappend vectors onoise_n.xdut.$device.n$model
+        foreach name [bench::simulated_devices $device] {
+            lappend vectors onoise_n.xdut.$name
+        }
     }
 }
 # One .noise run at the centre codes; extra lines go ahead of the analysis.
@@ -56,10 +58,8 @@ bench::figure nf_db $nf
 dict for {group devices} $groups {
     set share 0.0
     foreach device $devices {
-        foreach name [dict keys $table] {
-            if {[string match "onoise_n.xdut.$device.n*" $name]} {
-                set share [expr {$share + [lindex [dict get $table $name] 1] ** 2 / $total}]
-            }
+        foreach name [bench::simulated_devices $device] {
+            set share [expr {$share + [lindex [dict get $table onoise_n.xdut.$name] 1] ** 2 / $total}]
         }
     }
     bench::figure noise_${group}_pct [expr {100.0 * $share}]

@@ -303,3 +303,31 @@ proc bench::copy_margins {devices log} {
     }
     return $margins
 }
+
+# DEVICES AS SIMULATED
+# The simulated netlist holds either the schematic or the extracted cell. An extracted
+# device is matched to its schematic device by model, gate and the pair of source and
+# drain nets; dummies, whose terminals share one net, match nothing. Returns the paths of
+# the simulated devices' model instances (xres.x3.nsg13_lv_nmos) that stand for the
+# schematic device instance.device.
+proc bench::simulated_devices {path} {
+    variable root; variable netlist
+    lassign [split [string tolower $path] .] instance device
+    set core [subckt_lines [read_text [file join $root spice narrow_gyre.spice]] filter_core]
+    set call [lsearch -inline -index 0 $core $instance]
+    if {$call eq ""} {error "bench: no instance $instance in filter_core"}
+    set cell [lindex $call end]
+    set schematic [subckt_lines [read_text [file join $root build netlist $cell.spice]] $cell]
+    set line [lsearch -inline -index 0 $schematic $device]
+    if {$line eq ""} {error "bench: no device $device in $cell"}
+    lassign $line - drain gate source - model
+    set ends [lsort [list $drain $source]]
+    set names {}
+    foreach words [subckt_lines [read_text $netlist] $cell] {
+        if {![string match x* [lindex $words 0]] || [lindex $words 5] ne $model} {continue}
+        lassign $words name d g s
+        if {$g eq $gate && [lsort [list $d $s]] eq $ends} {lappend names $instance.$name.n$model}
+    }
+    if {$names eq ""} {error "bench: no simulated device of $cell stands for $device"}
+    return $names
+}
