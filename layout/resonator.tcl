@@ -31,14 +31,13 @@ draw::row n 0 4.0 4.0 0.2 DABBAABBAD $m2 vss \
 draw::row p 0 11.0 3.75 0.3 DABBAABBAABBAABBAD $mp vdd \
     {yp {metal2 0.6} vdd {metal2 1.85} yn {metal2 3.1}}
 
-# TANK CAPACITORS
-# Each of CX and CY is split into two halves with their plates swapped, so that the
-# bottom plate's capacitance to the substrate loads both sides alike.
+# TANK CAPACITOR
+# CX is split into two halves with their plates swapped, so that the bottom plate's
+# capacitance to the substrate loads both sides alike. Y needs no capacitor of its own,
+# because the wiring of the three rows gives it about 30 fF a side.
 set caps {
     {xp xn 2.83 0}
     {xn xp 2.83 1}
-    {yp yn 3.54 2}
-    {yn yp 3.54 3}
 }
 set cap_left [expr {$trunk_left + 8 * 0.8 + 5.5}]
 foreach cap $caps {

@@ -63,10 +63,5 @@ swapped load both sides alike} -60 382 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 210 340 0 0 {name=Cxb model=cap_cmim w=2.83e-6 l=2.83e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 210 310 0 0 {name=l136 lab=xn}
 C {lab_pin.sym} 210 370 0 0 {name=l137 lab=xp}
-C {sg13g2_pr/cap_cmim.sym} 420 340 0 0 {name=Cya model=cap_cmim w=3.54e-6 l=3.54e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 310 0 0 {name=l126 lab=yp}
-C {lab_pin.sym} 420 370 0 0 {name=l127 lab=yn}
-C {sg13g2_pr/cap_cmim.sym} 630 340 0 0 {name=Cyb model=cap_cmim w=3.54e-6 l=3.54e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 630 310 0 0 {name=l138 lab=yn}
-C {lab_pin.sym} 630 370 0 0 {name=l139 lab=yp}
-T {CY trim, holds r = gm1 CX / (gm2 CY) near 3} 360 382 0 0 0.15 0.15 {}
+T {no CY capacitor, the drawn wiring gives Y about
+30 fF a side and raises the top f0 code 20% at ss_hot} 360 382 0 0 0.15 0.15 {}
