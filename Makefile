@@ -13,6 +13,7 @@ export PDK := ihp-sg13g2
 
 include rtl/build.mk
 include model/build.mk
+include benches/probe/testmode.mk
 
 .PHONY: all run netlist build check test flow datasheet clean
 
