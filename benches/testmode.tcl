@@ -20,7 +20,7 @@ set body [join [list \
     ".control" \
     "set wr_singlescale" \
     "set wr_vecnames" \
-    "tran 5p 460n 0 5p" \
+    "tran 10p 420n 0 10p" \
     "let vx = v(xdut.xcore.xp) - v(xdut.xcore.xn)" \
     "wrdata $name.dat vx v(test) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)" \
     ".endc"] \n]
