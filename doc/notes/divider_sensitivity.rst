@@ -41,3 +41,38 @@ Fix being drawn
   at full swing while 30 mV still overrides it.
 - A mismatch run of the block bench with the divider idle.
 - A start-up pulse on the tail gate line when div_en rises.
+
+Resting state under mismatch
+----------------------------
+
+``make probe-divider-idle`` runs the divider with no input at tt with the kit's MOS
+mismatch models, for ngspice seeds 1 to 10 (``benches/blocks/divider_idle_tb.sp``,
+schematic, 84 ns, edges counted from 20 ns). The limiter is the first cut's, fed from the
+follower outputs at rest, with the built-in offset of one stage-1 load 5% long.
+
+=====  ==============  ==========================
+Seed   div_clk edges   limiter output at rest
+=====  ==============  ==========================
+1      0               75.5 mV
+2      0               -109.8 mV
+3      0               0.06 mV
+4      0               84.9 mV
+5      0               43.5 mV
+6      0               492.2 mV
+7      0               -25.1 mV
+8      0               131.4 mV
+9      0               -187.3 mV
+10     0               22.7 mV
+=====  ==============  ==========================
+
+No sample gave an edge. The built-in offset does not set the resting state, though. Four
+samples rest on the opposite side, and seed 3 rests within 0.1 mV of balance, which is
+exactly the case where a CML divider can free-run. The 64 ns window would not show a
+slow free-running frequency, so this run does not clear the first cut. The ten runs took
+4.6 CPU-minutes.
+
+The divider has not been redrawn yet. It is still fed from the follower outputs, has no
+offset cancellation, and is not gated by an amplitude-present flag, because the amplitude
+loop that would provide the flag is not working at every corner (see the note
+*Test-mode frequency*). The run at ss_hot with the smallest swing at the top-code
+frequency has not been made.

@@ -45,3 +45,121 @@ Fix being drawn
   at a small swing, so the swing follows its tail current over the missing conductance
   instead of the compression of G1 and M1.
 - Narrowing the G1 / gX spread, which lets the boost shrink as well.
+
+Amplitude loop, first attempts
+------------------------------
+
+We tried to replace the fixed boost with an amplitude loop that sources a boost current
+into ``vq``, the reference node of the G1 tail mirror. None of the attempts below is in
+the netlist yet, because none of them starts and regulates at every corner. They were run
+as one-off decks on a copy of ``filter_core`` with ``vq``, X and Y brought out, the fixed
+boost leg of the bias cell (``XMqt``, ``XMsqt``) removed, and ``boost_en`` and
+``div_en`` stepped from sources at 5 ns (schematic, 150 ns, 10 ps step, no source noise
+beyond a 2 uA kick at X).
+
+The plant was measured first, with an ideal current into ``vq`` on top of the forced full
+scale (tt, f0 code 25, filter-mode f0 2.451 GHz at Q code 49):
+
+===============  ===============  ==============
+Boost into vq    swing at X       f_osc
+===============  ===============  ==============
+20 uA            decays           2.416 GHz
+30 uA            22.7 mV          2.409 GHz
+38 uA            79 mV            2.318 GHz
+50 uA            115 mV           2.203 GHz
+100 uA           172 mV           1.858 GHz
+150 uA           190 mV           1.615 GHz
+===============  ===============  ==============
+
+Swing is the peak differential voltage at X. Two facts follow from the table and from
+the loop runs below.
+
+- The frequency pull is not only an amplitude effect. Full scale alone, at a swing of a
+  few millivolts, runs 1.4% below the filter-mode f0 at Q 8, and the swing adds about
+  0.7% per 10 mV above 25 mV. A swing of 30 to 45 mV therefore gives a pull of 2 to 3% at
+  tt, above the 1.5% budget. The count row still holds there (29.5 counts expected
+  against 30.6), but the budget needs the Q cell's own shift between Q 8 and full scale
+  to shrink.
+- The tank's envelope is fast. With the boost below threshold the swing dies in 2 to
+  5 ns, and at the largest boost it reaches 180 mV within 10 ns. A slow integrator in the
+  loop overshoots, kills the tank, and then winds up.
+
+The rectifier is a pair of source followers (8 um / 0.25 um, 2 uA together), AC-coupled
+to X through 54 fF (cap_cmim 6 um x 6 um) and biased from vdd through rppd, against a
+replica pair. The mean shift of their common source with a sine at 2.44 GHz is:
+
+=========  ========  ========  ========  ========
+Corner     20 mV     40 mV     50 mV     80 mV
+=========  ========  ========  ========  ========
+tt         0.38 mV   1.51 mV   2.34 mV   5.83 mV
+ss_hot     0.35 mV   1.39 mV   2.15 mV   5.39 mV
+ss_cold    0.53 mV   2.08 mV   3.22 mV   7.85 mV
+ff_cold    0.43 mV   1.72 mV   2.66 mV   6.57 mV
+=========  ========  ========  ========  ========
+
+The shift grows with the square of the swing, so at the set point the detector gives only
+about 1.5 mV. Every offset after it must stay well under that, and the loop needs a gain
+of a few hundred from the detector to the boost.
+
+- A two-stage error amplifier (NMOS pair with a mirror load, PMOS common-source second
+  stage, Miller capacitor) after the follower rectifier settled at 55 mV or 28 mV at tt
+  for second-stage widths of 3 um and 3.5 um, and the tank died at 3.8 um. The swing was
+  set by the amplifier's systematic offset, not by the reference, because its stages gain
+  only about 10 each at these lengths.
+- A current-mode rectifier (two PMOS at 5.6 uA, cascoded to match their diode reference,
+  against an NMOS sink of twice the rectifier bias) drives the gate of a PMOS pair that
+  steers a copy of the f0 current (75% of the Q full scale at most) into ``vq``. Its
+  control node has only about 100 kohm, so the loop is proportional. It settled within
+  60 to 80 ns at 48 mV (tt, f0 code 25, 2.360 GHz, -3.7%), 40 mV (ss_cold, f0 code 26,
+  2.357 GHz, -3.5%) and 58 mV (ff_cold, f0 code 13, 2.306 GHz, -5.3%). At ss_hot the
+  control node rests near half boost with a dead tank, so the tank died after the first
+  overshoot on f0 code 44 and never started on f0 code 63.
+
+- The same rectifier with a cascoded sink, whose cascode is biased from a diode stack so
+  that the sink and its reference see the same drain voltage, makes the control node an
+  integrator. The boost pair became an NMOS pair steering a copy of the f0 current (75% of
+  the Q full scale at most) into a PMOS mirror on ``vq``. With a sink 5% above the
+  rectifier bias it settled at 48 mV at tt (f0 code 25, 2.363 GHz, -3.6%), 120 ns after
+  ``boost_en``. The tank started only after 60 to 80 ns, and at ss_hot on f0 code 63 it
+  never started. The cause is the order in which the loop's own bias comes up: the
+  rectifier's PMOS side is biased about 15 ns before the sink's diode stack, so the
+  control node winds up towards minimum boost while the tank is still dead, and the 5%
+  excess of the sink then needs over 100 ns to pull it back.
+
+The next attempt keeps this rectifier, which is ratio-defined, and holds the control node
+at maximum boost until the sink's reference is up, or derives the rectifier bias from the
+sink's reference so that both come up together. Mismatch of the rectifier has not been
+run, and neither has the amplitude-present flag.
+
+Code ends with the fixed boost
+------------------------------
+
+The ``testends`` bench runs test mode on ``filter_core`` at f0 codes 0 and 63, with
+``boost_en`` and ``div_en`` stepped from sources at 5 ns and the same seeded source noise as
+``testmode``, for 150 ns at a 5 ps step. Swing, f_osc and the 90% start time are read over
+120 to 150 ns, and the pull is taken against the filter-mode f0 at the Q code nearest Q 8
+on the same f0 code. With the first cut's fixed boost it read (schematic, ``signoff sim``
+of ``testends`` at each corner on this branch):
+
+=========  =======  ===========  ==========  ========  =======  ========
+Corner     f0 code  filter f0    f_osc       swing     pull     start
+=========  =======  ===========  ==========  ========  =======  ========
+tt         0        1.472 GHz    1.009 GHz   145 mV    -31.4%   12.4 ns
+tt         63       3.388 GHz    2.603 GHz   210 mV    -23.2%   6.5 ns
+ss_hot     0        1.225 GHz    0.900 GHz   147 mV    -26.5%   21.3 ns
+ss_hot     63       2.755 GHz    2.640 GHz   98 mV     -4.2%    38.2 ns
+ss_cold    0        1.461 GHz    0.920 GHz   141 mV    -37.1%   9.5 ns
+ss_cold    63       3.334 GHz    2.967 GHz   141 mV    -11.0%   14.5 ns
+ff_cold    0        1.788 GHz    1.171 GHz   136 mV    -34.5%   8.2 ns
+ff_cold    63       4.084 GHz    2.980 GHz   200 mV    -27.0%   3.4 ns
+=========  =======  ===========  ==========  ========  =======  ========
+
+The tank starts at both ends at every corner, but the pull is far outside the budget
+everywhere except on the top code at ss_hot, where the boost only just lifts G1 above gX.
+That case is also the slowest start, so the amplitude loop must be checked there first.
+One corner took 6.5 to 8.4 CPU-minutes, most of it in the AC runs of the Q code search.
+
+The counting transient now stops at 420 ns with a 10 ps step, in place of 460 ns at 5 ps.
+At tt it read 22 counts, f_osc 1.784 GHz, a swing of 179 mV and a start of 6.1 ns, the
+same as the first cut's run, in 15.4 CPU-minutes (schematic, ``signoff sim`` of
+``testmode`` at tt on this branch).
