@@ -126,9 +126,15 @@ of a few hundred from the detector to the boost.
   control node winds up towards minimum boost while the tank is still dead, and the 5%
   excess of the sink then needs over 100 ns to pull it back.
 
-The next attempt keeps this rectifier, which is ratio-defined, and holds the control node
-at maximum boost until the sink's reference is up, or derives the rectifier bias from the
-sink's reference so that both come up together. Mismatch of the rectifier has not been
+- Holding the control node at maximum boost until the sink's cascode bias is up (a
+  skewed inverter on that bias drives a clamp) brought the start at tt to about 35 ns and
+  the settling to 80 ns, again at 48 mV. At ss_hot on f0 code 63 the tank still did not
+  start within 150 ns, because the largest boost this stage delivers is below the first
+  cut's 60% of full scale there, with the tail of its NMOS pair close to the triode region.
+
+The next attempt keeps this rectifier, which is ratio-defined, with the start-up clamp,
+and gives the boost pair the headroom to pass the full 75% of full scale at ss_hot.
+A set point near 37 mV needs the sink about 3% above the rectifier bias. Mismatch of the rectifier has not been
 run, and neither has the amplitude-present flag.
 
 Code ends with the fixed boost
