@@ -163,7 +163,7 @@ ff_cold    63       4.084 GHz    2.980 GHz   200 mV    -27.0%   3.4 ns
 The tank starts at both ends at every corner, but the pull is far outside the budget
 everywhere except on the top code at ss_hot, where the boost only just lifts G1 above gX.
 That case is also the slowest start, so the amplitude loop must be checked there first.
-One corner took 6.5 to 8.4 CPU-minutes, most of it in the AC runs of the Q code search.
+One corner took 6.5 to 8.9 CPU-minutes, most of it in the AC runs of the Q code search.
 
 The counting transient now stops at 420 ns with a 10 ps step, in place of 460 ns at 5 ps.
 At tt it read 22 counts, f_osc 1.784 GHz, a swing of 179 mV and a start of 6.1 ns, the
