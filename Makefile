@@ -15,6 +15,7 @@ include rtl/build.mk
 include model/build.mk
 include layout/build.mk
 include benches/probe/input.mk
+include benches/probe/testmode.mk
 
 .PHONY: all run netlist build check test flow datasheet clean
 
