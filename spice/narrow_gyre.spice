@@ -5,10 +5,10 @@
 .subckt filter_core inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5
 + boost_en div_en div_clk vdd vss
 xbias iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 boost_en div_en
-+ vpb vb vq vq2 vcm vpf vbf idiv vdd vss bias
++ vpb vb vq vq2 vcm vpf vbf idiv vgp vdd vss bias
 xin inp inn xp xn vcm iref vdd vss gm_input
 xres xp xn yp yn vb vpb vdd vss resonator
-xq xp xn yp yn vq vq2 vb vcm vdd vss qcell
+xq xp xn yp yn vq vq2 vgp vcm vdd vss qcell
 xbuf xp xn outp outn vbf vpf vdd vss buffer
 xdiv outp outn div_en idiv div_clk vdd vss divider
 

@@ -27,6 +27,7 @@ C {opin.sym} -300 420 0 0 {name=p20 lab=vcm}
 C {opin.sym} -300 440 0 0 {name=p21 lab=vpf}
 C {opin.sym} -300 460 0 0 {name=p22 lab=vbf}
 C {opin.sym} -300 480 0 0 {name=p23 lab=idiv}
+C {opin.sym} -300 540 0 0 {name=p26 lab=vgp}
 C {iopin.sym} -300 500 0 0 {name=p24 lab=vdd}
 C {iopin.sym} -300 520 0 0 {name=p25 lab=vss}
 T {REFERENCE} -20 -75 0 0 0.3 0.3 {}
@@ -37,14 +38,14 @@ C {lab_pin.sym} 20 30 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l103 lab=vss}
 T {50 uA diode, L 1 um for mirror accuracy} -60 42 0 0 0.15 0.15 {}
 T {F0 DAC} -20 95 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 170 0 0 {name=Mfb l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 170 0 0 {name=Mfb l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 140 0 1 {name=l104 lab=vpb}
 C {lab_pin.sym} -20 170 0 0 {name=l105 lab=iref}
 C {lab_pin.sym} 20 200 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 20 170 0 1 {name=l107 lab=vss}
 T {base leg 50 uA, lowest f0 code near 1.5 GHz at
 tt} -60 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Mf0 l=1u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Mf0 l=1u w=0.216u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 140 0 1 {name=l108 lab=a0}
 C {lab_pin.sym} 400 170 0 0 {name=l109 lab=iref}
 C {lab_pin.sym} 440 200 0 1 {name=l110 lab=vss}
@@ -57,7 +58,7 @@ C {lab_pin.sym} 820 170 0 0 {name=l113 lab=f0_0}
 C {lab_pin.sym} 860 200 0 1 {name=l114 lab=a0}
 C {lab_pin.sym} 860 170 0 1 {name=l115 lab=vss}
 T {switch on the reference side} 780 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 170 0 0 {name=Mf1 l=1u w=0.96u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 170 0 0 {name=Mf1 l=1u w=0.432u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 140 0 1 {name=l116 lab=a1}
 C {lab_pin.sym} 1240 170 0 0 {name=l117 lab=iref}
 C {lab_pin.sym} 1280 200 0 1 {name=l118 lab=vss}
@@ -69,7 +70,7 @@ C {lab_pin.sym} -20 340 0 0 {name=l121 lab=f0_1}
 C {lab_pin.sym} 20 370 0 1 {name=l122 lab=a1}
 C {lab_pin.sym} 20 340 0 1 {name=l123 lab=vss}
 T {switch on the reference side} -60 382 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 0 {name=Mf2 l=1u w=1.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 0 {name=Mf2 l=1u w=0.864u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 310 0 1 {name=l124 lab=a2}
 C {lab_pin.sym} 400 340 0 0 {name=l125 lab=iref}
 C {lab_pin.sym} 440 370 0 1 {name=l126 lab=vss}
@@ -81,7 +82,7 @@ C {lab_pin.sym} 820 340 0 0 {name=l129 lab=f0_2}
 C {lab_pin.sym} 860 370 0 1 {name=l130 lab=a2}
 C {lab_pin.sym} 860 340 0 1 {name=l131 lab=vss}
 T {switch on the reference side} 780 382 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 340 0 0 {name=Mf3 l=1u w=3.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 340 0 0 {name=Mf3 l=1u w=1.728u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 310 0 1 {name=l132 lab=a3}
 C {lab_pin.sym} 1240 340 0 0 {name=l133 lab=iref}
 C {lab_pin.sym} 1280 370 0 1 {name=l134 lab=vss}
@@ -93,7 +94,7 @@ C {lab_pin.sym} -20 510 0 0 {name=l137 lab=f0_3}
 C {lab_pin.sym} 20 540 0 1 {name=l138 lab=a3}
 C {lab_pin.sym} 20 510 0 1 {name=l139 lab=vss}
 T {switch on the reference side} -60 552 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 510 0 0 {name=Mf4 l=1u w=7.68u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 510 0 0 {name=Mf4 l=1u w=3.456u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 480 0 1 {name=l140 lab=a4}
 C {lab_pin.sym} 400 510 0 0 {name=l141 lab=iref}
 C {lab_pin.sym} 440 540 0 1 {name=l142 lab=vss}
@@ -105,7 +106,7 @@ C {lab_pin.sym} 820 510 0 0 {name=l145 lab=f0_4}
 C {lab_pin.sym} 860 540 0 1 {name=l146 lab=a4}
 C {lab_pin.sym} 860 510 0 1 {name=l147 lab=vss}
 T {switch on the reference side} 780 552 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 510 0 0 {name=Mf5 l=1u w=15.36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 510 0 0 {name=Mf5 l=1u w=6.912u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 480 0 1 {name=l148 lab=a5}
 C {lab_pin.sym} 1240 510 0 0 {name=l149 lab=iref}
 C {lab_pin.sym} 1280 540 0 1 {name=l150 lab=vss}
@@ -117,7 +118,7 @@ C {lab_pin.sym} -20 680 0 0 {name=l153 lab=f0_5}
 C {lab_pin.sym} 20 710 0 1 {name=l154 lab=a5}
 C {lab_pin.sym} 20 680 0 1 {name=l155 lab=vss}
 T {switch on the reference side} -60 722 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 680 0 0 {name=Mpr l=0.3u w=15u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 680 0 0 {name=Mpr l=0.3u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 710 0 1 {name=l156 lab=vpb}
 C {lab_pin.sym} 400 680 0 0 {name=l157 lab=vpb}
 C {lab_pin.sym} 440 650 0 1 {name=l158 lab=vdd}
@@ -222,14 +223,14 @@ C {lab_pin.sym} 1280 1330 0 1 {name=l222 lab=vdd}
 C {lab_pin.sym} 1280 1360 0 1 {name=l223 lab=vdd}
 T {inverter} 1200 1402 0 0 0.15 0.15 {}
 T {Q DAC, MULTIPLYING THE IB REFERENCE} -20 1455 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1530 0 0 {name=Mqb l=0.3u w=9.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1530 0 0 {name=Mqb l=0.3u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1560 0 1 {name=l224 lab=vq}
 C {lab_pin.sym} -20 1530 0 0 {name=l225 lab=vpb}
 C {lab_pin.sym} 20 1500 0 1 {name=l226 lab=vdd}
 C {lab_pin.sym} 20 1530 0 1 {name=l227 lab=vdd}
 T {base leg, 0.42 of full scale, gives Q near 2 at
 code 0} -60 1572 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1530 0 0 {name=Mq0 l=0.3u w=0.21u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1530 0 0 {name=Mq0 l=0.6u w=0.21u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1560 0 1 {name=l228 lab=b0}
 C {lab_pin.sym} 400 1530 0 0 {name=l229 lab=vpb}
 C {lab_pin.sym} 440 1500 0 1 {name=l230 lab=vdd}
@@ -247,7 +248,7 @@ C {lab_pin.sym} 1240 1530 0 0 {name=l237 lab=bn}
 C {lab_pin.sym} 1280 1500 0 1 {name=l238 lab=b0}
 C {lab_pin.sym} 1280 1530 0 1 {name=l239 lab=vdd}
 T {test mode forces full scale} 1200 1572 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=Mq1 l=0.3u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=Mq1 l=0.3u w=0.21u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l240 lab=b1}
 C {lab_pin.sym} -20 1700 0 0 {name=l241 lab=vpb}
 C {lab_pin.sym} 20 1670 0 1 {name=l242 lab=vdd}
@@ -265,7 +266,7 @@ C {lab_pin.sym} 820 1700 0 0 {name=l249 lab=bn}
 C {lab_pin.sym} 860 1670 0 1 {name=l250 lab=b1}
 C {lab_pin.sym} 860 1700 0 1 {name=l251 lab=vdd}
 T {test mode forces full scale} 780 1742 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1700 0 0 {name=Mq2 l=0.3u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1700 0 0 {name=Mq2 l=0.3u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1730 0 1 {name=l252 lab=b2}
 C {lab_pin.sym} 1240 1700 0 0 {name=l253 lab=vpb}
 C {lab_pin.sym} 1280 1670 0 1 {name=l254 lab=vdd}
@@ -283,7 +284,7 @@ C {lab_pin.sym} 400 1870 0 0 {name=l261 lab=bn}
 C {lab_pin.sym} 440 1840 0 1 {name=l262 lab=b2}
 C {lab_pin.sym} 440 1870 0 1 {name=l263 lab=vdd}
 T {test mode forces full scale} 360 1912 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1870 0 0 {name=Mq3 l=0.3u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1870 0 0 {name=Mq3 l=0.3u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1900 0 1 {name=l264 lab=b3}
 C {lab_pin.sym} 820 1870 0 0 {name=l265 lab=vpb}
 C {lab_pin.sym} 860 1840 0 1 {name=l266 lab=vdd}
@@ -301,7 +302,7 @@ C {lab_pin.sym} -20 2040 0 0 {name=l273 lab=bn}
 C {lab_pin.sym} 20 2010 0 1 {name=l274 lab=b3}
 C {lab_pin.sym} 20 2040 0 1 {name=l275 lab=vdd}
 T {test mode forces full scale} -60 2082 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2040 0 0 {name=Mq4 l=0.3u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2040 0 0 {name=Mq4 l=0.3u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 2070 0 1 {name=l276 lab=b4}
 C {lab_pin.sym} 400 2040 0 0 {name=l277 lab=vpb}
 C {lab_pin.sym} 440 2010 0 1 {name=l278 lab=vdd}
@@ -319,7 +320,7 @@ C {lab_pin.sym} 1240 2040 0 0 {name=l285 lab=bn}
 C {lab_pin.sym} 1280 2010 0 1 {name=l286 lab=b4}
 C {lab_pin.sym} 1280 2040 0 1 {name=l287 lab=vdd}
 T {test mode forces full scale} 1200 2082 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2210 0 0 {name=Mq5 l=0.3u w=6.72u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2210 0 0 {name=Mq5 l=0.3u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2240 0 1 {name=l288 lab=b5}
 C {lab_pin.sym} -20 2210 0 0 {name=l289 lab=vpb}
 C {lab_pin.sym} 20 2180 0 1 {name=l290 lab=vdd}
@@ -350,14 +351,7 @@ C {lab_pin.sym} -20 2380 0 0 {name=l305 lab=bn}
 C {lab_pin.sym} 20 2350 0 1 {name=l306 lab=bb}
 C {lab_pin.sym} 20 2380 0 1 {name=l307 lab=vdd}
 T {boost switch} -60 2422 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2380 0 0 {name=Mqf l=0.3u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 2410 0 1 {name=l308 lab=vq}
-C {lab_pin.sym} 400 2380 0 0 {name=l309 lab=vpf}
-C {lab_pin.sym} 440 2350 0 1 {name=l310 lab=vdd}
-C {lab_pin.sym} 440 2380 0 1 {name=l311 lab=vdd}
-T {fixed 15 uA, flattens G1/gX over f0 codes
-against the gyrator excess phase} 360 2422 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2380 0 0 {name=Mqd l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2380 0 0 {name=Mqd l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2350 0 1 {name=l312 lab=vq}
 C {lab_pin.sym} 820 2380 0 0 {name=l313 lab=vq}
 C {lab_pin.sym} 860 2410 0 1 {name=l314 lab=vss}
@@ -365,33 +359,33 @@ C {lab_pin.sym} 860 2380 0 1 {name=l315 lab=vss}
 T {G1 tail reference, sets full scale at 0.55 of
 the drawn ratio after the corner sweep} 780 2422 0 0 0.15 0.15 {}
 T {G2 TAIL REFERENCE} -20 2475 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2550 0 0 {name=Mg2 l=0.3u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2550 0 0 {name=Mg2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2580 0 1 {name=l316 lab=vq2}
 C {lab_pin.sym} -20 2550 0 0 {name=l317 lab=vpb}
 C {lab_pin.sym} 20 2520 0 1 {name=l318 lab=vdd}
 C {lab_pin.sym} 20 2550 0 1 {name=l319 lab=vdd}
 T {G2 tail follows Ib, about 0.09 Ib} -60 2592 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2550 0 0 {name=Mgd l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2550 0 0 {name=Mgd l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2520 0 1 {name=l320 lab=vq2}
 C {lab_pin.sym} 400 2550 0 0 {name=l321 lab=vq2}
 C {lab_pin.sym} 440 2580 0 1 {name=l322 lab=vss}
 C {lab_pin.sym} 440 2550 0 1 {name=l323 lab=vss}
 T {G2 tail diode} 360 2592 0 0 0.15 0.15 {}
 T {VB REPLICA} -20 2645 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2720 0 0 {name=Mrp l=0.3u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2720 0 0 {name=Mrp l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2750 0 1 {name=l324 lab=vb}
 C {lab_pin.sym} -20 2720 0 0 {name=l325 lab=vpb}
 C {lab_pin.sym} 20 2690 0 1 {name=l326 lab=vdd}
 C {lab_pin.sym} 20 2720 0 1 {name=l327 lab=vdd}
 T {Ib/10 into the replica stack} -60 2762 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2720 0 0 {name=Mw l=0.2u w=128u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2720 0 0 {name=Mw l=0.2u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2690 0 1 {name=l328 lab=vb}
 C {lab_pin.sym} 400 2720 0 0 {name=l329 lab=vb}
 C {lab_pin.sym} 440 2750 0 1 {name=l330 lab=yr}
 C {lab_pin.sym} 440 2720 0 1 {name=l331 lab=vss}
 T {weakly inverted, vb = Vgs1 + Vth, so X tracks Y
 less Vdsat2 over corners} 360 2762 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2720 0 0 {name=M1r l=0.2u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2720 0 0 {name=M1r l=0.2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2690 0 1 {name=l332 lab=yr}
 C {lab_pin.sym} 820 2720 0 0 {name=l333 lab=yr}
 C {lab_pin.sym} 860 2750 0 1 {name=l334 lab=vss}
@@ -402,26 +396,26 @@ C {lab_pin.sym} 1260 2690 0 0 {name=l336 lab=vb}
 C {lab_pin.sym} 1260 2750 0 0 {name=l337 lab=vss}
 T {holds vb quiet, it is the CG gate} 1200 2762 0 0 0.15 0.15 {}
 T {INPUT COMMON MODE} -20 2815 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2890 0 0 {name=Mfx l=0.3u w=5.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2890 0 0 {name=Mfx l=0.3u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2920 0 1 {name=l338 lab=xr}
 C {lab_pin.sym} -20 2890 0 0 {name=l339 lab=vpf}
 C {lab_pin.sym} 20 2860 0 1 {name=l340 lab=vdd}
 C {lab_pin.sym} 20 2890 0 1 {name=l341 lab=vdd}
 T {37 uA into the level resistor} -60 2932 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2890 0 0 {name=Mcp l=0.3u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2890 0 0 {name=Mcp l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 2920 0 1 {name=l342 lab=vcm}
 C {lab_pin.sym} 400 2890 0 0 {name=l343 lab=vpf}
 C {lab_pin.sym} 440 2860 0 1 {name=l344 lab=vdd}
 C {lab_pin.sym} 440 2890 0 1 {name=l345 lab=vdd}
 T {43 uA into the input replica} 360 2932 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2890 0 0 {name=Mcr l=0.2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2890 0 0 {name=Mcr l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2860 0 1 {name=l346 lab=vcm}
 C {lab_pin.sym} 820 2890 0 0 {name=l347 lab=vcm}
 C {lab_pin.sym} 860 2920 0 1 {name=l348 lab=xr}
 C {lab_pin.sym} 860 2890 0 1 {name=l349 lab=vss}
 T {input pair replica, density a little above the
 pair} 780 2932 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1260 2890 0 0 {name=Rx w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 2890 0 0 {name=Rx w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 2860 0 0 {name=l350 lab=xr}
 C {lab_pin.sym} 1260 2920 0 0 {name=l351 lab=vss}
 T {2.7 kohm, puts the input pair sources near 0.22
@@ -431,13 +425,13 @@ C {lab_pin.sym} 0 3030 0 0 {name=l352 lab=vcm}
 C {lab_pin.sym} 0 3090 0 0 {name=l353 lab=vss}
 T {decoupling} -60 3102 0 0 0.15 0.15 {}
 T {FIXED REFERENCES} -20 3155 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3230 0 0 {name=Mfn l=1u w=6.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3230 0 0 {name=Mfn l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3200 0 1 {name=l354 lab=vpf}
 C {lab_pin.sym} -20 3230 0 0 {name=l355 lab=iref}
 C {lab_pin.sym} 20 3260 0 1 {name=l356 lab=vss}
 C {lab_pin.sym} 20 3230 0 1 {name=l357 lab=vss}
 T {40 uA} -60 3272 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 3230 0 0 {name=Mpf l=0.3u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3230 0 0 {name=Mpf l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 3260 0 1 {name=l358 lab=vpf}
 C {lab_pin.sym} 400 3230 0 0 {name=l359 lab=vpf}
 C {lab_pin.sym} 440 3200 0 1 {name=l360 lab=vdd}
@@ -491,3 +485,19 @@ C {capa.sym} 420 3740 0 0 {name=Cwvpf m=1 value=20f}
 C {lab_pin.sym} 420 3710 0 0 {name=l386 lab=vpf}
 C {lab_pin.sym} 420 3770 0 0 {name=l387 lab=vss}
 T {estimated wire load} 360 3782 0 0 0.15 0.15 {}
+T {G1 PMOS GATE LEVEL} -20 3855 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3930 0 0 {name=Mgp l=0.3u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3960 0 1 {name=l900 lab=vgp}
+C {lab_pin.sym} -20 3930 0 0 {name=l901 lab=vpf}
+C {lab_pin.sym} 20 3900 0 1 {name=l902 lab=vdd}
+C {lab_pin.sym} 20 3930 0 1 {name=l903 lab=vdd}
+T {fixed current from the reference, so vgp
+does not move with the supply} -60 3972 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 3930 0 0 {name=Rgp w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 3900 0 0 {name=l904 lab=vgp}
+C {lab_pin.sym} 420 3960 0 0 {name=l905 lab=vss}
+T {sets the G1 PMOS sources near 0.85 V} 360 3972 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 840 3930 0 0 {name=Cgp model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 3900 0 0 {name=l906 lab=vgp}
+C {lab_pin.sym} 840 3960 0 0 {name=l907 lab=vss}
+T {decoupling} 780 3972 0 0 0.15 0.15 {}
