@@ -2,19 +2,47 @@ source [file join [file dirname [info script]] .. scripts bench.tcl]
 
 bench::init
 
-set nodes {xdut.vpb xdut.vb xdut.vq xdut.vq2 xdut.vcm xdut.vpf xdut.vbf xdut.xp xdut.yp outp}
+set nodes {
+    xdut.vpb xdut.vb xdut.vq xdut.vq2 xdut.vcm xdut.vpf xdut.vbf xdut.vgp
+    xdut.xq.vqp xdut.xq.sr xdut.xq.s1 xdut.xq.d1p xdut.xq.g1p xdut.xq.h1p
+    xdut.xp xdut.yp outp
+}
 set devices {
     m1 xres.xm1p nmos
     m2 xres.xm2p nmos
     ib_source xres.xmpp pmos
     g1 xq.xmg1p nmos
-    g1_tail xq.xmt1 nmos
-    g1_load xq.xml1p pmos
+    g1_pmos xq.xml1p pmos
+    g1_tail xq.xmt1 pmos
     g2 xq.xmg2p nmos
     g2_tail xq.xmt2 nmos
     g2_load xq.xml2p pmos
     follower xbuf.xmfp pmos
     follower_source xbuf.xmsp pmos
+}
+
+# REFERENCE AND TAIL LEGS
+# Their currents are compared with the intended operating point as well as their nodes.
+set legs {
+    f0_reference xbias.xmpr pmos
+    q_reference xq.xmtr pmos
+    g1_tail xq.xmt1 pmos
+    ib_source xres.xmpp pmos
+}
+
+# INTENDED STATE
+# Hints for the operating point with every leg conducting; the solver starts from them
+# and settles on the nearest solution, so only the branch is chosen here.
+proc intended_nodesets {} {
+    set vdd $bench::vdd
+    return [join [list \
+        ".nodeset v(xdut.vpb)=[expr {$vdd - 0.6}] v(xdut.vq)=0.45 v(xdut.vgp)=0.23" \
+        ".nodeset v(xdut.xq.vqp)=[expr {$vdd - 0.6}] v(xdut.xq.sr)=0.85 v(xdut.xq.s1)=0.85" \
+        ".nodeset v(xdut.xq.d1p)=0.5 v(xdut.xq.d1n)=0.5 v(xdut.vb)=0.85 v(xdut.xp)=0.3 v(xdut.xn)=0.3"] \n]
+}
+
+proc leg_vector {path kind} {
+    return "@n.xdut.$path.nsg13_lv_$kind\[ids\]"
 }
 
 # Code pins follow the ramping supply through 1 kohm, as a driver on the same supply would.
@@ -27,28 +55,57 @@ proc ramp_codes {prefix code} {
     return [join $lines \n]
 }
 
-set worst 0
-foreach {label fcode} {f0lo 0 f0hi 63} {
-    # SUPPLY RAMP
-    set name ramp_$label
-    set saves [join [lmap node $nodes {string cat "v(" $node ")"}] " "]
+# One supply ramp; returns the table of the listed nodes and leg currents.
+proc ramp {name fcode rise stop step} {
+    global nodes legs
+    set saves [lmap node $nodes {string cat "v(" $node ")"}]
+    foreach {leg path kind} $legs {lappend saves [leg_vector $path $kind]}
     set body [join [list \
         "xdut inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 boost_en div_en div_clk vdd 0 filter_core" \
-        "vdd vdd 0 pwl(0 0 100n {vdd})" \
-        "iref vdd iref pwl(0 0 100n 50u)" \
+        "vdd vdd 0 pwl(0 0 $rise {vdd})" \
+        "iref vdd iref pwl(0 0 $rise 50u)" \
         "cmixp outp 0 20f" "cmixn outn 0 20f" "cdivclk div_clk 0 5f" \
         "rboost boost_en 0 1k" "rdiven div_en 0 1k" \
         "rsp inp 0 25" "rsn inn 0 25" \
         [ramp_codes f0_ $fcode] \
         [ramp_codes q_ 63] \
+        ".save [join $saves { }]" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "tran 0.5n 2u 0 2n" \
-        "wrdata $name.dat $saves" \
+        "tran $step $stop 0 [expr {4 * $step}]" \
+        "wrdata $name.dat [join $saves { }]" \
         ".endc"] \n]
     bench::ngspice [bench::deck $name $body] $name.dat
-    set table [measure::read_table [file join $bench::dir $name.dat]]
+    return [measure::read_table [file join $bench::dir $name.dat]]
+}
+
+# Every listed node and leg current at the end of a ramp against the intended operating
+# point. A leg stuck at zero current is flat at the end of the ramp, so it is caught here
+# and not by the settling time.
+proc against_intended {label table point} {
+    global nodes legs
+    set worst 0
+    set keys [lmap node $nodes {string cat "v(" $node ")"}]
+    foreach {leg path kind} $legs {lappend keys [leg_vector $path $kind]}
+    foreach key $keys {
+        set final [lindex [dict get $table $key] end]
+        if {![dict exists $point $key]} {error "powerup: no $key in the operating point"}
+        set intended [dict get $point $key]
+        set floor [expr {[string match v(* $key] ? 1e-3 : 1e-6}]
+        set error [expr {100.0 * abs($final - $intended) / max(abs($intended), $floor)}]
+        set worst [expr {max($worst, $error)}]
+        if {$error > 2.0} {
+            error "powerup: $key ends at $final after the $label ramp against $intended at the intended point"
+        }
+    }
+    return $worst
+}
+
+set worst 0
+foreach {label fcode} {f0lo 0 f0hi 63} {
+    # SUPPLY RAMP
+    set table [ramp ramp_$label $fcode 100n 2u 0.5n]
     set time [dict get $table time]
     set settle 0
     foreach node $nodes {
@@ -64,20 +121,41 @@ foreach {label fcode} {f0lo 0 f0hi 63} {
     bench::figure settle_ns_$label [expr {max($settle, 0) * 1e9}]
     set worst [expr {max($worst, $settle)}]
 
-    # HEADROOM AT THE FINAL POINT
+    # HEADROOM AT THE INTENDED POINT
     set name op_$label
     set prints {}
     foreach {device path kind} $devices {
         lappend prints "@n.xdut.$path.nsg13_lv_$kind\[vds\]" "@n.xdut.$path.nsg13_lv_$kind\[vdss\]"
     }
+    set levels [lmap node $nodes {string cat "v(" $node ")"}]
+    foreach {leg path kind} $legs {lappend levels [leg_vector $path $kind]}
     set body [join [list \
         [bench::core_lines $fcode 63] \
         "rsp inp 0 25" "rsn inn 0 25" \
+        [intended_nodesets] \
         ".control" \
         "op" \
         "print [join $prints { }]" \
+        "print [join $levels { }]" \
         ".endc"] \n]
     set log [bench::ngspice [bench::deck $name $body]]
+    set point [dict create]
+    foreach key $levels {
+        set pattern "[string map {( \\( ) \\) . \\. [ \\[ ] \\]} $key] = (\\S+)"
+        if {![regexp -nocase $pattern $log -> value]} {error "powerup: no $key in $name.log"}
+        dict set point $key $value
+    }
+    foreach {leg path kind} $legs {
+        bench::figure current_ua_${leg}_$label [expr {1e6 * abs([dict get $point [leg_vector $path $kind]])}]
+    }
+    bench::figure end_vs_intended_pct_$label [against_intended $label $table $point]
+    if {$bench::corner eq "ss_cold" && $label eq "f0hi"} {
+        # SLOW RAMP
+        # A 10 us ramp injects little displacement current, so a leg that relies on it to
+        # start would stay off here.
+        set slow [ramp slow_$label $fcode 10u 12u 5n]
+        bench::figure slow_end_vs_intended_pct_$label [against_intended slow $slow $point]
+    }
     foreach {device path kind} $devices {
         foreach quantity {vds vdss} {
             set pattern "@n\\.xdut\\.[string map {. \\.} $path]\\.nsg13_lv_$kind\\\[$quantity\\\] = (\\S+)"

@@ -43,22 +43,22 @@ C {lab_pin.sym} 20 140 0 1 {name=l104 lab=vpb}
 C {lab_pin.sym} -20 170 0 0 {name=l105 lab=iref}
 C {lab_pin.sym} 20 200 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 20 170 0 1 {name=l107 lab=vss}
-T {base leg 50 uA, lowest f0 code near 1.5 GHz at
-tt} -60 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Mf0 l=1u w=0.216u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {base leg 25 uA, lowest f0 code near 1.55 GHz
+at tt} -60 212 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Mf0 l=1u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 140 0 1 {name=l108 lab=a0}
 C {lab_pin.sym} 400 170 0 0 {name=l109 lab=iref}
 C {lab_pin.sym} 440 200 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 440 170 0 1 {name=l111 lab=vss}
-T {LSB 3 uA, 12 uA of Ib, so the top code
-clears 2.7 GHz at ss_hot} 360 212 0 0 0.15 0.15 {}
+T {LSB 1.5 uA, 12 uA of Ib, so the top code
+clears 2.92 GHz at ss_hot} 360 212 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 170 0 0 {name=Msf0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 140 0 1 {name=l112 lab=vpb}
 C {lab_pin.sym} 820 170 0 0 {name=l113 lab=f0_0}
 C {lab_pin.sym} 860 200 0 1 {name=l114 lab=a0}
 C {lab_pin.sym} 860 170 0 1 {name=l115 lab=vss}
 T {switch on the reference side} 780 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 170 0 0 {name=Mf1 l=1u w=0.432u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 170 0 0 {name=Mf1 l=1u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 140 0 1 {name=l116 lab=a1}
 C {lab_pin.sym} 1240 170 0 0 {name=l117 lab=iref}
 C {lab_pin.sym} 1280 200 0 1 {name=l118 lab=vss}
@@ -70,7 +70,7 @@ C {lab_pin.sym} -20 340 0 0 {name=l121 lab=f0_1}
 C {lab_pin.sym} 20 370 0 1 {name=l122 lab=a1}
 C {lab_pin.sym} 20 340 0 1 {name=l123 lab=vss}
 T {switch on the reference side} -60 382 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 0 {name=Mf2 l=1u w=0.864u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 0 {name=Mf2 l=1u w=0.96u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 310 0 1 {name=l124 lab=a2}
 C {lab_pin.sym} 400 340 0 0 {name=l125 lab=iref}
 C {lab_pin.sym} 440 370 0 1 {name=l126 lab=vss}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 820 340 0 0 {name=l129 lab=f0_2}
 C {lab_pin.sym} 860 370 0 1 {name=l130 lab=a2}
 C {lab_pin.sym} 860 340 0 1 {name=l131 lab=vss}
 T {switch on the reference side} 780 382 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 340 0 0 {name=Mf3 l=1u w=1.728u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 340 0 0 {name=Mf3 l=1u w=1.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 310 0 1 {name=l132 lab=a3}
 C {lab_pin.sym} 1240 340 0 0 {name=l133 lab=iref}
 C {lab_pin.sym} 1280 370 0 1 {name=l134 lab=vss}
@@ -94,7 +94,7 @@ C {lab_pin.sym} -20 510 0 0 {name=l137 lab=f0_3}
 C {lab_pin.sym} 20 540 0 1 {name=l138 lab=a3}
 C {lab_pin.sym} 20 510 0 1 {name=l139 lab=vss}
 T {switch on the reference side} -60 552 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 510 0 0 {name=Mf4 l=1u w=3.456u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 510 0 0 {name=Mf4 l=1u w=3.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 480 0 1 {name=l140 lab=a4}
 C {lab_pin.sym} 400 510 0 0 {name=l141 lab=iref}
 C {lab_pin.sym} 440 540 0 1 {name=l142 lab=vss}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 820 510 0 0 {name=l145 lab=f0_4}
 C {lab_pin.sym} 860 540 0 1 {name=l146 lab=a4}
 C {lab_pin.sym} 860 510 0 1 {name=l147 lab=vss}
 T {switch on the reference side} 780 552 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 510 0 0 {name=Mf5 l=1u w=6.912u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 510 0 0 {name=Mf5 l=1u w=7.68u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 480 0 1 {name=l148 lab=a5}
 C {lab_pin.sym} 1240 510 0 0 {name=l149 lab=iref}
 C {lab_pin.sym} 1280 540 0 1 {name=l150 lab=vss}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 440 710 0 1 {name=l156 lab=vpb}
 C {lab_pin.sym} 400 680 0 0 {name=l157 lab=vpb}
 C {lab_pin.sym} 440 650 0 1 {name=l158 lab=vdd}
 C {lab_pin.sym} 440 680 0 1 {name=l159 lab=vdd}
-T {Ib reference diode, 1:4 with the resonator
+T {Ib reference diode, 1:8 with the resonator
 sources} 360 722 0 0 0.15 0.15 {}
 T {CODE INVERTERS} -20 775 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=Mqin0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -343,8 +343,8 @@ C {lab_pin.sym} 1280 2240 0 1 {name=l300 lab=bb}
 C {lab_pin.sym} 1240 2210 0 0 {name=l301 lab=vpb}
 C {lab_pin.sym} 1280 2180 0 1 {name=l302 lab=vdd}
 C {lab_pin.sym} 1280 2210 0 1 {name=l303 lab=vdd}
-T {boost, 60% of full scale, lifts G1 above gX
-at ss_hot, where full scale sits lowest} 1200 2252 0 0 0.15 0.15 {}
+T {boost, about 1.2 times full scale since the
+Q DAC was halved} 1200 2252 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2380 0 0 {name=Msqt l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2410 0 1 {name=l304 lab=vq}
 C {lab_pin.sym} -20 2380 0 0 {name=l305 lab=bn}
@@ -356,15 +356,15 @@ C {lab_pin.sym} 860 2350 0 1 {name=l312 lab=vq}
 C {lab_pin.sym} 820 2380 0 0 {name=l313 lab=vq}
 C {lab_pin.sym} 860 2410 0 1 {name=l314 lab=vss}
 C {lab_pin.sym} 860 2380 0 1 {name=l315 lab=vss}
-T {G1 tail reference, sets full scale at 0.55 of
-the drawn ratio after the corner sweep} 780 2422 0 0 0.15 0.15 {}
+T {Q reference diode, long like its mirror in
+the Q cell} 780 2422 0 0 0.15 0.15 {}
 T {G2 TAIL REFERENCE} -20 2475 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2550 0 0 {name=Mg2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2580 0 1 {name=l316 lab=vq2}
 C {lab_pin.sym} -20 2550 0 0 {name=l317 lab=vpb}
 C {lab_pin.sym} 20 2520 0 1 {name=l318 lab=vdd}
 C {lab_pin.sym} 20 2550 0 1 {name=l319 lab=vdd}
-T {G2 tail follows Ib, about 0.09 Ib} -60 2592 0 0 0.15 0.15 {}
+T {G2 tail follows Ib, about Ib/15} -60 2592 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 2550 0 0 {name=Mgd l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2520 0 1 {name=l320 lab=vq2}
 C {lab_pin.sym} 400 2550 0 0 {name=l321 lab=vq2}
@@ -377,8 +377,8 @@ C {lab_pin.sym} 20 2750 0 1 {name=l324 lab=vb}
 C {lab_pin.sym} -20 2720 0 0 {name=l325 lab=vpb}
 C {lab_pin.sym} 20 2690 0 1 {name=l326 lab=vdd}
 C {lab_pin.sym} 20 2720 0 1 {name=l327 lab=vdd}
-T {Ib/10 into the replica stack} -60 2762 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2720 0 0 {name=Mw l=0.2u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Ib/40 into the replica stack} -60 2762 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2720 0 0 {name=Mw l=0.2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2690 0 1 {name=l328 lab=vb}
 C {lab_pin.sym} 400 2720 0 0 {name=l329 lab=vb}
 C {lab_pin.sym} 440 2750 0 1 {name=l330 lab=yr}
@@ -401,13 +401,13 @@ C {lab_pin.sym} 20 2920 0 1 {name=l338 lab=xr}
 C {lab_pin.sym} -20 2890 0 0 {name=l339 lab=vpf}
 C {lab_pin.sym} 20 2860 0 1 {name=l340 lab=vdd}
 C {lab_pin.sym} 20 2890 0 1 {name=l341 lab=vdd}
-T {37 uA into the level resistor} -60 2932 0 0 0.15 0.15 {}
+T {9 uA into the level resistor} -60 2932 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 2890 0 0 {name=Mcp l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 2920 0 1 {name=l342 lab=vcm}
 C {lab_pin.sym} 400 2890 0 0 {name=l343 lab=vpf}
 C {lab_pin.sym} 440 2860 0 1 {name=l344 lab=vdd}
 C {lab_pin.sym} 440 2890 0 1 {name=l345 lab=vdd}
-T {43 uA into the input replica} 360 2932 0 0 0.15 0.15 {}
+T {11 uA into the input replica} 360 2932 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 2890 0 0 {name=Mcr l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2860 0 1 {name=l346 lab=vcm}
 C {lab_pin.sym} 820 2890 0 0 {name=l347 lab=vcm}
@@ -418,7 +418,7 @@ pair} 780 2932 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1260 2890 0 0 {name=Rx w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 2860 0 0 {name=l350 lab=xr}
 C {lab_pin.sym} 1260 2920 0 0 {name=l351 lab=vss}
-T {2.7 kohm, puts the input pair sources near 0.22
+T {11 kohm, puts the input pair sources near 0.22
 V} 1200 2932 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 3060 0 0 {name=Cc model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3030 0 0 {name=l352 lab=vcm}
@@ -430,7 +430,7 @@ C {lab_pin.sym} 20 3200 0 1 {name=l354 lab=vpf}
 C {lab_pin.sym} -20 3230 0 0 {name=l355 lab=iref}
 C {lab_pin.sym} 20 3260 0 1 {name=l356 lab=vss}
 C {lab_pin.sym} 20 3230 0 1 {name=l357 lab=vss}
-T {40 uA} -60 3272 0 0 0.15 0.15 {}
+T {20 uA} -60 3272 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 3230 0 0 {name=Mpf l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 3260 0 1 {name=l358 lab=vpf}
 C {lab_pin.sym} 400 3230 0 0 {name=l359 lab=vpf}
@@ -491,12 +491,12 @@ C {lab_pin.sym} 20 3960 0 1 {name=l900 lab=vgp}
 C {lab_pin.sym} -20 3930 0 0 {name=l901 lab=vpf}
 C {lab_pin.sym} 20 3900 0 1 {name=l902 lab=vdd}
 C {lab_pin.sym} 20 3930 0 1 {name=l903 lab=vdd}
-T {fixed current from the reference, so vgp
-does not move with the supply} -60 3972 0 0 0.15 0.15 {}
+T {5 uA from the fixed reference, so vgp does
+not move with the supply} -60 3972 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 420 3930 0 0 {name=Rgp w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 3900 0 0 {name=l904 lab=vgp}
 C {lab_pin.sym} 420 3960 0 0 {name=l905 lab=vss}
-T {sets the G1 PMOS sources near 0.85 V} 360 3972 0 0 0.15 0.15 {}
+T {45 kohm, puts the G1 PMOS sources near 0.83 V} 360 3972 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 840 3930 0 0 {name=Cgp model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 3900 0 0 {name=l906 lab=vgp}
 C {lab_pin.sym} 840 3960 0 0 {name=l907 lab=vss}

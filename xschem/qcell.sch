@@ -33,8 +33,8 @@ C {lab_pin.sym} 860 30 0 1 {name=l108 lab=d1p}
 C {lab_pin.sym} 820 0 0 0 {name=l109 lab=h1p}
 C {lab_pin.sym} 860 -30 0 1 {name=l110 lab=s1}
 C {lab_pin.sym} 860 0 0 1 {name=l111 lab=s1}
-T {PMOS pair, well on its own source to
-keep Vth down in the stack} 780 42 0 0 0.15 0.15 {}
+T {PMOS pair at minimum length to keep its
+gate load at X small, well on its source} 780 42 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=Ml1n l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 30 0 1 {name=l112 lab=d1n}
 C {lab_pin.sym} 1240 0 0 0 {name=l113 lab=h1n}
@@ -46,11 +46,11 @@ C {lab_pin.sym} 20 200 0 1 {name=l116 lab=s1}
 C {lab_pin.sym} -20 170 0 0 {name=l117 lab=vqp}
 C {lab_pin.sym} 20 140 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} 20 170 0 1 {name=l119 lab=vdd}
-T {tail, scaled from the Q reference} -60 212 0 0 0.15 0.15 {}
+T {tail, 30 times the reference leg} -60 212 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Mqm l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 140 0 1 {name=l120 lab=vqp}
 C {lab_pin.sym} 400 170 0 0 {name=l121 lab=vq}
-C {lab_pin.sym} 440 200 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 440 200 0 1 {name=l122 lab=sq}
 C {lab_pin.sym} 440 170 0 1 {name=l123 lab=vss}
 T {turns the Q reference at vq round to
 the PMOS tail, so current into vq adds to it} 360 212 0 0 0.15 0.15 {}
@@ -67,141 +67,146 @@ C {lab_pin.sym} 1240 170 0 0 {name=l129 lab=vqp}
 C {lab_pin.sym} 1280 140 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} 1280 170 0 1 {name=l131 lab=vdd}
 T {tail reference, gate on the replica drain} 1200 212 0 0 0.15 0.15 {}
-T {BIAS AND COMMON MODE} -20 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 415 0 0 {name=Rn1p w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 385 0 0 {name=l132 lab=d1p}
-C {lab_pin.sym} 0 445 0 0 {name=l133 lab=g1p}
+C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=Rq w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 310 0 0 {name=l132 lab=sq}
+C {lab_pin.sym} 0 370 0 0 {name=l133 lab=vss}
+T {0.8 kohm, about a fifth of the mirror overdrive,
+so the tail rises with temperature against gX} -60 382 0 0 0.15 0.15 {}
+T {BIAS AND COMMON MODE} -20 510 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 585 0 0 {name=Rn1p w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 555 0 0 {name=l134 lab=d1p}
+C {lab_pin.sym} 0 615 0 0 {name=l135 lab=g1p}
 T {each NMOS gate sits at its own drain
 through the resistor, so the drain common
-mode is one Vgs above ground} -60 457 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 420 415 0 0 {name=Rn1n w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 385 0 0 {name=l134 lab=d1n}
-C {lab_pin.sym} 420 445 0 0 {name=l135 lab=g1n}
-T {matched} 360 457 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 415 0 0 {name=Rp1p w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 385 0 0 {name=l136 lab=h1p}
-C {lab_pin.sym} 840 445 0 0 {name=l137 lab=vgp}
-T {PMOS gates from the ground-referenced vgp} 780 457 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1260 415 0 0 {name=Rp1n w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 385 0 0 {name=l138 lab=h1n}
-C {lab_pin.sym} 1260 445 0 0 {name=l139 lab=vgp}
-T {matched} 1200 457 0 0 0.15 0.15 {}
-T {COUPLING TO X} -20 585 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=Cd1p model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 630 0 0 {name=l140 lab=d1p}
-C {lab_pin.sym} 0 690 0 0 {name=l141 lab=xp}
-T {drains, ten times the drain node} -60 702 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 660 0 0 {name=Cd1n model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 630 0 0 {name=l142 lab=d1n}
-C {lab_pin.sym} 420 690 0 0 {name=l143 lab=xn}
-T {matched} 360 702 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 840 660 0 0 {name=Cg1p model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 630 0 0 {name=l144 lab=g1p}
-C {lab_pin.sym} 840 690 0 0 {name=l145 lab=xn}
-T {NMOS gates from the opposite X, so the
-loop closes through the tank at low frequency} 780 702 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 660 0 0 {name=Cg1n model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 630 0 0 {name=l146 lab=g1n}
-C {lab_pin.sym} 1260 690 0 0 {name=l147 lab=xp}
-T {matched} 1200 702 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 830 0 0 {name=Ch1p model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 800 0 0 {name=l148 lab=h1p}
-C {lab_pin.sym} 0 860 0 0 {name=l149 lab=xn}
-T {PMOS gates from the opposite X} -60 872 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 830 0 0 {name=Ch1n model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 800 0 0 {name=l150 lab=h1n}
-C {lab_pin.sym} 420 860 0 0 {name=l151 lab=xp}
+mode is one Vgs above ground} -60 627 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 585 0 0 {name=Rn1n w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 555 0 0 {name=l136 lab=d1n}
+C {lab_pin.sym} 420 615 0 0 {name=l137 lab=g1n}
+T {matched} 360 627 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 840 585 0 0 {name=Rp1p w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 555 0 0 {name=l138 lab=h1p}
+C {lab_pin.sym} 840 615 0 0 {name=l139 lab=vgp}
+T {PMOS gates from the ground-referenced vgp} 780 627 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1260 585 0 0 {name=Rp1n w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 555 0 0 {name=l140 lab=h1n}
+C {lab_pin.sym} 1260 615 0 0 {name=l141 lab=vgp}
+T {matched} 1200 627 0 0 0.15 0.15 {}
+T {COUPLING TO X} -20 755 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 830 0 0 {name=Cd1p model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 800 0 0 {name=l142 lab=d1p}
+C {lab_pin.sym} 0 860 0 0 {name=l143 lab=xp}
+T {drains to X, twenty times the drain node} -60 872 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 830 0 0 {name=Cd1n model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 800 0 0 {name=l144 lab=d1n}
+C {lab_pin.sym} 420 860 0 0 {name=l145 lab=xn}
 T {matched} 360 872 0 0 0.15 0.15 {}
-T {G2 PAIR AT Y} -20 1000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1075 0 0 {name=Mg2p l=0.2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1045 0 1 {name=l152 lab=d2p}
-C {lab_pin.sym} -20 1075 0 0 {name=l153 lab=g2p}
-C {lab_pin.sym} 20 1105 0 1 {name=l154 lab=s2}
-C {lab_pin.sym} 20 1075 0 1 {name=l155 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 840 830 0 0 {name=Cg1p model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 800 0 0 {name=l146 lab=g1p}
+C {lab_pin.sym} 840 860 0 0 {name=l147 lab=xn}
+T {NMOS gates from the opposite X, so the
+loop closes through the tank at low frequency} 780 872 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 830 0 0 {name=Cg1n model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 800 0 0 {name=l148 lab=g1n}
+C {lab_pin.sym} 1260 860 0 0 {name=l149 lab=xp}
+T {matched} 1200 872 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Ch1p model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 970 0 0 {name=l150 lab=h1p}
+C {lab_pin.sym} 0 1030 0 0 {name=l151 lab=xn}
+T {PMOS gates from the opposite X} -60 1042 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1000 0 0 {name=Ch1n model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=l152 lab=h1n}
+C {lab_pin.sym} 420 1030 0 0 {name=l153 lab=xp}
+T {matched} 360 1042 0 0 0.15 0.15 {}
+T {G2 PAIR AT Y} -20 1170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1245 0 0 {name=Mg2p l=0.2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1215 0 1 {name=l154 lab=d2p}
+C {lab_pin.sym} -20 1245 0 0 {name=l155 lab=g2p}
+C {lab_pin.sym} 20 1275 0 1 {name=l156 lab=s2}
+C {lab_pin.sym} 20 1245 0 1 {name=l157 lab=vss}
 T {weak inversion, so G2 follows its tail and the
-loss at Y} -60 1117 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1075 0 0 {name=Mg2n l=0.2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1045 0 1 {name=l156 lab=d2n}
-C {lab_pin.sym} 400 1075 0 0 {name=l157 lab=g2n}
-C {lab_pin.sym} 440 1105 0 1 {name=l158 lab=s2}
-C {lab_pin.sym} 440 1075 0 1 {name=l159 lab=vss}
-T {matched to Mg2p} 360 1117 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1075 0 0 {name=Mt2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1045 0 1 {name=l160 lab=s2}
-C {lab_pin.sym} 820 1075 0 0 {name=l161 lab=vq2}
-C {lab_pin.sym} 860 1105 0 1 {name=l162 lab=vss}
-C {lab_pin.sym} 860 1075 0 1 {name=l163 lab=vss}
-T {tail, 1:1 with the G2 reference} 780 1117 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1075 0 0 {name=Ml2p l=0.2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1105 0 1 {name=l164 lab=d2p}
-C {lab_pin.sym} 1240 1075 0 0 {name=l165 lab=c2}
-C {lab_pin.sym} 1280 1045 0 1 {name=l166 lab=vdd}
-C {lab_pin.sym} 1280 1075 0 1 {name=l167 lab=vdd}
-T {load, wide for drain headroom at ss_hot} 1200 1117 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1245 0 0 {name=Ml2n l=0.2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1275 0 1 {name=l168 lab=d2n}
-C {lab_pin.sym} -20 1245 0 0 {name=l169 lab=c2}
-C {lab_pin.sym} 20 1215 0 1 {name=l170 lab=vdd}
-C {lab_pin.sym} 20 1245 0 1 {name=l171 lab=vdd}
-T {matched to Ml2p} -60 1287 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 420 1245 0 0 {name=R2p w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 1215 0 0 {name=l172 lab=d2p}
-C {lab_pin.sym} 420 1275 0 0 {name=l173 lab=c2}
-T {common-mode sense} 360 1287 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 1245 0 0 {name=R2n w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 1215 0 0 {name=l174 lab=d2n}
-C {lab_pin.sym} 840 1275 0 0 {name=l175 lab=c2}
-T {common-mode sense} 780 1287 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1245 0 0 {name=Cd2p model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 1215 0 0 {name=l176 lab=d2p}
-C {lab_pin.sym} 1260 1275 0 0 {name=l177 lab=yp}
-T {drain coupling} 1200 1287 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1415 0 0 {name=Cd2n model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1385 0 0 {name=l178 lab=d2n}
-C {lab_pin.sym} 0 1445 0 0 {name=l179 lab=yn}
-T {matched} -60 1457 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1415 0 0 {name=Cg2p model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 1385 0 0 {name=l180 lab=g2p}
-C {lab_pin.sym} 420 1445 0 0 {name=l181 lab=yn}
-T {gate from the opposite Y} 360 1457 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1415 0 0 {name=Cg2n model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 1385 0 0 {name=l182 lab=g2n}
-C {lab_pin.sym} 840 1445 0 0 {name=l183 lab=yp}
-T {matched} 780 1457 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1260 1415 0 0 {name=Rg2p w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 1385 0 0 {name=l184 lab=g2p}
-C {lab_pin.sym} 1260 1445 0 0 {name=l185 lab=vg2}
-T {gate bias} 1200 1457 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1585 0 0 {name=Rg2n w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1555 0 0 {name=l186 lab=g2n}
-C {lab_pin.sym} 0 1615 0 0 {name=l187 lab=vg2}
-T {gate bias} -60 1627 0 0 0.15 0.15 {}
-T {WIRE LOADS} -20 1755 0 0 0.3 0.3 {}
-C {capa.sym} 0 1830 0 0 {name=Cwd1p m=1 value=4f}
-C {lab_pin.sym} 0 1800 0 0 {name=l188 lab=d1p}
-C {lab_pin.sym} 0 1860 0 0 {name=l189 lab=vss}
-T {estimated wire load} -60 1872 0 0 0.15 0.15 {}
-C {capa.sym} 420 1830 0 0 {name=Cwd1n m=1 value=4f}
-C {lab_pin.sym} 420 1800 0 0 {name=l190 lab=d1n}
-C {lab_pin.sym} 420 1860 0 0 {name=l191 lab=vss}
-T {estimated wire load} 360 1872 0 0 0.15 0.15 {}
-C {capa.sym} 840 1830 0 0 {name=Cwg1p m=1 value=4f}
-C {lab_pin.sym} 840 1800 0 0 {name=l192 lab=g1p}
-C {lab_pin.sym} 840 1860 0 0 {name=l193 lab=vss}
-T {estimated wire load} 780 1872 0 0 0.15 0.15 {}
-C {capa.sym} 1260 1830 0 0 {name=Cwg1n m=1 value=4f}
-C {lab_pin.sym} 1260 1800 0 0 {name=l194 lab=g1n}
-C {lab_pin.sym} 1260 1860 0 0 {name=l195 lab=vss}
-T {estimated wire load} 1200 1872 0 0 0.15 0.15 {}
-C {capa.sym} 0 2000 0 0 {name=Cwh1p m=1 value=4f}
-C {lab_pin.sym} 0 1970 0 0 {name=l196 lab=h1p}
-C {lab_pin.sym} 0 2030 0 0 {name=l197 lab=vss}
+loss at Y} -60 1287 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1245 0 0 {name=Mg2n l=0.2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1215 0 1 {name=l158 lab=d2n}
+C {lab_pin.sym} 400 1245 0 0 {name=l159 lab=g2n}
+C {lab_pin.sym} 440 1275 0 1 {name=l160 lab=s2}
+C {lab_pin.sym} 440 1245 0 1 {name=l161 lab=vss}
+T {matched to Mg2p} 360 1287 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1245 0 0 {name=Mt2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1215 0 1 {name=l162 lab=s2}
+C {lab_pin.sym} 820 1245 0 0 {name=l163 lab=vq2}
+C {lab_pin.sym} 860 1275 0 1 {name=l164 lab=vss}
+C {lab_pin.sym} 860 1245 0 1 {name=l165 lab=vss}
+T {tail, four times the G2 reference} 780 1287 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1245 0 0 {name=Ml2p l=0.2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1275 0 1 {name=l166 lab=d2p}
+C {lab_pin.sym} 1240 1245 0 0 {name=l167 lab=c2}
+C {lab_pin.sym} 1280 1215 0 1 {name=l168 lab=vdd}
+C {lab_pin.sym} 1280 1245 0 1 {name=l169 lab=vdd}
+T {load, wide for drain headroom at ss_hot} 1200 1287 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1415 0 0 {name=Ml2n l=0.2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1445 0 1 {name=l170 lab=d2n}
+C {lab_pin.sym} -20 1415 0 0 {name=l171 lab=c2}
+C {lab_pin.sym} 20 1385 0 1 {name=l172 lab=vdd}
+C {lab_pin.sym} 20 1415 0 1 {name=l173 lab=vdd}
+T {matched to Ml2p} -60 1457 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 1415 0 0 {name=R2p w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 1385 0 0 {name=l174 lab=d2p}
+C {lab_pin.sym} 420 1445 0 0 {name=l175 lab=c2}
+T {common-mode sense} 360 1457 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 840 1415 0 0 {name=R2n w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 1385 0 0 {name=l176 lab=d2n}
+C {lab_pin.sym} 840 1445 0 0 {name=l177 lab=c2}
+T {common-mode sense} 780 1457 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1415 0 0 {name=Cd2p model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1385 0 0 {name=l178 lab=d2p}
+C {lab_pin.sym} 1260 1445 0 0 {name=l179 lab=yp}
+T {drain coupling} 1200 1457 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1585 0 0 {name=Cd2n model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1555 0 0 {name=l180 lab=d2n}
+C {lab_pin.sym} 0 1615 0 0 {name=l181 lab=yn}
+T {matched} -60 1627 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1585 0 0 {name=Cg2p model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 1555 0 0 {name=l182 lab=g2p}
+C {lab_pin.sym} 420 1615 0 0 {name=l183 lab=yn}
+T {gate from the opposite Y} 360 1627 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1585 0 0 {name=Cg2n model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1555 0 0 {name=l184 lab=g2n}
+C {lab_pin.sym} 840 1615 0 0 {name=l185 lab=yp}
+T {matched} 780 1627 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1260 1585 0 0 {name=Rg2p w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 1555 0 0 {name=l186 lab=g2p}
+C {lab_pin.sym} 1260 1615 0 0 {name=l187 lab=vg2}
+T {gate bias} 1200 1627 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 1755 0 0 {name=Rg2n w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1725 0 0 {name=l188 lab=g2n}
+C {lab_pin.sym} 0 1785 0 0 {name=l189 lab=vg2}
+T {gate bias} -60 1797 0 0 0.15 0.15 {}
+T {WIRE LOADS} -20 1925 0 0 0.3 0.3 {}
+C {capa.sym} 0 2000 0 0 {name=Cwd1p m=1 value=4f}
+C {lab_pin.sym} 0 1970 0 0 {name=l190 lab=d1p}
+C {lab_pin.sym} 0 2030 0 0 {name=l191 lab=vss}
 T {estimated wire load} -60 2042 0 0 0.15 0.15 {}
-C {capa.sym} 420 2000 0 0 {name=Cwh1n m=1 value=4f}
-C {lab_pin.sym} 420 1970 0 0 {name=l198 lab=h1n}
-C {lab_pin.sym} 420 2030 0 0 {name=l199 lab=vss}
+C {capa.sym} 420 2000 0 0 {name=Cwd1n m=1 value=4f}
+C {lab_pin.sym} 420 1970 0 0 {name=l192 lab=d1n}
+C {lab_pin.sym} 420 2030 0 0 {name=l193 lab=vss}
 T {estimated wire load} 360 2042 0 0 0.15 0.15 {}
-C {capa.sym} 840 2000 0 0 {name=Cws1 m=1 value=3f}
-C {lab_pin.sym} 840 1970 0 0 {name=l200 lab=s1}
-C {lab_pin.sym} 840 2030 0 0 {name=l201 lab=vss}
+C {capa.sym} 840 2000 0 0 {name=Cwg1p m=1 value=4f}
+C {lab_pin.sym} 840 1970 0 0 {name=l194 lab=g1p}
+C {lab_pin.sym} 840 2030 0 0 {name=l195 lab=vss}
 T {estimated wire load} 780 2042 0 0 0.15 0.15 {}
+C {capa.sym} 1260 2000 0 0 {name=Cwg1n m=1 value=4f}
+C {lab_pin.sym} 1260 1970 0 0 {name=l196 lab=g1n}
+C {lab_pin.sym} 1260 2030 0 0 {name=l197 lab=vss}
+T {estimated wire load} 1200 2042 0 0 0.15 0.15 {}
+C {capa.sym} 0 2170 0 0 {name=Cwh1p m=1 value=4f}
+C {lab_pin.sym} 0 2140 0 0 {name=l198 lab=h1p}
+C {lab_pin.sym} 0 2200 0 0 {name=l199 lab=vss}
+T {estimated wire load} -60 2212 0 0 0.15 0.15 {}
+C {capa.sym} 420 2170 0 0 {name=Cwh1n m=1 value=4f}
+C {lab_pin.sym} 420 2140 0 0 {name=l200 lab=h1n}
+C {lab_pin.sym} 420 2200 0 0 {name=l201 lab=vss}
+T {estimated wire load} 360 2212 0 0 0.15 0.15 {}
+C {capa.sym} 840 2170 0 0 {name=Cws1 m=1 value=3f}
+C {lab_pin.sym} 840 2140 0 0 {name=l202 lab=s1}
+C {lab_pin.sym} 840 2200 0 0 {name=l203 lab=vss}
+T {estimated wire load} 780 2212 0 0 0.15 0.15 {}

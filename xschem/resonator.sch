@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l103 lab=vss}
 T {CS device, width keeps Vdsat near 0.2 V at the
 top f0 code so Y clears both Vdsats} -60 42 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M2p l=0.2u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M2p l=0.2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l104 lab=yp}
 C {lab_pin.sym} 400 0 0 0 {name=l105 lab=vb}
 C {lab_pin.sym} 440 30 0 1 {name=l106 lab=xp}
@@ -41,7 +41,7 @@ C {lab_pin.sym} -20 170 0 0 {name=l113 lab=yn}
 C {lab_pin.sym} 20 200 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 20 170 0 1 {name=l115 lab=vss}
 T {matched to xm1p} -60 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=M2n l=0.2u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=M2n l=0.2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 140 0 1 {name=l116 lab=yn}
 C {lab_pin.sym} 400 170 0 0 {name=l117 lab=vb}
 C {lab_pin.sym} 440 200 0 1 {name=l118 lab=xn}
