@@ -56,7 +56,7 @@ proc ramp_codes {prefix code} {
 }
 
 # One supply ramp; returns the table of the listed nodes and leg currents.
-proc ramp {name fcode rise stop step} {
+proc ramp {name fcode rise stop step largest} {
     global nodes legs
     set saves [lmap node $nodes {string cat "v(" $node ")"}]
     foreach {leg path kind} $legs {lappend saves [leg_vector $path $kind]}
@@ -73,7 +73,7 @@ proc ramp {name fcode rise stop step} {
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "tran $step $stop 0 [expr {4 * $step}]" \
+        "tran $step $stop 0 $largest" \
         "wrdata $name.dat [join $saves { }]" \
         ".endc"] \n]
     bench::ngspice [bench::deck $name $body] $name.dat
@@ -105,7 +105,7 @@ proc against_intended {label table point} {
 set worst 0
 foreach {label fcode} {f0lo 0 f0hi 63} {
     # SUPPLY RAMP
-    set table [ramp ramp_$label $fcode 100n 2u 0.5n]
+    set table [ramp ramp_$label $fcode 100n 2u 0.5n 2n]
     set time [dict get $table time]
     set settle 0
     foreach node $nodes {
@@ -153,7 +153,7 @@ foreach {label fcode} {f0lo 0 f0hi 63} {
         # SLOW RAMP
         # A 10 us ramp injects little displacement current, so a leg that relies on it to
         # start would stay off here.
-        set slow [ramp slow_$label $fcode 10u 12u 5n]
+        set slow [ramp slow_$label $fcode 10u 12u 5n 20n]
         bench::figure slow_end_vs_intended_pct_$label [against_intended slow $slow $point]
     }
     foreach {device path kind} $devices {

@@ -486,17 +486,17 @@ C {lab_pin.sym} 420 3710 0 0 {name=l386 lab=vpf}
 C {lab_pin.sym} 420 3770 0 0 {name=l387 lab=vss}
 T {estimated wire load} 360 3782 0 0 0.15 0.15 {}
 T {G1 PMOS GATE LEVEL} -20 3855 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3930 0 0 {name=Mgp l=0.3u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3930 0 0 {name=Mgp l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3960 0 1 {name=l900 lab=vgp}
 C {lab_pin.sym} -20 3930 0 0 {name=l901 lab=vpf}
 C {lab_pin.sym} 20 3900 0 1 {name=l902 lab=vdd}
 C {lab_pin.sym} 20 3930 0 1 {name=l903 lab=vdd}
-T {5 uA from the fixed reference, so vgp does
+T {20 uA from the fixed reference, so vgp does
 not move with the supply} -60 3972 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 420 3930 0 0 {name=Rgp w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 3930 0 0 {name=Rgp w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 3900 0 0 {name=l904 lab=vgp}
 C {lab_pin.sym} 420 3960 0 0 {name=l905 lab=vss}
-T {45 kohm, puts the G1 PMOS sources near 0.83 V} 360 3972 0 0 0.15 0.15 {}
+T {11 kohm, puts the G1 PMOS sources near 0.83 V} 360 3972 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 840 3930 0 0 {name=Cgp model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 3900 0 0 {name=l906 lab=vgp}
 C {lab_pin.sym} 840 3960 0 0 {name=l907 lab=vss}

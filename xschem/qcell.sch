@@ -70,8 +70,8 @@ T {tail reference, gate on the replica drain} 1200 212 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=Rq w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 310 0 0 {name=l132 lab=sq}
 C {lab_pin.sym} 0 370 0 0 {name=l133 lab=vss}
-T {0.8 kohm, about a fifth of the mirror overdrive,
-so the tail rises with temperature against gX} -60 382 0 0 0.15 0.15 {}
+T {0.8 kohm, so the tail rises a little with
+temperature, as gX does} -60 382 0 0 0.15 0.15 {}
 T {BIAS AND COMMON MODE} -20 510 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 585 0 0 {name=Rn1p w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 555 0 0 {name=l134 lab=d1p}
