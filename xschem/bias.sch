@@ -354,7 +354,7 @@ T {boost switch} -60 2422 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 2380 0 0 {name=Mqd l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2350 0 1 {name=l312 lab=vq}
 C {lab_pin.sym} 820 2380 0 0 {name=l313 lab=vq}
-C {lab_pin.sym} 860 2410 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 860 2410 0 1 {name=l314 lab=qs}
 C {lab_pin.sym} 860 2380 0 1 {name=l315 lab=vss}
 T {Q reference diode, long like its mirror in
 the Q cell} 780 2422 0 0 0.15 0.15 {}
@@ -501,3 +501,10 @@ C {sg13g2_pr/cap_cmim.sym} 840 3930 0 0 {name=Cgp model=cap_cmim w=10e-6 l=10e-6
 C {lab_pin.sym} 840 3900 0 0 {name=l906 lab=vgp}
 C {lab_pin.sym} 840 3960 0 0 {name=l907 lab=vss}
 T {decoupling} 780 3972 0 0 0.15 0.15 {}
+T {Q REFERENCE DEGENERATION} -20 4025 0 0 0.3 0.3 {}
+C {sg13g2_pr/rsil.sym} 0 4100 0 0 {name=Rqs w=1e-6 l=35e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4070 0 0 {name=l910 lab=qs}
+C {lab_pin.sym} 0 4130 0 0 {name=l911 lab=vss}
+T {rsil rises with temperature and the rhigh
+under Mqm falls, so the G1 tail gains about
+4% from 27 to 85 C and loses as much cold} -60 4142 0 0 0.15 0.15 {}

@@ -47,7 +47,7 @@ C {lab_pin.sym} -20 170 0 0 {name=l117 lab=vqp}
 C {lab_pin.sym} 20 140 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} 20 170 0 1 {name=l119 lab=vdd}
 T {tail, 30 times the reference leg} -60 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Mqm l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Mqm l=2u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 140 0 1 {name=l120 lab=vqp}
 C {lab_pin.sym} 400 170 0 0 {name=l121 lab=vq}
 C {lab_pin.sym} 440 200 0 1 {name=l122 lab=sq}
@@ -67,11 +67,11 @@ C {lab_pin.sym} 1240 170 0 0 {name=l129 lab=vqp}
 C {lab_pin.sym} 1280 140 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} 1280 170 0 1 {name=l131 lab=vdd}
 T {tail reference, gate on the replica drain} 1200 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=Rq w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 340 0 0 {name=Rq w=1.33e-6 l=1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 310 0 0 {name=l132 lab=sq}
 C {lab_pin.sym} 0 370 0 0 {name=l133 lab=vss}
-T {0.8 kohm, so the tail rises a little with
-temperature, as gX does} -60 382 0 0 0.15 0.15 {}
+T {rhigh, the same drop as the rsil under the
+vq diode at 27 C, with the opposite slope} -60 382 0 0 0.15 0.15 {}
 T {BIAS AND COMMON MODE} -20 510 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 585 0 0 {name=Rn1p w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 555 0 0 {name=l134 lab=d1p}
