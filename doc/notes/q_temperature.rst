@@ -62,3 +62,6 @@ Next steps
   where headroom allows.
 - Set the full-scale Q current from the whole 2a expression at every f0 code, as the top
   f0 code is where the cold corners ring on.
+
+The second cut's Q cell, its full-scale window over corners, crossings and mismatch, and
+the rows it reaches are in the note 'Q window of the complementary Q cell'.
