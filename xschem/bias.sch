@@ -493,10 +493,10 @@ C {lab_pin.sym} 20 3900 0 1 {name=l902 lab=vdd}
 C {lab_pin.sym} 20 3930 0 1 {name=l903 lab=vdd}
 T {20 uA from the fixed reference, so vgp does
 not move with the supply} -60 3972 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 420 3930 0 0 {name=Rgp w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 3930 0 0 {name=Rgp w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 3900 0 0 {name=l904 lab=vgp}
 C {lab_pin.sym} 420 3960 0 0 {name=l905 lab=vss}
-T {11 kohm, puts the G1 PMOS sources near 0.83 V} 360 3972 0 0 0.15 0.15 {}
+T {16 kohm, puts the G1 PMOS sources near 0.9 V} 360 3972 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 840 3930 0 0 {name=Cgp model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 3900 0 0 {name=l906 lab=vgp}
 C {lab_pin.sym} 840 3960 0 0 {name=l907 lab=vss}

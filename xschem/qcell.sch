@@ -41,13 +41,13 @@ C {lab_pin.sym} 1240 0 0 0 {name=l113 lab=h1n}
 C {lab_pin.sym} 1280 -30 0 1 {name=l114 lab=s1}
 C {lab_pin.sym} 1280 0 0 1 {name=l115 lab=s1}
 T {matched to Ml1p} 1200 42 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 170 0 0 {name=Mt1 l=0.3u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 170 0 0 {name=Mt1 l=0.3u w=480u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 200 0 1 {name=l116 lab=s1}
 C {lab_pin.sym} -20 170 0 0 {name=l117 lab=vqp}
 C {lab_pin.sym} 20 140 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} 20 170 0 1 {name=l119 lab=vdd}
 T {tail, 30 times the reference leg} -60 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Mqm l=2u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=Mqm l=2u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 140 0 1 {name=l120 lab=vqp}
 C {lab_pin.sym} 400 170 0 0 {name=l121 lab=vq}
 C {lab_pin.sym} 440 200 0 1 {name=l122 lab=sq}
@@ -61,13 +61,13 @@ C {lab_pin.sym} 860 140 0 1 {name=l126 lab=sr}
 C {lab_pin.sym} 860 170 0 1 {name=l127 lab=sr}
 T {replica of the pair, so the tail and its
 reference see the same drain voltage} 780 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 170 0 0 {name=Mtr l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 170 0 0 {name=Mtr l=0.3u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 200 0 1 {name=l128 lab=sr}
 C {lab_pin.sym} 1240 170 0 0 {name=l129 lab=vqp}
 C {lab_pin.sym} 1280 140 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} 1280 170 0 1 {name=l131 lab=vdd}
 T {tail reference, gate on the replica drain} 1200 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 0 340 0 0 {name=Rq w=1.33e-6 l=1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 340 0 0 {name=Rq w=1.3e-6 l=1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 310 0 0 {name=l132 lab=sq}
 C {lab_pin.sym} 0 370 0 0 {name=l133 lab=vss}
 T {rhigh, the same drop as the rsil under the
