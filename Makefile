@@ -16,6 +16,7 @@ include model/build.mk
 include layout/build.mk
 include benches/probe/input.mk
 include benches/probe/testmode.mk
+include benches/probe/qwindow.mk
 
 .PHONY: all run netlist build check test flow datasheet clean
 
