@@ -41,8 +41,20 @@ proc intended_nodesets {} {
         ".nodeset v(xdut.xq.d1p)=0.5 v(xdut.xq.d1n)=0.5 v(xdut.vb)=0.85 v(xdut.xp)=0.3 v(xdut.xn)=0.3"] \n]
 }
 
+# A drawn cell's device is found by its nets and may be extracted as several fingers in
+# parallel; the ramps follow the first finger, and the operating point sums them all.
+proc fingers {path} {
+    global finger_memo
+    if {![info exists finger_memo($path)]} {set finger_memo($path) [bench::simulated_devices $path]}
+    return $finger_memo($path)
+}
+
 proc leg_vector {path kind} {
-    return "@n.xdut.$path.nsg13_lv_$kind\[ids\]"
+    return "@n.xdut.[lindex [fingers $path] 0]\[ids\]"
+}
+
+proc leg_vectors {path} {
+    return [lmap finger [fingers $path] {string cat "@n.xdut." $finger "\[ids\]"}]
 }
 
 # Code pins follow the ramping supply through 1 kohm, as a driver on the same supply would.
@@ -125,10 +137,11 @@ foreach {label fcode} {f0lo 0 f0hi 63} {
     set name op_$label
     set prints {}
     foreach {device path kind} $devices {
-        lappend prints "@n.xdut.$path.nsg13_lv_$kind\[vds\]" "@n.xdut.$path.nsg13_lv_$kind\[vdss\]"
+        set finger [lindex [fingers $path] 0]
+        lappend prints "@n.xdut.$finger\[vds\]" "@n.xdut.$finger\[vdss\]"
     }
     set levels [lmap node $nodes {string cat "v(" $node ")"}]
-    foreach {leg path kind} $legs {lappend levels [leg_vector $path $kind]}
+    foreach {leg path kind} $legs {lappend levels {*}[leg_vectors $path]}
     set body [join [list \
         [bench::core_lines $fcode 63] \
         "rsp inp 0 25" "rsn inn 0 25" \
@@ -146,7 +159,9 @@ foreach {label fcode} {f0lo 0 f0hi 63} {
         dict set point $key $value
     }
     foreach {leg path kind} $legs {
-        bench::figure current_ua_${leg}_$label [expr {1e6 * abs([dict get $point [leg_vector $path $kind]])}]
+        set current 0.0
+        foreach vector [leg_vectors $path] {set current [expr {$current + abs([dict get $point $vector])}]}
+        bench::figure current_ua_${leg}_$label [expr {1e6 * $current}]
     }
     bench::figure end_vs_intended_pct_$label [against_intended $label $table $point]
     if {$bench::corner eq "ss_cold" && $label eq "f0hi"} {
@@ -157,8 +172,9 @@ foreach {label fcode} {f0lo 0 f0hi 63} {
         bench::figure slow_end_vs_intended_pct_$label [against_intended slow $slow $point]
     }
     foreach {device path kind} $devices {
+        set finger [lindex [fingers $path] 0]
         foreach quantity {vds vdss} {
-            set pattern "@n\\.xdut\\.[string map {. \\.} $path]\\.nsg13_lv_$kind\\\[$quantity\\\] = (\\S+)"
+            set pattern "@n\\.xdut\\.[string map {. \\.} $finger]\\\[$quantity\\\] = (\\S+)"
             if {![regexp -nocase $pattern $log -> value]} {error "powerup: no $quantity for $path in $name.log"}
             set $quantity $value
         }

@@ -226,12 +226,6 @@ proc bench::note {text} {
     puts "# $text"
 }
 
-# HEADROOM OF A DRAWN CELL'S DEVICES
-# Extraction renumbers the devices of a drawn cell, so a device's operating point cannot
-# be printed by its schematic name. Each device listed as {label instance.device} (such
-# as {m1 xres.xm1p}) is copied from the schematic netlist into the deck, with VCVS at
-# its terminals repeating the voltages of the nets that the original reaches. The copy
-# then sits at the original's exact bias, and its Vds and Vdsat are printed.
 proc bench::read_text {path} {
     if {![file readable $path]} {error "bench: cannot read $path"}
     set in [open $path]
@@ -251,57 +245,6 @@ proc bench::subckt_lines {text name} {
     }
     if {$lines eq ""} {error "bench: no subcircuit $name"}
     return $lines
-}
-
-proc bench::copy_lines {devices top_nodes} {
-    variable root
-    set core [subckt_lines [read_text [file join $root spice narrow_gyre.spice]] filter_core]
-    set core_ports [lrange [lindex $core 0] 2 end]
-    set lines {}
-    set prints {}
-    foreach {label path} $devices {
-        lassign [split [string tolower $path] .] instance device
-        set call [lsearch -inline -index 0 $core $instance]
-        if {$call eq ""} {error "bench: no instance $instance in filter_core"}
-        set cell [lindex $call end]
-        set body [subckt_lines [read_text [file join $root build netlist $cell.spice]] $cell]
-        set ports [lrange [lindex $body 0] 2 end]
-        set line [lsearch -inline -index 0 $body $device]
-        if {$line eq ""} {error "bench: no device $device in $cell"}
-        set nets {}
-        foreach node [lrange $line 1 4] {
-            set at [lsearch -exact $ports $node]
-            if {$at < 0} {
-                lappend nets xdut.$instance.$node
-                continue
-            }
-            set net [lindex $call [expr {$at + 1}]]
-            set at [lsearch -exact $core_ports $net]
-            lappend nets [expr {$at < 0 ? "xdut.$net" : [lindex $top_nodes $at]}]
-        }
-        set model [lindex $line 5]
-        set copy [lmap terminal {d g s b} {string cat copy_ $label _ $terminal}]
-        foreach terminal $copy net $nets {
-            lappend lines "e$terminal $terminal 0 $net 0 1"
-        }
-        lappend lines "xcopy_$label [join $copy { }] $model [join [lrange $line 6 end] { }]"
-        lappend prints "@n.xcopy_$label.n$model\[vds\]" "@n.xcopy_$label.n$model\[vdss\]"
-    }
-    return [dict create lines [join $lines \n] prints $prints]
-}
-
-# Vds - Vdsat in mV of each listed device, from the log of a run that printed the copies.
-proc bench::copy_margins {devices log} {
-    set margins {}
-    foreach {label path} $devices {
-        foreach quantity {vds vdss} {
-            set pattern "@n\\.xcopy_$label\\.n\\S+\\\[$quantity\\\] = (\\S+)"
-            if {![regexp -nocase $pattern $log -> value]} {error "bench: no $quantity of the copy of $path"}
-            set $quantity $value
-        }
-        dict set margins $label [expr {1e3 * (abs($vds) - abs($vdss))}]
-    }
-    return $margins
 }
 
 # DEVICES AS SIMULATED
