@@ -19,7 +19,7 @@ set groups {
     m2 {xres.xm2p xres.xm2n}
     ib_source {xres.xmpp xres.xmpn}
     g1 {xq.xmg1p xq.xmg1n}
-    g1_load {xq.xml1p xq.xml1n}
+    g1_pmos {xq.xml1p xq.xml1n}
     g2 {xq.xmg2p xq.xmg2n}
     input_nmos {xin.xmip xin.xmin}
     input_cascode {xin.xmcp xin.xmcn}
@@ -66,6 +66,14 @@ dict for {group devices} $groups {
 }
 bench::figure f0_code $fcode
 bench::figure q_code $qcode
+
+# SUPPLY CURRENT
+set total 0.0
+foreach {block amps} [bench::block_currents $fcode $qcode] {
+    bench::figure current_${block}_ma [expr {1e3 * $amps}]
+    set total [expr {$total + $amps}]
+}
+bench::figure current_ma [expr {1e3 * $total}]
 
 # NOISE OVER THE BAND
 # For the datasheet only, at the same codes; the row above is taken at the peak.

@@ -274,3 +274,55 @@ proc bench::simulated_devices {path} {
     if {$names eq ""} {error "bench: no simulated device of $cell stands for $device"}
     return $names
 }
+
+# SUPPLY CURRENT BY BLOCK
+# filter_core's lines are placed at the top level with a zero-volt ammeter in each
+# block's vdd pin. The currents are averaged over the last 100 ns of a 600 ns transient
+# in filter mode, since a failed operating point would pass silently into a transient.
+# The reference current iref comes from the bench and is not counted.
+proc bench::block_currents {fcode qcode} {
+    variable root; variable dir
+    set core [split [string map [list "\n+" " "] [read_text [file join $root spice narrow_gyre.spice]]] \n]
+    set start [lsearch -regexp $core {^\.subckt filter_core }]
+    if {$start < 0} {error "bench: no filter_core in spice/narrow_gyre.spice"}
+    set lines {}
+    set blocks {}
+    foreach line [lrange $core [expr {$start + 1}] end] {
+        if {[string match .ends* $line]} {break}
+        if {[string match {\**} $line] || [string trim $line] eq ""} {continue}
+        set words [lmap word $line {expr {$word eq "vss" ? "0" : $word}}]
+        if {[string match x* [lindex $words 0]]} {
+            set name [lindex $words 0]
+            set position [expr {[llength $words] - 3}]
+            if {[lindex $words $position] ne "vdd"} {error "bench: $name has no vdd before vss"}
+            set words [lreplace $words $position $position vdd_$name]
+            lappend lines "vm_$name vdd vdd_$name 0"
+            lappend blocks $name
+        }
+        lappend lines [join $words " "]
+    }
+    set name current_f${fcode}_q$qcode
+    set vectors [lmap block $blocks {string cat "i(vm_" $block ")"}]
+    set body [join [list \
+        {*}$lines \
+        "vdd vdd 0 {vdd}" "iref vdd iref 50u" \
+        "cmixp outp 0 20f" "cmixn outn 0 20f" "cdivclk div_clk 0 5f" \
+        "vboost boost_en 0 0" "vdiven div_en 0 0" \
+        "rsp inp 0 25" "rsn inn 0 25" \
+        [bench::code_sources f0_ $fcode] \
+        [bench::code_sources q_ $qcode] \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 1n 600n 0 1n" \
+        "wrdata $name.dat [join $vectors { }]" \
+        ".endc"] \n]
+    bench::ngspice [bench::deck $name $body] $name.dat
+    set table [measure::read_table [file join $dir $name.dat]]
+    set time [dict get $table time]
+    set result {}
+    foreach block $blocks vector $vectors {
+        lappend result [string range $block 1 end] [expr {abs([measure::time_mean $time [dict get $table $vector] 500e-9 600e-9])}]
+    }
+    return $result
+}
