@@ -18,7 +18,7 @@ include benches/probe/input.mk
 include benches/probe/testmode.mk
 include benches/probe/qwindow.mk
 
-.PHONY: all run netlist build check test flow datasheet clean
+.PHONY: all run netlist build check test crossings flow datasheet clean
 
 all: run
 
@@ -52,6 +52,13 @@ check:
 
 test: build
 	bash scripts/test.sh $(CONFIGS)
+
+# CROSSINGS
+# The block benches at the crossings that the locked corners leave out, outside CI; the
+# table is recorded in doc/crossings.md.
+CROSSINGS_JOBS ?= 4
+crossings: build
+	signoff run benches/crossings/crossings.toml -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings
 
 # LOGIC FLOW
 # Stock OpenROAD flow of test_counter in build/flow, timed at the slow and fast corners.
