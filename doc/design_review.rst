@@ -162,9 +162,7 @@ Items of the revision after the first cut
 -----------------------------------------
 
 The first cut was measured and the plan revised. The items below are those built so far.
-Findings R1 to R5 of the review of that revision concern the corners, the test-mode
-amplitude and the CPU time, and are not covered yet. Their parts stand in
-``signoff/pending``.
+Findings R1 to R5 of the review of that revision follow in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -183,3 +181,71 @@ amplitude and the CPU time, and are not covered yet. Their parts stand in
      - logic.reset_unknown (0) and the reset test's first count after power-up
        (within one of 30.5) in three power-up states; the first cut's RTL read
        reset_unknown 27 in the same test
+
+Findings R1 to R5 of the review of the revision
+-----------------------------------------------
+
+The revision was read by a reviewer who had no part in it, by hand calculation only.
+"Signoff run" below means the ``signoff run`` of ``make test`` on commit @RUN@, with
+the resonator and the Q cell extracted and every other block schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - Shortening the conductance at X that does not follow gm2 cannot close the
+       full-scale window, and a temperature slope cannot remove the supply term.
+     - high
+     - About 0.6 mS of gX is M2's body effect. At ss and -40 C, G1 / gX moved from 0.95
+       at 1.08 V to 1.07 at 1.32 V, because the drain common modes followed vdd.
+     - Complementary G1 with its drain common mode one Vgs above ground, a
+       complementary input stage with about 0.3 mS at X, and a Q reference with
+       rsil and rhigh degeneration of opposite slopes. The probe table (the note *Q
+       window of the complementary Q cell*) gives 0.93 to 0.97 at the centre code over
+       the locked corners, but 0.89 to 1.00 over the crossings and about 3% a side
+       under mismatch. The servo on a replica of the loss at X is not built.
+     - ``make probe-qwindow`` and ``make probe-gyrator`` (recorded in that note);
+       qtune.q_high and ringdown at every corner in the signoff run; ``make
+       crossings`` (doc/crossings.md), where q_high misses at ff, 1.08 V, 85 C (9.0)
+       and stands in ``signoff/pending``
+   * - R2
+     - A small boost pair cannot hold the test-mode swing at 30 to 60 mV.
+     - high
+     - The swing follows the boost within about 2% of the net loss, which spreads
+       several times wider at a forced code.
+     - @R2FIX@
+     - @R2COVER@
+   * - R3
+     - No swing in the first window satisfies both the frequency pull and the divider.
+     - high
+     - The pull reaches about 2.6% at 60 mV, and 12 mV peak at the divider fails at
+       ss_hot; a 3 mV built-in offset against a mismatch sigma near 8 mV leaves samples
+       near balance.
+     - @R3FIX@
+     - @R3COVER@
+   * - R4
+     - powerup cannot show the start-up of a new self-biased leg.
+     - medium
+     - A leg stuck at zero current is flat and reads as settled.
+     - powerup lists the reference and tail leg currents and every bias and Q-cell
+       node, compares the end of each ramp with an operating point solved with
+       ``.nodeset`` at the intended state and fails above 2%, and adds a 10 us ramp at
+       ss_cold. The revision added no self-biased leg, so no start-up device was
+       needed; the input stage's gate line has start-up devices of its own.
+     - powerup.end_vs_intended_pct_* and slow_end_vs_intended_pct_f0hi in the signoff
+       run
+   * - R5
+     - Test mode at every f0 code does not fit the CI time.
+     - medium
+     - One test-mode transient with the logic took 15 to 20 minutes a corner.
+     - The counting transient stays at the centre code (420 ns at a 10 ps step); the
+       code ends run on filter_core with boost_en and div_en from sources, 150 ns a
+       code, in the testends bench.
+     - The CI run's wall time (@CITIME@); testends at every corner in the signoff run
