@@ -92,30 +92,66 @@ C {lab_pin.sym} 1260 555 0 0 {name=l140 lab=h1n}
 C {lab_pin.sym} 1260 615 0 0 {name=l141 lab=vgp}
 T {matched} 1200 627 0 0 0.15 0.15 {}
 T {COUPLING TO X} -20 755 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 830 0 0 {name=Cd1p model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 800 0 0 {name=l142 lab=d1p}
-C {lab_pin.sym} 0 860 0 0 {name=l143 lab=xp}
+C {sg13g2_pr/cap_cmim.sym} 0 830 0 0 {name=Cd1pa model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 800 0 0 {name=l142a lab=xp}
+C {lab_pin.sym} 0 860 0 0 {name=l143a lab=d1p}
+C {sg13g2_pr/cap_cmim.sym} 70 830 0 0 {name=Cd1pb model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 70 800 0 0 {name=l142b lab=xp}
+C {lab_pin.sym} 70 860 0 0 {name=l143b lab=d1p}
+C {sg13g2_pr/cap_cmim.sym} 140 830 0 0 {name=Cd1pc model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 140 800 0 0 {name=l142c lab=xp}
+C {lab_pin.sym} 140 860 0 0 {name=l143c lab=d1p}
+C {sg13g2_pr/cap_cmim.sym} 210 830 0 0 {name=Cd1pd model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 210 800 0 0 {name=l142d lab=xp}
+C {lab_pin.sym} 210 860 0 0 {name=l143d lab=d1p}
 T {drains to X, twenty times the drain node} -60 872 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 830 0 0 {name=Cd1n model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 800 0 0 {name=l144 lab=d1n}
-C {lab_pin.sym} 420 860 0 0 {name=l145 lab=xn}
+C {sg13g2_pr/cap_cmim.sym} 420 830 0 0 {name=Cd1na model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 800 0 0 {name=l144a lab=xn}
+C {lab_pin.sym} 420 860 0 0 {name=l145a lab=d1n}
+C {sg13g2_pr/cap_cmim.sym} 490 830 0 0 {name=Cd1nb model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 490 800 0 0 {name=l144b lab=xn}
+C {lab_pin.sym} 490 860 0 0 {name=l145b lab=d1n}
+C {sg13g2_pr/cap_cmim.sym} 560 830 0 0 {name=Cd1nc model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 560 800 0 0 {name=l144c lab=xn}
+C {lab_pin.sym} 560 860 0 0 {name=l145c lab=d1n}
+C {sg13g2_pr/cap_cmim.sym} 630 830 0 0 {name=Cd1nd model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 630 800 0 0 {name=l144d lab=xn}
+C {lab_pin.sym} 630 860 0 0 {name=l145d lab=d1n}
 T {matched} 360 872 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 840 830 0 0 {name=Cg1p model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 800 0 0 {name=l146 lab=g1p}
-C {lab_pin.sym} 840 860 0 0 {name=l147 lab=xn}
+C {lab_pin.sym} 840 800 0 0 {name=l146 lab=xn}
+C {lab_pin.sym} 840 860 0 0 {name=l147 lab=g1p}
 T {NMOS gates from the opposite X, so the
 loop closes through the tank at low frequency} 780 872 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 830 0 0 {name=Cg1n model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 800 0 0 {name=l148 lab=g1n}
-C {lab_pin.sym} 1260 860 0 0 {name=l149 lab=xp}
+C {lab_pin.sym} 1260 800 0 0 {name=l148 lab=xp}
+C {lab_pin.sym} 1260 860 0 0 {name=l149 lab=g1n}
 T {matched} 1200 872 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Ch1p model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=l150 lab=h1p}
-C {lab_pin.sym} 0 1030 0 0 {name=l151 lab=xn}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Ch1pa model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 970 0 0 {name=l150a lab=xn}
+C {lab_pin.sym} 0 1030 0 0 {name=l151a lab=h1p}
+C {sg13g2_pr/cap_cmim.sym} 70 1000 0 0 {name=Ch1pb model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 70 970 0 0 {name=l150b lab=xn}
+C {lab_pin.sym} 70 1030 0 0 {name=l151b lab=h1p}
+C {sg13g2_pr/cap_cmim.sym} 140 1000 0 0 {name=Ch1pc model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 140 970 0 0 {name=l150c lab=xn}
+C {lab_pin.sym} 140 1030 0 0 {name=l151c lab=h1p}
+C {sg13g2_pr/cap_cmim.sym} 210 1000 0 0 {name=Ch1pd model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 210 970 0 0 {name=l150d lab=xn}
+C {lab_pin.sym} 210 1030 0 0 {name=l151d lab=h1p}
 T {PMOS gates from the opposite X} -60 1042 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1000 0 0 {name=Ch1n model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 970 0 0 {name=l152 lab=h1n}
-C {lab_pin.sym} 420 1030 0 0 {name=l153 lab=xp}
+C {sg13g2_pr/cap_cmim.sym} 420 1000 0 0 {name=Ch1na model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=l152a lab=xp}
+C {lab_pin.sym} 420 1030 0 0 {name=l153a lab=h1n}
+C {sg13g2_pr/cap_cmim.sym} 490 1000 0 0 {name=Ch1nb model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 490 970 0 0 {name=l152b lab=xp}
+C {lab_pin.sym} 490 1030 0 0 {name=l153b lab=h1n}
+C {sg13g2_pr/cap_cmim.sym} 560 1000 0 0 {name=Ch1nc model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 560 970 0 0 {name=l152c lab=xp}
+C {lab_pin.sym} 560 1030 0 0 {name=l153c lab=h1n}
+C {sg13g2_pr/cap_cmim.sym} 630 1000 0 0 {name=Ch1nd model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 630 970 0 0 {name=l152d lab=xp}
+C {lab_pin.sym} 630 1030 0 0 {name=l153d lab=h1n}
 T {matched} 360 1042 0 0 0.15 0.15 {}
 T {G2 PAIR AT Y} -20 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1245 0 0 {name=Mg2p l=0.2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -158,20 +194,20 @@ C {lab_pin.sym} 840 1385 0 0 {name=l176 lab=d2n}
 C {lab_pin.sym} 840 1445 0 0 {name=l177 lab=c2}
 T {common-mode sense} 780 1457 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 1415 0 0 {name=Cd2p model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 1385 0 0 {name=l178 lab=d2p}
-C {lab_pin.sym} 1260 1445 0 0 {name=l179 lab=yp}
+C {lab_pin.sym} 1260 1385 0 0 {name=l178 lab=yp}
+C {lab_pin.sym} 1260 1445 0 0 {name=l179 lab=d2p}
 T {drain coupling} 1200 1457 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1585 0 0 {name=Cd2n model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1555 0 0 {name=l180 lab=d2n}
-C {lab_pin.sym} 0 1615 0 0 {name=l181 lab=yn}
+C {lab_pin.sym} 0 1555 0 0 {name=l180 lab=yn}
+C {lab_pin.sym} 0 1615 0 0 {name=l181 lab=d2n}
 T {matched} -60 1627 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 420 1585 0 0 {name=Cg2p model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 1555 0 0 {name=l182 lab=g2p}
-C {lab_pin.sym} 420 1615 0 0 {name=l183 lab=yn}
+C {lab_pin.sym} 420 1555 0 0 {name=l182 lab=yn}
+C {lab_pin.sym} 420 1615 0 0 {name=l183 lab=g2p}
 T {gate from the opposite Y} 360 1627 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 840 1585 0 0 {name=Cg2n model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 1555 0 0 {name=l184 lab=g2n}
-C {lab_pin.sym} 840 1615 0 0 {name=l185 lab=yp}
+C {lab_pin.sym} 840 1555 0 0 {name=l184 lab=yp}
+C {lab_pin.sym} 840 1615 0 0 {name=l185 lab=g2n}
 T {matched} 780 1627 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1260 1585 0 0 {name=Rg2p w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1555 0 0 {name=l186 lab=g2p}
@@ -181,32 +217,3 @@ C {sg13g2_pr/rppd.sym} 0 1755 0 0 {name=Rg2n w=0.5e-6 l=80e-6 model=rppd body=vs
 C {lab_pin.sym} 0 1725 0 0 {name=l188 lab=g2n}
 C {lab_pin.sym} 0 1785 0 0 {name=l189 lab=vg2}
 T {gate bias} -60 1797 0 0 0.15 0.15 {}
-T {WIRE LOADS} -20 1925 0 0 0.3 0.3 {}
-C {capa.sym} 0 2000 0 0 {name=Cwd1p m=1 value=4f}
-C {lab_pin.sym} 0 1970 0 0 {name=l190 lab=d1p}
-C {lab_pin.sym} 0 2030 0 0 {name=l191 lab=vss}
-T {estimated wire load} -60 2042 0 0 0.15 0.15 {}
-C {capa.sym} 420 2000 0 0 {name=Cwd1n m=1 value=4f}
-C {lab_pin.sym} 420 1970 0 0 {name=l192 lab=d1n}
-C {lab_pin.sym} 420 2030 0 0 {name=l193 lab=vss}
-T {estimated wire load} 360 2042 0 0 0.15 0.15 {}
-C {capa.sym} 840 2000 0 0 {name=Cwg1p m=1 value=4f}
-C {lab_pin.sym} 840 1970 0 0 {name=l194 lab=g1p}
-C {lab_pin.sym} 840 2030 0 0 {name=l195 lab=vss}
-T {estimated wire load} 780 2042 0 0 0.15 0.15 {}
-C {capa.sym} 1260 2000 0 0 {name=Cwg1n m=1 value=4f}
-C {lab_pin.sym} 1260 1970 0 0 {name=l196 lab=g1n}
-C {lab_pin.sym} 1260 2030 0 0 {name=l197 lab=vss}
-T {estimated wire load} 1200 2042 0 0 0.15 0.15 {}
-C {capa.sym} 0 2170 0 0 {name=Cwh1p m=1 value=4f}
-C {lab_pin.sym} 0 2140 0 0 {name=l198 lab=h1p}
-C {lab_pin.sym} 0 2200 0 0 {name=l199 lab=vss}
-T {estimated wire load} -60 2212 0 0 0.15 0.15 {}
-C {capa.sym} 420 2170 0 0 {name=Cwh1n m=1 value=4f}
-C {lab_pin.sym} 420 2140 0 0 {name=l200 lab=h1n}
-C {lab_pin.sym} 420 2200 0 0 {name=l201 lab=vss}
-T {estimated wire load} 360 2212 0 0 0.15 0.15 {}
-C {capa.sym} 840 2170 0 0 {name=Cws1 m=1 value=3f}
-C {lab_pin.sym} 840 2140 0 0 {name=l202 lab=s1}
-C {lab_pin.sym} 840 2200 0 0 {name=l203 lab=vss}
-T {estimated wire load} 780 2212 0 0 0.15 0.15 {}
