@@ -2,7 +2,7 @@ LAYOUT_DIR   := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 GDS_DIR      := build/gds
 PYTHON_EXE   ?= /opt/eda/bin/python3
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := resonator
+LAYOUT_CELLS := resonator qcell
 GDS          := $(addprefix $(GDS_DIR)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 # Restore the includer's default goal, which the first rule here would take.

@@ -7,7 +7,9 @@
 
 namespace eval draw {
     variable trunk_x {}
+    variable far_x {}
     variable pins {}
+    variable names {}
     variable serial 0
 }
 
@@ -16,7 +18,8 @@ proc draw::snap {value} {
 }
 
 proc draw::rect {layer x1 y1 x2 y2} {
-    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
+    lassign [lsort -real [list [snap $x1] [snap $x2]]] x1 x2
+    lassign [lsort -real [list [snap $y1] [snap $y2]]] y1 y2
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
@@ -35,18 +38,47 @@ proc draw::via_stack {x y from to} {
 }
 
 # TRUNKS
-# One vertical metal4 line for each net, 0.4 um wide at a 0.8 um pitch.
-proc draw::trunks {x0 nets y1 y2} {
+# One vertical metal4 line for each net, 0.4 um wide at a 0.8 um pitch. Nets in ports
+# (all of them by default) get a pin at the top end, the others a plain label.
+proc draw::trunks {x0 nets y1 y2 {ports *}} {
     variable trunk_x
     set trunk_x {}
     set x $x0
     foreach net $nets {
         rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
         dict set trunk_x $net $x
-        pin $net metal4 [expr {$x - 0.2}] [expr {$y2 - 0.6}] [expr {$x + 0.2}] $y2
+        if {$ports eq "*" || $net in $ports} {
+            pin $net metal4 [expr {$x - 0.2}] [expr {$y2 - 0.6}] [expr {$x + 0.2}] $y2
+        } else {
+            name $net metal4 [expr {$x - 0.2}] [expr {$y2 - 0.6}] [expr {$x + 0.2}] $y2
+        }
         set x [expr {$x + 0.8}]
     }
     return $x
+}
+
+# A second field of trunks beyond the capacitors, joined to the main trunks by metal3
+# links at the heights in link_y, which must clear every bus.
+proc draw::far_trunks {x0 nets y1 y2 link_y} {
+    variable trunk_x
+    variable far_x
+    set far_x {}
+    set x $x0
+    foreach net $nets y $link_y {
+        rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        dict set far_x $net $x
+        set xt [dict get $trunk_x $net]
+        rect metal3 [expr {$xt - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        via_stack $xt $y 3 4
+        via_stack $x $y 3 4
+        set x [expr {$x + 0.8}]
+    }
+    return $x
+}
+
+proc draw::name {net layer x1 y1 x2 y2} {
+    variable names
+    lappend names [list $net $layer $x1 $y1 $x2 $y2]
 }
 
 proc draw::pin {net layer x1 y1 x2 y2} {
@@ -56,11 +88,17 @@ proc draw::pin {net layer x1 y1 x2 y2} {
 
 proc draw::label_pins {} {
     variable pins
+    variable names
     foreach p $pins {
         lassign $p net layer x1 y1 x2 y2
         box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
         label $net c $layer
         port make
+    }
+    foreach p $names {
+        lassign $p net layer x1 y1 x2 y2
+        box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+        label $net c $layer
     }
 }
 
@@ -134,7 +172,8 @@ proc draw::row {kind x0 y0 w l pattern nets dummy buses} {
                 rect poly $gx [expr {$y0 - 0.16}] [expr {$gx + $l}] [expr {$y0 + $w + 0.18}]
                 set pad $bottom_pad
             }
-            rect poly [expr {$gc - 0.15}] [expr {$pad - 0.15}] [expr {$gc + 0.15}] [expr {$pad + 0.15}]
+            set half [expr {max(0.15, $l / 2)}]
+            rect poly [expr {$gc - $half}] [expr {$pad - 0.15}] [expr {$gc + $half}] [expr {$pad + 0.15}]
             rect polycont [expr {$gc - 0.08}] [expr {$pad - 0.08}] [expr {$gc + 0.08}] [expr {$pad + 0.08}]
             rect metal1 [expr {$gc - 0.13}] [expr {$pad - 0.2}] [expr {$gc + 0.13}] [expr {$pad + 0.2}]
             if {$unit ne "D"} {
@@ -182,8 +221,31 @@ proc draw::row {kind x0 y0 w l pattern nets dummy buses} {
         }
         rect metal1 [expr {$tx + 0.12}] [expr {$y0 + 0.07}] [expr {$tx + 0.38}] [expr {$top_pad + 0.2}]
     }
-    rect metal1 [expr {$left + 0.12}] [expr {$top_pad - 0.2}] [expr {$x0 + 0.28}] [expr {$top_pad + 0.2}]
-    rect metal1 [expr {$x_end - 0.28}] [expr {$top_pad - 0.2}] [expr {$right + 0.38}] [expr {$top_pad + 0.2}]
+    # joined to the end stripes only beside a dummy island
+    if {[string index $pattern 0] eq "D"} {
+        rect metal1 [expr {$left + 0.12}] [expr {$top_pad - 0.2}] [expr {$x0 + 0.28}] [expr {$top_pad + 0.2}]
+    }
+    if {[string index $pattern end] eq "D"} {
+        rect metal1 [expr {$x_end - 0.28}] [expr {$top_pad - 0.2}] [expr {$right + 0.38}] [expr {$top_pad + 0.2}]
+    }
+
+    # A long PMOS row gets a well tie along its lower edge as well, to keep every
+    # pdiff within 20 um of a tie (LU.a).
+    set well_bottom [expr {$y0 - 0.31 - 0.45}]
+    if {$kind eq "p" && $x_end - $x0 > 30.0} {
+        set strip [expr {$y0 - 1.4}]
+        rect nsd $left [expr {$strip - 0.25}] [expr {$right + $tap_w}] [expr {$strip + 0.25}]
+        foreach tx [list $left $right] {
+            rect nsd $tx [expr {$strip - 0.25}] [expr {$tx + $tap_w}] $y0
+        }
+        rect nsc [expr {$left + 0.17}] [expr {$strip - 0.08}] [expr {$right + $tap_w - 0.17}] [expr {$strip + 0.08}]
+        rect metal1 [expr {$left + 0.12}] [expr {$strip - 0.13}] [expr {$right + $tap_w - 0.12}] [expr {$strip + 0.13}]
+        foreach tx [list $left $right] {
+            rect metal1 [expr {$tx + 0.12}] [expr {$strip - 0.13}] [expr {$tx + 0.38}] [expr {$y0 + 0.1}]
+        }
+        set well_bottom [expr {$strip - 0.25 - 0.31}]
+        set bottom_pad [tcl::mathfunc::min $bottom_pad [expr {$strip - 0.1}]]
+    }
 
     # the taps reach the dummy net's bus, or a bus of their own below the row
     if {[dict exists $buses $dummy]} {
@@ -194,68 +256,103 @@ proc draw::row {kind x0 y0 w l pattern nets dummy buses} {
         }
         bus $dummy $layer [expr {$left + 0.05}] $y
     } else {
-        foreach tx [list $left $right] {
-            rect metal1 [expr {$tx + 0.12}] [expr {$bottom_pad - 0.2}] [expr {$tx + 0.38}] [expr {$y0 + 0.1}]
-            via_stack [expr {$tx + 0.25}] $bottom_pad 1 2
+        # below the gate bus when some gates come out at the bottom
+        set y $bottom_pad
+        if {[llength [dict keys $gate_ends gate:*:bottom]]} {
+            set y [expr {$bottom_pad - 0.7}]
         }
-        bus $dummy metal2 [expr {$left + 0.05}] $bottom_pad
+        foreach tx [list $left $right] {
+            rect metal1 [expr {$tx + 0.12}] [expr {$y - 0.2}] [expr {$tx + 0.38}] [expr {$y0 + 0.1}]
+            via_stack [expr {$tx + 0.25}] $y 1 2
+        }
+        bus $dummy metal2 [expr {$left + 0.05}] $y
+        set bottom_pad [tcl::mathfunc::min $bottom_pad $y]
     }
     if {$kind eq "p"} {
-        rect nwell [expr {$left - 0.31}] [expr {$y0 - 0.31 - 0.45}] [expr {$right + $tap_w + 0.31}] [expr {$y0 + $w + 0.31 + 0.45}]
+        rect nwell [expr {$left - 0.31}] $well_bottom [expr {$right + $tap_w + 0.31}] [expr {$y0 + $w + 0.31 + 0.45}]
     }
     return [list $left [expr {$bottom_pad - 0.3}] [expr {$right + $tap_w}] [expr {$top_pad + 0.3}]]
 }
 
 # RESISTORS
-# A resistor is a line of straight rppd segments of length len, 2 um apart, joined in
-# series by metal2 at alternate ends; an even count leaves both ends at the bottom.
-# Each end drops on metal2 to its own height below the line and runs right on metal3
-# to its trunk. drops gives the two heights.
-proc draw::resistor {x0 y0 len count from to drops} {
-    if {$count % 2} {error "draw: a resistor needs an even count of segments"}
+# A resistor is a line of straight segments of length len, w + 1.5 um apart, joined in
+# series by metal2 at alternate ends. device is rppd or rhigh. Each end drops on metal2
+# to its own height below the line (or rises above it, for the top end of an odd count)
+# and runs right on metal3 to its trunk. drops gives the two distances.
+proc draw::resistor {x0 y0 len count from to drops {device rppd} {w 0.5}} {
+    set pitch [expr {$w + 1.5}]
     for {set i 0} {$i < $count} {incr i} {
-        set x [expr {$x0 + 2.0 * $i}]
+        set x [expr {$x0 + $pitch * $i}]
         box ${x}um ${y0}um ${x}um ${y0}um
-        magic::gencell sg13g2::rppd r[incr ::draw::serial] w 0.5 l $len nx 1 bar 0 guard 0 doports 0
+        magic::gencell sg13g2::$device r[incr ::draw::serial] w $w l $len nx 1 bar 0 guard 0 doports 0
     }
     set top [expr {$y0 + $len + 0.71}]
     set bottom [expr {$y0 + 0.15}]
     for {set i 0} {$i < $count - 1} {incr i} {
-        set x [expr {$x0 + 2.0 * $i}]
+        set x [expr {$x0 + $pitch * $i}]
         set y [expr {$i % 2 ? $bottom : $top}]
-        rect metal2 [expr {$x + 0.05}] [expr {$y - 0.25}] [expr {$x + 2.45}] [expr {$y + 0.25}]
+        rect metal2 [expr {$x + 0.05}] [expr {$y - 0.25}] [expr {$x + $pitch + $w - 0.05}] [expr {$y + 0.25}]
     }
-    foreach x [list $x0 [expr {$x0 + 2.0 * ($count - 1)}]] net [list $from $to] drop $drops {
-        set y [expr {$y0 - $drop}]
-        rect metal2 [expr {$x + 0.05}] [expr {$y - 0.2}] [expr {$x + 0.45}] [expr {$bottom + 0.25}]
-        via_stack [expr {$x + 0.25}] $y 2 3
-        bus $net metal3 [expr {$x + 0.05}] $y
+    set last [expr {$x0 + $pitch * ($count - 1)}]
+    foreach x [list $x0 $last] net [list $from $to] drop $drops end {bottom last} {
+        set xc [expr {$x + $w / 2}]
+        if {$end eq "last" && $count % 2} {
+            set y [expr {$top + $drop}]
+            rect metal2 [expr {$xc - 0.2}] [expr {$top - 0.25}] [expr {$xc + 0.2}] [expr {$y + 0.2}]
+        } else {
+            set y [expr {$y0 - $drop}]
+            rect metal2 [expr {$xc - 0.2}] [expr {$y - 0.2}] [expr {$xc + 0.2}] [expr {$bottom + 0.25}]
+        }
+        via_stack $xc $y 2 3
+        bus $net metal3 [expr {$xc - 0.2}] $y
     }
-    return [expr {$x0 + 2.0 * $count}]
+    return [expr {$x0 + $pitch * $count}]
 }
 
 # CAPACITORS
-# A kit cap_cmim of side size at (x, y). The bottom plate (metal5) reaches its trunk on a
-# metal5 strap, the top plate comes down through TopVia1 left of the capacitor to a metal5
-# strap of its own.
-proc draw::capacitor {x y size top_net bottom_net} {
+# An array of nx by ny kit cap_cmim units of side size, lower left corner at (x, y).
+# The units abut, so their bottom plates (metal5) merge, and one metal6 sheet joins
+# their top plates. The bottom plate reaches its trunk on a metal5 strap, the top plate
+# comes down through TopVia1 beside the array to a metal5 strap of its own. side says
+# where the straps go: left to the main trunks, right to the far ones.
+proc draw::capacitor {x y size top_net bottom_net {nx 1} {ny 1} {side left}} {
     variable trunk_x
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::cap_cmim c[incr ::draw::serial] w $size l $size doports 0
+    variable far_x
     set plate [expr {$size + 1.2}]
-    rect metal6 [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x + $plate - 0.3}] [expr {$y + $plate - 0.3}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set ux [expr {$x + $i * $plate}]
+            set uy [expr {$y + $j * $plate}]
+            box ${ux}um ${uy}um ${ux}um ${uy}um
+            magic::gencell sg13g2::cap_cmim c[incr ::draw::serial] w $size l $size doports 0
+        }
+    }
+    set width [expr {$nx * $plate}]
+    set height [expr {$ny * $plate}]
+    rect metal6 [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x + $width - 0.3}] [expr {$y + $height - 0.3}]
 
-    set xb [dict get $trunk_x $bottom_net]
+    if {$side eq "left"} {
+        set trunks $trunk_x
+        set edge $x
+        set sign -1
+    } else {
+        set trunks $far_x
+        set edge [expr {$x + $width}]
+        set sign 1
+    }
+    set xb [dict get $trunks $bottom_net]
     set yb [expr {$y + 0.5}]
     via_stack $xb $yb 4 5
-    rect metal5 [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$x + 0.5}] [expr {$yb + 0.2}]
+    rect metal5 $xb [expr {$yb - 0.2}] [expr {$edge - $sign * 0.5}] [expr {$yb + 0.2}]
+    rect metal5 [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
 
-    set xt [dict get $trunk_x $top_net]
-    set yt [expr {$y + $plate - 1.2}]
-    set xv [expr {$x - 1.0}]
+    set xt [dict get $trunks $top_net]
+    set yt [expr {$y + $height - 1.2}]
+    set xv [expr {$edge + $sign * 1.0}]
     via_stack $xt $yt 4 5
-    rect metal5 [expr {$xt - 0.2}] [expr {$yt - 0.31}] [expr {$xv + 0.31}] [expr {$yt + 0.31}]
+    rect metal5 $xt [expr {$yt - 0.31}] [expr {$xv - $sign * 0.31}] [expr {$yt + 0.31}]
+    rect metal5 [expr {$xt - 0.2}] [expr {$yt - 0.31}] [expr {$xt + 0.2}] [expr {$yt + 0.31}]
     rect via5 [expr {$xv - 0.31}] [expr {$yt - 0.31}] [expr {$xv + 0.31}] [expr {$yt + 0.31}]
-    rect metal6 [expr {$xv - 0.82}] [expr {$yt - 0.82}] [expr {$x + 1.2}] [expr {$yt + 0.82}]
-    return [expr {$y + $plate}]
+    rect metal6 [expr {$xv + $sign * 0.82}] [expr {$yt - 0.82}] [expr {$edge - $sign * 1.2}] [expr {$yt + 0.82}]
+    return [expr {$y + $height}]
 }

@@ -1,0 +1,125 @@
+source [file join [file dirname [info script]] draw.tcl]
+
+load qcell -silent
+snap internal
+
+# TRUNKS
+# The coupling nets sit at the right of the field, next to the capacitors.
+set ports {xp xn yp yn vq vq2 vgp vg2 vdd vss}
+set nets {
+    vdd vss vq vq2 vgp vg2 vqp sq sr s1 s2 c2
+    g2p g2n d2p d2n yp yn h1p h1n g1p g1n d1p d1n xp xn
+}
+set trunk_left 60.0
+set top 140.0
+set link_y {-1.0 -1.8 -2.6 -3.4 -4.2 -5.0 -5.8 -6.6 -7.4}
+draw::trunks $trunk_left $nets [expr {[lindex $link_y end] - 0.5}] $top $ports
+
+# DEVICE ROWS
+# Rows are stacked bottom up, each in its own band because its buses run right across
+# the whole cell to the trunks. Every pair is interleaved A B B A with a dummy island at
+# each end. The PMOS rows of G1 and of the reference load sit in wells of their own,
+# tied to their sources s1 and sr.
+set cursor 40.0
+proc stack {kind w l pattern nets dummy buses} {
+    global cursor
+    set y0 [expr {$cursor + 1.5}]
+    set extent [draw::row $kind 0 $y0 $w $l $pattern $nets $dummy $buses]
+    set cursor [expr {[lindex $extent 3] + 2.0}]
+}
+
+stack n 4.0 0.5 DAAD \
+    [dict create A [dict create gate vq2 drain s2 source vss side top]] vss \
+    {s2 {metal2 1.0} vss {metal2 3.0}}
+stack n 2.0 0.2 DABBAD \
+    [dict create \
+        A [dict create gate g2p drain d2p source s2 side bottom] \
+        B [dict create gate g2n drain d2n source s2 side top]] vss \
+    {d2p {metal2 0.35} s2 {metal2 1.0} d2n {metal2 1.65}}
+stack p 6.0 0.2 DABBAD \
+    [dict create \
+        A [dict create gate c2 drain d2p source vdd side top] \
+        B [dict create gate c2 drain d2n source vdd side top]] vdd \
+    {d2p {metal2 1.0} vdd {metal2 3.0} d2n {metal2 5.0}}
+
+# Q reference leg
+stack n 1.95 2.0 A \
+    [dict create A [dict create gate vq drain vqp source sq side top]] vss \
+    {vqp {metal2 0.5} sq {metal2 1.4}}
+stack p 2.0 0.13 A \
+    [dict create A [dict create gate vgp drain vqp source sr side top]] sr \
+    {vqp {metal2 0.5} sr {metal2 1.4}}
+stack p 4.0 0.3 DAAD \
+    [dict create A [dict create gate vqp drain sr source vdd side top]] vdd \
+    {sr {metal2 1.0} vdd {metal2 3.0}}
+
+# G1 tail and pairs
+# The tail takes 10 um fingers, so that its 96 fingers of the schematic fold into one
+# row of 48.
+stack p 10.0 0.3 D[string repeat A 24]D \
+    [dict create A [dict create gate vqp drain s1 source vdd side top]] vdd \
+    {s1 {metal2 2.0} vdd {metal2 8.0}}
+stack p 5.0 0.13 DABBAABBAABBAD \
+    [dict create \
+        A [dict create gate h1p drain d1p source s1 side bottom] \
+        B [dict create gate h1n drain d1n source s1 side top]] s1 \
+    {d1p {metal2 0.6} s1 {metal2 2.5} d1n {metal2 4.4}}
+stack n 2.0 0.2 DABBAABBAABBAABBAABBAD \
+    [dict create \
+        A [dict create gate g1p drain d1p source vss side bottom] \
+        B [dict create gate g1n drain d1n source vss side top]] vss \
+    {d1p {metal2 0.35} vss {metal2 1.0} d1n {metal2 1.65}}
+set rows_top $cursor
+
+# RESISTORS
+# Each pair sits side by side, every resistor in 20 um segments. Each end takes its own
+# height below the line for the run to its trunk.
+set x 0.0
+set drop 1.0
+foreach resistor {
+    {d1p g1p 2} {d1n g1n 2} {h1p vgp 2} {h1n vgp 2}
+    {d2p c2 4} {d2n c2 4} {g2p vg2 4} {g2n vg2 4}
+} {
+    lassign $resistor from to count
+    set x [expr {[draw::resistor $x 16.0 20.0 $count $from $to [list $drop [expr {$drop + 0.8}]]] + 1.0}]
+    set drop [expr {$drop + 1.6}]
+}
+
+# The reference resistor is one rhigh segment, so that its heads count once as in the
+# schematic. Its far end rises above the line.
+draw::resistor [expr {$x + 1.0}] 16.0 1.0 1 sq vss [list $drop 1.0] rhigh 1.3
+
+# CAPACITORS
+# Every capacitor has its top plate (metal6) on X or Y and its bottom plate on the
+# device side, so that the bottom plate's larger capacitance to the substrate loads the
+# G1 and G2 nodes, not the tank. The plus side's units stack in a column that strapped
+# left to the trunks, the minus side's in a mirror image beyond it strapped right to a
+# far field of trunks, so that both sides see the same wiring.
+set column_a [expr {$trunk_left + [llength $nets] * 0.8 + 5.0}]
+set axis [expr {$column_a + 42.4 + 1.5}]
+set column_b [expr {$axis + 1.5}]
+set caps {
+    {xp d1p xn d1n 20 2 2}
+    {xn h1p xp h1n 16 2 2}
+    {xn g1p xp g1n 24 1 1}
+    {yp d2p yn d2n 8 1 1}
+    {yn g2p yp g2n 8 1 1}
+}
+set far_nets {d1n h1n g1n d2n g2n xp xn yp yn}
+set far_left [expr {$column_b + 42.4 + 5.0}]
+draw::far_trunks $far_left $far_nets [expr {[lindex $link_y end] - 0.5}] $top $link_y
+
+set y 0.0
+foreach cap $caps {
+    lassign $cap top_a bottom_a top_b bottom_b size nx ny
+    set width [expr {$nx * ($size + 1.2)}]
+    draw::capacitor [expr {$axis - 1.5 - $width}] $y $size $top_a $bottom_a $nx $ny left
+    set y [expr {[draw::capacitor $column_b $y $size $top_b $bottom_b $nx $ny right] + 3.0}]
+}
+
+if {$rows_top > $top || $y > $top} {error "qcell: the trunks end below the rows or the capacitors"}
+
+draw::label_pins
+select top cell
+gds write $env(GDS_OUT)
+quit -noprompt
