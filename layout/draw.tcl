@@ -8,6 +8,9 @@
 namespace eval draw {
     variable trunk_x {}
     variable far_x {}
+    variable trunk_ports *
+    variable reach {}
+    variable fitted 0
     variable pins {}
     variable names {}
     variable serial 0
@@ -38,40 +41,62 @@ proc draw::via_stack {x y from to} {
 }
 
 # TRUNKS
-# One vertical metal4 line for each net, 0.4 um wide at a 0.8 um pitch. Nets in ports
-# (all of them by default) get a pin at the top end, the others a plain label.
-proc draw::trunks {x0 nets y1 y2 {ports *}} {
+# One vertical metal4 line for each net, 0.4 um wide, pitch apart. Nets in ports (all of
+# them by default) get a pin at the top end, the others a plain label. With y1 and y2
+# empty, each trunk spans only the heights where something lands on it, and is drawn by
+# draw::label_pins once every bus is in place.
+proc draw::trunks {x0 nets y1 y2 {ports *} {pitch 0.8}} {
     variable trunk_x
+    variable trunk_ports
+    variable reach
+    variable fitted
     set trunk_x {}
+    set trunk_ports $ports
+    set reach {}
+    set fitted [expr {$y1 eq ""}]
     set x $x0
     foreach net $nets {
-        rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
         dict set trunk_x $net $x
-        if {$ports eq "*" || $net in $ports} {
-            pin $net metal4 [expr {$x - 0.2}] [expr {$y2 - 0.6}] [expr {$x + 0.2}] $y2
-        } else {
-            name $net metal4 [expr {$x - 0.2}] [expr {$y2 - 0.6}] [expr {$x + 0.2}] $y2
+        if {$y1 ne ""} {
+            trunk $net $x $y1 $y2
         }
-        set x [expr {$x + 0.8}]
+        set x [expr {$x + $pitch}]
     }
     return $x
 }
 
+proc draw::trunk {net x y1 y2} {
+    variable trunk_ports
+    rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    if {$trunk_ports eq "*" || $net in $trunk_ports} {
+        pin $net metal4 [expr {$x - 0.2}] [expr {$y2 - 0.6}] [expr {$x + 0.2}] $y2
+    } else {
+        name $net metal4 [expr {$x - 0.2}] [expr {$y2 - 0.6}] [expr {$x + 0.2}] $y2
+    }
+}
+
+# A landing at height y on a fitted trunk at x.
+proc draw::land {x y} {
+    variable reach
+    dict lappend reach $x $y
+}
+
 # A second field of trunks beyond the capacitors, joined to the main trunks by metal3
-# links at the heights in link_y, which must clear every bus.
-proc draw::far_trunks {x0 nets y1 y2 link_y} {
+# links at the heights in link_y, which must clear every bus. These are always fitted.
+proc draw::far_trunks {x0 nets link_y {pitch 0.8}} {
     variable trunk_x
     variable far_x
     set far_x {}
     set x $x0
     foreach net $nets y $link_y {
-        rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
         dict set far_x $net $x
         set xt [dict get $trunk_x $net]
         rect metal3 [expr {$xt - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         via_stack $xt $y 3 4
         via_stack $x $y 3 4
-        set x [expr {$x + 0.8}]
+        land $xt $y
+        land $x $y
+        set x [expr {$x + $pitch}]
     }
     return $x
 }
@@ -89,6 +114,20 @@ proc draw::pin {net layer x1 y1 x2 y2} {
 proc draw::label_pins {} {
     variable pins
     variable names
+    variable reach
+    variable trunk_x
+    variable far_x
+    variable fitted
+    dict for {net x} $trunk_x {
+        if {$fitted && [dict exists $reach $x]} {
+            set ys [dict get $reach $x]
+            trunk $net $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+        }
+    }
+    dict for {net x} $far_x {
+        set ys [dict get $reach $x]
+        rect metal4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
     foreach p $pins {
         lassign $p net layer x1 y1 x2 y2
         box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
@@ -108,6 +147,7 @@ proc draw::bus {net layer x1 y} {
     set xt [dict get $trunk_x $net]
     rect $layer $x1 [expr {$y - 0.15}] [expr {$xt + 0.15}] [expr {$y + 0.15}]
     via_stack $xt $y [expr {$layer eq "metal2" ? 2 : 3}] 4
+    land $xt $y
 }
 
 # ROW OF TWO-FINGER ISLANDS
@@ -343,6 +383,7 @@ proc draw::capacitor {x y size top_net bottom_net {nx 1} {ny 1} {side left}} {
     set xb [dict get $trunks $bottom_net]
     set yb [expr {$y + 0.5}]
     via_stack $xb $yb 4 5
+    land $xb $yb
     rect metal5 $xb [expr {$yb - 0.2}] [expr {$edge - $sign * 0.5}] [expr {$yb + 0.2}]
     rect metal5 [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
 
@@ -350,6 +391,7 @@ proc draw::capacitor {x y size top_net bottom_net {nx 1} {ny 1} {side left}} {
     set yt [expr {$y + $height - 1.2}]
     set xv [expr {$edge + $sign * 1.0}]
     via_stack $xt $yt 4 5
+    land $xt $yt
     rect metal5 $xt [expr {$yt - 0.31}] [expr {$xv - $sign * 0.31}] [expr {$yt + 0.31}]
     rect metal5 [expr {$xt - 0.2}] [expr {$yt - 0.31}] [expr {$xt + 0.2}] [expr {$yt + 0.31}]
     rect via5 [expr {$xv - 0.31}] [expr {$yt - 0.31}] [expr {$xv + 0.31}] [expr {$yt + 0.31}]

@@ -4,16 +4,18 @@ load qcell -silent
 snap internal
 
 # TRUNKS
-# The coupling nets sit at the right of the field, next to the capacitors.
+# Neighbouring trunks carry signals of the same phase or a quiet net, at a 2 um pitch,
+# because a trunk runs most of the cell's height and at the minimum pitch the trunks
+# alone added several hundred fF at X. Each trunk spans only what lands on it.
 set ports {xp xn yp yn vq vq2 vgp vg2 vdd vss}
 set nets {
-    vdd vss vq vq2 vgp vg2 vqp sq sr s1 s2 c2
-    g2p g2n d2p d2n yp yn h1p h1n g1p g1n d1p d1n xp xn
+    vq vq2 vgp vg2 vqp sq sr c2 s2 s1 yn d2n g2p vss g2n d2p yp
+    h1p g1p d1n xn vdd xp d1p g1n h1n
 }
+set pitch 2.0
 set trunk_left 60.0
-set top 140.0
 set link_y {-1.0 -1.8 -2.6 -3.4 -4.2 -5.0 -5.8 -6.6 -7.4}
-draw::trunks $trunk_left $nets [expr {[lindex $link_y end] - 0.5}] $top $ports
+draw::trunks $trunk_left $nets "" "" $ports $pitch
 
 # DEVICE ROWS
 # Rows are stacked bottom up, each in its own band because its buses run right across
@@ -35,7 +37,7 @@ stack n 2.0 0.2 DABBAD \
     [dict create \
         A [dict create gate g2p drain d2p source s2 side bottom] \
         B [dict create gate g2n drain d2n source s2 side top]] vss \
-    {d2p {metal2 0.35} s2 {metal2 1.0} d2n {metal2 1.65}}
+    {d2n {metal2 0.35} s2 {metal2 1.0} d2p {metal2 1.65}}
 stack p 6.0 0.2 DABBAD \
     [dict create \
         A [dict create gate c2 drain d2p source vdd side top] \
@@ -54,22 +56,22 @@ stack p 4.0 0.3 DAAD \
     {sr {metal2 1.0} vdd {metal2 3.0}}
 
 # G1 tail and pairs
-# The tail takes 10 um fingers, so that its 96 fingers of the schematic fold into one
-# row of 48.
-stack p 10.0 0.3 D[string repeat A 24]D \
-    [dict create A [dict create gate vqp drain s1 source vdd side top]] vdd \
-    {s1 {metal2 2.0} vdd {metal2 8.0}}
+# The tail's 96 fingers fold into two rows.
+foreach half {1 2} {
+    stack p 5.0 0.3 D[string repeat A 24]D \
+        [dict create A [dict create gate vqp drain s1 source vdd side top]] vdd \
+        {s1 {metal2 1.0} vdd {metal2 4.0}}
+}
 stack p 5.0 0.13 DABBAABBAABBAD \
     [dict create \
         A [dict create gate h1p drain d1p source s1 side bottom] \
         B [dict create gate h1n drain d1n source s1 side top]] s1 \
-    {d1p {metal2 0.6} s1 {metal2 2.5} d1n {metal2 4.4}}
+    {d1n {metal2 0.6} s1 {metal2 2.5} d1p {metal2 4.4}}
 stack n 2.0 0.2 DABBAABBAABBAABBAABBAD \
     [dict create \
         A [dict create gate g1p drain d1p source vss side bottom] \
         B [dict create gate g1n drain d1n source vss side top]] vss \
-    {d1p {metal2 0.35} vss {metal2 1.0} d1n {metal2 1.65}}
-set rows_top $cursor
+    {d1n {metal2 0.35} vss {metal2 1.0} d1p {metal2 1.65}}
 
 # RESISTORS
 # Each pair sits side by side, every resistor in 20 um segments. Each end takes its own
@@ -95,7 +97,7 @@ draw::resistor [expr {$x + 1.0}] 16.0 1.0 1 sq vss [list $drop 1.0] rhigh 1.3
 # G1 and G2 nodes, not the tank. The plus side's units stack in a column that strapped
 # left to the trunks, the minus side's in a mirror image beyond it strapped right to a
 # far field of trunks, so that both sides see the same wiring.
-set column_a [expr {$trunk_left + [llength $nets] * 0.8 + 5.0}]
+set column_a [expr {$trunk_left + [llength $nets] * $pitch + 3.0}]
 set axis [expr {$column_a + 42.4 + 1.5}]
 set column_b [expr {$axis + 1.5}]
 set caps {
@@ -105,9 +107,9 @@ set caps {
     {yp d2p yn d2n 8 1 1}
     {yn g2p yp g2n 8 1 1}
 }
-set far_nets {d1n h1n g1n d2n g2n xp xn yp yn}
+set far_nets {d1n xn yn d2n g2n yp xp g1n h1n}
 set far_left [expr {$column_b + 42.4 + 5.0}]
-draw::far_trunks $far_left $far_nets [expr {[lindex $link_y end] - 0.5}] $top $link_y
+draw::far_trunks $far_left $far_nets $link_y $pitch
 
 set y 0.0
 foreach cap $caps {
@@ -116,8 +118,6 @@ foreach cap $caps {
     draw::capacitor [expr {$axis - 1.5 - $width}] $y $size $top_a $bottom_a $nx $ny left
     set y [expr {[draw::capacitor $column_b $y $size $top_b $bottom_b $nx $ny right] + 3.0}]
 }
-
-if {$rows_top > $top || $y > $top} {error "qcell: the trunks end below the rows or the capacitors"}
 
 draw::label_pins
 select top cell
