@@ -4,29 +4,32 @@ load qcell -silent
 snap internal
 
 # TRUNKS
-# Neighbouring trunks carry signals of the same phase or a quiet net, at a 2 um pitch,
-# because a trunk runs most of the cell's height and at the minimum pitch the trunks
-# alone added several hundred fF at X. Each trunk spans only what lands on it.
+# The nets with buses from the rows come first, nearest the rows, then the quiet ones,
+# then X and Y next to the capacitors. Neighbouring trunks carry signals of the same
+# phase or a quiet net, at a 2 um pitch, because at the minimum pitch the coupling
+# between long trunks added about 200 fF at X. Each trunk spans only what lands on it.
 set ports {xp xn yp yn vq vq2 vgp vg2 vdd vss}
 set nets {
-    vq vq2 vgp vg2 vqp sq sr c2 s2 s1 yn d2n g2p vss g2n d2p yp
-    h1p g1p d1n xn vdd xp d1p g1n h1n
+    d2n g2p vss g2n d2p h1p g1p d1n vdd d1p g1n h1n
+    s1 s2 c2 sr sq vqp vg2 vgp vq
+    yn xn vq2 xp yp
 }
 set pitch 2.0
 set trunk_left 60.0
-set link_y {-1.0 -1.8 -2.6 -3.4 -4.2 -5.0 -5.8 -6.6 -7.4}
 draw::trunks $trunk_left $nets "" "" $ports $pitch
 
 # DEVICE ROWS
 # Rows are stacked bottom up, each in its own band because its buses run right across
-# the whole cell to the trunks. Every pair is interleaved A B B A with a dummy island at
+# the cell to the trunks, and each ends next to the trunks to keep its buses short. Every pair is interleaved A B B A with a dummy island at
 # each end. The PMOS rows of G1 and of the reference load sit in wells of their own,
 # tied to their sources s1 and sr.
-set cursor 40.0
+set cursor 30.0
 proc stack {kind w l pattern nets dummy buses} {
-    global cursor
+    global cursor trunk_left
     set y0 [expr {$cursor + 1.5}]
-    set extent [draw::row $kind 0 $y0 $w $l $pattern $nets $dummy $buses]
+    set width [expr {[string length $pattern] * (2 * $l + 1.48) - 0.42}]
+    set x0 [expr {$trunk_left - 2.5 - $width}]
+    set extent [draw::row $kind $x0 $y0 $w $l $pattern $nets $dummy $buses]
     set cursor [expr {[lindex $extent 3] + 2.0}]
 }
 
@@ -74,22 +77,29 @@ stack n 2.0 0.2 DABBAABBAABBAABBAABBAD \
     {d1n {metal2 0.35} vss {metal2 1.0} d1p {metal2 1.65}}
 
 # RESISTORS
-# Each pair sits side by side, every resistor in 20 um segments. Each end takes its own
-# height below the line for the run to its trunk.
-set x 0.0
-set drop 1.0
-foreach resistor {
-    {d1p g1p 2} {d1n g1n 2} {h1p vgp 2} {h1n vgp 2}
-    {d2p c2 4} {d2n c2 4} {g2p vg2 4} {g2n vg2 4}
-} {
-    lassign $resistor from to count
-    set x [expr {[draw::resistor $x 16.0 20.0 $count $from $to [list $drop [expr {$drop + 0.8}]]] + 1.0}]
-    set drop [expr {$drop + 1.6}]
+# The G2 resistors and the reference resistor lie in a band below the rows, the G1
+# resistors in a band above them, each next to the devices it serves. Each pair sits
+# side by side, every resistor in 20 um segments, and each end takes its own height
+# below the band for its run to the trunk.
+proc band {x y0 resistors} {
+    set drop 1.0
+    foreach resistor $resistors {
+        lassign $resistor from to count
+        set x [expr {[draw::resistor $x $y0 20.0 $count $from $to [list $drop [expr {$drop + 0.8}]]] + 1.0}]
+        set drop [expr {$drop + 1.6}]
+    }
+    return [list $x $drop]
 }
+
+lassign [band [expr {$trunk_left - 42.0}] 8.0 {{d2p c2 4} {d2n c2 4} {g2p vg2 4} {g2n vg2 4}}] x drop
 
 # The reference resistor is one rhigh segment, so that its heads count once as in the
 # schematic. Its far end rises above the line.
-draw::resistor [expr {$x + 1.0}] 16.0 1.0 1 sq vss [list $drop 1.0] rhigh 1.3
+draw::resistor [expr {$x + 1.0}] 8.0 1.0 1 sq vss [list $drop 1.0] rhigh 1.3
+
+set band_top [expr {$cursor + 7.5}]
+band [expr {$trunk_left - 22.5}] $band_top {{d1p g1p 2} {d1n g1n 2} {h1p vgp 2} {h1n vgp 2}}
+set band_top [expr {$band_top + 20.86}]
 
 # CAPACITORS
 # Every capacitor has its top plate (metal6) on X or Y and its bottom plate on the
@@ -101,13 +111,19 @@ set column_a [expr {$trunk_left + [llength $nets] * $pitch + 3.0}]
 set axis [expr {$column_a + 42.4 + 1.5}]
 set column_b [expr {$axis + 1.5}]
 set caps {
-    {xp d1p xn d1n 20 2 2}
+    {yn g2p yp g2n 8 1 1}
+    {yp d2p yn d2n 8 1 1}
     {xn h1p xp h1n 16 2 2}
     {xn g1p xp g1n 24 1 1}
-    {yp d2p yn d2n 8 1 1}
-    {yn g2p yp g2n 8 1 1}
+    {xp d1p xn d1n 20 2 2}
 }
+
+# The minus side's Y nets are linked to the main field below the cell, its X and G1
+# nets above it, next to their capacitors. The links run in parallel for about 100 um,
+# so they keep a 2 um pitch.
+set top 137.0
 set far_nets {d1n xn yn d2n g2n yp xp g1n h1n}
+set link_y [list [expr {$top + 2.0}] $top -1.0 -3.0 -5.0 -7.0 [expr {$top + 8.0}] [expr {$top + 6.0}] [expr {$top + 4.0}]]
 set far_left [expr {$column_b + 42.4 + 5.0}]
 draw::far_trunks $far_left $far_nets $link_y $pitch
 
@@ -118,6 +134,7 @@ foreach cap $caps {
     draw::capacitor [expr {$axis - 1.5 - $width}] $y $size $top_a $bottom_a $nx $ny left
     set y [expr {[draw::capacitor $column_b $y $size $top_b $bottom_b $nx $ny right] + 3.0}]
 }
+if {$y > $top || $band_top > $top} {error "qcell: the links above the cell overlap it"}
 
 draw::label_pins
 select top cell
