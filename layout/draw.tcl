@@ -154,13 +154,14 @@ proc draw::bus {net layer x1 y} {
 # kind is n or p. pattern is a string of A, B and D (dummy). nets is a dict with
 # keys A and B, each a dict of gate, drain, source and gate side (top or bottom).
 # dummy is the net of the dummies. buses maps each source or drain net to a
-# layer and a height above the diffusion's lower edge. Returns the row's extent.
-proc draw::row {kind x0 y0 w l pattern nets dummy buses} {
+# layer and a height above the diffusion's lower edge. fingers 1 draws single-finger
+# islands (source, drain) instead. Returns the row's extent.
+proc draw::row {kind x0 y0 w l pattern nets dummy buses {fingers 2}} {
     set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
     set contact [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
     set end 0.34
     set mid 0.38
-    set island [expr {2 * $end + 2 * $l + $mid}]
+    set island [expr {$fingers == 1 ? 2 * $end + $l : 2 * $end + 2 * $l + $mid}]
     set gap 0.42
     set x $x0
     set first_stripe {}
@@ -171,15 +172,20 @@ proc draw::row {kind x0 y0 w l pattern nets dummy buses} {
 
     foreach unit [split $pattern ""] {
         rect $diff $x $y0 [expr {$x + $island}] [expr {$y0 + $w}]
-        set stripes [list [expr {$x + 0.15}] [expr {$x + $end + $l + $mid / 2}] [expr {$x + $island - 0.15}]]
-        set gates [list [expr {$x + $end}] [expr {$x + $end + $l + $mid}]]
+        if {$fingers == 1} {
+            set stripes [list [expr {$x + 0.15}] [expr {$x + $island - 0.15}]]
+            set gates [list [expr {$x + $end}]]
+        } else {
+            set stripes [list [expr {$x + 0.15}] [expr {$x + $end + $l + $mid / 2}] [expr {$x + $island - 0.15}]]
+            set gates [list [expr {$x + $end}] [expr {$x + $end + $l + $mid}]]
+        }
         if {$unit eq "D"} {
-            set roles [list $dummy $dummy $dummy]
+            set roles [lrepeat [llength $stripes] $dummy]
             set gate_net $dummy
             set side top
         } else {
             set device [dict get $nets $unit]
-            set roles [list [dict get $device source] [dict get $device drain] [dict get $device source]]
+            set roles [lrange [list [dict get $device source] [dict get $device drain] [dict get $device source]] 0 [llength $stripes]-1]
             set gate_net [dict get $device gate]
             set side [dict get $device side]
         }

@@ -24,12 +24,13 @@ draw::trunks $trunk_left $nets "" "" $ports $pitch
 # each end. The PMOS rows of G1 and of the reference load sit in wells of their own,
 # tied to their sources s1 and sr.
 set cursor 30.0
-proc stack {kind w l pattern nets dummy buses} {
+proc stack {kind w l pattern nets dummy buses {fingers 2}} {
     global cursor trunk_left
     set y0 [expr {$cursor + 1.5}]
-    set width [expr {[string length $pattern] * (2 * $l + 1.48) - 0.42}]
+    set island [expr {$fingers == 1 ? $l + 0.68 : 2 * $l + 1.06}]
+    set width [expr {[string length $pattern] * ($island + 0.42) - 0.42}]
     set x0 [expr {$trunk_left - 2.5 - $width}]
-    set extent [draw::row $kind $x0 $y0 $w $l $pattern $nets $dummy $buses]
+    set extent [draw::row $kind $x0 $y0 $w $l $pattern $nets $dummy $buses $fingers]
     set cursor [expr {[lindex $extent 3] + 2.0}]
 }
 
@@ -48,12 +49,14 @@ stack p 6.0 0.2 DABBAD \
     {d2p {metal2 1.0} vdd {metal2 3.0} d2n {metal2 5.0}}
 
 # Q reference leg
-stack n 1.95 2.0 A \
+# Mqm and Mlr keep the schematic's single finger, because Mqm mirrors the bias block's
+# 4 um fingers and two 1.95 um fingers gave 6% less tail current.
+stack n 3.9 2.0 A \
     [dict create A [dict create gate vq drain vqp source sq side top]] vss \
-    {vqp {metal2 0.5} sq {metal2 1.4}}
-stack p 2.0 0.13 A \
+    {vqp {metal2 1.0} sq {metal2 2.9}} 1
+stack p 4.0 0.13 A \
     [dict create A [dict create gate vgp drain vqp source sr side top]] sr \
-    {vqp {metal2 0.5} sr {metal2 1.4}}
+    {vqp {metal2 1.0} sr {metal2 3.0}} 1
 stack p 4.0 0.3 DAAD \
     [dict create A [dict create gate vqp drain sr source vdd side top]] vdd \
     {sr {metal2 1.0} vdd {metal2 3.0}}
@@ -121,7 +124,11 @@ set caps {
 # The minus side's Y nets are linked to the main field below the cell, its X and G1
 # nets above it, next to their capacitors. The links run in parallel for about 100 um,
 # so they keep a 2 um pitch.
-set top 137.0
+set column 0.0
+foreach cap $caps {
+    set column [expr {$column + [lindex $cap 6] * ([lindex $cap 4] + 1.2) + 3.0}]
+}
+set top [expr {max($column, $band_top) + 1.0}]
 set far_nets {d1n xn yn d2n g2n yp xp g1n h1n}
 set link_y [list [expr {$top + 2.0}] $top -1.0 -3.0 -5.0 -7.0 [expr {$top + 8.0}] [expr {$top + 6.0}] [expr {$top + 4.0}]]
 set far_left [expr {$column_b + 42.4 + 5.0}]
@@ -134,8 +141,6 @@ foreach cap $caps {
     draw::capacitor [expr {$axis - 1.5 - $width}] $y $size $top_a $bottom_a $nx $ny left
     set y [expr {[draw::capacitor $column_b $y $size $top_b $bottom_b $nx $ny right] + 3.0}]
 }
-if {$y > $top || $band_top > $top} {error "qcell: the links above the cell overlap it"}
-
 draw::label_pins
 select top cell
 gds write $env(GDS_OUT)

@@ -2,7 +2,7 @@ Q cell alone: negative conductance and capacitance at X at 2.44 GHz with ideal b
 
 * BIAS
 * Fixed currents into copies of the bias block's legs: the vq diode over its rsil at
-* 75 uA, which gives about 0.55 mA of G1 tail, the G2 reference at 5 uA and vgp from
+* 75 uA, which gives about 0.6 mA of G1 tail, the G2 reference at 5 uA and vgp from
 * 20 uA into its rppd. vg2 is held at the input common mode.
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -26,8 +26,8 @@ xdut xp xn yp yn vq vq2 vgp vg2 vdd vss qcell
 
 .control
 op
-let tail_ma = -1e3 * i(vdd)
-print tail_ma
+let supply_ma = -1e3 * i(vdd)
+print supply_ma
 ac lin 1 2.44g 2.44g
 let ydiff = (i(vxn) - i(vxp)) / 2
 let g1_ms = -2e3 * real(ydiff)
