@@ -275,10 +275,10 @@ proc draw::row {kind x0 y0 w l pattern nets dummy buses {fingers 2}} {
         rect metal1 [expr {$x_end - 0.28}] [expr {$top_pad - 0.2}] [expr {$right + 0.38}] [expr {$top_pad + 0.2}]
     }
 
-    # A long PMOS row gets a well tie along its lower edge as well, to keep every
-    # pdiff within 20 um of a tie (LU.a).
+    # A PMOS row too long for its end taps alone gets a well tie along its lower edge,
+    # to keep every pdiff within 20 um of a tie (LU.a).
     set well_bottom [expr {$y0 - 0.31 - 0.45}]
-    if {$kind eq "p" && $x_end - $x0 > 30.0} {
+    if {$kind eq "p" && $x_end - $x0 > 38.0} {
         set strip [expr {$y0 - 1.4}]
         rect nsd $left [expr {$strip - 0.25}] [expr {$right + $tap_w}] [expr {$strip + 0.25}]
         foreach tx [list $left $right] {
