@@ -6,8 +6,8 @@ snap internal
 # TRUNKS
 # The nets with buses from the rows come first, nearest the rows, then the quiet ones,
 # then X and Y next to the capacitors. Neighbouring trunks carry signals of the same
-# phase or a quiet net, at a 2 um pitch, because at the minimum pitch the coupling
-# between long trunks added about 200 fF at X. Each trunk spans only what lands on it.
+# phase or a quiet net, at a 2 um pitch, because the coupling between long trunks at
+# the minimum pitch loaded X heavily. Each trunk spans only what lands on it.
 set ports {xp xn yp yn vq vq2 vgp vg2 vdd vss}
 set nets {
     d2n g2p vss g2n d2p h1p g1p d1n vdd d1p g1n h1n
@@ -19,10 +19,10 @@ set trunk_left 60.0
 draw::trunks $trunk_left $nets "" "" $ports $pitch
 
 # DEVICE ROWS
-# Rows are stacked bottom up, each in its own band because its buses run right across
-# the cell to the trunks, and each ends next to the trunks to keep its buses short. Every pair is interleaved A B B A with a dummy island at
-# each end. The PMOS rows of G1 and of the reference load sit in wells of their own,
-# tied to their sources s1 and sr.
+# Rows are stacked bottom up, each in its own band because its buses run right to the
+# trunks, and each ends next to the trunks to keep its buses short. Every pair is
+# interleaved A B B A with a dummy island at each end. The PMOS rows of G1 and of the
+# reference load sit in wells of their own, tied to their sources s1 and sr.
 set cursor 30.0
 proc stack {kind w l pattern nets dummy buses {fingers 2}} {
     global cursor trunk_left
@@ -107,9 +107,10 @@ set band_top [expr {$band_top + 20.86}]
 # CAPACITORS
 # Every capacitor has its top plate (metal6) on X or Y and its bottom plate on the
 # device side, so that the bottom plate's larger capacitance to the substrate loads the
-# G1 and G2 nodes, not the tank. The plus side's units stack in a column that strapped
+# G1 and G2 nodes, not the tank. The plus side's units stack in a column strapped
 # left to the trunks, the minus side's in a mirror image beyond it strapped right to a
-# far field of trunks, so that both sides see the same wiring.
+# far field of trunks. The links to that field add 10 to 15 fF to each minus-side G1
+# node (d1n, g1n, h1n) that the plus side does not carry.
 set column_a [expr {$trunk_left + [llength $nets] * $pitch + 3.0}]
 set axis [expr {$column_a + 42.4 + 1.5}]
 set column_b [expr {$axis + 1.5}]
@@ -141,6 +142,7 @@ foreach cap $caps {
     draw::capacitor [expr {$axis - 1.5 - $width}] $y $size $top_a $bottom_a $nx $ny left
     set y [expr {[draw::capacitor $column_b $y $size $top_b $bottom_b $nx $ny right] + 3.0}]
 }
+
 draw::label_pins
 select top cell
 gds write $env(GDS_OUT)
