@@ -360,8 +360,8 @@ proc draw::resistor {x0 y0 len count from to drops {device rppd} {w 0.5}} {
 # The units abut, so their bottom plates (metal5) merge, and one metal6 sheet joins
 # their top plates. The bottom plate reaches its trunk on a metal5 strap, the top plate
 # comes down through TopVia1 beside the array to a metal5 strap of its own. side says
-# where the straps go: left to the main trunks, right to the far ones.
-proc draw::capacitor {x y size top_net bottom_net {nx 1} {ny 1} {side left}} {
+# where the straps go (left or right), field which trunks they reach (main or far).
+proc draw::capacitor {x y size top_net bottom_net {nx 1} {ny 1} {side left} {field main}} {
     variable trunk_x
     variable far_x
     set plate [expr {$size + 1.2}]
@@ -377,12 +377,11 @@ proc draw::capacitor {x y size top_net bottom_net {nx 1} {ny 1} {side left}} {
     set height [expr {$ny * $plate}]
     rect metal6 [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x + $width - 0.3}] [expr {$y + $height - 0.3}]
 
+    set trunks [expr {$field eq "main" ? $trunk_x : $far_x}]
     if {$side eq "left"} {
-        set trunks $trunk_x
         set edge $x
         set sign -1
     } else {
-        set trunks $far_x
         set edge [expr {$x + $width}]
         set sign 1
     }

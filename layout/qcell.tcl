@@ -107,40 +107,47 @@ set band_top [expr {$band_top + 20.86}]
 # CAPACITORS
 # Every capacitor has its top plate (metal6) on X or Y and its bottom plate on the
 # device side, so that the bottom plate's larger capacitance to the substrate loads the
-# G1 and G2 nodes, not the tank. The plus side's units stack in a column strapped
-# left to the trunks, the minus side's in a mirror image beyond it strapped right to a
-# far field of trunks. The links to that field add 10 to 15 fF to each minus-side G1
-# node (d1n, g1n, h1n) that the plus side does not carry.
+# G1 and G2 nodes, not the tank. The four small G2 capacitors stack in one column at
+# the bottom, next to the G2 rows, all strapped left to the main trunks. Above them the
+# plus side's G1 units stack in a column strapped left to the main trunks, and the
+# minus side's in a column beyond it strapped left to a far field of trunks between the
+# two. The links to that field add to each minus-side G1 node (d1n, g1n, h1n) a
+# capacitance that the plus side does not carry.
 set column_a [expr {$trunk_left + [llength $nets] * $pitch + 3.0}]
-set axis [expr {$column_a + 42.4 + 1.5}]
-set column_b [expr {$axis + 1.5}]
+set axis [expr {$column_a + 42.4 + 6.0}]
+set column_b [expr {$axis + 7.0}]
+set small {
+    {yn g2p} {yp g2n} {yp d2p} {yn d2n}
+}
 set caps {
-    {yn g2p yp g2n 8 1 1}
-    {yp d2p yn d2n 8 1 1}
     {xn h1p xp h1n 16 2 2}
     {xn g1p xp g1n 24 1 1}
     {xp d1p xn d1n 20 2 2}
 }
 
-# The minus side's Y nets are linked to the main field below the cell, its X and G1
-# nets above it, next to their capacitors. The links run in parallel for about 100 um,
-# so they keep a 2 um pitch.
-set column 0.0
+# The far field is linked to the main one above the cell, next to the largest
+# capacitors. The links run in parallel for about 50 to 80 um, so they keep a 2 um
+# pitch.
+set column [expr {[llength $small] * 12.2}]
 foreach cap $caps {
     set column [expr {$column + [lindex $cap 6] * ([lindex $cap 4] + 1.2) + 3.0}]
 }
 set top [expr {max($column, $band_top) + 1.0}]
-set far_nets {d1n xn yn d2n g2n yp xp g1n h1n}
-set link_y [list [expr {$top + 2.0}] $top -1.0 -3.0 -5.0 -7.0 [expr {$top + 8.0}] [expr {$top + 6.0}] [expr {$top + 4.0}]]
-set far_left [expr {$column_b + 42.4 + 5.0}]
-draw::far_trunks $far_left $far_nets $link_y $pitch
+set far_nets {h1n g1n xp xn d1n}
+set link_y [list [expr {$top + 8.0}] [expr {$top + 6.0}] [expr {$top + 4.0}] [expr {$top + 2.0}] $top]
+draw::far_trunks [expr {$axis - 4.0}] $far_nets $link_y $pitch
 
 set y 0.0
+foreach cap $small {
+    lassign $cap top_net bottom_net
+    draw::capacitor [expr {$axis - 6.0 - 9.2}] $y 8 $top_net $bottom_net
+    set y [expr {$y + 12.2}]
+}
 foreach cap $caps {
     lassign $cap top_a bottom_a top_b bottom_b size nx ny
     set width [expr {$nx * ($size + 1.2)}]
-    draw::capacitor [expr {$axis - 1.5 - $width}] $y $size $top_a $bottom_a $nx $ny left
-    set y [expr {[draw::capacitor $column_b $y $size $top_b $bottom_b $nx $ny right] + 3.0}]
+    draw::capacitor [expr {$axis - 6.0 - $width}] $y $size $top_a $bottom_a $nx $ny left
+    set y [expr {[draw::capacitor $column_b $y $size $top_b $bottom_b $nx $ny left far] + 3.0}]
 }
 
 draw::label_pins
