@@ -126,7 +126,7 @@ set caps {
 }
 
 # The far field is linked to the main one above the cell, next to the largest
-# capacitors. The links run in parallel for about 50 to 80 um, so they keep a 2 um
+# capacitors. The links run in parallel for 50 to 85 um, so they keep a 2 um
 # pitch.
 set column [expr {[llength $small] * 12.2}]
 foreach cap $caps {
