@@ -36,8 +36,8 @@ draw::row p 0 11.0 3.75 0.3 DABBAABBAABBAABBAD $mp vdd \
 # capacitance to the substrate loads both sides alike. Y needs no capacitor of its own,
 # because the wiring of the three rows gives it about 30 fF a side.
 set caps {
-    {xp xn 2.83 0}
-    {xn xp 2.83 1}
+    {xp xn 2.0 0}
+    {xn xp 2.0 1}
 }
 set cap_left [expr {$trunk_left + 8 * 0.8 + 5.5}]
 foreach cap $caps {

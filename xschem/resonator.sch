@@ -54,13 +54,13 @@ C {lab_pin.sym} 860 140 0 1 {name=l122 lab=vdd}
 C {lab_pin.sym} 860 170 0 1 {name=l123 lab=vdd}
 T {matched to xmpp} 780 212 0 0 0.15 0.15 {}
 T {NODE CAPACITANCE} -20 265 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 340 0 0 {name=Cxa model=cap_cmim w=2.83e-6 l=2.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 340 0 0 {name=Cxa model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 310 0 0 {name=l124 lab=xp}
 C {lab_pin.sym} 0 370 0 0 {name=l125 lab=xn}
 T {small trim of CX, most of CX is the Q cell and
 coupling capacitors; two halves with their plates
 swapped load both sides alike} -60 382 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 210 340 0 0 {name=Cxb model=cap_cmim w=2.83e-6 l=2.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 210 340 0 0 {name=Cxb model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 210 310 0 0 {name=l136 lab=xn}
 C {lab_pin.sym} 210 370 0 0 {name=l137 lab=xp}
 T {no CY capacitor, the drawn wiring gives Y about

@@ -145,7 +145,7 @@ The ``testends`` bench runs test mode on ``filter_core`` at f0 codes 0 and 63, w
 ``testmode``, for 150 ns at a 5 ps step. Swing, f_osc and the 90% start time are read over
 120 to 150 ns, and the pull is taken against the filter-mode f0 at the Q code nearest Q 8
 on the same f0 code. With the first cut's fixed boost it read (schematic, ``signoff sim``
-of ``testends`` at each corner on this branch):
+of ``testends`` at each corner, first cut's Q cell):
 
 =========  =======  ===========  ==========  ========  =======  ========
 Corner     f0 code  filter f0    f_osc       swing     pull     start
@@ -168,4 +168,119 @@ One corner took 6.5 to 8.9 CPU-minutes, most of it in the AC runs of the Q code 
 The counting transient now stops at 420 ns with a 10 ps step, in place of 460 ns at 5 ps.
 At tt it read 22 counts, f_osc 1.784 GHz, a swing of 179 mV and a start of 6.1 ns, the
 same as the first cut's run, in 15.4 CPU-minutes (schematic, ``signoff sim`` of
-``testmode`` at tt on this branch).
+``testmode`` at tt, first cut's Q cell).
+
+Amplitude loop, detector and integrator
+---------------------------------------
+
+A fourth attempt was drawn as a cell of its own, ``amp_loop``, which took the place of
+the fixed boost leg (``XMqt``, ``XMsqt``) and sourced the boost into ``vq``. Because it
+lets the tank die at ss_hot on the top f0 code (below), it was not kept: the netlist
+still has the fixed boost, and the cell and its probe deck are not in the tree. Its
+parts were:
+
+- A detector of two NMOS units (1 um / 0.13 um) whose gates are coupled to xp and xn
+  through 14 fF of cap_cmim and biased from vbd through 80 um of rppd. Their drains are
+  joined, so the summed current rises with the swing. Four units of the same size, fed
+  with about 7 uA from ``vpf``, set vbd.
+- A reference of two units on vbd. The detector and the reference each sit under an NMOS
+  cascode whose gate comes from a wide diode stacked on vbd, so all units see the same
+  drain voltage.
+- A PMOS mirror (2.03 um into 2.0 um, 1 um long) that copies the detector current into
+  the integrator node ``int``, against the reference sinking from it. The loop therefore
+  holds the detector 1.5% above its idle current. ``int`` has 200 kohm of rppd in series
+  with 24 fF to ground for the zero.
+- A boost PMOS (16 um / 0.13 um) from ``int`` to ``vq``, in series with a limit device on
+  ``vpb`` (7 um / 0.3 um, about 0.6 of the Q full scale at any f0 code). In filter mode
+  ``int`` is held at vdd, so the boost is off, and the integrator capacitor is held at
+  ground, so the boost is at its limit when test rises.
+- A flag inverter on ``int`` and a NAND gate, so that ``div_clk`` is the divider output
+  gated by the flag.
+
+Every bias in the cell comes from ``vpf`` or ``vpb`` through mirrors, so the cell has no
+self-biased leg and no start-up device. Besides the boost it draws about 13 uA at tt in
+test mode (four bias units, the detector, the reference and the mirror diode at about
+1.6 uA a unit) and nothing in filter mode.
+
+The detector is much weaker than planned. With the coupling capacitor at 14 fF the gate
+sees 0.72 of the swing at X, and the summed current rises by only 1.1% at 20 mV a side
+(40 mV differential) at 3 uA a unit and by 2.2% at 0.9 uA a unit (tt, detector alone
+driven by ideal sines at 2.5 GHz). The units run in moderate inversion, and the
+weak-inversion figure of about 8% at 20 mV is not reached. At these levels the drain
+voltage of the reference matters. Its cascode leaves saturation below ``int`` of about
+0.45 V, and between 0.5 V and 0.7 V its current still moves by 1.3 to 2%, as much as the
+signal.
+
+Loop runs
+---------
+
+Each run was a probe deck of that cell (schematic, filter_core, 150 ns at a 5 ps
+step, seeded source noise as in ``testends``). Swing is the peak differential voltage at
+X over 120 to 150 ns, and "end" gives the swing and ``int`` at 140 to 150 ns.
+
+=====  ==========================================  =======  ====  =======  ===============
+Run    Change                                      Corner   Code  Swing    End
+=====  ==========================================  =======  ====  =======  ===============
+1      units 2/0.5 um, no cascodes, 600 fF         tt       25    101 mV   96 mV, 331 mV
+1                                                  ss_hot   63    42 mV    31 mV, 215 mV
+2      cascodes, mirror 19:18 fingers, no limit    tt       25    773 mV   443 mV, 819 mV
+2                                                  ss_hot   63    189 mV   189 mV, 171 mV
+3      single-device mirror, limit on vpb          tt       25    111 mV   110 mV, 265 mV
+3                                                  ss_hot   63    138 mV   136 mV, 244 mV
+4      double bias, 24 fF and 200 kohm             tt       25    108 mV   107 mV, 372 mV
+4                                                  ss_hot   63    120 mV   116 mV, 339 mV
+5      units 1/0.13 um, mirror 1%, small boost     tt       25    46 mV    45 mV, 620 mV
+5                                                  ss_hot   63    2 mV     dead, 455 mV
+6      int held at vdd in filter mode, no switch   tt       25    33 mV    26 mV, 643 mV
+6                                                  ss_hot   63    3 mV     dead, 463 mV
+7      boost 16 um, mirror 1.5%                    tt       25    52 mV    46 mV, 710 mV
+7                                                  ss_hot   63    35 mV    35 mV, 523 mV
+8      reference and mirror three times, boost 8   ss_hot   63    86 mV    86 mV, 439 mV
+8                                                  ff_cold  0     88 mV    88 mV, 448 mV
+=====  ==========================================  =======  ====  =======  ===============
+
+- Runs 1 to 4 were too slow. The first mirror had 37 fingers of 2 um length, and its
+  gate charged from the detector's few microamperes for over 100 ns. Without the limit
+  device the boost at tt reached 4.5 times full scale and the tank ran at 0.22 GHz.
+- In runs 5 and 6 the loop killed the tank at ss_hot on code 63. With no swing, ``int``
+  rests where the reference cascode leaves saturation (0.45 V), and at ss_hot the boost
+  there was too small to restart the tank. The wider boost device of run 7 keeps the
+  boost at its limit at that point, and the tank recovers.
+- Run 7 starts in 18 ns at tt and 32 ns at ss_hot, but at 150 ns neither has settled.
+  At tt the swing is still falling (46 mV), and at ss_hot it is recovering from a dip to
+  20 mV (35 mV). The net current into ``int`` near the set point is a few tens of nA.
+- Run 8 tripled the currents into ``int`` to speed it up, and moved the set point into
+  the reference's knee, so the swing stayed near 87 mV.
+
+The ``testends`` bench with the netlist of run 7 read (schematic, ``signoff sim`` of
+``testends`` at each corner with the cell in filter_core):
+
+=========  =======  ===========  ==========  ========  =======  ========
+Corner     f0 code  filter f0    f_osc       swing     pull     start
+=========  =======  ===========  ==========  ========  =======  ========
+tt         0        1.624 GHz    1.512 GHz   68.8 mV   -6.9%    24.2 ns
+tt         63       3.761 GHz    3.692 GHz   40.3 mV   -1.8%    18.7 ns
+ss_hot     0        1.383 GHz    1.330 GHz   50.7 mV   -3.8%    32.3 ns
+ss_hot     63       3.150 GHz    3.122 GHz   3.2 mV    -0.9%    27.4 ns
+=========  =======  ===========  ==========  ========  =======  ========
+
+The pull is a quarter of the fixed boost's at tt, but code 0 is still outside the 3%
+target at both corners, because its swing has not come down by 150 ns. At ss_hot on code
+63 the loop kills the tank after the first overshoot, as in runs 5 and 6, so that start
+time is read against a dying swing and means nothing. ss_cold and ff_cold have not been
+run with the loop, and neither has ``testmode``.
+
+The flag does not work as drawn. A dead tank leaves ``int`` at the reference's knee (0.4
+to 0.46 V), and a running tank holds it at 0.52 to 0.71 V. The flag inverter switches
+below both, and in runs 5 and 6 the flag read high over a dead tank at ss_hot. A flag needs a detector with a larger signal.
+
+What the loop needs next:
+
+- More detector signal per unit of X loading. A peak-hold follower on the buffer outputs,
+  or a detector at Y, which swings about twice as far, would give a set point several
+  times above the reference's drain error.
+- A reference whose current does not depend on ``int``. The integrator node could be
+  moved to a folded node at a fixed voltage, with ``int`` driven from it by a gain stage.
+- Mismatch. The detector and reference units are 0.13 um^2, so their current mismatch is
+  far above the 1.5% set point. The loop cannot hold its set point under mismatch as
+  drawn, and no mismatch run has been made.
