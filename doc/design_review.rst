@@ -220,16 +220,23 @@ the resonator and the Q cell extracted and every other block schematic.
      - high
      - The swing follows the boost within about 2% of the net loss, which spreads
        several times wider at a forced code.
-     - @R2FIX@
-     - @R2COVER@
+     - The plan's fix, an amplitude loop from a rectifier at X through an integrator to the
+       boost, is not built. Four attempts (the note *Test-mode frequency*) regulated at tt
+       but not at every corner; the last let the tank die at ss_hot on f0 code 63, so
+       the fixed boost stays. Open.
+     - testmode.count and testmode.start_ns in the signoff run (count missed, in
+       ``signoff/pending``); testends at every corner
    * - R3
      - No swing in the first window satisfies both the frequency pull and the divider.
      - high
      - The pull reaches about 2.6% at 60 mV, and 12 mV peak at the divider fails at
        ss_hot; a 3 mV built-in offset against a mismatch sigma near 8 mV leaves samples
        near balance.
-     - @R3FIX@
-     - @R3COVER@
+     - Not built: the limiter still takes the followers' outputs and keeps its built-in
+       offset, and there is no amplitude-present flag. Ten mismatch seeds with no input
+       gave no div_clk edge, with one sample within 0.1 mV of balance. Open.
+     - ``make probe-divider-idle`` (the note *Divider sensitivity at the slow corners*);
+       the divider at 12 mV at ss_hot is not run
    * - R4
      - powerup cannot show the start-up of a new self-biased leg.
      - medium

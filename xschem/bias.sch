@@ -351,13 +351,13 @@ C {lab_pin.sym} -20 2380 0 0 {name=l305 lab=bn}
 C {lab_pin.sym} 20 2350 0 1 {name=l306 lab=bb}
 C {lab_pin.sym} 20 2380 0 1 {name=l307 lab=vdd}
 T {boost switch} -60 2422 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2380 0 0 {name=Mqd l=2u w=14.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2380 0 0 {name=Mqd l=2u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2350 0 1 {name=l312 lab=vq}
 C {lab_pin.sym} 820 2380 0 0 {name=l313 lab=vq}
 C {lab_pin.sym} 860 2410 0 1 {name=l314 lab=qs}
 C {lab_pin.sym} 860 2380 0 1 {name=l315 lab=vss}
 T {Q reference diode, long like its mirror in
-the Q cell; 14.5 um sets full scale 7% above the
+the Q cell; 14 um sets full scale 9% above the
 schematic window, for the G1 drive that the
 extracted Q cell loses} 780 2422 0 0 0.15 0.15 {}
 T {G2 TAIL REFERENCE} -20 2475 0 0 0.3 0.3 {}

@@ -8,24 +8,27 @@ gyrator's inner node, so that Q can be tuned while f0 stays put. Binary current 
 f0 and Q from code pins. In test mode a boost current makes the tank oscillate and on-chip
 logic counts the divided frequency for a production tester.
 
-Every analog block is drawn as transistors and simulated as a schematic; no block is laid
-out yet. A Verilog-A model built from block runs at each corner stands beside the
-transistors, the test-mode logic has its own self-checking bench, reset test and routed
-flow, and `doc/datasheet.md` holds the code tables and the test procedure. What is open
-stands in `signoff/pending`.
+Every analog block is drawn as transistors. The core's two cells, the resonator and the
+Q cell, are laid out by Magic scripts, and every row simulates them as extracted; the
+other blocks are simulated as schematics with estimated wire loads (`doc/layout.md`). A
+Verilog-A model built from block runs at each corner stands beside the transistors, the
+test-mode logic has its own self-checking bench, reset test and routed flow, and
+`doc/datasheet.md` holds the code tables and the test procedure. What is open stands in
+`signoff/pending`.
 
 ## Block diagram
 
 ```
    50 ohm differential source
               |
-        [gm_input]  NMOS pair, PMOS loads, AC-coupled in and out
+        [gm_input]  complementary NMOS and PMOS pairs on one current, AC-coupled in and out
               |  through cap_cmim
    +------ X+/X- ----------------------+        f0[5:0]  q[5:0]  iref
    |  [resonator] M1 (CS) + M2 (CG)    |           |       |       |
    |       per side, PMOS Ib source    |     [bias] iref mirror, f0 DAC,
-   |  [qcell] G1 pair at X, G2 at Y    |<---  multiplying Q DAC, boost leg,
-   +-----------------------------------+      replica biases
+   |  [qcell] complementary G1 at X    |<---  multiplying Q DAC, boost leg,
+   |     with its Q reference, G2 at Y |      replica biases
+   +-----------------------------------+
               |
         [buffer]  AC-coupled PMOS source followers --> outp/outn (mixer gates, 20 fF)
               |
@@ -84,17 +87,21 @@ schematic's (`doc/model.md`).
 ## Set-up and use
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45
-with d_cosim, xschem, Icarus Verilog, OpenVAF, Yosys and OpenROAD with
+with d_cosim, xschem, Magic, KLayout's Python module in `$PYTHON_EXE` (default
+`/opt/eda/bin/python3`), Icarus Verilog, OpenVAF, Yosys and OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), tclsh, GNU make,
 gnuplot (Debian's `gnuplot-nox`, for the datasheet's plots) and the sign-off command
 `signoff`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists and the logic, then runs the main job: the whole filter at typical on the codes its sweep picks, printing f0, Q, gain, rejection, NF and the whole-circuit tone gain with the run that made them; it exits non-zero while a row it prints is missed |
+| `make` | builds the netlists, the logic, the model and the layouts, then runs the main job: the whole filter at typical on the codes its sweep picks, printing f0, Q, gain, rejection, NF and the whole-circuit tone gain with the run that made them; it exits non-zero while a row it prints is missed |
 | `make test` | builds everything, runs the tcltest cases and `signoff run` on each configuration in `signoff/`, writes a datasheet from that run into `build/datasheet`, prints `signoff/pending`, and ends with `N passed, N failed` |
 | `make datasheet` | renews `doc/datasheet.md` and its plots from the last `make test` run |
 | `make flow` | runs the stock OpenROAD flow on test_counter in `build/flow` and prints its slack and route violations |
+| `make layout` | runs the Magic scripts in `layout/` and writes `build/gds/resonator.gds` and `build/gds/qcell.gds`; `make layout-png` renews the layout plots in `doc/` |
+| `make crossings` | runs the core's benches at the crossings of supply, temperature and passives that the locked corners leave out (outside CI, recorded in `doc/crossings.md`) |
+| `make probe-qwindow`, `probe-gyrator`, `probe-cmloop`, `probe-current`, `probe-input`, `probe-divider`, `probe-divider-idle` | block probes outside CI: the Q cell's full-scale window, the gyrator alone, the common-mode loops, the current by block, the input stage, and the divider; their results are recorded in `doc/notes/` |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -105,28 +112,35 @@ gnuplot (Debian's `gnuplot-nox`, for the datasheet's plots) and the sign-off com
 fixed-seed mismatch run, and holds each figure to its row. Its last line is the verdict:
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in `signoff/pending`, with its reason. While designing, one bench at one corner is run
-with `signoff sim signoff/narrow_gyre.toml BENCH --corner tt`.
+with `signoff sim signoff/narrow_gyre.toml BENCH --corner tt`. The drawn resonator and Q
+cell have configurations of their own, `signoff/resonator.toml` and `signoff/qcell.toml`,
+with DRC in the kit's KLayout deck, LVS, extraction and one row on the cell alone. The
+project's own row current_budget holds the filter-mode current at the centre codes to the
+plan's budget.
 
 | Bench | Rows | What it runs |
 |---|---|---|
 | range | f0_low, f0_high | AC at f0 codes 0 and 63, Q near 8; largest step and centre code |
 | qtune | q_low, q_high, f0_shift | AC over Q codes at the f0 code nearest 2.44 GHz; growing codes are rejected |
-| centre | nf, nf_typical, gain, rejection | AC and .noise at the centre codes, source held at 290 K, noise shares of each group |
+| centre | nf, nf_typical, gain, rejection, current_budget | AC and .noise at the centre codes, source held at 290 K, noise shares of each group (a drawn cell's devices found by their nets), and a filter-mode transient for the current of each block |
 | ringdown | decay, decay_mismatch | 2 mV step at Q code 63 and f0 codes 0, 32, 63 |
-| powerup | startup | supply ramp at f0 codes 0 and 63, Vds - Vdsat of the tank, Q-cell and follower devices, G1 / gX at full scale |
-| testmode | osc_start, count | whole circuit with the logic in d_cosim, test raised, seeded source noise |
+| powerup | startup | supply ramp at f0 codes 0 and 63 (and a 10 us ramp at ss_cold), each node and reference-leg current against an operating point solved at the intended state, Vds - Vdsat of the tank, Q-cell and follower devices, G1 / gX at full scale |
+| testends | (printed only) | test mode on filter_core at f0 codes 0 and 63 with boost_en and div_en from sources, 150 ns a code: swing, pull and start |
+| testmode | osc_start, count | whole circuit with the logic in d_cosim, test raised, seeded source noise, at the centre code |
 | whole | whole_typical, whole | whole circuit with the logic, 2.44 GHz tone to the mixer gates |
 | power | power | whole circuit at the top codes in filter mode |
 | model | model_f0, p1db | block runs of filter_core at the centre codes, then the Verilog-A model's AC, noise and 2.44 GHz power sweep; at tt a filter_core tone at -50 and -30 dBm against the model |
 | logic | logic_bench, logic_reset | test_counter in Icarus: counter bench at 2.2, 2.44 and 2.7 GHz with 50 fixed-seed phases each and interrupted windows, and the power-up reset test |
 | flow | setup_slack, hold_slack, route_violations | stock OpenROAD flow of test_counter on sg13g2_stdcell, timed at the slow and fast Liberty corners with a 5% derate |
 
-Three planted faults are run by `signoff run` on copies of the tree. The window of
-test_counter one tclk cycle too long is caught by logic_bench. The input stage's output
-coupling capacitors drawn a hundred times too small are caught by the gain row, and they
-move the model's input transconductance, gain and P1dB. The Q cell's G2 tail drawn ten
-times too wide fails q_low at three corners, but at ff_cold the qtune sweep stops with an
-error, so it stands as a listed miss in `signoff/pending`.
+Planted faults are run by `signoff run` on copies of the tree. The window of test_counter
+one tclk cycle too long is caught by logic_bench. The input stage's output coupling
+capacitors drawn far too small are caught by the gain row, and they move the model's input
+transconductance, gain and P1dB. The Q DAC's MSB leg drawn at the width of the bit below
+is caught by q_high. In `signoff/qcell.toml`, a G1 island dropped from the Q cell's layout
+is caught by LVS. The first cut's fault in the Q cell's schematic (the G2 tail ten times
+too wide) reaches no row now that the Q cell is simulated from its extraction, and stands
+as a listed miss in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -137,8 +151,9 @@ error, so it stands as a listed miss in `signoff/pending`.
 | `rtl/` | `test_counter.sv` and its build rule |
 | `model/` | Verilog-A model and its build rule |
 | `flow/` | the OpenROAD flow script, its configuration and constraints |
-| `benches/` | sign-off benches; `benches/blocks/` holds block benches used while designing |
+| `layout/` | Magic scripts of the resonator and the Q cell, their shared drawing procedures, the GDS fix-up and the plot renderer |
+| `benches/` | sign-off benches; `benches/cells/` holds the drawn cells' own decks, `benches/blocks/` block benches used while designing, `benches/probe/` the probes and `benches/crossings/` the crossings' configuration |
 | `scripts/` | measurement library, bench, sweep and model helpers, datasheet generator, test driver |
-| `signoff/` | configuration, the copy of the locked limits, and the open items |
+| `signoff/` | configurations (the whole IP, the resonator, the Q cell), the copy of the locked limits, and the open items |
 | `tests/` | tcltest cases; inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet and its template, design review, block notes (logic, model, measurement library), and a note on each design failure in `doc/notes/` |
+| `doc/` | datasheet and its template, design review, layout, crossings, block notes (logic, model, measurement library), layout plots, and a note on each design failure in `doc/notes/` |

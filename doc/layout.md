@@ -36,9 +36,9 @@ deck, LVS by Magic and netgen, extraction and one row on that cell alone.
 
 The resonator is three rows: M1+/M1- (2 um fingers), M2+/M2- (4 um fingers, which leave
 room for four buses over the diffusion) and the PMOS Ib sources (3.75 um fingers, 16 a
-side), with the split CX at the right. `signoff run signoff/resonator.toml` passes DRC,
-LVS, extraction and its row (bare tank resonance at 0.3 mA a side: 3.73 GHz at ss_hot,
-4.99 GHz at ff_cold, against at least 3.5 GHz).
+side), with CX at the right as two 2 um halves. `signoff run signoff/resonator.toml`
+passes DRC, LVS, extraction and its row, the bare tank's resonance at 0.3 mA a side
+(@TANK@, against at least 3.5 GHz).
 
 The extracted wiring gives each side of X about 14 fF to ground and 9 fF to the other
 side, and each side of Y about 21 fF to ground and 12 fF to X of the same side. The
@@ -55,3 +55,31 @@ fF a side to it, where the schematic had assumed 2 fF. The fix was to drop the C
 capacitor, whose place the wiring now takes. The same run then read 2.97 GHz, and the
 noise figure at tt was unchanged (14.4 dB in both runs). Y's capacitance is now set by
 the drawn rows, so a change of the resonator's sizes must be checked on the extraction.
+
+## Q cell
+
+![Q cell layout](layout_qcell.png)
+
+The Q cell is 210 by 170 um, most of it the coupling capacitors. The G1 NMOS pair is one
+row D (A B B A) x5 D, the G1 PMOS pair D (A B B A) x3 D in a well of its own tied to the
+shared source s1, and G2 is D A B B A D. The 96 fingers of the PMOS tail fold into two
+rows. The Q reference devices Mqm and Mlr keep one finger each, as in the schematic,
+because two fingers of Mqm gave 6% less tail current. The rppd resistors sit side by side
+in pairs, the G2 resistors below the rows and the G1 resistors above. Capacitors over 30 um
+a side, which the kit's generator does not draw, are four equal units in parallel, and the
+schematic shows the same units.
+
+Every MIM has its top plate on X or Y and its bottom plate on the device side, so the
+bottom plate's larger capacitance to the substrate loads the G1 and G2 nodes and not the
+tank. The minus side's links are longer, and they add 10 to 15 fF to each of d1n, g1n and
+h1n that the plus side does not carry.
+
+`signoff run signoff/qcell.toml` passes DRC, LVS, extraction and its row, G1 a side at X
+at 2.44 GHz with ideal bias (@G1ROW@, against at least 4.5 mS). Extracted, the cell shows
+about 382 fF at X against 268 fF on the schematic, and 65 fF at Y against 40 fF, from
+runs of the row's deck on both netlists at tt. The loss of gate drive through the same
+capacitance lowers G1 by about 4%, which the Q DAC's full scale was raised to cover (the
+note *Q window of the complementary Q cell*).
+
+The layout fault `tests/faults/layout_qcell_g1_island.patch` drops one B island from the
+G1 NMOS row, and LVS catches it (XMg1n at W = 36 um in the layout against 40 um).
