@@ -186,7 +186,7 @@ Findings R1 to R5 of the review of the revision
 -----------------------------------------------
 
 The revision was read by a reviewer who had no part in it, by hand calculation only.
-"Signoff run" below means the ``signoff run`` of ``make test`` on commit @RUN@, with
+"Signoff run" below means the ``signoff run`` of ``make test`` on commit 7700f18, with
 the resonator and the Q cell extracted and every other block schematic.
 
 .. list-table::
@@ -225,7 +225,7 @@ the resonator and the Q cell extracted and every other block schematic.
        but not at every corner; the last let the tank die at ss_hot on f0 code 63, so
        the fixed boost stays. Open.
      - testmode.count and testmode.start_ns in the signoff run (count missed, in
-       ``signoff/pending``); testends at every corner
+       ``signoff/pending``); ``signoff sim ... testends`` at the four corners
    * - R3
      - No swing in the first window satisfies both the frequency pull and the divider.
      - high
@@ -255,4 +255,6 @@ the resonator and the Q cell extracted and every other block schematic.
      - The counting transient stays at the centre code (420 ns at a 10 ps step); the
        code ends run on filter_core with boost_en and div_en from sources, 150 ns a
        code, in the testends bench.
-     - The CI run's wall time (@CITIME@); testends at every corner in the signoff run
+     - The CI run's wall time (about an hour on 8 cores, over the aim of about 30 minutes, most of it the four test-mode transients on the extracted core); ``signoff sim ... testends`` at the four
+       corners, recorded in the note *Test-mode frequency* (no row reads testends, so
+       ``signoff run`` leaves it out)

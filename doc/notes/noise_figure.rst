@@ -221,3 +221,10 @@ Three attempts were made on the first cut:
    schematic read 21.0 dB, with the Ib source's share down from 19% to 17% and the G1
    loads' from 18% to 16%. The gain of 0.3 dB did not justify the lost headroom, so the
    change was not kept.
+
+Extracted core
+--------------
+
+With the resonator and the Q cell drawn and extracted, and the other blocks schematic,
+the signoff run of ``make test`` on commit 7700f18 read 14.0 dB at tt, 16.2 dB at ss_hot,
+13.2 dB at ss_cold and 11.4 dB at ff_cold. The stretch row at tt misses by 0.02 dB.

@@ -284,3 +284,17 @@ What the loop needs next:
 - Mismatch. The detector and reference units are 0.13 um^2, so their current mismatch is
   far above the 1.5% set point. The loop cannot hold its set point under mismatch as
   drawn, and no mismatch run has been made.
+
+Test mode on the extracted core
+-------------------------------
+
+In the signoff run of ``make test`` on commit 7700f18 (resonator and Q cell extracted, the
+other blocks schematic) ``testmode`` stopped with "done never rose" at tt, ss_cold and
+ff_cold, so neither osc_start nor count was measured. The tank swings X to about 0.9 V
+differential (0.92 V at tt, 0.95 V at ss_cold, 0.88 V at ff_cold over 300 to 320 ns), no
+count is taken, and the counter's timeout would end after the run's 420 ns. The cause is
+the fixed boost leg: the Q DAC was halved in the second cut of the Q cell and its full
+scale then raised by 9% for the extracted cell, but the boost leg (``XMqt``, 14 um) was
+left as it was, so it now adds about 1.2 times full scale where the first cut added 0.6.
+The fix we would try first is ``XMqt`` at about 7 um, which returns the boost to the first
+cut's share; it has not been run. The amplitude loop remains the real fix.

@@ -40,49 +40,59 @@ test-mode logic has its own self-checking bench, reset test and routed flow, and
 ## Results
 
 The figures below come from the `signoff run signoff/narrow_gyre.toml` that `.ci/run`
-(`make test`) made in a clean clone of commit eeed488, which took about 33 minutes on 8
-cores and ended SIGNOFF OPEN. The circuit has not changed since, and the earlier run on
-5550fc0 gave the same figures. Every analog figure is from the
-schematic, because no block is extracted yet. Model figures come from the Verilog-A model
-built at each corner from block runs of that schematic. Logic figures come from RTL
-simulation in Icarus and from the routed layout of the flow. "Worst" is the worst of the
-four corners, and decay_mismatch is ten fixed-seed mismatch samples at tt. The datasheet
-has every corner.
+(`make test`) made in a clean clone of commit 7700f18, which took about an hour on 8 cores, most of
+it the four test-mode transients on the extracted core. Its test-mode bench stopped with
+an error at every corner (below), so the run does not end SIGNOFF OPEN. The resonator and the Q cell are simulated as extracted
+from their layouts (capacitance only), and every other block as a schematic with
+estimated wire loads; "extracted core" below means that mix. Model figures come from the
+Verilog-A model built at each corner from block runs of the same netlists. Logic figures
+come from RTL simulation in Icarus and from the routed layout of the flow. "Worst" is the
+worst of the four corners, and decay_mismatch is ten fixed-seed mismatch samples at tt.
+`doc/datasheet.md` still holds the first cut's run on commit eeed488, because its
+generator needs the test-mode figures that the current run lacks.
 
 | Row | Limit | Source | tt | Worst corner | Status |
 |---|---|---|---|---|---|
-| f0 range (codes 0 to 63, Q near 8) | covers 2.2 to 2.7 GHz | schematic | 1.47 to 3.39 GHz | 2.76 GHz top at ss_hot, 1.79 GHz bottom at ff_cold | met |
-| largest f0 step | (design target: under 3%) | schematic | 4.2% | 5.6% at ss_cold | printed; the centre code lies within 0.44% of 2.44 GHz at every corner |
-| q_low at 2.44 GHz | at most 4 | schematic | 2.8 | 3.3 at ss_cold | met |
-| q_high at 2.44 GHz, stable codes | at least 12 | schematic | 16.0 | 9.6 at ss_hot | missed at ss_hot, pending |
-| f0 shift, Q 4 to 12 | at most 3% | schematic | 1.08% | 1.14% at ff_cold | met |
-| noise figure at Q 8 | at most 18 dB | schematic | 21.3 dB | 22.9 dB at ss_hot | missed, pending |
-| noise figure at tt (stretch) | at most 14 dB | schematic | 21.3 dB | | missed, printed |
-| gain at the centre | at least 0 dB | schematic | 8.7 dB | 7.7 dB at ss_hot | met |
-| rejection at 1.8 GHz | at least 10 dB | schematic | 13.9 dB | 13.8 dB at ff_cold | met |
-| decay, top Q code | ratio at most 0.5 | schematic | 0.0005 | 0.94 at ff_cold, f0 code 63 | missed at ff_cold, pending |
-| decay under mismatch | ratio at most 0.5 | schematic | 0.0007 worst sample | | met |
-| start-up after the supply ramp | at most 1000 ns | schematic | 163 ns | 215 ns at ss_hot | met |
-| test-mode start | at most 100 ns | schematic | 6.1 ns | 14.0 ns at ss_hot | met |
-| test-mode count | within 2% plus one count | schematic | 22 against 30.6 (ratio 5.4) | ratio 5.9 at ss_cold | missed, pending |
-| whole circuit, 2.44 GHz tone, tt | at least 0 dB | schematic | 8.7 dB | | met |
-| whole circuit, every corner | at least 0 dB | schematic | 8.7 dB | 7.6 dB at ss_hot | met |
-| filter-mode power, top codes | at most 9 mW | schematic | 8.59 mW | | met |
-| G1 / gX at full scale (f0 codes 0 and 63) | (design target: at most 0.98) | schematic | 0.90, 0.95 | 1.00 at ff_cold, code 63 | see pending |
-| model f0 against the transistors | at most 2% | model against schematic | 0.018% | 0.033% at ss_hot | met |
-| input 1 dB compression (stretch) | at least -20 dBm | model | -30.8 dBm | -34.3 dBm at ff_cold | missed, printed |
+| f0 range (codes 0 to 63, Q near 8) | covers 2.2 to 2.7 GHz | extracted core | 1.43 to 3.35 GHz | 2.80 GHz top at ss_hot, 1.71 GHz bottom at ff_cold | met |
+| largest f0 step | (design target: under 3%) | extracted core | 4.8% | 7.7% at ss_cold | printed; the centre code lies within 1.7% of 2.44 GHz |
+| q_low at 2.44 GHz | at most 4 | extracted core | 2.68 | 3.15 at ss_cold | met |
+| q_high at 2.44 GHz, stable codes | at least 12 | extracted core | 14.5 | 14.5 at tt | met |
+| f0 shift, Q 4 to 12 | at most 3% | extracted core | 1.01% | 1.01% at tt | met |
+| noise figure at Q 8 | at most 18 dB | extracted core | 14.0 dB | 16.2 dB at ss_hot | met |
+| noise figure at tt (stretch) | at most 14 dB | extracted core | 14.02 dB | | missed by 0.02 dB, printed |
+| gain at the centre | at least 0 dB | extracted core | 15.5 dB | 13.6 dB at ss_hot | met |
+| rejection at 1.8 GHz | at least 10 dB | extracted core | 13.7 dB | 13.0 dB at ff_cold | met |
+| decay, top Q code | ratio at most 0.5 | extracted core | 0.021 | 0.148 at ff_cold | met |
+| decay under mismatch | ratio at most 0.5 | extracted core | 0.056 worst sample | | met |
+| start-up after the supply ramp | at most 1000 ns | extracted core | 289 ns | 438 ns at ss_cold | met |
+| test-mode start | at most 100 ns | extracted core | not measured | not measured at tt, ss_cold and ff_cold | missed, pending |
+| test-mode count | within 2% plus one count | extracted core | not measured | not measured at tt, ss_cold and ff_cold | missed, pending |
+| whole circuit, 2.44 GHz tone, tt | at least 0 dB | extracted core | 15.4 dB | | met |
+| whole circuit, every corner | at least 0 dB | extracted core | 15.4 dB | 13.5 dB at ss_hot | met |
+| filter-mode power, top codes | at most 9 mW | extracted core | 6.53 mW | | met |
+| filter-mode current, centre codes (project row) | at most 3.8 mA | extracted core | 3.76 mA | | met |
+| G1 / gX at full scale (f0 codes 0 and 63) | (design target: 0.91 to 0.97) | extracted core | 0.91, 0.91 | 0.88 at ss_hot, 0.98 at ff_cold | printed |
+| model f0 against the transistors | at most 2% | model against extracted core | 0.11% | 0.12% at ss_hot | met |
+| input 1 dB compression (stretch) | at least -20 dBm | model | -38.7 dBm | -43.2 dBm at ff_cold | missed, printed |
 | counter bench | no count more than one away | RTL, Icarus | 0 failures in 161 cases | | met |
 | reset test | no unknown output after reset | RTL, Icarus | 0 unknown bits | | met |
 | setup slack, slow and fast, 5% derate | at least 0 ns | routed layout, OpenRCX | | 3.63 ns at slow | met |
 | hold slack, slow and fast, 5% derate | at least 0 ns | routed layout, OpenRCX | | 0.12 ns at fast | met |
 | route violations | none | routed layout | 0 | | met |
 
-The test-mode tank runs 15 to 31% below its filter-mode f0 (1.78 GHz at tt), so the
-count misses. The causes and the fixes being drawn are in `doc/notes/`, one note for each
-failure: the Q spread over temperature, the noise figure, the test-mode frequency, and the
-divider's sensitivity at the slow corners. The model's compression at tt agrees with a
-transistor transient within 0.2 dB at -30 dBm, but its f0 pull is about twice the
-schematic's (`doc/model.md`).
+The drawn cells' own configurations, run with `signoff run` on the same commit, passed: `signoff/resonator.toml` (DRC, LVS,
+extraction, bare tank resonance 4.09 GHz at ss_hot to 5.40 GHz at ff_cold) and `signoff/qcell.toml` (DRC, LVS, extraction,
+G1 at X 5.35 mS at ss_hot to 6.52 mS at ff_cold, and its layout fault). The crossings run (`doc/crossings.md`) misses
+q_high at ff, 1.08 V, 85 C.
+
+Test mode still runs on a fixed boost, which now adds about 1.2 times full scale, so the
+tank swings X to about 0.9 V, no count is taken and the test-mode bench stops before the
+counter's timeout; the amplitude loop that should set the boost is not built
+(`doc/notes/test_mode_frequency.rst`). The Q
+cell's full-scale window holds over the locked corners but not over the supply range
+at the hot crossings, for want of the servo on a replica of the loss at X
+(`doc/notes/q_window.rst`). The other notes in `doc/notes/` give the causes and fixes of
+the first cut's failures, and `doc/layout.md` what extraction did to the range and Q.
 
 ## Set-up and use
 
@@ -125,7 +135,7 @@ plan's budget.
 | centre | nf, nf_typical, gain, rejection, current_budget | AC and .noise at the centre codes, source held at 290 K, noise shares of each group (a drawn cell's devices found by their nets), and a filter-mode transient for the current of each block |
 | ringdown | decay, decay_mismatch | 2 mV step at Q code 63 and f0 codes 0, 32, 63 |
 | powerup | startup | supply ramp at f0 codes 0 and 63 (and a 10 us ramp at ss_cold), each node and reference-leg current against an operating point solved at the intended state, Vds - Vdsat of the tank, Q-cell and follower devices, G1 / gX at full scale |
-| testends | (printed only) | test mode on filter_core at f0 codes 0 and 63 with boost_en and div_en from sources, 150 ns a code: swing, pull and start |
+| testends | (none) | test mode on filter_core at f0 codes 0 and 63 with boost_en and div_en from sources, 150 ns a code: swing, pull and start; no row reads it, so it runs only with `signoff sim ... testends` |
 | testmode | osc_start, count | whole circuit with the logic in d_cosim, test raised, seeded source noise, at the centre code |
 | whole | whole_typical, whole | whole circuit with the logic, 2.44 GHz tone to the mixer gates |
 | power | power | whole circuit at the top codes in filter mode |

@@ -38,7 +38,7 @@ The resonator is three rows: M1+/M1- (2 um fingers), M2+/M2- (4 um fingers, whic
 room for four buses over the diffusion) and the PMOS Ib sources (3.75 um fingers, 16 a
 side), with CX at the right as two 2 um halves. `signoff run signoff/resonator.toml`
 passes DRC, LVS, extraction and its row, the bare tank's resonance at 0.3 mA a side
-(@TANK@, against at least 3.5 GHz).
+(4.09 GHz at ss_hot to 5.40 GHz at ff_cold, against at least 3.5 GHz).
 
 The extracted wiring gives each side of X about 14 fF to ground and 9 fF to the other
 side, and each side of Y about 21 fF to ground and 12 fF to X of the same side. The
@@ -75,7 +75,7 @@ tank. The minus side's links are longer, and they add 10 to 15 fF to each of d1n
 h1n that the plus side does not carry.
 
 `signoff run signoff/qcell.toml` passes DRC, LVS, extraction and its row, G1 a side at X
-at 2.44 GHz with ideal bias (@G1ROW@, against at least 4.5 mS). Extracted, the cell shows
+at 2.44 GHz with ideal bias (5.35 mS at ss_hot to 6.52 mS at ff_cold, against at least 4.5 mS). Extracted, the cell shows
 about 382 fF at X against 268 fF on the schematic, and 65 fF at Y against 40 fF, from
 runs of the row's deck on both netlists at tt. The loss of gate drive through the same
 capacitance lowers G1 by about 4%, which the Q DAC's full scale was raised to cover (the
