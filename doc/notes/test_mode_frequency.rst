@@ -290,7 +290,9 @@ Test mode on the extracted core
 
 In the signoff run of ``make test`` on commit 7700f18 (resonator and Q cell extracted, the
 other blocks schematic) ``testmode`` stopped with "done never rose" at tt, ss_cold and
-ff_cold, so neither osc_start nor count was measured. The tank swings X to about 0.9 V
+ff_cold, so neither osc_start nor count was measured there. At ss_hot it read a start of
+14.2 ns, 1.48 GHz against a filter-mode f0 of 2.44 GHz, a swing of 188 mV and 19 counts
+(ratio 7.1). The tank swings X to about 0.9 V
 differential (0.92 V at tt, 0.95 V at ss_cold, 0.88 V at ff_cold over 300 to 320 ns), no
 count is taken, and the counter's timeout would end after the run's 420 ns. The cause is
 the fixed boost leg: the Q DAC was halved in the second cut of the Q cell and its full

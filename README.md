@@ -42,7 +42,7 @@ test-mode logic has its own self-checking bench, reset test and routed flow, and
 The figures below come from the `signoff run signoff/narrow_gyre.toml` that `.ci/run`
 (`make test`) made in a clean clone of commit 7700f18, which took about an hour on 8 cores, most of
 it the four test-mode transients on the extracted core. Its test-mode bench stopped with
-an error at every corner (below), so the run does not end SIGNOFF OPEN. The resonator and the Q cell are simulated as extracted
+an error at tt, ss_cold and ff_cold (below), so the run does not end SIGNOFF OPEN. The resonator and the Q cell are simulated as extracted
 from their layouts (capacitance only), and every other block as a schematic with
 estimated wire loads; "extracted core" below means that mix. Model figures come from the
 Verilog-A model built at each corner from block runs of the same netlists. Logic figures
@@ -65,8 +65,8 @@ generator needs the test-mode figures that the current run lacks.
 | decay, top Q code | ratio at most 0.5 | extracted core | 0.021 | 0.148 at ff_cold | met |
 | decay under mismatch | ratio at most 0.5 | extracted core | 0.056 worst sample | | met |
 | start-up after the supply ramp | at most 1000 ns | extracted core | 289 ns | 438 ns at ss_cold | met |
-| test-mode start | at most 100 ns | extracted core | not measured | not measured at tt, ss_cold and ff_cold | missed, pending |
-| test-mode count | within 2% plus one count | extracted core | not measured | not measured at tt, ss_cold and ff_cold | missed, pending |
+| test-mode start | at most 100 ns | extracted core | not measured | 14.2 ns at ss_hot, not measured at tt, ss_cold and ff_cold | missed, pending |
+| test-mode count | within 2% plus one count | extracted core | not measured | 19 against 30.5 at ss_hot (ratio 7.1, 1.48 GHz for 2.44 GHz), not measured elsewhere | missed, pending |
 | whole circuit, 2.44 GHz tone, tt | at least 0 dB | extracted core | 15.4 dB | | met |
 | whole circuit, every corner | at least 0 dB | extracted core | 15.4 dB | 13.5 dB at ss_hot | met |
 | filter-mode power, top codes | at most 9 mW | extracted core | 6.53 mW | | met |
