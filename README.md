@@ -49,7 +49,9 @@ Verilog-A model built at each corner from block runs of the same netlists. Logic
 come from RTL simulation in Icarus and from the routed layout of the flow. "Worst" is the
 worst of the four corners, and decay_mismatch is ten fixed-seed mismatch samples at tt.
 `doc/datasheet.md` still holds the first cut's run on commit eeed488, because its
-generator needs the test-mode figures that the current run lacks.
+generator needs the test-mode figures that the current run lacks; for the same reason
+the datasheet step of `make test` failed in that run, which ended "147 passed, 2 failed"
+(the other failure is this configuration's verdict).
 
 | Row | Limit | Source | tt | Worst corner | Status |
 |---|---|---|---|---|---|
