@@ -48,7 +48,7 @@ set table [measure::read_table [file join $bench::dir noise.dat]]
 set nf [measure::nf_db [dict get $table frequency] [dict get $table inoise_spectrum] $f0 50]
 set total [expr {[lindex [dict get $table onoise_spectrum] 1] ** 2}]
 
-bench::note "schematic, corner $bench::corner, f0 code $fcode, Q code $qcode, $bench::runs ngspice runs"
+bench::note "[bench::views], corner $bench::corner, f0 code $fcode, Q code $qcode, $bench::runs ngspice runs"
 bench::note "source resistors held at 290 K, NF against 4 k T0 50 ohm"
 bench::figure f0_ghz [expr {$f0 / 1e9}]
 bench::figure q $q

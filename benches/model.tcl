@@ -377,7 +377,7 @@ if {$bench::corner eq "tt"} {
 }
 
 # FIGURES
-bench::note "model from block runs on the schematic, corner $bench::corner, f0 code $fcode, Q code $qcode, $bench::runs ngspice runs"
+bench::note "model from block runs on the circuit ([bench::views]), corner $bench::corner, f0 code $fcode, Q code $qcode, $bench::runs ngspice runs"
 bench::note "model parameters are half-circuit values taken from block runs at the schematic f0 of [format %.4f [expr {$f0 / 1e9}]] GHz"
 bench::note "model tanh limits from schematic block runs at the linear model's swings for a $fit_dbm dBm source, large over small signal: [join [lmap {key ratio} $fits {format "%s %.3f" $key $ratio}] {, }]"
 foreach key {il1 il2 imi} {

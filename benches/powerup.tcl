@@ -251,5 +251,5 @@ foreach {label fcode} {f0lo 0 f0hi 63} {
     bench::figure g1_over_gx_boost_$label [g1_over_gx $fcode 1]
 }
 
-bench::note "schematic, corner $bench::corner, Q code 63, supply ramp 0 to $bench::vdd V in 100 ns"
+bench::note "[bench::views], corner $bench::corner, Q code 63, supply ramp 0 to $bench::vdd V in 100 ns"
 bench::figure settle_ns [expr {max($worst, 0) * 1e9}]

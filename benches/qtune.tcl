@@ -36,7 +36,7 @@ lassign [nearest $stable 4] code4 q4 f4
 lassign [nearest $stable 12] code12 q12 f12
 set shift [expr {100.0 * abs($f12 - $f4) / $f4}]
 
-bench::note "schematic, corner $bench::corner, f0 code $fcode, $bench::runs ngspice runs"
+bench::note "[bench::views], corner $bench::corner, f0 code $fcode, $bench::runs ngspice runs"
 bench::note "Q 4 nearest at Q code $code4 (Q $q4), Q 12 nearest at Q code $code12 (Q $q12)"
 bench::figure q_low $qmin
 bench::figure q_high $qmax

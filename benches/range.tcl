@@ -30,7 +30,7 @@ for {set code 0} {$code < 64} {incr code} {
 }
 set fnear [dict get [bench::response $fcentre $qcentre] f0]
 
-bench::note "schematic, corner $bench::corner, $bench::runs ngspice runs"
+bench::note "[bench::views], corner $bench::corner, $bench::runs ngspice runs"
 bench::note "lowest f0 code at Q code $qlow, highest at Q code $qhigh, step sweep at Q code $qcentre"
 bench::note "largest step below code $step_code"
 bench::figure f0_low_ghz [expr {[dict get $low f0] / 1e9}]

@@ -46,5 +46,5 @@ foreach fcode {0 32 63} {
     bench::figure first_ring_mv_f$fcode [expr {$a1 * 1e3}]
     set worst [expr {max($worst, $ratio)}]
 }
-bench::note "schematic, corner $bench::corner, Q code 63, f0 codes 0 32 63"
+bench::note "[bench::views], corner $bench::corner, Q code 63, f0 codes 0 32 63"
 bench::figure decay_ratio $worst

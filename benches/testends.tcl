@@ -44,7 +44,7 @@ foreach fcode {0 63} {
     set pull [expr {100.0 * ($fosc - $f0) / $f0}]
     set start [expr {1e9 * [measure::start_time $time $vx $t_test $settle]}]
 
-    bench::note "schematic, corner $bench::corner, f0 code $fcode, filter-mode Q code $qcode"
+    bench::note "[bench::views], corner $bench::corner, f0 code $fcode, filter-mode Q code $qcode"
     bench::figure ends_f${fcode}_f0_filter_ghz [expr {$f0 / 1e9}]
     bench::figure ends_f${fcode}_f_osc_ghz [expr {$fosc / 1e9}]
     bench::figure ends_f${fcode}_swing_mv $swing

@@ -33,7 +33,7 @@ set count [bench::count_value $table]
 set start [measure::start_time $time $vx $t_test {250e-9 300e-9}]
 set fosc [measure::frequency $time $vx 200e-9 300e-9]
 
-bench::note "schematic with the logic in d_cosim, corner $bench::corner, f0 code $fcode, Q code $qcode"
+bench::note "[bench::views], logic in d_cosim, corner $bench::corner, f0 code $fcode, Q code $qcode"
 bench::figure start_ns [expr {$start * 1e9}]
 bench::figure f_osc_ghz [expr {$fosc / 1e9}]
 bench::figure f0_filter_ghz [expr {$f0 / 1e9}]

@@ -35,7 +35,7 @@ foreach signal {v(done) v(xdut.div_en) v(xdut.boost_en)} {
     }
 }
 
-bench::note "schematic with the logic in d_cosim, corner $bench::corner, f0 code $fcode, Q code $qcode"
+bench::note "[bench::views], logic in d_cosim, corner $bench::corner, f0 code $fcode, Q code $qcode"
 bench::figure tone_gain_db [expr {20.0 * log10($out / $amplitude)}]
 bench::figure ac_gain_db_at_tone [measure::db_at [dict get [bench::ac $fcode $qcode] freq] [dict get [bench::ac $fcode $qcode] mag] $tone]
 bench::figure f0_ghz [expr {$f0 / 1e9}]

@@ -226,6 +226,17 @@ proc bench::note {text} {
     puts "# $text"
 }
 
+# VIEWS AS SIMULATED
+# A drawn cell comes into the netlist extracted, under a title line that says so, so the
+# benches' notes name the view from the netlist they simulated.
+proc bench::views {} {
+    variable netlist
+    set drawn [regexp -all -inline -line {^\* (\S+), extracted by Magic} [read_text $netlist]]
+    set cells [lmap {line cell} $drawn {set cell}]
+    if {$cells eq ""} {return "schematic"}
+    return "[join $cells { and }] extracted (capacitance only), other blocks schematic"
+}
+
 proc bench::read_text {path} {
     if {![file readable $path]} {error "bench: cannot read $path"}
     set in [open $path]

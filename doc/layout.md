@@ -40,8 +40,9 @@ side), with CX at the right as two 2 um halves. `signoff run signoff/resonator.t
 passes DRC, LVS, extraction and its row, the bare tank's resonance at 0.3 mA a side
 (4.09 GHz at ss_hot to 5.40 GHz at ff_cold, against at least 3.5 GHz).
 
-The extracted wiring gives each side of X about 14 fF to ground and 9 fF to the other
-side, and each side of Y about 21 fF to ground and 12 fF to X of the same side. The
+The extracted wiring gives each side of X 14 to 15 fF to ground and 9 fF to the other
+side, and each side of Y 20 to 22 fF to ground and 12 fF to X of the same side (the
+resonator with 2 um CX halves, as `signoff sim` extracted it on commit 5efb54d). The
 schematic's estimates were 3 fF at X and 2 fF at Y. See the note below for what this did
 to the tuning range.
 
