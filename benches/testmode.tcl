@@ -11,6 +11,8 @@ set expected [expr {$f0 * 200e-9 / 16}]
 # ngspice devices are silent in a transient, so the source carries a seeded Gaussian
 # voltage with the 50 ohm thermal density over 50 GHz (about 200 uV rms across the
 # differential pair), which is what starts the oscillation.
+# The run stops when done rises, about 340 ns with a counting divider. 460 ns leaves room
+# for the counter's timeout, which raises done near 425 ns when no count arrives.
 set t_test 20e-9
 set name testmode
 set body [join [list \
@@ -20,7 +22,8 @@ set body [join [list \
     ".control" \
     "set wr_singlescale" \
     "set wr_vecnames" \
-    "tran 10p 420n 0 10p" \
+    "stop when v(done) > [expr {$bench::vdd / 2}]" \
+    "tran 10p 460n 0 10p" \
     "let vx = v(xdut.xcore.xp) - v(xdut.xcore.xn)" \
     "wrdata $name.dat vx v(test) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)" \
     ".endc"] \n]
