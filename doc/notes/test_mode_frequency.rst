@@ -298,5 +298,53 @@ count is taken, and the counter's timeout would end after the run's 420 ns. The 
 the fixed boost leg: the Q DAC was halved in the second cut of the Q cell and its full
 scale then raised by 9% for the extracted cell, but the boost leg (``XMqt``, 14 um) was
 left as it was, so it now adds about 1.2 times full scale where the first cut added 0.6.
-The fix we would try first is ``XMqt`` at about 7 um, which returns the boost to the first
-cut's share; it has not been run. The amplitude loop remains the real fix.
+The amplitude loop remains the real fix.
+
+Size of the fixed boost
+-----------------------
+
+Until the loop is built, the fixed boost leg was cut down to the smallest width that
+starts the tank at the centre code with some margin. Each width was run with the
+``testends`` bench changed to the centre codes only (a scratch copy, not kept), resonator
+and Q cell extracted, with ``signoff sim ... testends --corner C --samples 0`` on commit
+5efb54d with ``XMqt`` edited:
+
+========  =========  ========  ==========  =======  ========
+``XMqt``  Corner     Swing     f_osc       Pull     Start
+========  =========  ========  ==========  =======  ========
+7 um      tt         135 mV    1.812 GHz   -25.7%   15.3 ns
+7 um      ff_cold    117 mV    1.723 GHz   -28.2%   12.3 ns
+5 um      tt         121 mV    1.999 GHz   -18.0%   17.5 ns
+5 um      ff_cold    107 mV    1.898 GHz   -20.9%   14.7 ns
+3 um      tt         88 mV     2.233 GHz   -8.4%    30.7 ns
+3 um      ff_cold    88 mV     2.103 GHz   -12.4%   20.4 ns
+2 um      tt         37 mV     2.392 GHz   -1.9%    128 ns
+2 um      ss_hot     81 mV     2.322 GHz   -4.7%    68.3 ns
+1.5 um    tt         1.0 mV    dead        --       --
+1.5 um    ss_hot     1.8 mV    dead        --       --
+========  =========  ========  ==========  =======  ========
+
+Filter-mode f0 was 2.438 GHz at tt, 2.400 GHz at ff_cold and 2.437 GHz at ss_hot. The
+threshold lies between 1.5 and 2 um at both corners, and between 2 and 3 um the swing
+goes from 37 to 88 mV at tt, which is the steepness the design review predicted for a
+fixed boost. We kept 2.5 um, about a fifth of the Q DAC's full scale, as the smallest
+width with a margin over the threshold. It is not expected to meet the count row at every
+corner.
+
+The counting transient with 2.5 um (``signoff sim ... testmode --corner C --samples 0`` on
+commit 4886c6a, resonator and Q cell extracted, logic in d_cosim) read:
+
+=========  ========  ==========  ===========  =======  =====  ========  =====
+Corner     Start     f_osc       filter f0    Pull     Count  Expected  Ratio
+=========  ========  ==========  ===========  =======  =====  ========  =====
+tt         42.9 ns   2.302 GHz   2.438 GHz    -5.6%    29     30.48     0.92
+ss_hot     45.0 ns   2.232 GHz   2.437 GHz    -8.4%    28     30.46     1.53
+ss_cold    34.2 ns   2.167 GHz   2.448 GHz    -11.5%   27     30.60     2.24
+ff_cold    22.0 ns   2.156 GHz   2.400 GHz    -10.2%   27     30.00     1.88
+=========  ========  ==========  ===========  =======  =====  ========  =====
+
+The swing at X over 250 to 300 ns was 71 mV at tt, 110 mV at ss_hot, 99 mV at ss_cold and
+81 mV at ff_cold. The tank starts inside 100 ns at every corner, so osc_start is met. The
+count row is met at tt only. The bench now stops when done rises, which at these corners
+took 21 to 24 minutes a run in place of about 35.
+
