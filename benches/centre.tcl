@@ -3,13 +3,11 @@ source [file join [file dirname [info script]] .. scripts sweep.tcl]
 bench::init
 
 lassign [sweep::centre] fcode qcode
-set r [bench::ac $fcode $qcode]
-set freq [dict get $r freq]
-set mag [dict get $r mag]
-lassign [measure::peak $freq $mag] f0 peak
-set q [measure::q $freq $mag]
-set growing [measure::growing $freq [dict get $r re] [dict get $r im]]
+set response [bench::response $fcode $qcode]
+dict with response {}
 if {$growing} {error "centre: codes $fcode and $qcode grow"}
+set freq [dict get [bench::ac $fcode $qcode] freq]
+set mag [dict get [bench::ac $fcode $qcode] mag]
 
 # NOISE AT THE PEAK
 # Contributions are the listed devices' shares of the output noise power. A drawn cell's

@@ -57,39 +57,22 @@ proc leg_vectors {path} {
     return [lmap finger [fingers $path] {string cat "@n.xdut." $finger "\[ids\]"}]
 }
 
-# Code pins follow the ramping supply through 1 kohm, as a driver on the same supply would.
-proc ramp_codes {prefix code} {
-    set lines {}
-    for {set bit 0} {$bit < 6} {incr bit} {
-        set level [expr {(($code >> $bit) & 1) ? "vdd" : "0"}]
-        lappend lines "r${prefix}$bit $level ${prefix}$bit 1k"
-    }
-    return [join $lines \n]
-}
-
 # One supply ramp; returns the table of the listed nodes and leg currents.
 proc ramp {name fcode rise stop step largest} {
     global nodes legs
     set saves [lmap node $nodes {string cat "v(" $node ")"}]
     foreach {leg path kind} $legs {lappend saves [leg_vector $path $kind]}
-    set body [join [list \
+    return [bench::run_table $name [list \
         "xdut inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 boost_en div_en div_clk vdd 0 filter_core" \
         "vdd vdd 0 pwl(0 0 $rise {vdd})" \
         "iref vdd iref pwl(0 0 $rise 50u)" \
         "cmixp outp 0 20f" "cmixn outn 0 20f" "cdivclk div_clk 0 5f" \
         "rboost boost_en 0 1k" "rdiven div_en 0 1k" \
         "rsp inp 0 25" "rsn inn 0 25" \
-        [ramp_codes f0_ $fcode] \
-        [ramp_codes q_ 63] \
-        ".save [join $saves { }]" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "tran $step $stop 0 $largest" \
-        "wrdata $name.dat [join $saves { }]" \
-        ".endc"] \n]
-    bench::ngspice [bench::deck $name $body] $name.dat
-    return [measure::read_table [file join $bench::dir $name.dat]]
+        [bench::ramp_codes f0_ $fcode] \
+        [bench::ramp_codes q_ 63] \
+        ".save [join $saves { }]"] \
+        [list "tran $step $stop 0 $largest"] $saves]
 }
 
 # Every listed node and leg current at the end of a ramp against the intended operating
@@ -118,18 +101,7 @@ set worst 0
 foreach {label fcode} {f0lo 0 f0hi 63} {
     # SUPPLY RAMP
     set table [ramp ramp_$label $fcode 100n 2u 0.5n 2n]
-    set time [dict get $table time]
-    set settle 0
-    foreach node $nodes {
-        set values [dict get $table "v($node)"]
-        set final [lindex $values end]
-        set band [expr {0.02 * abs($final)}]
-        set last 0
-        foreach t $time v $values {
-            if {abs($v - $final) > $band} {set last $t}
-        }
-        set settle [expr {max($settle, $last - 100e-9)}]
-    }
+    set settle [bench::settle_time $table $nodes 100e-9]
     bench::figure settle_ns_$label [expr {max($settle, 0) * 1e9}]
     set worst [expr {max($worst, $settle)}]
 
@@ -183,72 +155,11 @@ foreach {label fcode} {f0lo 0 f0hi 63} {
 }
 
 # G1 / gX AT FULL SCALE
-# filter_core's own lines are placed at the top level, with the Q cell reaching X through
-# zero-volt probes, and a differential AC current is injected at X. At the parallel
-# resonance, where the imaginary part of the admittance at X crosses zero, the probe gives
-# -G1 and the rest of the real part is gX, the loss of everything else at X.
-proc core_body_with_probes {} {
-    set in [open [file join $bench::root spice narrow_gyre.spice]]
-    set text [read $in]
-    close $in
-    set start [string first "\n.subckt filter_core " $text]
-    if {$start < 0} {error "powerup: no filter_core in spice/narrow_gyre.spice"}
-    set stop [string first "\n.ends" $text $start]
-    if {$stop < 0} {error "powerup: filter_core has no .ends"}
-    set body [string range $text $start $stop]
-    set body [string map [list "\n+" ""] $body]
-    set body [join [lrange [split [string trim $body] \n] 1 end] \n]
-    set lines {}
-    set probed 0
-    foreach line [split $body \n] {
-        if {[string match {\**} $line] || [string trim $line] eq ""} {continue}
-        set words [lmap word $line {expr {$word eq "vss" ? "0" : $word}}]
-        if {[lindex $words 0] eq "xq"} {
-            if {[lrange $words 1 2] ne {xp xn}} {error "powerup: xq in filter_core does not start at xp xn"}
-            set words [lreplace $words 1 2 qxp qxn]
-            incr probed
-        }
-        lappend lines [join $words " "]
-    }
-    if {$probed != 1} {error "powerup: expected one xq line in filter_core, found $probed"}
-    lappend lines "vprobep xp qxp 0" "vproben xn qxn 0"
-    return [join $lines \n]
-}
-
-proc g1_over_gx {fcode boost} {
-    set name g1gx_f${fcode}_b$boost
-    set b [expr {$boost ? "{vdd}" : "0"}]
-    set body [join [list \
-        [core_body_with_probes] \
-        "vdd vdd 0 {vdd}" "iref vdd iref 50u" \
-        "cmixp outp 0 20f" "cmixn outn 0 20f" "cdivclk div_clk 0 5f" \
-        "vboost boost_en 0 $b" "rdiven div_en 0 1k" \
-        "rsp inp 0 25" "rsn inn 0 25" \
-        "iinjp 0 xp dc 0 ac 1u" "iinjn 0 xn dc 0 ac 1u 180" \
-        [bench::code_sources f0_ $fcode] \
-        [bench::code_sources q_ 63] \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "ac dec 2000 0.8e9 6e9" \
-        "let vd = v(xp) - v(xn)" \
-        "let yt = 2e-6 / vd" \
-        "let yq = (i(vprobep) - i(vproben)) / vd" \
-        "let yreal = real(yt)" "let yimag = imag(yt)" "let qreal = real(yq)" \
-        "wrdata $name.dat yreal yimag qreal" \
-        ".endc"] \n]
-    bench::ngspice [bench::deck $name $body] $name.dat
-    set table [measure::read_table [file join $bench::dir $name.dat]]
-    set freq [dict get $table frequency]
-    set f [measure::rising_root $freq [dict get $table yimag]]
-    set gq [measure::lookup $freq [dict get $table qreal] $f]
-    set gt [measure::lookup $freq [dict get $table yreal] $f]
-    if {!($gq < 0)} {error "powerup: the Q cell shows no negative conductance at X ($gq S)"}
-    return [expr {-$gq / ($gt - $gq)}]
-}
 foreach {label fcode} {f0lo 0 f0hi 63} {
-    bench::figure g1_over_gx_$label [g1_over_gx $fcode 0]
-    bench::figure g1_over_gx_boost_$label [g1_over_gx $fcode 1]
+    foreach {suffix boost} {"" 0 _boost 1} {
+        set ratio [lindex [bench::g1_over_gx g1gx_f${fcode}_b$boost $fcode 63 $boost 2000] 0]
+        bench::figure g1_over_gx${suffix}_$label $ratio
+    }
 }
 
 bench::note "[bench::views], corner $bench::corner, Q code 63, supply ramp 0 to $bench::vdd V in 100 ns"

@@ -15,20 +15,11 @@ set worst 0
 # between the first two windows is not judged on the third.
 set floor 20e-6
 foreach fcode {0 32 63} {
-    set name ring_f$fcode
-    set body [join [list \
+    set table [bench::run_table ring_f$fcode [list \
         [bench::core_lines $fcode 63] \
         [bench::source_lines "pwl(0 0 1n 0 1.02n 2m)"] \
-        ".save v(xdut.xp) v(xdut.xn)" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "tran 2p 49n 0 4p" \
-        "let vx = v(xdut.xp) - v(xdut.xn)" \
-        "wrdata $name.dat vx" \
-        ".endc"] \n]
-    bench::ngspice [bench::deck $name $body] $name.dat
-    set table [measure::read_table [file join $bench::dir $name.dat]]
+        ".save v(xdut.xp) v(xdut.xn)"] \
+        {"tran 2p 49n 0 4p" "let vx = v(xdut.xp) - v(xdut.xn)"} vx]
     set time [dict get $table time]
     set vx [dict get $table vx]
     set a1 [measure::envelope $time $vx {*}$early]

@@ -12,20 +12,13 @@ set expected [expr {$f0 * 200e-9 / 16}]
 # voltage with the 50 ohm thermal density over 50 GHz (about 200 uV rms across the
 # differential pair), which is what starts the oscillation.
 set t_test 20e-9
-set name testmode
-set body [join [list \
+set counts {v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)}
+set table [measure::drop_repeats [bench::run_table testmode [list \
     [bench::whole_lines $fcode $qcode $t_test] \
     [bench::source_lines "trrandom(2 10p 0 200u 0)"] \
-    ".save v(xdut.xcore.xp) v(xdut.xcore.xn) v(test) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)" \
-    ".control" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "tran 10p 420n 0 10p" \
-    "let vx = v(xdut.xcore.xp) - v(xdut.xcore.xn)" \
-    "wrdata $name.dat vx v(test) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)" \
-    ".endc"] \n]
-bench::ngspice [bench::deck $name $body 1] $name.dat
-set table [measure::drop_repeats [measure::read_table [file join $bench::dir $name.dat]]]
+    ".save v(xdut.xcore.xp) v(xdut.xcore.xn) v(test) v(done) [join $counts { }]"] \
+    {"tran 10p 420n 0 10p" "let vx = v(xdut.xcore.xp) - v(xdut.xcore.xn)"} \
+    [list vx v(test) v(done) {*}$counts] 1]]
 set time [dict get $table time]
 set vx [dict get $table vx]
 if {[lindex [dict get $table v(done)] end] < $bench::vdd / 2} {error "testmode: done never rose"}

@@ -13,20 +13,12 @@ set tone 2.44e9
 set amplitude 2e-3
 set start 20e-9
 set stop [expr {$start + 24 / $tone}]
-set name whole_tone
-set body [join [list \
+set table [measure::drop_repeats [bench::run_table whole_tone [list \
     [bench::whole_lines $fcode $qcode ""] \
     [bench::source_lines "sin(0 $amplitude $tone)"] \
-    ".save v(outp) v(outn) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(done) v(xdut.div_en) v(xdut.boost_en)" \
-    ".control" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "tran 2p [format %.6g $stop] 0 4p" \
-    "let vout = v(outp) - v(outn)" \
-    "wrdata $name.dat vout v(done) v(xdut.div_en) v(xdut.boost_en)" \
-    ".endc"] \n]
-bench::ngspice [bench::deck $name $body 1] $name.dat
-set table [measure::drop_repeats [measure::read_table [file join $bench::dir $name.dat]]]
+    ".save v(outp) v(outn) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(done) v(xdut.div_en) v(xdut.boost_en)"] \
+    [list "tran 2p [format %.6g $stop] 0 4p" "let vout = v(outp) - v(outn)"] \
+    {vout v(done) v(xdut.div_en) v(xdut.boost_en)} 1]]
 set time [dict get $table time]
 set out [measure::tone_amplitude $time [dict get $table vout] $tone $start $stop]
 foreach signal {v(done) v(xdut.div_en) v(xdut.boost_en)} {

@@ -110,6 +110,16 @@ proc bench::code_sources {prefix code} {
     return [join $lines \n]
 }
 
+# Code pins follow a ramping supply through 1 kohm, as a driver on the same supply would.
+proc bench::ramp_codes {prefix code} {
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set level [expr {(($code >> $bit) & 1) ? "vdd" : "0"}]
+        lappend lines "r${prefix}$bit $level ${prefix}$bit 1k"
+    }
+    return [join $lines \n]
+}
+
 # The 50 ohm differential source is held at 290 K, whatever the corner's temperature.
 proc bench::source_lines {ac} {
     variable temp
@@ -123,20 +133,74 @@ proc bench::source_lines {ac} {
 }
 
 proc bench::core_lines {fcode qcode {boost 0} {div 0}} {
+    return [join [list \
+        "xdut inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 boost_en div_en div_clk vdd 0 filter_core" \
+        [bench::core_pins $fcode $qcode $boost $div]] \n]
+}
+
+# Every pin of the core but its input, with boost_en and div_en driven through 1 kohm
+proc bench::core_pins {fcode qcode {boost 0} {div 0}} {
     variable vdd
     set b [expr {$boost ? $vdd : 0}]
     set d [expr {$div ? $vdd : 0}]
+    return [bench::pin_lines $fcode $qcode [list \
+        "vboost bs 0 $b" "rboost bs boost_en 1k" \
+        "vdiven ds 0 $d" "rdiven ds div_en 1k"]]
+}
+
+# Supply, reference, mixer and divider loads, then the lines given, then the code pins
+proc bench::pin_lines {fcode qcode lines} {
     return [join [list \
-        "xdut inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 boost_en div_en div_clk vdd 0 filter_core" \
         "vdd vdd 0 {vdd}" \
         "iref vdd iref 50u" \
         "cmixp outp 0 20f" \
         "cmixn outn 0 20f" \
         "cdivclk div_clk 0 5f" \
-        "vboost bs 0 $b" "rboost bs boost_en 1k" \
-        "vdiven ds 0 $d" "rdiven ds div_en 1k" \
+        {*}$lines \
         [bench::code_sources f0_ $fcode] \
         [bench::code_sources q_ $qcode]] \n]
+}
+
+# FLAT CORE
+# filter_core's own lines as word lists, with vss tied to 0, for decks that reach inside
+# the core at the top level.
+proc bench::core_words {} {
+    variable root
+    set lines [split [read_text [file join $root spice narrow_gyre.spice]] \n]
+    set start [lsearch -regexp $lines {^\.subckt filter_core }]
+    if {$start < 0} {error "bench: no filter_core in spice/narrow_gyre.spice"}
+    set result {}
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[string match .ends* $line]} {return $result}
+        if {[string match {\**} $line] || [string trim $line] eq ""} {continue}
+        lappend result [lmap word $line {expr {$word eq "vss" ? "0" : $word}}]
+    }
+    error "bench: filter_core has no .ends"
+}
+
+# The core's lines with the one line of the given instance passed through the command
+proc bench::flat_core {instance command} {
+    set lines {}
+    set found 0
+    foreach words [bench::core_words] {
+        if {[lindex $words 0] eq $instance} {
+            set words [{*}$command $words]
+            incr found
+        }
+        lappend lines [join $words " "]
+    }
+    if {$found != 1} {error "bench: expected one $instance line in filter_core, found $found"}
+    return $lines
+}
+
+# The Q cell reaches X through the zero-volt probes vprobep and vproben.
+proc bench::probed_core {} {
+    set lines [bench::flat_core xq {apply {{words} {
+        if {[lrange $words 1 2] ne {xp xn}} {error "bench: xq in filter_core does not start at xp xn"}
+        return [lreplace $words 1 2 qxp qxn]
+    }}}]
+    lappend lines "vprobep xp qxp 0" "vproben xn qxn 0"
+    return [join $lines \n]
 }
 
 # WHOLE CIRCUIT
@@ -168,6 +232,21 @@ proc bench::count_value {table} {
     return $count
 }
 
+# CONTROL BLOCKS
+# wrdata writes one scale column and names every column.
+proc bench::control {commands} {
+    return [join [list ".control" "set wr_singlescale" "set wr_vecnames" {*}$commands ".endc"] \n]
+}
+
+# Runs the netlist lines with the commands given, then wrdata of the vectors into
+# NAME.dat, and returns its table.
+proc bench::run_table {name lines commands vectors {logic 0}} {
+    variable dir
+    set body [join [list {*}$lines [bench::control [list {*}$commands "wrdata $name.dat [join $vectors { }]"]]] \n]
+    bench::ngspice [bench::deck $name $body $logic] $name.dat
+    return [measure::read_table [file join $dir $name.dat]]
+}
+
 # SMALL-SIGNAL DECKS
 # The core at the given codes, driven by the source with an AC amplitude of 1, and the
 # control lines given.
@@ -175,11 +254,7 @@ proc bench::small_signal_body {fcode qcode lines} {
     return [join [list \
         [bench::core_lines $fcode $qcode] \
         [bench::source_lines "ac 1"] \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        {*}$lines \
-        ".endc"] \n]
+        [bench::control $lines]] \n]
 }
 
 # AC RESPONSE
@@ -218,6 +293,23 @@ proc bench::response {fcode qcode} {
     return [dict create f0 $f0 q $q peak $peak growing $growing]
 }
 
+# The time after START from which every listed node of a transient table stays within
+# 2% of its final value
+proc bench::settle_time {table nodes start} {
+    set times [dict get $table time]
+    set settle 0
+    foreach node $nodes {
+        set values [dict get $table "v($node)"]
+        set final [lindex $values end]
+        set last 0
+        foreach t $times v $values {
+            if {abs($v - $final) > 0.02 * abs($final)} {set last $t}
+        }
+        set settle [expr {max($settle, $last - $start)}]
+    }
+    return $settle
+}
+
 proc bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -237,12 +329,9 @@ proc bench::views {} {
     return "[join $cells { and }] extracted (capacitance only), other blocks schematic"
 }
 
+# Continuation lines are folded into the line they continue.
 proc bench::read_text {path} {
-    if {![file readable $path]} {error "bench: cannot read $path"}
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return [string map [list "\n+" " "] $text]
+    return [string map [list "\n+" " "] [measure::read_text $path bench]]
 }
 
 proc bench::subckt_lines {text name} {
@@ -292,16 +381,9 @@ proc bench::simulated_devices {path} {
 # in filter mode, since a failed operating point would pass silently into a transient.
 # The reference current iref comes from the bench and is not counted.
 proc bench::block_currents {fcode qcode} {
-    variable root; variable dir
-    set core [split [string map [list "\n+" " "] [read_text [file join $root spice narrow_gyre.spice]]] \n]
-    set start [lsearch -regexp $core {^\.subckt filter_core }]
-    if {$start < 0} {error "bench: no filter_core in spice/narrow_gyre.spice"}
     set lines {}
     set blocks {}
-    foreach line [lrange $core [expr {$start + 1}] end] {
-        if {[string match .ends* $line]} {break}
-        if {[string match {\**} $line] || [string trim $line] eq ""} {continue}
-        set words [lmap word $line {expr {$word eq "vss" ? "0" : $word}}]
+    foreach words [bench::core_words] {
         if {[string match x* [lindex $words 0]]} {
             set name [lindex $words 0]
             set position [expr {[llength $words] - 3}]
@@ -312,28 +394,45 @@ proc bench::block_currents {fcode qcode} {
         }
         lappend lines [join $words " "]
     }
-    set name current_f${fcode}_q$qcode
     set vectors [lmap block $blocks {string cat "i(vm_" $block ")"}]
-    set body [join [list \
+    set table [bench::run_table current_f${fcode}_q$qcode [list \
         {*}$lines \
-        "vdd vdd 0 {vdd}" "iref vdd iref 50u" \
-        "cmixp outp 0 20f" "cmixn outn 0 20f" "cdivclk div_clk 0 5f" \
-        "vboost boost_en 0 0" "vdiven div_en 0 0" \
-        "rsp inp 0 25" "rsn inn 0 25" \
-        [bench::code_sources f0_ $fcode] \
-        [bench::code_sources q_ $qcode] \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "tran 1n 600n 0 1n" \
-        "wrdata $name.dat [join $vectors { }]" \
-        ".endc"] \n]
-    bench::ngspice [bench::deck $name $body] $name.dat
-    set table [measure::read_table [file join $dir $name.dat]]
+        [bench::pin_lines $fcode $qcode {"vboost boost_en 0 0" "vdiven div_en 0 0" "rsp inp 0 25" "rsn inn 0 25"}]] \
+        {"tran 1n 600n 0 1n"} $vectors]
     set time [dict get $table time]
     set result {}
     foreach block $blocks vector $vectors {
         lappend result [string range $block 1 end] [expr {abs([measure::time_mean $time [dict get $table $vector] 500e-9 600e-9])}]
     }
     return $result
+}
+
+# G1 / gX
+# filter_core's own lines are placed at the top level with the Q cell reaching X through
+# the probes, and a differential AC current is injected at X. Where the imaginary part of
+# the admittance at X crosses zero, the probes give -G1 and the rest of the real part is
+# gX, the loss of everything else at X. Returns G1 / gX, G1, gX, the crossing frequency
+# and the Q cell's capacitance at X.
+proc bench::g1_over_gx {name fcode qcode boost points} {
+    set b [expr {$boost ? "{vdd}" : "0"}]
+    set table [bench::run_table $name [list \
+        [bench::probed_core] \
+        [bench::pin_lines $fcode $qcode [list \
+            "vboost boost_en 0 $b" "rdiven div_en 0 1k" \
+            "rsp inp 0 25" "rsn inn 0 25" \
+            "iinjp 0 xp dc 0 ac 1u" "iinjn 0 xn dc 0 ac 1u 180"]]] [list \
+        "ac dec $points 0.8e9 6e9" \
+        "let vd = v(xp) - v(xn)" \
+        "let yt = 2e-6 / vd" \
+        "let yq = (i(vprobep) - i(vproben)) / vd" \
+        "let yreal = real(yt)" "let yimag = imag(yt)" "let qreal = real(yq)" "let qimag = imag(yq)"] \
+        {yreal yimag qreal qimag}]
+    set freq [dict get $table frequency]
+    set f [measure::rising_root $freq [dict get $table yimag]]
+    set gq [measure::lookup $freq [dict get $table qreal] $f]
+    set gt [measure::lookup $freq [dict get $table yreal] $f]
+    if {!($gq < 0)} {error "bench: the Q cell shows no negative conductance at X ($gq S)"}
+    set gx [expr {$gt - $gq}]
+    set cq [expr {[measure::lookup $freq [dict get $table qimag] $f] / (2 * 3.141592653589793 * $f)}]
+    return [list [expr {-$gq / $gx}] [expr {-$gq}] $gx $f $cq]
 }

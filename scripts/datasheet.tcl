@@ -13,11 +13,7 @@ proc datasheet::fail {message} {
 }
 
 proc datasheet::read_text {path} {
-    if {![file readable $path]} {fail "cannot read $path"}
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
+    return [measure::read_text $path datasheet]
 }
 
 proc datasheet::is_number {text} {

@@ -29,71 +29,69 @@ proc measure::check_numbers {name values {minimum 1}} {
     }
 }
 
-# Either sweep direction, returned ascending
-proc measure::ascending {xname xs yname ys {minimum 3}} {
+# Two lists of numbers of one length
+proc measure::check_pair {xname xs yname ys minimum} {
     check_numbers $xname $xs $minimum
     check_numbers $yname $ys $minimum
     if {[llength $xs] != [llength $ys]} {
         return -code error -errorcode {MEASURE} \
             "$xname has [llength $xs] values but $yname has [llength $ys]"
     }
+}
+
+proc measure::check_rising {name xs fault} {
+    set previous [lindex $xs 0]
+    foreach x [lrange $xs 1 end] {
+        if {!($x > $previous)} {
+            return -code error -errorcode {MEASURE} "$name $fault at $x"
+        }
+        set previous $x
+    }
+}
+
+# Either sweep direction, returned ascending
+proc measure::ascending {xname xs yname ys {minimum 3}} {
+    check_pair $xname $xs $yname $ys $minimum
     if {[lindex $xs 0] > [lindex $xs end]} {
         set xs [lreverse $xs]
         set ys [lreverse $ys]
     }
-    set previous [lindex $xs 0]
-    foreach x [lrange $xs 1 end] {
-        if {!($x > $previous)} {
-            return -code error -errorcode {MEASURE} \
-                "$xname is not strictly monotonic at $x"
-        }
-        set previous $x
-    }
+    check_rising $xname $xs "is not strictly monotonic"
     return [list $xs $ys]
 }
 
 proc measure::increasing_times {times values {minimum 3}} {
-    check_numbers times $times $minimum
-    check_numbers values $values $minimum
-    if {[llength $times] != [llength $values]} {
-        return -code error -errorcode {MEASURE} \
-            "times has [llength $times] values but values has [llength $values]"
-    }
-    set previous [lindex $times 0]
-    foreach t [lrange $times 1 end] {
-        if {!($t > $previous)} {
-            return -code error -errorcode {MEASURE} \
-                "times does not increase strictly at $t"
+    check_pair times $times values $values $minimum
+    check_rising times $times "does not increase strictly"
+}
+
+# Text of a file, with the caller named in the error
+proc measure::read_text {path {caller measure}} {
+    if {![file readable $path]} {error "$caller: cannot read $path"}
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# Base-10 logarithms of positive numbers
+proc measure::log10_of {values noun {reason ""}} {
+    return [lmap value $values {
+        if {!($value > 0.0)} {
+            return -code error -errorcode {MEASURE} "$noun $value is not positive$reason"
         }
-        set previous $t
-    }
+        expr {log10($value)}
+    }]
 }
 
 proc measure::to_db {mags} {
-    set result {}
-    foreach mag $mags {
-        if {!($mag > 0.0)} {
-            return -code error -errorcode {MEASURE} \
-                "magnitude $mag is not positive, so it has no dB value"
-        }
-        lappend result [expr {20.0 * log10($mag)}]
-    }
-    return $result
+    return [lmap value [log10_of $mags magnitude ", so it has no dB value"] {expr {20.0 * $value}}]
 }
 
 proc measure::log_freqs {freqs} {
-    set result {}
-    foreach f $freqs {
-        if {!($f > 0.0)} {
-            return -code error -errorcode {MEASURE} \
-                "frequency $f is not positive"
-        }
-        lappend result [expr {log10($f)}]
-    }
-    return $result
+    return [log10_of $freqs frequency]
 }
 
-# Parabola vertex as {x y}
 proc measure::vertex {x0 y0 x1 y1 x2 y2} {
     set left [expr {($y1 - $y0) / ($x1 - $x0)}]
     set right [expr {($y2 - $y1) / ($x2 - $x1)}]

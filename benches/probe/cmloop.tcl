@@ -8,19 +8,12 @@ source [file join [file dirname [info script]] probe.tcl]
 # settle within 2% of the step show the loops' damping.
 proc probe::step_response {name node amps watched} {
     set saves [lmap net $watched {string cat "v(" $net ")"}]
-    set body [join [list \
+    set table [bench::run_table $name [list \
         [bench::core_lines 32 63] \
         "rsp inp 0 25" "rsn inn 0 25" \
         "istep 0 xdut.$node dc 0 pwl(0 0 100n 0 101n $amps)" \
-        ".save [join $saves { }]" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "tran 0.05n 300n 0 0.2n" \
-        "wrdata $name.dat [join $saves { }]" \
-        ".endc"] \n]
-    bench::ngspice [bench::deck $name $body] $name.dat
-    set table [measure::read_table [file join $bench::dir $name.dat]]
+        ".save [join $saves { }]"] \
+        {"tran 0.05n 300n 0 0.2n"} $saves]
     set time [dict get $table time]
     set results {}
     foreach net $watched {

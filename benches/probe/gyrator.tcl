@@ -1,10 +1,10 @@
 source [file join [file dirname [info script]] probe.tcl]
 
 # GYRATOR ALONE WITH Y HELD
-# The bias and one resonator are placed without the Q cell, the input pair or the
-# followers, and Y is held by 1 nF to ground. Re(Y) at X at 2.44 GHz is compared with the
-# sum of the operating-point conductances at X (gm2 + gmb2 + gds2 + gds1), so the rest is
-# the gyrator's excess phase.
+# The bias and one resonator are taken from filter_core without the Q cell, the input
+# pair or the followers, and Y is held by 1 nF to ground. Re(Y) at X at 2.44 GHz is
+# compared with the sum of the operating-point conductances at X (gm2 + gmb2 + gds2 +
+# gds1), so the rest is the gyrator's excess phase.
 proc probe::gyrator {fcode} {
     set name gyrator_f$fcode
     set quantities {gm gmb gds}
@@ -12,9 +12,12 @@ proc probe::gyrator {fcode} {
     foreach device {xm1p xm2p} {
         foreach quantity $quantities {lappend prints "@n.xres.$device.nsg13_lv_nmos\[$quantity\]"}
     }
+    set blocks [lmap words [bench::core_words] {
+        if {[lindex $words 0] ni {xbias xres}} continue
+        join $words " "
+    }]
     set body [join [list \
-        "xbias iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 boost_en div_en vpb vb vq vq2 vcm vpf vbf idiv vgp vdd 0 bias" \
-        "xres xp xn yp yn vb vpb vdd 0 resonator" \
+        {*}$blocks \
         "vdd vdd 0 {vdd}" "iref vdd iref 50u" \
         "rboost boost_en 0 1k" "rdiven div_en 0 1k" \
         "cyp yp 0 1n" "cyn yn 0 1n" \

@@ -1,7 +1,6 @@
-source [file join [file dirname [info script]] .. .. scripts bench.tcl]
+source [file join [file dirname [info script]] probe.tcl]
 
 namespace eval input_probe {
-    variable cells {resonator qcell gm_input buffer bias div_amp cml_div2 cml2cmos tspc_div2}
     variable cases {
         tt            {tt 1.2  27  typ}
         ss_hot        {ss 1.08 85  wcs}
@@ -18,45 +17,6 @@ namespace eval input_probe {
     variable fcode 25
     variable qcode 0
     variable frequency 2.44e9
-}
-
-# RUN FOLDER OF ONE CASE
-# The header follows the locked corners, with the passives to the same side as the transistors.
-proc input_probe::setup {name process vdd temp passives} {
-    variable cells
-    set root [pwd]
-    set dir [file join $root build probe input $name]
-    file mkdir $dir
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set lines [list \
-        ".lib [file join $models cornerMOSlv.lib] mos_$process" \
-        ".lib [file join $models cornerMOShv.lib] mos_$process" \
-        ".lib [file join $models cornerRES.lib] res_$passives" \
-        ".lib [file join $models cornerCAP.lib] cap_$passives" \
-        ".lib [file join $models cornerHBT.lib] hbt_$passives" \
-        ".lib [file join $models cornerDIO.lib] dio_$process" \
-        ".option seed=1" \
-        ".temp $temp" \
-        ".param vdd=$vdd"]
-    set header [file join $dir header.spice]
-    set out [open $header w]
-    puts $out [join $lines \n]
-    close $out
-    set netlist [file join $dir cells.spice]
-    set out [open $netlist w]
-    foreach cell $cells {
-        set path [file join $root build netlist $cell.spice]
-        if {![file readable $path]} {error "input probe: $path is not built (make netlist)"}
-        set in [open $path]
-        puts $out [read $in]
-        close $in
-    }
-    puts $out [input_probe::open_cell [file join $root build netlist gm_input.spice]]
-    close $out
-    array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_DIR $dir \
-        SIGNOFF_CORNER $name SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp]
-    set bench::runs 0
-    bench::init
 }
 
 # LOOP-BREAK COPY OF THE STAGE
@@ -94,30 +54,8 @@ proc input_probe::open_cell {path} {
 # FLAT CORE
 # filter_core's own lines at the top level, with the input stage's line given.
 proc input_probe::core_body {stage} {
-    set in [open [file join $bench::root spice narrow_gyre.spice]]
-    set text [read $in]
-    close $in
-    set start [string first "\n.subckt filter_core " $text]
-    set stop [string first "\n.ends" $text $start]
-    if {$start < 0 || $stop < 0} {error "input probe: no filter_core in spice/narrow_gyre.spice"}
-    set body [string map [list "\n+" ""] [string range $text $start $stop]]
-    set lines {}
-    set found 0
-    foreach line [lrange [split [string trim $body] \n] 1 end] {
-        if {[string match {\**} $line] || [string trim $line] eq ""} {continue}
-        set words [lmap word $line {expr {$word eq "vss" ? "0" : $word}}]
-        if {[lindex $words 0] eq "xin"} {
-            set words $stage
-            incr found
-        }
-        lappend lines [join $words " "]
-    }
-    if {$found != 1} {error "input probe: expected one xin line in filter_core, found $found"}
-    set harness {}
-    foreach line [split [bench::core_lines $input_probe::fcode $input_probe::qcode] \n] {
-        if {![string match "xdut *" $line]} {lappend harness $line}
-    }
-    return [join [concat $lines $harness] \n]
+    set lines [bench::flat_core xin [list apply {{stage words} {return $stage}} $stage]]
+    return [join [list {*}$lines [bench::core_pins $input_probe::fcode $input_probe::qcode]] \n]
 }
 
 # One figure into the log, as "value NAME NUMBER"
@@ -233,46 +171,21 @@ proc input_probe::loop {} {
 # bias nodes saved. Returns the time from the ramp's end until every one of them stays
 # within 2% of its final value.
 proc input_probe::startup {} {
-    set codes {}
-    foreach {prefix code} {f0_ 0 q_ 63} {
-        for {set bit 0} {$bit < 6} {incr bit} {
-            set level [expr {(($code >> $bit) & 1) ? "vdd" : "0"}]
-            lappend codes "r${prefix}$bit $level ${prefix}$bit 1k"
-        }
-    }
     set nodes {xin.dp xin.dn xin.f xin.vg}
-    set body [join [list \
-        [input_probe::core_body {xin inp inn xp xn vcm iref vdd 0 gm_input}] \
-        "rsp inp 0 25" "rsn inn 0 25" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "tran 0.5n 2u 0 2n" \
-        "wrdata startup.dat [join [lmap node $nodes {string cat "v(" $node ")"}] " "]" \
-        ".endc"] \n]
     set lines {}
-    foreach line [split $body \n] {
+    foreach line [split [input_probe::core_body {xin inp inn xp xn vcm iref vdd 0 gm_input}] \n] {
         if {[regexp {^(vdd|iref|r(f0|q)_\d) } $line]} continue
         lappend lines $line
     }
-    set body [join [list \
+    set table [bench::run_table startup [list \
         "vdd vdd 0 pwl(0 0 100n {vdd})" \
         "iref vdd iref pwl(0 0 100n 50u)" \
-        {*}$codes \
-        {*}$lines] \n]
-    bench::ngspice [bench::deck startup $body] startup.dat
-    set table [measure::read_table [file join $bench::dir startup.dat]]
-    set times [dict get $table time]
-    set settle 0
-    foreach node $nodes {
-        set values [dict get $table "v($node)"]
-        set final [lindex $values end]
-        set last 0
-        foreach t $times v $values {
-            if {abs($v - $final) > 0.02 * abs($final)} {set last $t}
-        }
-        set settle [expr {max($settle, $last - 100e-9)}]
-    }
+        [bench::ramp_codes f0_ 0] \
+        [bench::ramp_codes q_ 63] \
+        {*}$lines \
+        "rsp inp 0 25" "rsn inn 0 25"] \
+        {"tran 0.5n 2u 0 2n"} [lmap node $nodes {string cat "v(" $node ")"}]]
+    set settle [bench::settle_time $table $nodes 100e-9]
     return [dict create startup_ns [expr {max($settle, 0) * 1e9}]]
 }
 
@@ -280,7 +193,8 @@ proc input_probe::startup {} {
 set rows {}
 dict for {name case} $input_probe::cases {
     lassign $case process vdd temp passives
-    input_probe::setup $name $process $vdd $temp $passives
+    probe::setup [file join [pwd] build probe input $name] $name $process $vdd $temp $passives 0 \
+        [input_probe::open_cell [file join [pwd] build netlist gm_input.spice]]
     set values [input_probe::stage]
     if {$name in $input_probe::loop_cases} {
         set values [dict merge $values [input_probe::loop] [input_probe::startup]]

@@ -12,11 +12,11 @@ namespace eval probe {
 
 # RUN FOLDER OF ONE CASE
 # The header follows the locked corners: passives to the same side as the transistors.
-# A seed other than 0 draws the kit's mismatch at that seed.
-proc probe::setup {name process vdd temp passives {seed 0}} {
+# A seed other than 0 draws the kit's mismatch at that seed. Extra netlist text goes in
+# after the cells.
+proc probe::setup {dir name process vdd temp passives {seed 0} {extra ""}} {
     variable cells
     set root [pwd]
-    set dir [file join $root build probe $name]
     file mkdir $dir
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set mos [expr {$seed ? "mos_${process}_mismatch" : "mos_$process"}]
@@ -43,6 +43,7 @@ proc probe::setup {name process vdd temp passives {seed 0}} {
         puts $out [read $in]
         close $in
     }
+    if {$extra ne ""} {puts $out $extra}
     close $out
     array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_DIR $dir \
         SIGNOFF_CORNER $name SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp]
@@ -59,6 +60,6 @@ proc probe::corner {name {vdd ""} {temp ""} {seed 0}} {
     set label $name
     if {$vdd != $cvdd || $temp != $ctemp} {append label _${vdd}v_${temp}c}
     if {$seed} {append label _s$seed}
-    probe::setup $label $process $vdd $temp $passives $seed
+    probe::setup [file join [pwd] build probe $label] $label $process $vdd $temp $passives $seed
     return $label
 }
