@@ -22,10 +22,16 @@ draw::trunks $trunk_left $nets "" "" $ports $pitch
 # Rows are stacked bottom up, each in its own band because its buses run right to the
 # trunks, and each ends next to the trunks to keep its buses short. Every pair is
 # interleaved A B B A with a dummy island at each end. The PMOS rows of G1 and of the
-# reference load sit in wells of their own, tied to their sources s1 and sr.
+# reference load sit in wells of their own, tied to their sources s1 and sr. Each letter
+# of a row's pattern is given its device as {gate drain source side}.
 set cursor 30.0
-proc stack {kind w l pattern nets dummy buses {fingers 2}} {
+proc stack {kind w l pattern devices dummy buses {fingers 2}} {
     global cursor trunk_left
+    set nets [dict create]
+    foreach {letter terminals} $devices {
+        lassign $terminals gate drain source side
+        dict set nets $letter [dict create gate $gate drain $drain source $source side $side]
+    }
     set y0 [expr {$cursor + 1.5}]
     set island [expr {$fingers == 1 ? $l + 0.68 : 2 * $l + 1.06}]
     set width [expr {[string length $pattern] * ($island + 0.42) - 0.42}]
@@ -35,48 +41,40 @@ proc stack {kind w l pattern nets dummy buses {fingers 2}} {
 }
 
 stack n 4.0 0.5 DAAD \
-    [dict create A [dict create gate vq2 drain s2 source vss side top]] vss \
+    {A {vq2 s2 vss top}} vss \
     {s2 {metal2 1.0} vss {metal2 3.0}}
 stack n 2.0 0.2 DABBAD \
-    [dict create \
-        A [dict create gate g2p drain d2p source s2 side bottom] \
-        B [dict create gate g2n drain d2n source s2 side top]] vss \
+    {A {g2p d2p s2 bottom} B {g2n d2n s2 top}} vss \
     {d2n {metal2 0.35} s2 {metal2 1.0} d2p {metal2 1.65}}
 stack p 6.0 0.2 DABBAD \
-    [dict create \
-        A [dict create gate c2 drain d2p source vdd side top] \
-        B [dict create gate c2 drain d2n source vdd side top]] vdd \
+    {A {c2 d2p vdd top} B {c2 d2n vdd top}} vdd \
     {d2p {metal2 1.0} vdd {metal2 3.0} d2n {metal2 5.0}}
 
 # Q reference leg
 # Mqm and Mlr keep the schematic's single finger, because Mqm mirrors the bias block's
 # 4 um fingers and two 1.95 um fingers gave 6% less tail current.
 stack n 3.9 2.0 A \
-    [dict create A [dict create gate vq drain vqp source sq side top]] vss \
+    {A {vq vqp sq top}} vss \
     {vqp {metal2 1.0} sq {metal2 2.9}} 1
 stack p 4.0 0.13 A \
-    [dict create A [dict create gate vgp drain vqp source sr side top]] sr \
+    {A {vgp vqp sr top}} sr \
     {vqp {metal2 1.0} sr {metal2 3.0}} 1
 stack p 4.0 0.3 DAAD \
-    [dict create A [dict create gate vqp drain sr source vdd side top]] vdd \
+    {A {vqp sr vdd top}} vdd \
     {sr {metal2 1.0} vdd {metal2 3.0}}
 
 # G1 tail and pairs
 # The tail's 96 fingers fold into two rows.
 foreach half {1 2} {
     stack p 5.0 0.3 D[string repeat A 24]D \
-        [dict create A [dict create gate vqp drain s1 source vdd side top]] vdd \
+        {A {vqp s1 vdd top}} vdd \
         {s1 {metal2 1.0} vdd {metal2 4.0}}
 }
 stack p 5.0 0.13 DABBAABBAABBAD \
-    [dict create \
-        A [dict create gate h1p drain d1p source s1 side bottom] \
-        B [dict create gate h1n drain d1n source s1 side top]] s1 \
+    {A {h1p d1p s1 bottom} B {h1n d1n s1 top}} s1 \
     {d1n {metal2 0.6} s1 {metal2 2.5} d1p {metal2 4.4}}
 stack n 2.0 0.2 DABBAABBAABBAABBAABBAD \
-    [dict create \
-        A [dict create gate g1p drain d1p source vss side bottom] \
-        B [dict create gate g1n drain d1n source vss side top]] vss \
+    {A {g1p d1p vss bottom} B {g1n d1n vss top}} vss \
     {d1n {metal2 0.35} vss {metal2 1.0} d1p {metal2 1.65}}
 
 # RESISTORS
