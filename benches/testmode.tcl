@@ -14,21 +14,14 @@ set expected [expr {$f0 * 200e-9 / 16}]
 # The run stops when done rises, about 340 ns with a counting divider. 460 ns leaves room
 # for the counter's timeout, which raises done near 425 ns when no count arrives.
 set t_test 20e-9
-set name testmode
-set body [join [list \
+set counts {v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)}
+set table [measure::drop_repeats [bench::run_table testmode [list \
     [bench::whole_lines $fcode $qcode $t_test] \
     [bench::source_lines "trrandom(2 10p 0 200u 0)"] \
-    ".save v(xdut.xcore.xp) v(xdut.xcore.xn) v(test) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)" \
-    ".control" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "stop when v(done) > [expr {$bench::vdd / 2}]" \
-    "tran 10p 460n 0 10p" \
-    "let vx = v(xdut.xcore.xp) - v(xdut.xcore.xn)" \
-    "wrdata $name.dat vx v(test) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)" \
-    ".endc"] \n]
-bench::ngspice [bench::deck $name $body 1] $name.dat
-set table [measure::drop_repeats [measure::read_table [file join $bench::dir $name.dat]]]
+    ".save v(xdut.xcore.xp) v(xdut.xcore.xn) v(test) v(done) [join $counts { }]"] \
+    [list "stop when v(done) > [expr {$bench::vdd / 2}]" "tran 10p 460n 0 10p" \
+        "let vx = v(xdut.xcore.xp) - v(xdut.xcore.xn)"] \
+    [list vx v(test) v(done) {*}$counts] 1]]
 set time [dict get $table time]
 set vx [dict get $table vx]
 if {[lindex [dict get $table v(done)] end] < $bench::vdd / 2} {error "testmode: done never rose"}
