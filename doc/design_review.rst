@@ -89,10 +89,11 @@ Findings of the first review
      - Test mode had no frequency budget, so a 1.3% filter-mode shift read about 3%
        low in test mode.
      - medium
-     - The boost lifts G1 above gX at every corner; it is 60% of the full-scale Q
-       current because of the G1 / gX spread. The tank then runs well below its
-       filter-mode f0 (about 9% at tt), which misses the count row, see
-       the note *Test-mode frequency*.
+     - The boost lifts G1 above gX at every corner. With the Q cell of the second cut it
+       is about a fifth of the full-scale Q current (2.5 um), the smallest width that
+       starts the tank at the centre code with margin. The tank still runs 5.6 to 11.5%
+       below its filter-mode f0 on the extracted core, which misses the count row except
+       at tt, see the note *Test-mode frequency*.
      - testmode prints the oscillation frequency at X beside the filter-mode f0 and the
        count at every corner; powerup prints G1 / gX with the boost
    * - 10
@@ -223,7 +224,7 @@ the resonator and the Q cell extracted and every other block schematic.
      - The plan's fix, an amplitude loop from a rectifier at X through an integrator to the
        boost, is not built. Four attempts (the note *Test-mode frequency*) regulated at tt
        but not at every corner; the last let the tank die at ss_hot on f0 code 63, so
-       the fixed boost stays. Open.
+       the fixed boost stays, cut to 2.5 um. Open.
      - testmode.count and testmode.start_ns in the signoff run (count missed, in
        ``signoff/pending``); ``signoff sim ... testends`` at the four corners
    * - R3
