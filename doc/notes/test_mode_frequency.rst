@@ -348,3 +348,24 @@ The swing at X over 250 to 300 ns was 71 mV at tt, 110 mV at ss_hot, 99 mV at ss
 count row is met at tt only. The bench now stops when done rises, which at these corners
 took 21 to 24 minutes a run in place of about 35.
 
+At the code ends with the same boost (``signoff sim ... testends --corner C --samples 0``
+on commit 4886c6a, extracted core, 150 ns a code):
+
+=========  =======  ===========  ==========  ========  =======  ========
+Corner     f0 code  filter f0    f_osc       swing     pull     start
+=========  =======  ===========  ==========  ========  =======  ========
+tt         0        1.428 GHz    1.303 GHz   66.8 mV   -8.8%    52.7 ns
+tt         63       3.351 GHz    3.251 GHz   60.8 mV   -3.0%    43.5 ns
+ss_hot     0        1.210 GHz    --          8.8 mV    --       --
+ss_hot     63       2.798 GHz    --          3.5 mV    --       --
+ss_cold    0        1.469 GHz    1.309 GHz   69.0 mV   -10.9%   50.8 ns
+ss_cold    63       3.405 GHz    3.253 GHz   80.7 mV   -4.5%    84.3 ns
+ff_cold    0        1.710 GHz    1.434 GHz   82.4 mV   -16.2%   20.7 ns
+ff_cold    63       3.982 GHz    3.930 GHz   26.4 mV   -1.3%    107 ns
+=========  =======  ===========  ==========  ========  =======  ========
+
+At ss_hot the tank is still growing from the noise at 150 ns at both ends, so neither
+frequency nor start means anything there, and at ff_cold the top code is still growing
+at 107 ns. A boost that starts the tank at the centre code with margin is therefore too
+small at the ends at ss_hot, while it already pulls code 0 by 16% at ff_cold.
+
