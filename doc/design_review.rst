@@ -222,9 +222,11 @@ the resonator and the Q cell extracted and every other block schematic.
      - The swing follows the boost within about 2% of the net loss, which spreads
        several times wider at a forced code.
      - The plan's fix, an amplitude loop from a rectifier at X through an integrator to the
-       boost, is not built. Four attempts (the note *Test-mode frequency*) regulated at tt
-       but not at every corner; the last let the tank die at ss_hot on f0 code 63, so
-       the fixed boost stays, cut to 2.5 um. Open.
+       boost, is not in the netlist. Four attempts (the note *Test-mode frequency*)
+       regulated at tt but not at every corner. The fifth, which samples the detector's
+       idle current, holds X at 25 to 38 mV and the tank within 1.6% of f0 at the four
+       corners on the extracted core, but the divider then counts nothing (R3), so the
+       fixed boost stays, cut to 2.5 um. Open.
      - testmode.count and testmode.start_ns in the signoff run (count missed, in
        ``signoff/pending``); ``signoff sim ... testends`` at the four corners
    * - R3
@@ -237,7 +239,8 @@ the resonator and the Q cell extracted and every other block schematic.
        offset, and there is no amplitude-present flag. Ten mismatch seeds with no input
        gave no div_clk edge, with one sample within 0.1 mV of balance. Open.
      - ``make probe-divider-idle`` (the note *Divider sensitivity at the slow corners*);
-       the divider at 12 mV at ss_hot is not run
+       the divider's block bench at 2.44 GHz fails at 20 mV peak at tt and at 30 mV at
+       ss_hot (the note *Test-mode frequency*), so the 12 mV case was not run
    * - R4
      - powerup cannot show the start-up of a new self-biased leg.
      - medium

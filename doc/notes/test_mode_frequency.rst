@@ -369,3 +369,198 @@ frequency nor start means anything there, and at ff_cold the top code is still g
 at 107 ns. A boost that starts the tank at the centre code with margin is therefore too
 small at the ends at ss_hot, while it already pulls code 0 by 16% at ff_cold.
 
+Amplitude loop with a sampled idle current
+------------------------------------------
+
+A fifth attempt cancels the detector's idle current with a sampled copy of itself, so
+that the mismatch and drain errors of the detector and its reference drop out and only a
+small deliberate current sets the swing. It was drawn as the cell ``amp_loop`` in
+``filter_core``, in place of the fixed boost leg (``XMqt``, ``XMsqt``). Because the
+divider does not count at the swing it holds (below), it is not in the netlist yet. The
+cell, its probe deck ``benches/probe/testmode_loop.tcl`` and the make targets named
+below are kept on the branch ``amp-loop-sampled`` of the repository. The cell:
+
+- Detector. Two NMOS units (4 um / 0.13 um, two fingers) with their gates coupled to xp
+  and xn through cap_cmim (3 um x 3 um) and biased from vbd through 80 um of rppd. Their
+  drains are joined under a long NMOS cascode (0.5 um / 2 um), whose drain is the
+  integrator node ``int``. Two units of the same size set vbd from about 4 uA of ``vpf``,
+  so each detector unit idles near 2 uA.
+- Memory. A PMOS (16 um / 2 um) under a PMOS cascode sources into ``int``. Its gate is
+  tied to ``int`` through a minimum PMOS switch while ``boost_en`` is low and is held on
+  8 um x 8 um of cap_cmim, so in filter mode it sources exactly the current that ``int``
+  sinks.
+- Set point. A stack of 19 units (2 um / 0.13 um) on vbd sinks from ``int`` through a
+  switch that is on only in filter mode. The memory stores the idle current plus this
+  current, and in test mode the loop holds the detector that far above its idle current.
+- Integrator and steering. ``int`` carries 4 um x 4 um of cap_cmim in series with 300 um
+  of rppd. A PMOS at the memory's density (2 um / 2 um) on ``int`` feeds an NMOS diode,
+  and an eight-times mirror of that diode sinks current from ``vq``.
+- Boost. A limit device on ``vpb`` (2.8 um / 0.3 um, about a quarter of the Q full scale
+  at any f0 code) sources into ``vq`` through a PMOS switch. At the start the sink takes
+  about 4 uA, so the boost is near its limit. Because the sink acts on ``vq`` itself, the
+  loop can also take the G1 tail below full scale where full scale alone oscillates
+  (ff_cold). In filter mode the switch and the steering PMOS are off.
+
+Two points depart from the concept we started from. The detector drains sit on ``int``
+directly, with the memory on the PMOS side, so the idle current is stored without a
+mirror and its mismatch. With that polarity a larger swing pulls ``int`` down, so the
+boost is taken away by a sink that grows as ``int`` falls. The set point is sampled with
+the idle current and switched off afterwards, which needs no PMOS copy of a small current.
+Every bias comes from ``vpf`` or ``vpb`` through mirrors, so the cell has no self-biased
+leg.
+
+The detector units were sized from DC sweeps of one device at the four corners (model
+curves of the kit at 0.7 V of drain, 14 mV peak at the gate, averaged over a cycle):
+
+=========  ==============  ==============  ==============
+Corner     2/0.13 at 1 uA  2/0.13 at 0.1   4/0.25 at 0.25
+=========  ==============  ==============  ==============
+tt         2.93%           3.78%           4.34%
+ss_hot     2.57%           3.28%           3.34%
+ss_cold    4.37%           7.03%           7.46%
+ff_cold    3.73%           5.28%           6.59%
+=========  ==============  ==============  ==============
+
+Deep in weak inversion the gain is larger but spreads 2.2 to 2.4 times from ss_hot to
+ss_cold, which moves the swing 1.5 times at a fixed set point. At 1 uA for 2 um the
+spread is 1.7, or about 1.3 in swing. The set point is a fixed fraction of the idle
+current and has no temperature slope of its own.
+
+Loop runs
+~~~~~~~~~
+
+Each run is ``tclsh benches/probe/testmode_loop.tcl CORNER CODE`` (schematic, filter_core,
+150 ns at a 5 ps step, seeded source noise as in ``testends``). Swing is the peak
+differential voltage at X over 120 to 150 ns in mV, the pull is taken against the
+filter-mode f0 at the Q code nearest Q 8, and start is the 90% start time in ns. The
+centre codes are now 9 at tt and ss_cold and 16 at ss_hot.
+
+The first seven runs drove the boost PMOS's gate from a common-source stage on ``int``
+with a current-source load (detector units 2 um, idle 2 uA):
+
+===  ===================================  ======  ====  ======  =======  =====  ===============
+Run  Change                               Corner  Code  Swing   Pull     Start  Swing 20-150 ns
+===  ===================================  ======  ====  ======  =======  =====  ===============
+1    no series RC, stack 17 x 2 um,       tt      21    87.6    -4.00%   21.1   hunts 12 to 95
+     stage 4 um, limit 2.8 um             ss_hot  0     57.2    -1.34%   54.3   hunts 1 to 83
+2    stage 1 um, limit 4 um,              tt      9     64.8    -3.88%   19.9   100 falling to 44
+     10 um cap with 300 um rppd           ss_hot  0     62.6    -6.16%   34.1   99 falling to 52
+3    stack 24 x 1 um, 5 um cap            tt      9     88.6    -5.23%   20.7   dead 70 to 120 ns
+                                          ss_hot  0     0.9     dead     25.1   dead from 90 ns
+4    stack 24 x 1 um, 10 um cap           tt      9     59.3    -1.76%   19.8   hunts 17 to 102
+5    as 4, stage 2 um                     tt      9     71.4    -4.19%   18.0   hunts 28 to 104
+6    as 4, 600 um rppd                    tt      9     88.3    -2.11%   20.5   hunts 8 to 92
+7    as 6, 20 um cap                      tt      9     87.2    -11.0%   20.5   hunts 64 to 92
+===  ===================================  ======  ====  ======  =======  =====  ===============
+
+``int`` moved by only 10 to 30 mV while the stage's output crossed the whole boost range,
+so the stage acted almost as a comparator against a steep plant, and the loop hunted with
+a period of 50 to 60 ns. A larger resistor or capacitor slowed the hunting but did not
+remove it.
+
+The mirrored sink replaced the stage from run 8 on:
+
+===  ===================================  ======  ====  ======  =======  =====  ===============
+Run  Change                               Corner  Code  Swing   Pull     Start  Swing 20-150 ns
+===  ===================================  ======  ====  ======  =======  =====  ===============
+8    sink 8 times, 6 um cap, 100 um       tt      9     53.7    -4.67%   17.0   98 falling to 50
+     rppd                                 ss_hot  0     34.6    -2.84%   24.7   87 falling to 33
+9    sink 16 times, 4 um cap              tt      9     27.9    -1.33%   16.3   dead 70 to 120 ns
+10   as 9, memory cascode                 tt      9     1.2     dead     12.9   dead from 70 ns
+11   sink 8 times, memory cascode,        tt      9     49.5    -3.79%   16.9   98 falling to 43
+     6 um cap, 300 um rppd
+12   as 11, 4 um cap                      tt      9     37.0    -2.48%   16.6   98 falling to 31
+                                          ss_hot  16    54.4    -3.66%   18.5   116 falling to 49
+                                          ss_cold 9     41.6    -3.33%   16.8   40 from 100 ns
+13   as 12, sink 16 times                 tt      9     1.9     dead     13.8   dead from 70 ns
+14   as 13, 500 um rppd                   tt      9     17.6    -1.49%   15.9   14 to 17
+15   as 12, memory 16 um, stage 4 um      ss_hot  16    46.2    -2.69%   18.2   118 falling to 38
+16   as 12, detector units 4 um,          ss_hot  16    58.2    -4.42%   18.6   58 from 90 ns
+     stack 24 x 2 um, memory 8 um         tt      9     35.8    -2.72%   16.7   36 from 90 ns
+                                          ss_cold 9     53.4    -5.08%   17.0   49 to 57
+17   as 16, detector cascode 0.5/2 um,    tt      9     41.4    -2.94%   16.7   102 falling to 36
+     memory 16 um, stage 2 um             ss_cold 9     28.4    -2.14%   16.4   28 from 90 ns
+18   as 17, stack 19 x 2 um               tt      9     43.4    -3.19%   16.8   102 falling to 38
+                                          ss_hot  16    57.4    -3.70%   18.5   120 falling to 49
+                                          ff_cold 2     59.9    -7.91%   13.2   60, boost gone
+19   as 18, sink on vq                    ff_cold 2     30.4    -2.62%   12.8   30 from 100 ns
+                                          ss_hot  16    57.0    -3.61%   18.5   119 falling to 48
+                                          ss_cold 9     34.0    -2.51%   16.6   dips to 17, 31 to 34
+20   as 19, limit 2.8 um                  ss_hot  16    52.1    -3.27%   20.5   108 falling to 45
+                                          ss_hot  0     38.2    -3.02%   30.5   64 falling to 33
+                                          tt      9     39.7    -2.95%   19.1   91 falling to 37
+                                          ss_hot  63    57.5    -2.35%   19.5   153 falling to 51
+                                          ss_cold 9     28.9    -1.82%   17.9   dips to 12, 29 at 150 ns
+                                          ff_cold 2     28.7    -2.34%   14.3   28 from 100 ns
+===  ===================================  ======  ====  ======  =======  =====  ===============
+
+- The sink lets the loop settle instead of hunting. Eight times is the most the loop
+  takes: at sixteen it overshoots after the start, the tank dies, and ``int`` then
+  recovers only at the set-point current over its capacitance (about 0.5 mV/ns).
+- The series resistor carries the large detector current of the start overshoot as a
+  proportional step, so it is not stored on the capacitor. At 300 um the approach from
+  the start overshoot has no undershoot at tt, but at ss_cold it still has one (runs 19
+  and 20).
+- In run 16 the swing at ss_hot and ss_cold was far above tt, against the detector's
+  gain. The operating point showed why: the detector drains sat at 0.36 V (ss_hot) and
+  0.45 V (ss_cold), and ``int`` settled at 0.40 and 0.43 V, so the detector's cascode
+  had left saturation. The long, narrow cascode of run 17 puts the drains at 0.17 V
+  (ss_hot), 0.19 V (tt) and 0.31 V (ss_cold), and ss_cold then settled at 28 mV as the
+  detector's gain predicts.
+- ``int`` falls 120 to 190 mV from its sampled level to the settled point, because the
+  sink must grow from its start value to most of the limit current. That travel sets the
+  settling time (70 to 120 ns) more than the capacitor does.
+- In run 18 the full-scale Q code alone oscillated at ff_cold on code 2, at 60 mV with the
+  boost already gone and ``int`` still falling. With the sink on ``vq`` (run 19) the loop
+  takes the G1 tail below full scale there and settles at 30 mV.
+
+The cell as kept is run 20. It starts the tank within 20 ns (31 ns at ss_hot on
+code 0) and settles without hunting, but it does not yet meet the targets everywhere:
+
+- The settling is too slow for the slow corners. At ss_hot on codes 16 and 63 the swing is
+  still falling at 150 ns (45 and 51 mV over the last 10 ns), after a start overshoot of
+  108 and 153 mV. At ss_cold it undershoots to 12 mV at 100 ns and has only recovered to
+  29 mV at 150 ns. tt settles at 37 mV, ss_hot on code 0 at 33 mV and ff_cold at 28 mV.
+- Over 120 to 150 ns the swing reads 28.7 to 57.5 mV against 30 to 45 mV, and the pull
+  -1.8% to -3.3% against about 3%.
+- The slow tail is the travel of ``int``. The sink starts at a fixed current while the
+  limit follows the f0 code, so at ss_hot on the upper codes the sink must grow five to
+  ten times. A steering pair that splits the limit current itself between ``vq`` and
+  ground, with its reference from a replica of the memory, would make the travel the same
+  on every code. That is the next step.
+
+Two mismatch seeds at tt on code 9 (``tclsh benches/probe/testmode_loop.tcl tt 9 SEED``,
+schematic) read 42.3 mV (seed 1, pull -3.38%, 38.2 mV over the last 10 ns) and 48.6 mV
+(seed 2, pull -3.78%, 42.6 mV and still falling), against 39.7 mV and 36.6 mV nominal.
+Neither had settled by 150 ns, so the set point's spread under mismatch cannot be read
+from them yet.
+
+The counting transient with the cell in ``filter_core`` and no fixed boost
+(``signoff sim ... testmode --corner C --samples 0`` on the branch merged with commit
+902b19f, resonator and Q cell extracted, logic in d_cosim) read:
+
+=========  ========  ==========  ===========  =======  =====  ========
+Corner     Start     f_osc       filter f0    Pull     Swing  Count
+=========  ========  ==========  ===========  =======  =====  ========
+tt         34.4 ns   2.392 GHz   2.429 GHz    -1.49%   26 mV  0
+ss_hot     36.3 ns   2.408 GHz   2.447 GHz    -1.61%   38 mV  0
+ss_cold    24.2 ns   2.410 GHz   2.438 GHz    -1.16%   34 mV  0
+ff_cold    15.6 ns   2.452 GHz   2.487 GHz    -1.44%   25 mV  0
+=========  ========  ==========  ===========  =======  =====  ========
+
+Over the longer run the loop holds X at 25 to 38 mV (over 250 to 300 ns) and the tank
+within 1.2 to 1.6% of its filter-mode f0 at every corner, inside the 1.5% budget at three
+of them, so the loop does what the frequency budget asks. No count arrives at any corner,
+because the divider, fed from the buffer outputs, does not divide at that swing. Its
+block bench at 2.44 GHz (``benches/blocks/divider_tb.sp`` with the amplitudes changed,
+schematic) divides at 30 mV peak differential at tt but not at 20 mV, and at ss_hot not
+even at 30 mV. The buffer's followers pass less than the swing at X. This is finding R3
+of the design review, and the limiter driven from X, sized for 12 mV peak with offset
+cancellation, is what the loop needs before it can replace the fixed boost. With the
+filter-mode current the cell adds 8 uA at tt (3.764 mA in all, ``centre`` at tt on the
+same netlist, NF 14.04 dB).
+
+Not run on this cell: seeds 3 to 5 (``make probe-testmode-seeds``), the set-point step
+(``make probe-testmode-step``), the code ends on the extracted core, and the rows other
+than ``centre`` and ``testmode``. The amplitude-present flag and the limiter are not
+built.
