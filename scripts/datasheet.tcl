@@ -121,6 +121,17 @@ proc datasheet::read_values {path} {
     return $values
 }
 
+# signoff labels a row schematic while any cell is, so the benches' own note on the views
+# they simulated (drawn cells extracted, the rest schematic) takes its place.
+proc datasheet::simulated_views {run values} {
+    set log [file join $run spec centre tt command.log]
+    if {![regexp -line {^# (.+?), corner tt,} [read_text $log] -> views]} {fail "no views note in $log"}
+    return [lmap value $values {
+        if {[dict get $value netlist] eq "schematic"} {dict set value netlist $views}
+        set value
+    }]
+}
+
 # The netlists (schematic, extracted) behind a row, as signoff labelled them.
 proc datasheet::netlist_of {values name} {
     set netlists {}
@@ -389,7 +400,7 @@ proc datasheet::main {argv} {
     file mkdir $work $plots
 
     set text [read_text $template]
-    set values [read_values [file join $run spec values.csv]]
+    set values [simulated_views $run [read_values [file join $run spec values.csv]]]
     set fields [dict create \
         @RUN@ $stamp \
         @OUT_DC@ [format %.2f [figure [bench_figures $run centre tt] out_dc_v centre]] \

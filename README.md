@@ -40,18 +40,16 @@ test-mode logic has its own self-checking bench, reset test and routed flow, and
 ## Results
 
 The figures below come from the `signoff run signoff/narrow_gyre.toml` that `.ci/run`
-(`make test`) made in a clean clone of commit 7700f18, which took about an hour on 8 cores, most of
-it the four test-mode transients on the extracted core. Its test-mode bench stopped with
-an error at tt, ss_cold and ff_cold (below), so the run does not end SIGNOFF OPEN. The resonator and the Q cell are simulated as extracted
+(`make test`) made in a clean clone of commit 902b19f, which ended SIGNOFF OPEN and
+"149 passed, 0 failed" in about 50 minutes on 8 cores, most of it the four test-mode
+transients on the extracted core. The resonator and the Q cell are simulated as extracted
 from their layouts (capacitance only), and every other block as a schematic with
 estimated wire loads; "extracted core" below means that mix. Model figures come from the
 Verilog-A model built at each corner from block runs of the same netlists. Logic figures
 come from RTL simulation in Icarus and from the routed layout of the flow. "Worst" is the
 worst of the four corners, and decay_mismatch is ten fixed-seed mismatch samples at tt.
-`doc/datasheet.md` still holds the first cut's run on commit eeed488, because its
-generator needs the test-mode figures that the current run lacks; for the same reason
-the datasheet step of `make test` failed in that run, which ended "147 passed, 2 failed"
-(the other failure is this configuration's verdict).
+`doc/datasheet.md` is generated from the same run. Later commits change documents and the
+texts of `signoff/pending` only.
 
 | Row | Limit | Source | tt | Worst corner | Status |
 |---|---|---|---|---|---|
@@ -67,8 +65,8 @@ the datasheet step of `make test` failed in that run, which ended "147 passed, 2
 | decay, top Q code | ratio at most 0.5 | extracted core | 0.021 | 0.148 at ff_cold | met |
 | decay under mismatch | ratio at most 0.5 | extracted core | 0.056 worst sample | | met |
 | start-up after the supply ramp | at most 1000 ns | extracted core | 289 ns | 438 ns at ss_cold | met |
-| test-mode start | at most 100 ns | extracted core | not measured | 14.2 ns at ss_hot, not measured at tt, ss_cold and ff_cold | missed, pending |
-| test-mode count | within 2% plus one count | extracted core | not measured | 19 against 30.5 at ss_hot (ratio 7.1, 1.48 GHz for 2.44 GHz), not measured elsewhere | missed, pending |
+| test-mode start | at most 100 ns | extracted core | 42.9 ns | 45.0 ns at ss_hot | met |
+| test-mode count | within 2% plus one count | extracted core | 29 against 30.5 (ratio 0.92) | 27 against 30.6 at ss_cold (ratio 2.24, 2.167 GHz for 2.448 GHz) | missed at ss_hot, ss_cold and ff_cold, pending |
 | whole circuit, 2.44 GHz tone, tt | at least 0 dB | extracted core | 15.4 dB | | met |
 | whole circuit, every corner | at least 0 dB | extracted core | 15.4 dB | 13.5 dB at ss_hot | met |
 | filter-mode power, top codes | at most 9 mW | extracted core | 6.53 mW | | met |
@@ -84,15 +82,17 @@ the datasheet step of `make test` failed in that run, which ended "147 passed, 2
 
 The drawn cells' own configurations, run with `signoff run` on the same commit, passed: `signoff/resonator.toml` (DRC, LVS,
 extraction, bare tank resonance 4.09 GHz at ss_hot to 5.40 GHz at ff_cold) and `signoff/qcell.toml` (DRC, LVS, extraction,
-G1 at X 5.35 mS at ss_hot to 6.52 mS at ff_cold, and its layout fault). The crossings run (`doc/crossings.md`) misses
-q_high at ff, 1.08 V, 85 C.
+G1 at X 5.35 mS at ss_hot to 6.52 mS at ff_cold, and its layout fault). The crossings run (`doc/crossings.md`, extracted core) misses
+q_high at ff, 1.08 V, 85 C (9.27).
 
-Test mode still runs on a fixed boost, which now adds about 1.2 times full scale, so the
-tank swings X to about 0.9 V, no count is taken and the test-mode bench stops before the
-counter's timeout; the amplitude loop that should set the boost is not built
+Test mode runs on a fixed boost of about a fifth of the Q DAC's full scale. It starts the
+tank within 45 ns, but the swing at X reaches 71 to 110 mV, so the tank runs 5.6 to 11.5%
+below its filter-mode f0 and the count misses at three corners. An amplitude loop that
+samples its detector's idle current holds X at 25 to 38 mV and the tank within 1.6% of f0
+at every corner on the extracted core, but the divider, fed from the buffer outputs, does
+not divide at that swing; the loop waits for the limiter from X and is not in the netlist
 (`doc/notes/test_mode_frequency.rst`). The Q
-cell's full-scale window holds over the locked corners but not over the supply range
-at the hot crossings, for want of the servo on a replica of the loss at X
+cell's full-scale window holds over the locked corners but not at ff, 1.08 V and 85 C, for want of the servo on a replica of the loss at X
 (`doc/notes/q_window.rst`). The other notes in `doc/notes/` give the causes and fixes of
 the first cut's failures, and `doc/layout.md` what extraction did to the range and Q.
 
