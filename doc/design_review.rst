@@ -187,7 +187,7 @@ Findings R1 to R5 of the review of the revision
 -----------------------------------------------
 
 The revision was read by a reviewer who had no part in it, by hand calculation only.
-"Signoff run" below means the ``signoff run`` of ``make test`` on commit 7700f18, with
+"Signoff run" below means the ``signoff run`` of ``make test`` on commit 902b19f, with
 the resonator and the Q cell extracted and every other block schematic.
 
 .. list-table::
