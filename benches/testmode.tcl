@@ -11,8 +11,8 @@ set expected [expr {$f0 * 200e-9 / 16}]
 # ngspice devices are silent in a transient, so the source carries a seeded Gaussian
 # voltage with the 50 ohm thermal density over 50 GHz (about 200 uV rms across the
 # differential pair), which is what starts the oscillation.
-# The run stops when done rises, about 340 ns with a counting divider. 460 ns leaves room
-# for the counter's timeout, which raises done near 425 ns when no count arrives.
+# The run stops when done rises, 370 to 390 ns with a counting divider. 460 ns leaves room
+# for the counter's timeout, which raises done 430 to 440 ns in when no count arrives.
 set t_test 20e-9
 set counts {v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)}
 set table [measure::drop_repeats [bench::run_table testmode [list \

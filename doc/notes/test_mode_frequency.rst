@@ -536,8 +536,8 @@ Neither had settled by 150 ns, so the set point's spread under mismatch cannot b
 from them yet.
 
 The counting transient with the cell in ``filter_core`` and no fixed boost
-(``signoff sim ... testmode --corner C --samples 0`` on the branch merged with commit
-902b19f, resonator and Q cell extracted, logic in d_cosim) read:
+(``signoff sim ... testmode --corner C --samples 0`` on commit 149fb3d, which merges the
+branch into commit d6be870, resonator and Q cell extracted, logic in d_cosim) read:
 
 =========  ========  ==========  ===========  =======  =====  ========
 Corner     Start     f_osc       filter f0    Pull     Swing  Count

@@ -48,8 +48,9 @@ estimated wire loads; "extracted core" below means that mix. Model figures come 
 Verilog-A model built at each corner from block runs of the same netlists. Logic figures
 come from RTL simulation in Icarus and from the routed layout of the flow. "Worst" is the
 worst of the four corners, and decay_mismatch is ten fixed-seed mismatch samples at tt.
-`doc/datasheet.md` is generated from the same run. Later commits change documents and the
-texts of `signoff/pending` only.
+`doc/datasheet.md` is generated from the same run. Later commits change documents, the
+datasheet's template and generator, and the texts of `signoff/pending`, and have had no
+full CI run.
 
 | Row | Limit | Source | tt | Worst corner | Status |
 |---|---|---|---|---|---|
