@@ -11,6 +11,7 @@ xres xp xn yp yn vb vpb vdd vss resonator
 xq xp xn yp yn vq vq2 vgp vcm vdd vss qcell
 xbuf xp xn outp outn vbf vpf vdd vss buffer
 xdiv outp outn div_en idiv div_clk vdd vss divider
+xloop xp xn boost_en vpf vpb vq vdd vss amp_loop
 
 * INTER-CELL WIRE LOADS
 * Estimated from a floorplan with the Q cell and the input pair on either side of the

@@ -338,19 +338,6 @@ C {lab_pin.sym} 820 2210 0 0 {name=l297 lab=bn}
 C {lab_pin.sym} 860 2180 0 1 {name=l298 lab=b5}
 C {lab_pin.sym} 860 2210 0 1 {name=l299 lab=vdd}
 T {test mode forces full scale} 780 2252 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2210 0 0 {name=Mqt l=0.3u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 2240 0 1 {name=l300 lab=bb}
-C {lab_pin.sym} 1240 2210 0 0 {name=l301 lab=vpb}
-C {lab_pin.sym} 1280 2180 0 1 {name=l302 lab=vdd}
-C {lab_pin.sym} 1280 2210 0 1 {name=l303 lab=vdd}
-T {boost, about 1.2 times full scale since the
-Q DAC was halved} 1200 2252 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2380 0 0 {name=Msqt l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2410 0 1 {name=l304 lab=vq}
-C {lab_pin.sym} -20 2380 0 0 {name=l305 lab=bn}
-C {lab_pin.sym} 20 2350 0 1 {name=l306 lab=bb}
-C {lab_pin.sym} 20 2380 0 1 {name=l307 lab=vdd}
-T {boost switch} -60 2422 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 2380 0 0 {name=Mqd l=2u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2350 0 1 {name=l312 lab=vq}
 C {lab_pin.sym} 820 2380 0 0 {name=l313 lab=vq}

@@ -41,3 +41,23 @@ probe-divider-idle: netlist
 	    [ "$$edges" = "0" ] || status=1; \
 	done; \
 	exit $$status
+
+# AMPLITUDE LOOP
+# Test mode on filter_core, boost_en and div_en stepped at 5 ns, one run a corner and code.
+LOOP_CORNERS := tt ss_hot ss_cold ff_cold
+LOOP_CODES := centre 0 63
+LOOP_SEEDS := 1 2 3 4 5
+
+.PHONY: probe-testmode-loop probe-testmode-seeds probe-testmode-step
+
+probe-testmode-loop: netlist
+	for corner in $(LOOP_CORNERS); do for code in $(LOOP_CODES); do \
+	    tclsh benches/probe/testmode_loop.tcl $$corner $$code || exit 1; \
+	done; done
+
+probe-testmode-seeds: netlist
+	for seed in $(LOOP_SEEDS); do tclsh benches/probe/testmode_loop.tcl tt centre $$seed || exit 1; done
+
+# The set point lowered by 20 nA at 150 ns, at ss_hot on both code ends.
+probe-testmode-step: netlist
+	for code in 0 63; do tclsh benches/probe/testmode_loop.tcl ss_hot $$code 0 20 || exit 1; done
