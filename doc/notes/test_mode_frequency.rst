@@ -300,3 +300,101 @@ scale then raised by 9% for the extracted cell, but the boost leg (``XMqt``, 14 
 left as it was, so it now adds about 1.2 times full scale where the first cut added 0.6.
 The fix we would try first is ``XMqt`` at about 7 um, which returns the boost to the first
 cut's share; it has not been run. The amplitude loop remains the real fix.
+
+Amplitude loop with a sampled idle current
+------------------------------------------
+
+A fifth attempt cancels the detector's idle current with a sampled copy of itself, so
+that the mismatch and drain errors of the detector and its reference drop out and only a
+small deliberate current sets the swing. It is drawn as the cell ``amp_loop`` in
+``filter_core``, and the fixed boost leg (``XMqt``, ``XMsqt``) is removed from the bias
+cell. It does not regulate yet. The tank starts within 20 to 35 ns, but the swing hunts
+instead of settling.
+
+The cell as drawn on this branch:
+
+- Detector. Two NMOS units (2 um / 0.13 um) with their gates coupled to xp and xn through
+  cap_cmim (3 um x 3 um) and biased from vbd through 80 um of rppd. Their drains are
+  joined under an NMOS cascode (2 um / 0.5 um) whose drain is the integrator node
+  ``int``. Two units of the same size set vbd from about 2 uA of ``vpf``, so each
+  detector unit idles near 1 uA.
+- Memory. A PMOS (4 um / 2 um) from vdd into ``int``, with its gate tied to ``int``
+  through a minimum PMOS switch while ``boost_en`` is low and held on 8 um x 8 um of
+  cap_cmim. In filter mode it therefore sources exactly the detector's idle current.
+- Set point. A stack of 24 units (1 um / 0.13 um) on vbd sinks from ``int`` through a
+  switch that is on only in filter mode. The memory stores the idle current plus this
+  current, and the loop then holds the detector that far above its idle current.
+- Integrator and gain stage. ``int`` carries 10 um x 10 um of cap_cmim in series with
+  300 um of rppd. A PMOS at the memory's density (1 um / 2 um) on ``int`` drives ``bg``
+  against an NMOS load about 45% above its sampled current, so ``bg`` is low and the
+  boost is at its limit when test mode starts.
+- Boost. A PMOS (4 um / 0.13 um) with its gate on ``bg`` in series with a limit device on
+  ``vpb`` (4 um / 0.3 um, about 0.37 of the Q full scale) sources into ``vq``. In filter
+  mode ``bg`` is pulled to vdd and the load is off.
+
+Two points depart from the concept we started from. The detector drains sit on ``int``
+directly, with the memory on the PMOS side, so the idle current is stored without a
+mirror and its mismatch. With that polarity the gain stage is needed to invert the
+error, and it also sets the start at full boost. The set point is sampled with the idle
+current and switched off afterwards, which needs no PMOS copy of a small current. Every
+bias comes from ``vpf`` or ``vpb`` through mirrors, so the cell has no self-biased leg.
+
+The detector units were sized from DC sweeps of one device at the four corners (model
+curves of the kit at 0.7 V of drain, 14 mV peak at the gate, averaged over a cycle):
+
+=========  ==============  ==============  ==============
+Corner     2/0.13 at 1 uA  2/0.13 at 0.1   4/0.25 at 0.25
+=========  ==============  ==============  ==============
+tt         2.93%           3.78%           4.34%
+ss_hot     2.57%           3.28%           3.34%
+ss_cold    4.37%           7.03%           7.46%
+ff_cold    3.73%           5.28%           6.59%
+=========  ==============  ==============  ==============
+
+Deep in weak inversion the gain is larger but spreads 2.2 to 2.4 times from ss_hot to
+ss_cold, which moves the swing 1.5 times at a fixed set point. At 1 uA the spread is 1.7,
+or about 1.3 in swing, which fits 30 to 45 mV if tt is set near 38 mV. The set point is a
+fixed fraction of the idle current, so it has no temperature slope of its own.
+
+Loop runs
+~~~~~~~~~
+
+Each run is ``tclsh benches/probe/testmode_loop.tcl CORNER CODE`` (schematic, filter_core,
+150 ns at a 5 ps step, seeded source noise as in ``testends``). Swing is the peak
+differential voltage at X over 120 to 150 ns, and the pull is taken against the
+filter-mode f0 at the Q code nearest Q 8. The centre code at tt is now 9 (2.439 GHz).
+
+===  ===================================  ======  ====  ======  =======  ======  ===============
+Run  Change                               Corner  Code  Swing   Pull     Start   Swing 20-150 ns
+===  ===================================  ======  ====  ======  =======  ======  ===============
+1    no series RC, stack 17 x 2 um,       tt      21    87.6    -4.00%   21.1    12 to 95 mV
+     gain stage 4 um, limit 2.8 um        ss_hot  0     57.2    -1.34%   54.3    1 to 83 mV
+2    gain stage 1 um, limit 4 um,         tt      9     64.8    -3.88%   19.9    100 falling to 44
+     10 um cap with 300 um rppd           ss_hot  0     62.6    -6.16%   34.1    99 falling to 52
+3    stack 24 x 1 um, 5 um cap            tt      9     88.6    -5.23%   20.7    dead 70 to 120 ns
+                                          ss_hot  0     0.9     dead     25.1    dead from 90 ns
+4    stack 24 x 1 um, 10 um cap           tt      9     59.3    -1.76%   19.8    17 to 102 mV
+5    as 4, gain stage 2 um                tt      9     71.4    -4.19%   18.0    28 to 104 mV
+6    as 4, 600 um rppd                    tt      9     88.3    -2.11%   20.5    8 to 92 mV
+7    as 6, 20 um cap                      tt      9     87.2    -11.0%   20.5    64 to 92 mV
+===  ===================================  ======  ====  ======  =======  ======  ===============
+
+Swing is in mV and start in ns. The netlist on this branch is run 4.
+
+- At full boost the swing reaches about 100 mV within 15 ns of ``boost_en`` at tt, and
+  the loop takes 30 to 50 ns to pull the boost back.
+- The loop then hunts with a period of 50 to 60 ns in every run. ``int`` moves by only
+  10 to 30 mV while ``bg`` crosses the whole boost range (0.3 to 1.0 V), so the gain
+  stage acts almost as a comparator, and the tank's settled swing rises steeply with the
+  boost. A larger series resistor or a larger capacitor slowed the hunting but did not
+  remove it, and with the 5 um capacitor the loop let the tank die.
+- The mean swing stays at 60 to 90 mV, above the 38 mV aimed for. Part of this is the
+  square-law detector averaging a hunting swing, so the set point cannot be judged until
+  the loop settles.
+
+Not run yet: ss_cold and ff_cold, the code ends beyond ss_hot on code 0, the mismatch
+seeds, the set-point step, ``testends`` on the schematic or the extracted core,
+``testmode``, the amplitude-present flag and the limiter. The next step is a gain stage of
+low, defined gain (a degenerated or resistively loaded stage, so that ``bg`` follows
+``int`` over about 100 mV), with the boost's range measured first as a plant table with
+``bg`` forced from a source.
