@@ -210,7 +210,7 @@ T {MEMORY} -20 2475 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2550 0 0 {name=Mm l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2520 0 1 {name=l244 lab=vdd}
 C {lab_pin.sym} -20 2550 0 0 {name=l245 lab=mg}
-C {lab_pin.sym} 20 2580 0 1 {name=l246 lab=int}
+C {lab_pin.sym} 20 2580 0 1 {name=l246 lab=md}
 C {lab_pin.sym} 20 2550 0 1 {name=l247 lab=vdd}
 T {stores the idle detector current} -60 2592 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 2550 0 0 {name=Msw l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -223,46 +223,69 @@ C {sg13g2_pr/cap_cmim.sym} 840 2550 0 0 {name=Cm model=cap_cmim w=8e-6 l=8e-6 m=
 C {lab_pin.sym} 840 2520 0 0 {name=l252 lab=mg}
 C {lab_pin.sym} 840 2580 0 0 {name=l253 lab=vdd}
 T {hold} 780 2592 0 0 0.15 0.15 {}
-T {INTEGRATOR AND GAIN STAGE} -20 2815 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 2890 0 0 {name=Rz w=0.5e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2860 0 0 {name=l254 lab=int}
-C {lab_pin.sym} 0 2920 0 0 {name=l255 lab=iz}
-T {zero} -60 2932 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2890 0 0 {name=Ci model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 2860 0 0 {name=l256 lab=iz}
-C {lab_pin.sym} 420 2920 0 0 {name=l257 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2890 0 0 {name=Mg l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 2860 0 1 {name=l258 lab=vdd}
-C {lab_pin.sym} 820 2890 0 0 {name=l259 lab=int}
-C {lab_pin.sym} 860 2920 0 1 {name=l260 lab=bg}
-C {lab_pin.sym} 860 2890 0 1 {name=l261 lab=vdd}
-T {memory density at a quarter width} 780 2932 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2890 0 0 {name=Mld l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2860 0 1 {name=l262 lab=bl}
-C {lab_pin.sym} 1240 2890 0 0 {name=l263 lab=vbd}
-C {lab_pin.sym} 1280 2920 0 1 {name=l264 lab=vss}
-C {lab_pin.sym} 1280 2890 0 1 {name=l265 lab=vss}
-T {load above that current, so the boost starts at its limit} 1200 2932 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3060 0 0 {name=Mls l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3030 0 1 {name=l266 lab=bg}
-C {lab_pin.sym} -20 3060 0 0 {name=l267 lab=boost_en}
-C {lab_pin.sym} 20 3090 0 1 {name=l268 lab=bl}
-C {lab_pin.sym} 20 3060 0 1 {name=l269 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 3060 0 0 {name=Mpu l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 3030 0 1 {name=l270 lab=vdd}
-C {lab_pin.sym} 400 3060 0 0 {name=l271 lab=boost_en}
-C {lab_pin.sym} 440 3090 0 1 {name=l272 lab=bg}
-C {lab_pin.sym} 440 3060 0 1 {name=l273 lab=vdd}
-T {boost off in filter mode} 360 3102 0 0 0.15 0.15 {}
-T {BOOST} -20 3325 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3400 0 0 {name=Mlim l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3370 0 1 {name=l274 lab=vdd}
-C {lab_pin.sym} -20 3400 0 0 {name=l275 lab=vpb}
-C {lab_pin.sym} 20 3430 0 1 {name=l276 lab=bs}
-C {lab_pin.sym} 20 3400 0 1 {name=l277 lab=vdd}
-T {limit} -60 3442 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 3400 0 0 {name=Mb l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 3370 0 1 {name=l278 lab=bs}
-C {lab_pin.sym} 400 3400 0 0 {name=l279 lab=bg}
-C {lab_pin.sym} 440 3430 0 1 {name=l280 lab=vq}
-C {lab_pin.sym} 440 3400 0 1 {name=l281 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2550 0 0 {name=Mmc l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2520 0 1 {name=l254 lab=md}
+C {lab_pin.sym} 1240 2550 0 0 {name=l255 lab=vcp}
+C {lab_pin.sym} 1280 2580 0 1 {name=l256 lab=int}
+C {lab_pin.sym} 1280 2550 0 1 {name=l257 lab=vdd}
+T {holds the memory drain still} 1200 2592 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2720 0 0 {name=Mcp l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2690 0 1 {name=l258 lab=vdd}
+C {lab_pin.sym} -20 2720 0 0 {name=l259 lab=vcp}
+C {lab_pin.sym} 20 2750 0 1 {name=l260 lab=vcp}
+C {lab_pin.sym} 20 2720 0 1 {name=l261 lab=vdd}
+T {cascode gate} -60 2762 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2720 0 0 {name=Mcn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2690 0 1 {name=l262 lab=vcp}
+C {lab_pin.sym} 400 2720 0 0 {name=l263 lab=vbd}
+C {lab_pin.sym} 440 2750 0 1 {name=l264 lab=vss}
+C {lab_pin.sym} 440 2720 0 1 {name=l265 lab=vss}
+T {INTEGRATOR AND STEERING} -20 2985 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 3060 0 0 {name=Rz w=0.5e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3030 0 0 {name=l266 lab=int}
+C {lab_pin.sym} 0 3090 0 0 {name=l267 lab=iz}
+T {zero} -60 3102 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 3060 0 0 {name=Ci model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 3030 0 0 {name=l268 lab=iz}
+C {lab_pin.sym} 420 3090 0 0 {name=l269 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 3060 0 0 {name=Mgs l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3030 0 1 {name=l270 lab=vdd}
+C {lab_pin.sym} 820 3060 0 0 {name=l271 lab=en_n}
+C {lab_pin.sym} 860 3090 0 1 {name=l272 lab=gs}
+C {lab_pin.sym} 860 3060 0 1 {name=l273 lab=vdd}
+T {off in filter mode} 780 3102 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3060 0 0 {name=Mg l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 3030 0 1 {name=l274 lab=gs}
+C {lab_pin.sym} 1240 3060 0 0 {name=l275 lab=int}
+C {lab_pin.sym} 1280 3090 0 1 {name=l276 lab=gn}
+C {lab_pin.sym} 1280 3060 0 1 {name=l277 lab=vdd}
+T {memory density, a small current at the start} 1200 3102 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3230 0 0 {name=Mgd l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3200 0 1 {name=l278 lab=gn}
+C {lab_pin.sym} -20 3230 0 0 {name=l279 lab=gn}
+C {lab_pin.sym} 20 3260 0 1 {name=l280 lab=vss}
+C {lab_pin.sym} 20 3230 0 1 {name=l281 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3230 0 0 {name=Mgo l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 3200 0 1 {name=l282 lab=gn}
+C {lab_pin.sym} 400 3230 0 0 {name=l283 lab=en_n}
+C {lab_pin.sym} 440 3260 0 1 {name=l284 lab=vss}
+C {lab_pin.sym} 440 3230 0 1 {name=l285 lab=vss}
+T {BOOST} -20 3495 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3570 0 0 {name=Mlim l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3540 0 1 {name=l286 lab=vdd}
+C {lab_pin.sym} -20 3570 0 0 {name=l287 lab=vpb}
+C {lab_pin.sym} 20 3600 0 1 {name=l288 lab=bs}
+C {lab_pin.sym} 20 3570 0 1 {name=l289 lab=vdd}
+T {limit} -60 3612 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3570 0 0 {name=Msk l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 3540 0 1 {name=l290 lab=bs}
+C {lab_pin.sym} 400 3570 0 0 {name=l291 lab=gn}
+C {lab_pin.sym} 440 3600 0 1 {name=l292 lab=vss}
+C {lab_pin.sym} 440 3570 0 1 {name=l293 lab=vss}
+T {takes the boost back from vq} 360 3612 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 3570 0 0 {name=Mb l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3540 0 1 {name=l294 lab=bs}
+C {lab_pin.sym} 820 3570 0 0 {name=l295 lab=en_n}
+C {lab_pin.sym} 860 3600 0 1 {name=l296 lab=vq}
+C {lab_pin.sym} 860 3570 0 1 {name=l297 lab=vdd}
+T {on in test mode} 780 3612 0 0 0.15 0.15 {}

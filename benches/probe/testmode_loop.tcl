@@ -38,7 +38,7 @@ regsub {vboost bs 0 \S+} $core "vboost bs 0 $rise" core
 regsub {vdiven ds 0 \S+} $core "vdiven ds 0 $rise" core
 set name loop_f$code
 if {$step} {append name _step$step}
-set vectors {v(xdut.xloop.int) v(xdut.xloop.bg) v(xdut.vq)}
+set vectors {v(xdut.xloop.int) v(xdut.xloop.gn) v(xdut.vq)}
 set body [join [list \
     $core \
     [bench::source_lines "trrandom(2 10p 0 200u 0)"] \
@@ -55,7 +55,7 @@ set table [measure::drop_repeats [measure::read_table [file join $bench::dir $na
 set time [dict get $table time]
 set vx [dict get $table vx]
 set int [dict get $table v(xdut.xloop.int)]
-set bg [dict get $table v(xdut.xloop.bg)]
+set gn [dict get $table v(xdut.xloop.gn)]
 
 # ENVELOPE BY 10 NS
 set rows {}
@@ -64,10 +64,10 @@ for {set t 10e-9} {$t < $t_stop - 1e-12} {set t [expr {$t + 10e-9}]} {
     lappend rows [format "%3.0f:%5.1f/%3.0f/%3.0f" [expr {$t * 1e9}] \
         [expr {1e3 * [measure::envelope $time $vx $t $end]}] \
         [expr {1e3 * [measure::time_mean $time $int $t $end]}] \
-        [expr {1e3 * [measure::time_mean $time $bg $t $end]}]]
+        [expr {1e3 * [measure::time_mean $time $gn $t $end]}]]
 }
 bench::note "schematic, $label, f0 code $code, Q code $qcode at Q 8, step $step nA"
-bench::note "ns: swing mV / int mV / bg mV"
+bench::note "ns: swing mV / int mV / gn mV"
 for {set i 0} {$i < [llength $rows]} {incr i 5} {puts "# [join [lrange $rows $i [expr {$i + 4}]] {  }]"}
 
 set swing [expr {1e3 * [measure::envelope $time $vx {*}$settle]}]
