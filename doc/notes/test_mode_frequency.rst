@@ -308,36 +308,35 @@ A fifth attempt cancels the detector's idle current with a sampled copy of itsel
 that the mismatch and drain errors of the detector and its reference drop out and only a
 small deliberate current sets the swing. It is drawn as the cell ``amp_loop`` in
 ``filter_core``, and the fixed boost leg (``XMqt``, ``XMsqt``) is removed from the bias
-cell. It does not regulate yet. The tank starts within 20 to 35 ns, but the swing hunts
-instead of settling.
+cell. The cell on this branch:
 
-The cell as drawn on this branch:
-
-- Detector. Two NMOS units (2 um / 0.13 um) with their gates coupled to xp and xn through
-  cap_cmim (3 um x 3 um) and biased from vbd through 80 um of rppd. Their drains are
-  joined under an NMOS cascode (2 um / 0.5 um) whose drain is the integrator node
-  ``int``. Two units of the same size set vbd from about 2 uA of ``vpf``, so each
-  detector unit idles near 1 uA.
-- Memory. A PMOS (4 um / 2 um) from vdd into ``int``, with its gate tied to ``int``
-  through a minimum PMOS switch while ``boost_en`` is low and held on 8 um x 8 um of
-  cap_cmim. In filter mode it therefore sources exactly the detector's idle current.
-- Set point. A stack of 24 units (1 um / 0.13 um) on vbd sinks from ``int`` through a
+- Detector. Two NMOS units (4 um / 0.13 um, two fingers) with their gates coupled to xp
+  and xn through cap_cmim (3 um x 3 um) and biased from vbd through 80 um of rppd. Their
+  drains are joined under a long NMOS cascode (0.5 um / 2 um), whose drain is the
+  integrator node ``int``. Two units of the same size set vbd from about 4 uA of ``vpf``,
+  so each detector unit idles near 2 uA.
+- Memory. A PMOS (16 um / 2 um) under a PMOS cascode sources into ``int``. Its gate is
+  tied to ``int`` through a minimum PMOS switch while ``boost_en`` is low and is held on
+  8 um x 8 um of cap_cmim, so in filter mode it sources exactly the current that ``int``
+  sinks.
+- Set point. A stack of 19 units (2 um / 0.13 um) on vbd sinks from ``int`` through a
   switch that is on only in filter mode. The memory stores the idle current plus this
-  current, and the loop then holds the detector that far above its idle current.
-- Integrator and gain stage. ``int`` carries 10 um x 10 um of cap_cmim in series with
-  300 um of rppd. A PMOS at the memory's density (1 um / 2 um) on ``int`` drives ``bg``
-  against an NMOS load about 45% above its sampled current, so ``bg`` is low and the
-  boost is at its limit when test mode starts.
-- Boost. A PMOS (4 um / 0.13 um) with its gate on ``bg`` in series with a limit device on
-  ``vpb`` (4 um / 0.3 um, about 0.37 of the Q full scale) sources into ``vq``. In filter
-  mode ``bg`` is pulled to vdd and the load is off.
+  current, and in test mode the loop holds the detector that far above its idle current.
+- Integrator and steering. ``int`` carries 4 um x 4 um of cap_cmim in series with 300 um
+  of rppd. A PMOS at the memory's density (2 um / 2 um) on ``int`` feeds an NMOS diode,
+  and an eight-times mirror of that diode sinks current from the boost node.
+- Boost. A limit device on ``vpb`` (4 um / 0.3 um, about 0.37 of the Q full scale at any
+  f0 code) feeds the boost node, and a PMOS switch passes what the sink leaves into
+  ``vq``. At the start the sink takes about 4 uA, so the boost is near its limit.
+  In filter mode the switch and the steering PMOS are off.
 
 Two points depart from the concept we started from. The detector drains sit on ``int``
 directly, with the memory on the PMOS side, so the idle current is stored without a
-mirror and its mismatch. With that polarity the gain stage is needed to invert the
-error, and it also sets the start at full boost. The set point is sampled with the idle
-current and switched off afterwards, which needs no PMOS copy of a small current. Every
-bias comes from ``vpf`` or ``vpb`` through mirrors, so the cell has no self-biased leg.
+mirror and its mismatch. With that polarity a larger swing pulls ``int`` down, so the
+boost is taken away by a sink that grows as ``int`` falls. The set point is sampled with
+the idle current and switched off afterwards, which needs no PMOS copy of a small current.
+Every bias comes from ``vpf`` or ``vpb`` through mirrors, so the cell has no self-biased
+leg.
 
 The detector units were sized from DC sweeps of one device at the four corners (model
 curves of the kit at 0.7 V of drain, 14 mV peak at the gate, averaged over a cycle):
@@ -352,49 +351,78 @@ ff_cold    3.73%           5.28%           6.59%
 =========  ==============  ==============  ==============
 
 Deep in weak inversion the gain is larger but spreads 2.2 to 2.4 times from ss_hot to
-ss_cold, which moves the swing 1.5 times at a fixed set point. At 1 uA the spread is 1.7,
-or about 1.3 in swing, which fits 30 to 45 mV if tt is set near 38 mV. The set point is a
-fixed fraction of the idle current, so it has no temperature slope of its own.
+ss_cold, which moves the swing 1.5 times at a fixed set point. At 1 uA for 2 um the
+spread is 1.7, or about 1.3 in swing. The set point is a fixed fraction of the idle
+current and has no temperature slope of its own.
 
 Loop runs
 ~~~~~~~~~
 
 Each run is ``tclsh benches/probe/testmode_loop.tcl CORNER CODE`` (schematic, filter_core,
 150 ns at a 5 ps step, seeded source noise as in ``testends``). Swing is the peak
-differential voltage at X over 120 to 150 ns, and the pull is taken against the
-filter-mode f0 at the Q code nearest Q 8. The centre code at tt is now 9 (2.439 GHz).
+differential voltage at X over 120 to 150 ns in mV, the pull is taken against the
+filter-mode f0 at the Q code nearest Q 8, and start is the 90% start time in ns. The
+centre codes are now 9 at tt and ss_cold and 16 at ss_hot.
 
-===  ===================================  ======  ====  ======  =======  ======  ===============
-Run  Change                               Corner  Code  Swing   Pull     Start   Swing 20-150 ns
-===  ===================================  ======  ====  ======  =======  ======  ===============
-1    no series RC, stack 17 x 2 um,       tt      21    87.6    -4.00%   21.1    12 to 95 mV
-     gain stage 4 um, limit 2.8 um        ss_hot  0     57.2    -1.34%   54.3    1 to 83 mV
-2    gain stage 1 um, limit 4 um,         tt      9     64.8    -3.88%   19.9    100 falling to 44
-     10 um cap with 300 um rppd           ss_hot  0     62.6    -6.16%   34.1    99 falling to 52
-3    stack 24 x 1 um, 5 um cap            tt      9     88.6    -5.23%   20.7    dead 70 to 120 ns
-                                          ss_hot  0     0.9     dead     25.1    dead from 90 ns
-4    stack 24 x 1 um, 10 um cap           tt      9     59.3    -1.76%   19.8    17 to 102 mV
-5    as 4, gain stage 2 um                tt      9     71.4    -4.19%   18.0    28 to 104 mV
-6    as 4, 600 um rppd                    tt      9     88.3    -2.11%   20.5    8 to 92 mV
-7    as 6, 20 um cap                      tt      9     87.2    -11.0%   20.5    64 to 92 mV
-===  ===================================  ======  ====  ======  =======  ======  ===============
+The first seven runs drove the boost PMOS's gate from a common-source stage on ``int``
+with a current-source load (detector units 2 um, idle 2 uA):
 
-Swing is in mV and start in ns. The netlist on this branch is run 4.
+===  ===================================  ======  ====  ======  =======  =====  ===============
+Run  Change                               Corner  Code  Swing   Pull     Start  Swing 20-150 ns
+===  ===================================  ======  ====  ======  =======  =====  ===============
+1    no series RC, stack 17 x 2 um,       tt      21    87.6    -4.00%   21.1   hunts 12 to 95
+     stage 4 um, limit 2.8 um             ss_hot  0     57.2    -1.34%   54.3   hunts 1 to 83
+2    stage 1 um, limit 4 um,              tt      9     64.8    -3.88%   19.9   100 falling to 44
+     10 um cap with 300 um rppd           ss_hot  0     62.6    -6.16%   34.1   99 falling to 52
+3    stack 24 x 1 um, 5 um cap            tt      9     88.6    -5.23%   20.7   dead 70 to 120 ns
+                                          ss_hot  0     0.9     dead     25.1   dead from 90 ns
+4    stack 24 x 1 um, 10 um cap           tt      9     59.3    -1.76%   19.8   hunts 17 to 102
+5    as 4, stage 2 um                     tt      9     71.4    -4.19%   18.0   hunts 28 to 104
+6    as 4, 600 um rppd                    tt      9     88.3    -2.11%   20.5   hunts 8 to 92
+7    as 6, 20 um cap                      tt      9     87.2    -11.0%   20.5   hunts 64 to 92
+===  ===================================  ======  ====  ======  =======  =====  ===============
 
-- At full boost the swing reaches about 100 mV within 15 ns of ``boost_en`` at tt, and
-  the loop takes 30 to 50 ns to pull the boost back.
-- The loop then hunts with a period of 50 to 60 ns in every run. ``int`` moves by only
-  10 to 30 mV while ``bg`` crosses the whole boost range (0.3 to 1.0 V), so the gain
-  stage acts almost as a comparator, and the tank's settled swing rises steeply with the
-  boost. A larger series resistor or a larger capacitor slowed the hunting but did not
-  remove it, and with the 5 um capacitor the loop let the tank die.
-- The mean swing stays at 60 to 90 mV, above the 38 mV aimed for. Part of this is the
-  square-law detector averaging a hunting swing, so the set point cannot be judged until
-  the loop settles.
+``int`` moved by only 10 to 30 mV while the stage's output crossed the whole boost range,
+so the stage acted almost as a comparator against a steep plant, and the loop hunted with
+a period of 50 to 60 ns. A larger resistor or capacitor slowed the hunting but did not
+remove it.
 
-Not run yet: ss_cold and ff_cold, the code ends beyond ss_hot on code 0, the mismatch
-seeds, the set-point step, ``testends`` on the schematic or the extracted core,
-``testmode``, the amplitude-present flag and the limiter. The next step is a gain stage of
-low, defined gain (a degenerated or resistively loaded stage, so that ``bg`` follows
-``int`` over about 100 mV), with the boost's range measured first as a plant table with
-``bg`` forced from a source.
+The mirrored sink replaced the stage from run 8 on:
+
+===  ===================================  ======  ====  ======  =======  =====  ===============
+Run  Change                               Corner  Code  Swing   Pull     Start  Swing 20-150 ns
+===  ===================================  ======  ====  ======  =======  =====  ===============
+8    sink 8 times, 6 um cap, 100 um       tt      9     53.7    -4.67%   17.0   98 falling to 50
+     rppd                                 ss_hot  0     34.6    -2.84%   24.7   87 falling to 33
+9    sink 16 times, 4 um cap              tt      9     27.9    -1.33%   16.3   dead 70 to 120 ns
+10   as 9, memory cascode                 tt      9     1.2     dead     12.9   dead from 70 ns
+11   sink 8 times, memory cascode,        tt      9     49.5    -3.79%   16.9   98 falling to 43
+     6 um cap, 300 um rppd
+12   as 11, 4 um cap                      tt      9     37.0    -2.48%   16.6   98 falling to 31
+                                          ss_hot  16    54.4    -3.66%   18.5   116 falling to 49
+                                          ss_cold 9     41.6    -3.33%   16.8   40 from 100 ns
+13   as 12, sink 16 times                 tt      9     1.9     dead     13.8   dead from 70 ns
+14   as 13, 500 um rppd                   tt      9     17.6    -1.49%   15.9   14 to 17
+15   as 12, memory 16 um, stage 4 um      ss_hot  16    46.2    -2.69%   18.2   118 falling to 38
+16   as 12, detector units 4 um,          ss_hot  16    58.2    -4.42%   18.6   58 from 90 ns
+     stack 24 x 2 um, memory 8 um         tt      9     35.8    -2.72%   16.7   36 from 90 ns
+                                          ss_cold 9     53.4    -5.08%   17.0   49 to 57
+17   as 16, detector cascode 0.5/2 um,    tt      9     41.4    -2.94%   16.7   102 falling to 36
+     memory 16 um, stage 2 um             ss_cold 9     28.4    -2.14%   16.4   28 from 90 ns
+===  ===================================  ======  ====  ======  =======  =====  ===============
+
+- The sink lets the loop settle instead of hunting. Eight times is the most the loop
+  takes: at sixteen it overshoots after the start, the tank dies, and ``int`` then
+  recovers only at the set-point current over its capacitance (about 0.5 mV/ns).
+- The series resistor carries the large detector current of the start overshoot as a
+  proportional step, so it is not stored on the capacitor. At 300 um the approach from
+  the start overshoot has no undershoot.
+- In run 16 the swing at ss_hot and ss_cold was far above tt, against the detector's
+  gain. The operating point showed why: the detector drains sat at 0.36 V (ss_hot) and
+  0.45 V (ss_cold), and ``int`` settled at 0.40 and 0.43 V, so the detector's cascode
+  had left saturation. The long, narrow cascode of run 17 puts the drains at 0.17 V
+  (ss_hot), 0.19 V (tt) and 0.31 V (ss_cold), and ss_cold then settled at 28 mV as the
+  detector's gain predicts.
+- ``int`` falls 120 to 190 mV from its sampled level to the settled point, because the
+  sink must grow from its start value to most of the limit current. That travel sets the
+  settling time (70 to 120 ns) more than the capacitor does.
