@@ -253,11 +253,11 @@ C {lab_pin.sym} 20 3260 0 1 {name=l268 lab=bs}
 C {lab_pin.sym} 20 3230 0 1 {name=l269 lab=vdd}
 T {limit} -60 3272 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 3230 0 0 {name=Msk l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 3200 0 1 {name=l270 lab=bs}
+C {lab_pin.sym} 440 3200 0 1 {name=l270 lab=vq}
 C {lab_pin.sym} 400 3230 0 0 {name=l271 lab=gn}
 C {lab_pin.sym} 440 3260 0 1 {name=l272 lab=vss}
 C {lab_pin.sym} 440 3230 0 1 {name=l273 lab=vss}
-T {takes the boost back from vq} 360 3272 0 0 0.15 0.15 {}
+T {takes the boost back, and below full scale if needed} 360 3272 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 3230 0 0 {name=Mb l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 3200 0 1 {name=l274 lab=bs}
 C {lab_pin.sym} 820 3230 0 0 {name=l275 lab=en_n}
