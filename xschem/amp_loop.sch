@@ -246,7 +246,7 @@ C {lab_pin.sym} 400 2890 0 0 {name=l263 lab=en_n}
 C {lab_pin.sym} 440 2920 0 1 {name=l264 lab=vss}
 C {lab_pin.sym} 440 2890 0 1 {name=l265 lab=vss}
 T {BOOST} -20 3155 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3230 0 0 {name=Mlim l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3230 0 0 {name=Mlim l=0.3u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3200 0 1 {name=l266 lab=vdd}
 C {lab_pin.sym} -20 3230 0 0 {name=l267 lab=vpb}
 C {lab_pin.sym} 20 3260 0 1 {name=l268 lab=bs}
