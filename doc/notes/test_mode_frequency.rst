@@ -324,11 +324,12 @@ cell. The cell on this branch:
   current, and in test mode the loop holds the detector that far above its idle current.
 - Integrator and steering. ``int`` carries 4 um x 4 um of cap_cmim in series with 300 um
   of rppd. A PMOS at the memory's density (2 um / 2 um) on ``int`` feeds an NMOS diode,
-  and an eight-times mirror of that diode sinks current from the boost node.
-- Boost. A limit device on ``vpb`` (4 um / 0.3 um, about 0.37 of the Q full scale at any
-  f0 code) feeds the boost node, and a PMOS switch passes what the sink leaves into
-  ``vq``. At the start the sink takes about 4 uA, so the boost is near its limit.
-  In filter mode the switch and the steering PMOS are off.
+  and an eight-times mirror of that diode sinks current from ``vq``.
+- Boost. A limit device on ``vpb`` (2.8 um / 0.3 um, about a quarter of the Q full scale
+  at any f0 code) sources into ``vq`` through a PMOS switch. At the start the sink takes
+  about 4 uA, so the boost is near its limit. Because the sink acts on ``vq`` itself, the
+  loop can also take the G1 tail below full scale where full scale alone oscillates
+  (ff_cold). In filter mode the switch and the steering PMOS are off.
 
 Two points depart from the concept we started from. The detector drains sit on ``int``
 directly, with the memory on the PMOS side, so the idle current is stored without a
@@ -409,6 +410,18 @@ Run  Change                               Corner  Code  Swing   Pull     Start  
                                           ss_cold 9     53.4    -5.08%   17.0   49 to 57
 17   as 16, detector cascode 0.5/2 um,    tt      9     41.4    -2.94%   16.7   102 falling to 36
      memory 16 um, stage 2 um             ss_cold 9     28.4    -2.14%   16.4   28 from 90 ns
+18   as 17, stack 19 x 2 um               tt      9     43.4    -3.19%   16.8   102 falling to 38
+                                          ss_hot  16    57.4    -3.70%   18.5   120 falling to 49
+                                          ff_cold 2     59.9    -7.91%   13.2   60, boost gone
+19   as 18, sink on vq                    ff_cold 2     30.4    -2.62%   12.8   30 from 100 ns
+                                          ss_hot  16    57.0    -3.61%   18.5   119 falling to 48
+                                          ss_cold 9     34.0    -2.51%   16.6   dips to 17, 31 to 34
+20   as 19, limit 2.8 um                  ss_hot  16    52.1    -3.27%   20.5   108 falling to 45
+                                          ss_hot  0     38.2    -3.02%   30.5   64 falling to 33
+                                          tt      9     39.7    -2.95%   19.1   91 falling to 37
+                                          ss_hot  63    57.5    -2.35%   19.5   153 falling to 51
+                                          ss_cold 9     28.9    -1.82%   17.9   dips to 12, 29 at 150 ns
+                                          ff_cold 2     28.7    -2.34%   14.3   28 from 100 ns
 ===  ===================================  ======  ====  ======  =======  =====  ===============
 
 - The sink lets the loop settle instead of hunting. Eight times is the most the loop
@@ -416,7 +429,8 @@ Run  Change                               Corner  Code  Swing   Pull     Start  
   recovers only at the set-point current over its capacitance (about 0.5 mV/ns).
 - The series resistor carries the large detector current of the start overshoot as a
   proportional step, so it is not stored on the capacitor. At 300 um the approach from
-  the start overshoot has no undershoot.
+  the start overshoot has no undershoot at tt, but at ss_cold it still has one (runs 19
+  and 20).
 - In run 16 the swing at ss_hot and ss_cold was far above tt, against the detector's
   gain. The operating point showed why: the detector drains sat at 0.36 V (ss_hot) and
   0.45 V (ss_cold), and ``int`` settled at 0.40 and 0.43 V, so the detector's cascode
@@ -426,3 +440,26 @@ Run  Change                               Corner  Code  Swing   Pull     Start  
 - ``int`` falls 120 to 190 mV from its sampled level to the settled point, because the
   sink must grow from its start value to most of the limit current. That travel sets the
   settling time (70 to 120 ns) more than the capacitor does.
+- In run 18 the full-scale Q code alone oscillated at ff_cold on code 2, at 60 mV with the
+  boost already gone and ``int`` still falling. With the sink on ``vq`` (run 19) the loop
+  takes the G1 tail below full scale there and settles at 30 mV.
+
+The cell on this branch is run 20. It starts the tank within 20 ns (31 ns at ss_hot on
+code 0) and settles without hunting, but it does not yet meet the targets everywhere:
+
+- The settling is too slow for the slow corners. At ss_hot on codes 16 and 63 the swing is
+  still falling at 150 ns (45 and 51 mV over the last 10 ns), after a start overshoot of
+  108 and 153 mV. At ss_cold it undershoots to 12 mV at 100 ns and has only recovered to
+  29 mV at 150 ns. tt settles at 37 mV, ss_hot on code 0 at 33 mV and ff_cold at 28 mV.
+- Over 120 to 150 ns the swing reads 28.7 to 57.5 mV against 30 to 45 mV, and the pull
+  -1.8% to -3.3% against about 3%.
+- The slow tail is the travel of ``int``. The sink starts at a fixed current while the
+  limit follows the f0 code, so at ss_hot on the upper codes the sink must grow five to
+  ten times. A steering pair that splits the limit current itself between ``vq`` and
+  ground, with its reference from a replica of the memory, would make the travel the same
+  on every code. That is the next step.
+
+Not run yet on this cell: the mismatch seeds (``make probe-testmode-seeds``), the
+set-point step (``make probe-testmode-step``), the code ends at tt, ss_cold and ff_cold,
+``testends`` on the schematic or the extracted core, ``testmode``, the amplitude-present
+flag and the limiter.
