@@ -459,7 +459,13 @@ code 0) and settles without hunting, but it does not yet meet the targets everyw
   ground, with its reference from a replica of the memory, would make the travel the same
   on every code. That is the next step.
 
-Not run yet on this cell: the mismatch seeds (``make probe-testmode-seeds``), the
+Two mismatch seeds at tt on code 9 (``tclsh benches/probe/testmode_loop.tcl tt 9 SEED``,
+schematic) read 42.3 mV (seed 1, pull -3.38%, 38.2 mV over the last 10 ns) and 48.6 mV
+(seed 2, pull -3.78%, 42.6 mV and still falling), against 39.7 mV and 36.6 mV nominal.
+Neither had settled by 150 ns, so the set point's spread under mismatch cannot be read
+from them yet.
+
+Not run yet on this cell: seeds 3 to 5 (``make probe-testmode-seeds``), the
 set-point step (``make probe-testmode-step``), the code ends at tt, ss_cold and ff_cold,
 ``testends`` on the schematic or the extracted core, ``testmode``, the amplitude-present
 flag and the limiter.
