@@ -10,7 +10,7 @@ xin inp inn xp xn vcm iref vdd vss gm_input
 xres xp xn yp yn vb vpb vdd vss resonator
 xq xp xn yp yn vq vq2 vgp vcm vdd vss qcell
 xbuf xp xn outp outn vbf vpf vdd vss buffer
-xdiv outp outn div_en idiv div_clk vdd vss divider
+xdiv xp xn div_en idiv div_clk vdd vss divider
 xloop xp xn boost_en vpf vpb vq vdd vss amp_loop
 
 * INTER-CELL WIRE LOADS
@@ -41,11 +41,17 @@ cwden div_en vss 10f
 .ends
 
 * TEST-MODE DIVIDER
-.subckt divider inp inn div_en idiv div_clk vdd vss
+.subckt divider xp xn div_en idiv div_clk vdd vss
 
-* LIMITER
-* idiv is the diode node inside div_amp and runs on as the tail gate line of the CML cells.
-xamp inp inn div_en idiv clkp clkn vdd vss div_amp
+* LIMITER FROM X
+* Four gain stages with an offset loop, driven from X through their own coupling capacitors;
+* they draw tail current only while idiv runs, that is in test mode.
+xlim xp xn idiv limp limn vdd vss lim_x
+
+* POST-AMPLIFIER
+* idiv is the diode node inside div_amp and runs on as the tail gate line of the CML cells
+* and of the limiter. div_amp takes the limiter's outputs through its coupling capacitors.
+xamp limp limn div_en idiv clkp clkn vdd vss div_amp
 
 * CML DIVIDE BY 2
 xcml clkp clkn idiv halfp halfn vdd vss cml_div2
@@ -59,7 +65,12 @@ xtspc2 clk4 div_en clk8 vdd vss tspc_div2
 xtspc3 clk8 div_en div_clk vdd vss tspc_div2
 
 * WIRE LOADS
-* Estimated for a row of cells about 40 um long, with the tail gate line along all of it.
+* Estimated for a row of cells about 40 um long, with the tail gate line along all of it,
+* and about 20 um from X to the limiter's coupling capacitors.
+cwlxp xp vss 2f
+cwlxn xn vss 2f
+cwlp limp vss 3f
+cwln limn vss 3f
 cwckp clkp vss 3f
 cwckn clkn vss 3f
 cwhp halfp vss 3f

@@ -1,20 +1,19 @@
-divider chain, /16 from the buffer outputs to div_clk
+divider chain, /16 from X through the limiter to div_clk
 
 * CORNER
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vsupply=1.2
-.temp 27
+* make writes corner.spice beside the copy: the kit's corner sections, vsupply, the
+* temperature and f_top, the corner's top-code frequency.
+.include corner.spice
 
 * NETLISTS
+.include ../../build/netlist/lim_x.spice
 .include ../../build/netlist/div_amp.spice
 .include ../../build/netlist/cml_div2.spice
 .include ../../build/netlist/cml2cmos.spice
 .include ../../build/netlist/tspc_div2.spice
 .include ../../spice/narrow_gyre.spice
 
-.param f_in=2.44e9 a_in=0.03 en_on=1
+.param f_in=2.44e9 a_in=0.012 en_on=1
 .options method=gear reltol=1e-4
 
 * SUPPLY
@@ -26,39 +25,39 @@ vss vss 0 0
 vden div_en 0 pwl(0 0 1n 0 1.05n {vsupply*en_on})
 iidiv vdd idiv pwl(0 0 1n 0 1.05n {20u*en_on})
 
-* FOLLOWER OUTPUTS
-* a_in is the peak differential amplitude. The 200 ohm resistors stand for the
-* 5 mS followers, and each pin carries 20 fF of mixer gate.
-vcm cm 0 0.6
+* TANK NODE
+* a_in is the peak differential amplitude at X, driven through 200 ohm; the limiter's
+* coupling capacitors load each pin with about 5 fF.
+vcm cm 0 0.45
 vinp srcp cm sin(0 {a_in/2} {f_in})
 vinn srcn cm sin(0 {-a_in/2} {f_in})
-rinp srcp inp 200
-rinn srcn inn 200
-cinp inp vss 20f
-cinn inn vss 20f
+rinp srcp xp 200
+rinn srcn xn 200
 
 * DIVIDER
-xdiv inp inn div_en idiv div_clk vdd vss divider
+xdiv xp xn div_en idiv div_clk vdd vss divider
 cclk div_clk vss 5f
 
 .control
-* Edges are counted from 20 ns, after start-up, over a 64 ns window. Values that
-* outlive a plot are kept as variables, because linearize opens a new plot.
+* Edges are counted from 40 ns, after the limiter's offset loop has settled, over a
+* 64 ns window. Values that outlive a plot are kept as variables, because linearize
+* opens a new plot.
 set step = 2.5p
-set first = 8000
+set first = 16000
 set failures = 0
 
 * DIVISION
-foreach freq 1.2e9 2.44e9 4e9
-  foreach mv 30 100
+set ftop = "$&f_top"
+foreach freq 1.2e9 2.44e9 $ftop
+  foreach mv 12 100
     alterparam f_in = $freq
     alterparam a_in = {$mv}e-3
     alterparam en_on = 1
     reset
-    tran $step 84n 0 $step
+    tran $step 104n 0 $step
     let half = v(vdd)[0] / 2
     set half = "$&half"
-    meas tran idd avg i(vdd) from=20n to=84n
+    meas tran idd avg i(vdd) from=40n to=104n
     meas tran start when v(xdiv.clk2)=$half rise=1
     let idd_ma = -idd * 1e3
     let start_ns = (start - 1n) * 1e9
@@ -72,8 +71,8 @@ foreach freq 1.2e9 2.44e9 4e9
     let expected = $freq * 64n / 16
     let ratio = 0
     if edges gt 2
-      meas tran t_first when v(div_clk)=$half rise=1 td=20n
-      meas tran t_last when v(div_clk)=$half rise=$&edges td=20n
+      meas tran t_first when v(div_clk)=$half rise=1 td=40n
+      meas tran t_last when v(div_clk)=$half rise=$&edges td=40n
       let ratio = $freq * (t_last - t_first) / (edges - 1)
     end
     let failures = $failures + (abs(edges - expected) gt 1) + (abs(ratio - 16) gt 0.1)
@@ -90,11 +89,11 @@ end
 alterparam a_in = 0
 alterparam en_on = 1
 reset
-tran $step 84n 0 $step
+tran $step 104n 0 $step
 let half = v(vdd)[0] / 2
 set half = "$&half"
 let clock = v(xdiv.clkp) - v(xdiv.clkn)
-meas tran clock_static avg clock from=20n to=84n
+meas tran clock_static avg clock from=40n to=104n
 let static_clock_mv = clock_static * 1e3
 set static_clock_mv = "$&static_clock_mv"
 linearize div_clk

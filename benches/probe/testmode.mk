@@ -14,14 +14,31 @@ printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'osdi $(O
     'osdi $(OSDI_DIR)/psp103_nqs.osdi' 'osdi $(OSDI_DIR)/r3_cmc.osdi' 'osdi $(OSDI_DIR)/mosvar.osdi' > $(1)/.spiceinit
 endef
 
-# Division at 30 and 100 mV from 1.2 to 4 GHz, no input and disabled, at tt.
+# Division at 12 and 100 mV peak at X, at 1.2 and 2.44 GHz and the corner's top-code
+# frequency (the f0 table of the datasheet), no input and disabled, at the four corners.
+DIVIDER_CORNERS := tt:tt:typ:1.2:27:3.35e9 ss_hot:ss:wcs:1.08:85:2.80e9 \
+    ss_cold:ss:wcs:1.08:-40:3.41e9 ff_cold:ff:bcs:1.32:-40:3.99e9
+MODELS_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+
 probe-divider: netlist
-	mkdir -p $(PROBE_DIR)/divider
-	$(call probe_spiceinit,$(PROBE_DIR)/divider)
-	cp benches/blocks/divider_tb.sp $(PROBE_DIR)/divider/
-	sed -i 's|\.\./\.\./build/netlist/|../../netlist/|; s|\.\./\.\./spice/|../../../spice/|' $(PROBE_DIR)/divider/divider_tb.sp
-	cd $(PROBE_DIR)/divider && ngspice -b divider_tb.sp > divider_tb.log 2>&1 || { cat divider_tb.log; exit 1; }
-	grep -E '^(edges|expected|ratio|idd|start|static|failures)' $(PROBE_DIR)/divider/divider_tb.log
+	status=0; \
+	for entry in $(DIVIDER_CORNERS); do \
+	    set -- $$(echo $$entry | tr : ' '); \
+	    corner=$$1; mos=$$2; rc=$$3; vsupply=$$4; temp=$$5; ftop=$$6; \
+	    dir=$(PROBE_DIR)/divider/$$corner; \
+	    mkdir -p $$dir; \
+	    $(call probe_spiceinit,$$dir); \
+	    sed 's|\.\./\.\./build/netlist/|../../../netlist/|; s|\.\./\.\./spice/|../../../../spice/|' \
+	        benches/blocks/divider_tb.sp > $$dir/divider_tb.sp; \
+	    printf '%s\n' ".lib $(MODELS_DIR)/cornerMOSlv.lib mos_$$mos" ".lib $(MODELS_DIR)/cornerRES.lib res_$$rc" \
+	        ".lib $(MODELS_DIR)/cornerCAP.lib cap_$$rc" ".param vsupply=$$vsupply" ".temp $$temp" \
+	        ".csparam f_top=$$ftop" > $$dir/corner.spice; \
+	    (cd $$dir && ngspice -b divider_tb.sp > divider_tb.log 2>&1); \
+	    [ $$? -eq 0 ] || status=1; \
+	    echo "$$corner:"; \
+	    grep -E '^(edges|expected|ratio|idd|start|static|failures)' $$dir/divider_tb.log || status=1; \
+	done; \
+	exit $$status
 
 # No input, ten fixed mismatch seeds; any div_clk edge is a failure.
 probe-divider-idle: netlist
