@@ -1,4 +1,4 @@
-divider chain with no input under mismatch, /16 from the buffer outputs to div_clk
+divider chain with no input under mismatch, /16 from X through the limiter to div_clk
 
 * CORNER
 * The mismatch sample is the ngspice seed, which make writes into seed.spice beside the copy.
@@ -10,10 +10,12 @@ divider chain with no input under mismatch, /16 from the buffer outputs to div_c
 .temp 27
 
 * NETLISTS
+.include ../../build/netlist/lim_x.spice
 .include ../../build/netlist/div_amp.spice
 .include ../../build/netlist/cml_div2.spice
 .include ../../build/netlist/cml2cmos.spice
 .include ../../build/netlist/tspc_div2.spice
+.include ../../build/netlist/clk_gate.spice
 .include ../../spice/narrow_gyre.spice
 
 .options method=gear reltol=1e-4
@@ -26,30 +28,31 @@ vss vss 0 0
 vden div_en 0 pwl(0 0 1n 0 1.05n {vsupply})
 iidiv vdd idiv pwl(0 0 1n 0 1.05n 20u)
 
-* FOLLOWER OUTPUTS AT REST
-vcm cm 0 0.6
-rinp cm inp 200
-rinn cm inn 200
-cinp inp vss 20f
-cinn inn vss 20f
+* TANK NODE AT REST
+vcm cm 0 0.45
+rinp cm xp 200
+rinn cm xn 200
 
 * DIVIDER
-xdiv inp inn div_en idiv div_clk vdd vss divider
+* The amplitude-present gate is held open, so that div_clk shows the chain itself.
+vok ok 0 {vsupply}
+rok ok amp_ok 1k
+xdiv xp xn div_en idiv amp_ok div_clk vdd vss divider
 cclk div_clk vss 5f
 
 .control
 set step = 2.5p
-tran $step 84n 0 $step
+tran $step 104n 0 $step
 let half = v(vdd)[0] / 2
 set half = "$&half"
 let clock = v(xdiv.clkp) - v(xdiv.clkn)
-meas tran clock_static avg clock from=20n to=84n
+meas tran clock_static avg clock from=40n to=104n
 let static_clock_mv = clock_static * 1e3
 set static_clock_mv = "$&static_clock_mv"
 linearize div_clk
 let high = v(div_clk) gt $half
 let n = length(high)
-let rising = (high[8001,n-1] - high[8000,n-2]) gt 0
+let rising = (high[16001,n-1] - high[16000,n-2]) gt 0
 let edges = mean(rising) * length(rising)
 echo "edges_no_input = $&edges"
 echo "static_clock_mv = $static_clock_mv"

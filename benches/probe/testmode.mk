@@ -40,7 +40,7 @@ probe-divider: netlist
 	done; \
 	exit $$status
 
-# No input, ten fixed mismatch seeds; any div_clk edge is a failure.
+# No input, ten fixed mismatch seeds at tt; any div_clk edge from 40 ns is a failure.
 probe-divider-idle: netlist
 	status=0; \
 	for seed in $(DIVIDER_SEEDS); do \
