@@ -217,10 +217,10 @@ C {lab_pin.sym} 400 2380 0 0 {name=l243 lab=vbd}
 C {lab_pin.sym} 440 2410 0 1 {name=l244 lab=vss}
 C {lab_pin.sym} 440 2380 0 1 {name=l245 lab=vss}
 T {INTEGRATOR AND STEERING} -20 2645 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 2720 0 0 {name=Rz w=0.5e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2720 0 0 {name=Rz w=0.5e-6 l=600e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2690 0 0 {name=l246 lab=int}
 C {lab_pin.sym} 0 2750 0 0 {name=l247 lab=iz}
-T {zero} -60 2762 0 0 0.15 0.15 {}
+T {zero, about 300 kohm: damps the approach at ss_cold} -60 2762 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 420 2720 0 0 {name=Ci model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 2690 0 0 {name=l248 lab=iz}
 C {lab_pin.sym} 420 2750 0 0 {name=l249 lab=vss}
@@ -280,10 +280,10 @@ C {lab_pin.sym} 440 3570 0 1 {name=l285 lab=vss}
 T {about 1 uA from vbd} 360 3612 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 3570 0 0 {name=Mfa l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 3540 0 1 {name=l286 lab=fa}
-C {lab_pin.sym} 820 3570 0 0 {name=l287 lab=mg}
+C {lab_pin.sym} 820 3570 0 0 {name=l287 lab=mgx}
 C {lab_pin.sym} 860 3600 0 1 {name=l288 lab=ft}
 C {lab_pin.sym} 860 3570 0 1 {name=l289 lab=vss}
-T {the sampled level} 780 3612 0 0 0.15 0.15 {}
+T {a copy of the sampled level} 780 3612 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3570 0 0 {name=Mfb l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 3540 0 1 {name=l290 lab=fb}
 C {lab_pin.sym} 1240 3570 0 0 {name=l291 lab=int}
@@ -320,3 +320,14 @@ C {lab_pin.sym} -20 3910 0 0 {name=l311 lab=fa}
 C {lab_pin.sym} 20 3940 0 1 {name=l312 lab=vss}
 C {lab_pin.sym} 20 3910 0 1 {name=l313 lab=vss}
 T {} -60 3952 0 0 0.15 0.15 {}
+T {FLAG REFERENCE} -20 4175 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4250 0 0 {name=Mfs l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4220 0 1 {name=l314 lab=int}
+C {lab_pin.sym} -20 4250 0 0 {name=l315 lab=boost_en}
+C {lab_pin.sym} 20 4280 0 1 {name=l316 lab=mgx}
+C {lab_pin.sym} 20 4250 0 1 {name=l317 lab=vdd}
+T {samples int with the memory, so mg carries no comparator} -60 4292 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 4250 0 0 {name=Cfx model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 4220 0 0 {name=l318 lab=mgx}
+C {lab_pin.sym} 420 4280 0 0 {name=l319 lab=vdd}
+T {hold, large against the comparator gate} 360 4292 0 0 0.15 0.15 {}
