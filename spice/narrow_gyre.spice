@@ -10,8 +10,8 @@ xin inp inn xp xn vcm iref vdd vss gm_input
 xres xp xn yp yn vb vpb vdd vss resonator
 xq xp xn yp yn vq vq2 vgp vcm vdd vss qcell
 xbuf xp xn outp outn vbf vpf vdd vss buffer
-xdiv xp xn div_en idiv amp_ok div_clk vdd vss divider
-xloop xp xn boost_en vpf vpb vq vdd vss amp_ok amp_loop
+xdiv xp xn div_en idiv div_clk vdd vss divider
+xloop xp xn boost_en vpf vpb vq vdd vss amp_loop
 
 * INTER-CELL WIRE LOADS
 * Estimated from a floorplan with the Q cell and the input pair on either side of the
@@ -41,7 +41,7 @@ cwden div_en vss 10f
 .ends
 
 * TEST-MODE DIVIDER
-.subckt divider xp xn div_en idiv amp_ok div_clk vdd vss
+.subckt divider xp xn div_en idiv div_clk vdd vss
 
 * LIMITER FROM X
 * Four gain stages with an offset loop, driven from X through their own coupling capacitors;
@@ -62,12 +62,7 @@ xconv halfp halfn idiv div_en clk2 vdd vss cml2cmos
 * TSPC CHAIN
 xtspc1 clk2 div_en clk4 vdd vss tspc_div2
 xtspc2 clk4 div_en clk8 vdd vss tspc_div2
-xtspc3 clk8 div_en clk16 vdd vss tspc_div2
-
-* AMPLITUDE-PRESENT GATE
-* amp_ok comes from the amplitude loop and is high only while the loop holds the swing,
-* so a dead tank, or a divider that free-runs without input, gives no div_clk edge.
-xgate clk16 amp_ok div_clk vdd vss clk_gate
+xtspc3 clk8 div_en div_clk vdd vss tspc_div2
 
 * WIRE LOADS
 * Estimated for a row of cells about 40 um long, with the tail gate line along all of it,
@@ -83,6 +78,5 @@ cwhn halfn vss 3f
 cwc2 clk2 vss 3f
 cwc4 clk4 vss 2f
 cwc8 clk8 vss 2f
-cwc16 clk16 vss 2f
 cwid idiv vss 15f
 .ends

@@ -12,7 +12,6 @@ C {ipin.sym} -300 120 0 0 {name=p5 lab=vpb}
 C {opin.sym} -300 140 0 0 {name=p6 lab=vq}
 C {iopin.sym} -300 160 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 180 0 0 {name=p8 lab=vss}
-C {opin.sym} -300 200 0 0 {name=p9 lab=amp_ok}
 T {ENABLE} -20 -75 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mep l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l100 lab=vdd}
@@ -265,69 +264,3 @@ C {lab_pin.sym} 820 3230 0 0 {name=l275 lab=en_n}
 C {lab_pin.sym} 860 3260 0 1 {name=l276 lab=vq}
 C {lab_pin.sym} 860 3230 0 1 {name=l277 lab=vdd}
 T {on in test mode} 780 3272 0 0 0.15 0.15 {}
-T {AMPLITUDE-PRESENT FLAG} -20 3495 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3570 0 0 {name=Mfe l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3540 0 1 {name=l278 lab=fs}
-C {lab_pin.sym} -20 3570 0 0 {name=l279 lab=boost_en}
-C {lab_pin.sym} 20 3600 0 1 {name=l280 lab=vss}
-C {lab_pin.sym} 20 3570 0 1 {name=l281 lab=vss}
-T {on in test mode} -60 3612 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 3570 0 0 {name=Mft l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 3540 0 1 {name=l282 lab=ft}
-C {lab_pin.sym} 400 3570 0 0 {name=l283 lab=vbd}
-C {lab_pin.sym} 440 3600 0 1 {name=l284 lab=fs}
-C {lab_pin.sym} 440 3570 0 1 {name=l285 lab=vss}
-T {about 1 uA from vbd} 360 3612 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 3570 0 0 {name=Mfa l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 3540 0 1 {name=l286 lab=fa}
-C {lab_pin.sym} 820 3570 0 0 {name=l287 lab=mgx}
-C {lab_pin.sym} 860 3600 0 1 {name=l288 lab=ft}
-C {lab_pin.sym} 860 3570 0 1 {name=l289 lab=vss}
-T {a copy of the sampled level} 780 3612 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3570 0 0 {name=Mfb l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 3540 0 1 {name=l290 lab=fb}
-C {lab_pin.sym} 1240 3570 0 0 {name=l291 lab=int}
-C {lab_pin.sym} 1280 3600 0 1 {name=l292 lab=ft}
-C {lab_pin.sym} 1280 3570 0 1 {name=l293 lab=vss}
-T {twice Mfa: int must fall about 25 mV below mg} 1200 3612 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3740 0 0 {name=Mfpb l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3710 0 1 {name=l294 lab=vdd}
-C {lab_pin.sym} -20 3740 0 0 {name=l295 lab=fb}
-C {lab_pin.sym} 20 3770 0 1 {name=l296 lab=fb}
-C {lab_pin.sym} 20 3740 0 1 {name=l297 lab=vdd}
-T {mirror diode} -60 3782 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 3740 0 0 {name=Mfpa l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 3710 0 1 {name=l298 lab=vdd}
-C {lab_pin.sym} 400 3740 0 0 {name=l299 lab=fb}
-C {lab_pin.sym} 440 3770 0 1 {name=l300 lab=fa}
-C {lab_pin.sym} 440 3740 0 1 {name=l301 lab=vdd}
-T {fa falls once Mfa outweighs Mfb} 360 3782 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 3740 0 0 {name=Mfu l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 3710 0 1 {name=l302 lab=vdd}
-C {lab_pin.sym} 820 3740 0 0 {name=l303 lab=boost_en}
-C {lab_pin.sym} 860 3770 0 1 {name=l304 lab=fa}
-C {lab_pin.sym} 860 3740 0 1 {name=l305 lab=vdd}
-T {holds fa high in filter mode} 780 3782 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3740 0 0 {name=Mfip l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 3710 0 1 {name=l306 lab=vdd}
-C {lab_pin.sym} 1240 3740 0 0 {name=l307 lab=fa}
-C {lab_pin.sym} 1280 3770 0 1 {name=l308 lab=amp_ok}
-C {lab_pin.sym} 1280 3740 0 1 {name=l309 lab=vdd}
-T {amp_ok high while the loop holds int down} 1200 3782 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3910 0 0 {name=Mfin l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3880 0 1 {name=l310 lab=amp_ok}
-C {lab_pin.sym} -20 3910 0 0 {name=l311 lab=fa}
-C {lab_pin.sym} 20 3940 0 1 {name=l312 lab=vss}
-C {lab_pin.sym} 20 3910 0 1 {name=l313 lab=vss}
-T {} -60 3952 0 0 0.15 0.15 {}
-T {FLAG REFERENCE} -20 4175 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4250 0 0 {name=Mfs l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4220 0 1 {name=l314 lab=int}
-C {lab_pin.sym} -20 4250 0 0 {name=l315 lab=boost_en}
-C {lab_pin.sym} 20 4280 0 1 {name=l316 lab=mgx}
-C {lab_pin.sym} 20 4250 0 1 {name=l317 lab=vdd}
-T {samples int with the memory, so mg carries no comparator} -60 4292 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 4250 0 0 {name=Cfx model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 4220 0 0 {name=l318 lab=mgx}
-C {lab_pin.sym} 420 4280 0 0 {name=l319 lab=vdd}
-T {hold, large against the comparator gate} 360 4292 0 0 0.15 0.15 {}

@@ -15,7 +15,6 @@ divider chain with no input under mismatch, /16 from X through the limiter to di
 .include ../../build/netlist/cml_div2.spice
 .include ../../build/netlist/cml2cmos.spice
 .include ../../build/netlist/tspc_div2.spice
-.include ../../build/netlist/clk_gate.spice
 .include ../../spice/narrow_gyre.spice
 
 .options method=gear reltol=1e-4
@@ -34,10 +33,7 @@ rinp cm xp 200
 rinn cm xn 200
 
 * DIVIDER
-* The amplitude-present gate is held open, so that div_clk shows the chain itself.
-vok ok 0 {vsupply}
-rok ok amp_ok 1k
-xdiv xp xn div_en idiv amp_ok div_clk vdd vss divider
+xdiv xp xn div_en idiv div_clk vdd vss divider
 cclk div_clk vss 5f
 
 .control

@@ -11,7 +11,6 @@ divider chain, /16 from X through the limiter to div_clk
 .include ../../build/netlist/cml_div2.spice
 .include ../../build/netlist/cml2cmos.spice
 .include ../../build/netlist/tspc_div2.spice
-.include ../../build/netlist/clk_gate.spice
 .include ../../spice/narrow_gyre.spice
 
 .param f_in=2.44e9 a_in=0.012 en_on=1
@@ -36,10 +35,7 @@ rinp srcp xp 200
 rinn srcn xn 200
 
 * DIVIDER
-* The amplitude-present gate is held open, so that div_clk shows the chain itself.
-vok ok 0 {vsupply}
-rok ok amp_ok 1k
-xdiv xp xn div_en idiv amp_ok div_clk vdd vss divider
+xdiv xp xn div_en idiv div_clk vdd vss divider
 cclk div_clk vss 5f
 
 .control

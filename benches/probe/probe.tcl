@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] .. .. scripts sweep.tcl]
 
 namespace eval probe {
-    variable cells {resonator qcell gm_input buffer bias div_amp cml_div2 cml2cmos tspc_div2 amp_loop lim_x clk_gate}
+    variable cells {resonator qcell gm_input buffer bias div_amp cml_div2 cml2cmos tspc_div2 amp_loop lim_x}
     variable corners {
         tt      {tt 1.2  27  typ}
         ss_hot  {ss 1.08 85  wcs}

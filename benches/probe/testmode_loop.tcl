@@ -38,7 +38,7 @@ regsub {vboost bs 0 \S+} $core "vboost bs 0 $rise" core
 regsub {vdiven ds 0 \S+} $core "vdiven ds 0 $rise" core
 set name loop_f$code
 if {$step} {append name _step$step}
-set vectors {v(xdut.xloop.int) v(xdut.xloop.gn) v(xdut.vq) v(xdut.xloop.mg) v(xdut.amp_ok)}
+set vectors {v(xdut.xloop.int) v(xdut.xloop.gn) v(xdut.vq)}
 set body [join [list \
     $core \
     [bench::source_lines "trrandom(2 10p 0 200u 0)"] \
@@ -77,17 +77,6 @@ bench::figure f_osc_ghz [expr {$fosc / 1e9}]
 bench::figure swing_mv $swing
 bench::figure pull_pct [expr {100.0 * ($fosc - $f0) / $f0}]
 bench::figure start_ns [expr {1e9 * [measure::start_time $time $vx $t_test $settle]}]
-# AMPLITUDE-PRESENT FLAG
-# Its rising and falling edges after boost_en, and int against the sampled level mg.
-set ok [dict get $table v(xdut.amp_ok)]
-set half [expr {$bench::vdd / 2}]
-set rises [measure::crossings $time $ok 0 [expr {[llength $time] - 1}] $half 1]
-set falls [measure::crossings $time $ok 0 [expr {[llength $time] - 1}] $half -1]
-bench::note "amp_ok rises at [lmap t $rises {format %.1f [expr {$t * 1e9}]}] ns, falls at [lmap t $falls {format %.1f [expr {$t * 1e9}]}] ns"
-bench::figure amp_ok_edges [expr {[llength $rises] + [llength $falls]}]
-bench::figure amp_ok_end [lindex $ok end]
-bench::figure int_below_mg_mv [expr {1e3 * ([measure::time_mean $time [dict get $table v(xdut.xloop.mg)] {*}$settle] - [measure::time_mean $time $int {*}$settle])}]
-
 if {$step} {
     # Overshoot of the swing after the step, against its new settled value.
     set late [expr {1e3 * [measure::envelope $time $vx 270e-9 300e-9]}]

@@ -71,8 +71,40 @@ exactly the case where a CML divider can free-run. The 64 ns window would not sh
 slow free-running frequency, so this run does not clear the first cut. The ten runs took
 4.6 CPU-minutes.
 
-The divider has not been redrawn yet. It is still fed from the follower outputs, has no
-offset cancellation, and is not gated by an amplitude-present flag, because the amplitude
-loop that would provide the flag is not working at every corner (see the note
-*Test-mode frequency*). The run at ss_hot with the smallest swing at the top-code
-frequency has not been made.
+These runs were made before the limiter from X existed.
+
+Divider fed from X
+------------------
+
+The divider now takes X through the limiter ``lim_x`` (four stages with an offset loop;
+the note *Test-mode frequency* gives its sizing), and ``div_amp`` follows it through its
+coupling capacitors. ``make probe-divider`` runs the block bench at the four corners with 12 mV and
+100 mV peak at X at 1.2 GHz, 2.44 GHz and the corner's top-code frequency (2.80 GHz at
+ss_hot): no failure at any corner (schematic; the table is in the note *Test-mode
+frequency*).
+
+``make probe-divider-idle`` on the same chain (run with a clock gate held open after the
+last stage, which a later commit removed), X at rest
+through 200 ohm, tt, seeds 1 to 10, edges counted over 40 to 104 ns (schematic):
+
+=====  ==============  =============================
+Seed   div_clk edges   post-amplifier output at rest
+=====  ==============  =============================
+1      0               141.3 mV
+2      0               -204.1 mV
+3      0               19.5 mV
+4      0               53.5 mV
+5      0               211.4 mV
+6      0               293.3 mV
+7      0               167.0 mV
+8      0               4.3 mV
+9      0               93.3 mV
+10     0               72.3 mV
+=====  ==============  =============================
+
+No sample gave an edge. The built-in offset of ``div_amp`` still sets the resting side in
+nine of ten samples, and seed 8 rests 4.3 mV from balance, where a CML divider can
+free-run more slowly than a 64 ns window shows. The limiter's own offset is divided by its
+DC gain and does not reach ``div_amp``, whose coupling capacitors block it. The
+amplitude-present flag that would gate div_clk is not built (the note *Test-mode
+frequency* gives the versions tried).

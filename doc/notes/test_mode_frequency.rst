@@ -376,9 +376,9 @@ A fifth attempt cancels the detector's idle current with a sampled copy of itsel
 that the mismatch and drain errors of the detector and its reference drop out and only a
 small deliberate current sets the swing. It was drawn as the cell ``amp_loop`` in
 ``filter_core``, in place of the fixed boost leg (``XMqt``, ``XMsqt``). Because the
-divider does not count at the swing it holds (below), it is not in the netlist yet. The
-cell, its probe deck ``benches/probe/testmode_loop.tcl`` and the make targets named
-below are kept on the branch ``amp-loop-sampled`` of the repository. The cell:
+divider did not count at the swing it holds (below), it stayed out of the netlist until
+the limiter from X was built (last section). Its probe deck is
+``benches/probe/testmode_loop.tcl``. The cell:
 
 - Detector. Two NMOS units (4 um / 0.13 um, two fingers) with their gates coupled to xp
   and xn through cap_cmim (3 um x 3 um) and biased from vbd through 80 um of rppd. Their
@@ -564,3 +564,127 @@ Not run on this cell: seeds 3 to 5 (``make probe-testmode-seeds``), the set-poin
 (``make probe-testmode-step``), the code ends on the extracted core, and the rows other
 than ``centre`` and ``testmode``. The amplitude-present flag and the limiter are not
 built.
+
+Limiter from X, the loop in the netlist and the amplitude-present flag
+----------------------------------------------------------------------
+
+The divider now takes X itself, through a limiter of its own, and the sampled-idle loop
+of the previous section replaces the fixed boost in ``filter_core`` (commit 3a3ef21
+merges it).
+
+Limiter (cell ``lim_x``)
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+AC runs of the first cut's limiter (``div_amp``, schematic, driven through 200 ohm as in
+its block bench) gave a gain from the source to the CML divider's clock of 6.1 at
+2.44 GHz at tt and 4.4 at ss_hot, about 2.4 a stage: a resistor-loaded pair at 1.08 V
+has only some 0.3 V of drop to spend, and the next stage's gate sets the pole. To reach
+a few hundred millivolts from 12 mV peak at X at the top-code frequency, the limiter
+needs a gain near 20 there. Scratch decks (schematic, four corners) compared:
+
+- Self-biased CMOS inverters with a feedback resistor, AC-coupled: at 1.08 V and
+  -40 C they idle near 2 uA and give a gain of 0.5 a stage at 2.44 GHz. Rejected.
+- Resistor-loaded NMOS pairs with ideal tails, 2 to 8 um, 0.2 to 0.4 mA: 1.2 to 2.2 a
+  stage at 3.4 GHz. A cross-coupled NMOS pair across each load with half the tail
+  current (negative conductance about half the load's) raises this to 2.0 to 2.6.
+
+``lim_x`` is four such stages on the ``idiv`` line: stage 1 at half size (4 um pair,
+0.2 mA) to keep the gate at X small, stages 2 to 4 with 8 um pairs at 0.4 mA, cross pairs
+at half the current, rppd loads of about 1 kohm (0.26 V of drop at ss_cold, 0.12 V left
+on the tail). Its input takes X through 2.6 um x 2.6 um of cap_cmim (about 10 fF, about
+5 fF in series at each side of X), biased through 40 kohm of rppd. The offset loop feeds
+each output back to the opposite input through 270 kohm of rhigh and a 0.5 pF cap_cmim
+across the two lines, so the differential pole is near 0.6 MHz while the common mode of
+the feedback lines follows the outputs at once (a first version with the capacitors to
+ground left the inputs' common mode 0.25 V high for hundreds of nanoseconds). The DC gain
+of the four stages divides the input offset, and ``div_amp`` follows through its own
+coupling capacitors, so its built-in offset now sets only the resting state with no
+input. The limiter draws tail current only while ``idiv`` runs, that is with div_en high:
+the divider block takes 2.7 to 3.9 mA then, against about 1.3 mA before.
+
+The block bench (``make probe-divider``, ``benches/blocks/divider_tb.sp`` now driven at X
+through 200 ohm at the four corners, schematic, edges counted over 40 to 104 ns) gives no
+failure at any corner: at 12 mV and 100 mV peak at X, at 1.2 and 2.44 GHz and at the
+corner's top-code frequency, the edge count is within one of f/16 and the ratio of the
+input to div_clk is 16.00; with no input there is no div_clk edge, and disabled the
+block draws under 0.1 uA.
+
+=========  ==========  ============  ===========  ============  ==============
+Corner     Top code    Edges at top  Ratio at     Resting       Current while
+           frequency   (12 mV)       top (12 mV)  clock         enabled
+=========  ==========  ============  ===========  ============  ==============
+tt         3.35 GHz    14 of 13.4    16.00        55.5 mV       3.3 to 3.4 mA
+ss_hot     2.80 GHz    11 of 11.2    16.00        41.4 mV       2.7 to 2.8 mA
+ss_cold    3.41 GHz    13 of 13.6    16.00        53.0 mV       2.7 to 2.9 mA
+ff_cold    3.99 GHz    16 of 16.0    16.00        61.9 mV       3.8 to 3.9 mA
+=========  ==========  ============  ===========  ============  ==============
+
+The top-code frequencies are those of the datasheet's f0 table (extracted core). The bench
+holds the amplitude-present gate open, so its div_clk shows the chain itself.
+
+Amplitude-present flag
+~~~~~~~~~~~~~~~~~~~~~~
+
+A flag that gates div_clk was tried in four versions (scratch decks and
+``tclsh benches/probe/testmode_loop.tcl``, schematic, and the counting transient):
+
+1. Source-follower rectifier on the limiter's outputs against the same pair on the offset
+   loop's low-passed lines, with a built-in threshold: the rectified level rose only 12 to
+   16 mV for 30 mV peak at X at ss_hot, under the 26 to 30 mV threshold. Dropped.
+2. The same on the post-amplifier's outputs, with a low-passed reference: the followers
+   loaded the CML clock enough that the divider counted 24 and 28 in place of 16, and the
+   reference lagged the clock's common mode by 20 to 57 mV. Dropped.
+3. A comparator of the loop's integrator node ``int`` against the memory's held gate
+   ``mg``, opening a clock gate (a NAND and an inverter) after the last TSPC stage: the
+   comparator's gate charge moved ``mg`` when boost_en rose, which changed the stored
+   idle current, and at tt on the centre code the swing settled at 63 mV with a pull of
+   -6.9% (against 40 mV and -3.0% without it). Dropped.
+4. The same comparator against a sample of ``int`` of its own (commit 0590535): the loop
+   was as before on the schematic at tt (42.2 mV, -3.17%, the flag up at 74 ns), but in
+   the counting transient on the extracted core the counts fell to 0 (tt), 25 (ss_hot),
+   21 (ss_cold) and 27 (ff_cold), and in the set-point step at ss_hot on code 0 the flag
+   never rose. The cause is in the concept: at equilibrium the detector's excess current
+   equals the set point whatever the swing, and the level of ``int`` is set by the boost
+   that the corner and code need, so ``int`` below its sample is no measure of the
+   amplitude. Removed from the netlist.
+
+A flag needs the detector's excess current itself (a second detector against half the
+set point), which is not built; the row divider_mismatch in ``signoff/pending`` says so.
+
+Loop damping
+~~~~~~~~~~~~
+
+The counting transient on commit 28acb68 (loop, limiter, no flag; ``signoff sim ...
+testmode --corner C --samples 0``, extracted core) counted right at three corners but not
+at ss_cold, where the loop hunted: the swing (peak differential at X over 20 ns) went
+
+=========  ======================================================================
+Corner     Swing at X in mV, from 20 ns in steps of 20 ns
+=========  ======================================================================
+tt         0.6, 9, 37, 51, 48, 42, 37, 32, 30, 29, 25, 25, 24, 24, 24, 25, 25, 24
+ss_hot     0.5, 6, 80, 94, 79, 63, 47, 39, 34, 31, 32, 32, 34, 35, 35, 35, 34, 34
+ss_cold    0.6, 66, 82, 30, 10, 5, 2, 3, 3, 3, 4, 9, 17, 31, 33, 26, 18, 10
+ff_cold    1.5, 70, 61, 48, 37, 30, 27, 23, 23, 22, 23, 22, 23, 22, 23, 23, 23, 22
+=========  ======================================================================
+
+with counts 30, 30, 26 and 30 (ratios 0.32, 0.28, 2.85, 0.59). Five variants of the cell
+were run at ss_cold on the centre code for 400 ns (``testmode_loop.tcl`` with the stop
+time raised, schematic); swing and pull are taken over 350 to 400 ns:
+
+=========================================  ==========  =======  ========================
+Variant                                    Swing       Pull     Swing after the start
+=========================================  ==========  =======  ========================
+as kept (300 um zero, 4 um cap, sink x8)   22.4 mV     -1.66%   dips to 13.5 at 100 ns
+integrator cap 8 um x 8 um                 21.6 mV     -1.67%   falls smoothly to 20
+zero resistor 600 um                       21.9 mV     -1.68%   falls smoothly to 20
+sink mirror x4                             34.0 mV     -2.77%   falls smoothly to 34
+boost limit 2.0 um                         17.2 mV     -1.48%   dips to 12.1 at 120 ns
+=========================================  ==========  =======  ========================
+
+The 600 um zero resistor keeps the integrator's speed and damps the approach, and it is
+the change made. The schematic dips far less than the extracted core. On the extracted
+core, with the 600 um resistor (commit 0590535, which also carried the flag of version 4),
+the swing at ss_cold dipped to 10.8 mV at 140 ns and then held 14 to 21 mV in place of
+dying, and tt, ss_hot and ff_cold settled at 24 to 35 mV as before. The counts of that
+run are the flag's (above); the counts of the netlist without the flag come from the
+signoff run of ``make test``.

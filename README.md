@@ -5,8 +5,9 @@ position of a multistandard receiver, on IHP SG13G2 with sg13_lv MOS at 1.2 V. I
 a differential two-transistor gyrator-C simulated inductor. A DC-decoupled cross-coupled
 pair cancels the loss at the tank node and a small second pair cancels the loss at the
 gyrator's inner node, so that Q can be tuned while f0 stays put. Binary current DACs set
-f0 and Q from code pins. In test mode a boost current makes the tank oscillate and on-chip
-logic counts the divided frequency for a production tester.
+f0 and Q from code pins. In test mode an amplitude loop sets a boost current that makes
+the tank oscillate at a held swing, a limiter driven from the tank feeds a divider, and
+on-chip logic counts the divided frequency for a production tester.
 
 Every analog block is drawn as transistors. The core's two cells, the resonator and the
 Q cell, are laid out by Magic scripts, and every row simulates them as extracted; the
@@ -26,14 +27,19 @@ test-mode logic has its own self-checking bench, reset test and routed flow, and
    +------ X+/X- ----------------------+        f0[5:0]  q[5:0]  iref
    |  [resonator] M1 (CS) + M2 (CG)    |           |       |       |
    |       per side, PMOS Ib source    |     [bias] iref mirror, f0 DAC,
-   |  [qcell] complementary G1 at X    |<---  multiplying Q DAC, boost leg,
-   |     with its Q reference, G2 at Y |      replica biases
+   |  [qcell] complementary G1 at X    |<---  multiplying Q DAC, replica biases
+   |     with its Q reference, G2 at Y |
+   |  [amp_loop] detector at X, sampled idle current, integrator --> boost on vq,
+   |     amp_ok once the loop holds the swing (test mode)
    +-----------------------------------+
-              |
-        [buffer]  AC-coupled PMOS source followers --> outp/outn (mixer gates, 20 fF)
-              |
-        [divider] limiter, CML /2, CML to CMOS, TSPC /2 x3 --> div_clk (f0 / 16)
-              |
+        |                          |
+        |                    [lim_x] four-stage limiter from X, offset loop
+        |                          |
+        |                    [divider] div_amp, CML /2, CML to CMOS, TSPC /2 x3,
+        |                          clk_gate (amp_ok) --> div_clk (f0 / 16)
+        |                          |
+   [buffer]  AC-coupled PMOS source followers --> outp/outn (mixer gates, 20 fF)
+                                   |
         [test_counter] tclk 100 MHz, test, rst_n --> div_en, boost_en, count[7:0], done
 ```
 
