@@ -89,11 +89,10 @@ Findings of the first review
      - Test mode had no frequency budget, so a 1.3% filter-mode shift read about 3%
        low in test mode.
      - medium
-     - The boost lifts G1 above gX at every corner. With the Q cell of the second cut it
-       is about a fifth of the full-scale Q current (2.5 um), the smallest width that
-       starts the tank at the centre code with margin. The tank still runs 5.6 to 11.5%
-       below its filter-mode f0 on the extracted core, which misses the count row except
-       at tt, see the note *Test-mode frequency*.
+     - The amplitude loop now sets the boost and holds the swing (finding R2). On the
+       extracted core the tank ran 1.1 to 1.7% below its filter-mode f0 at the centre
+       codes (against 5.6 to 11.5% with the fixed boost of the second cut), see the note
+       *Test-mode frequency*.
      - testmode prints the oscillation frequency at X beside the filter-mode f0 and the
        count at every corner; powerup prints G1 / gX with the boost
    * - 10
@@ -141,12 +140,11 @@ Cases of the second reading
    * - 2
      - The test-mode swing is too small for a CML divider, which then counts its own
        frequency.
-     - A limiting amplifier enabled by div_en sits ahead of the CML stage, and a
-       built-in input offset keeps the divider static with no input. The tank's swing
-       at X is 100 mV or more in test mode, and 30 mV fails at ss_hot in the block
-       bench, see the note *Divider sensitivity at the slow corners*. Test mode at f0 codes 0 and 63
-       is not run yet.
-     - testmode at every corner; ``benches/blocks/divider_tb.sp``
+     - The limiter from X (finding R3) now drives the post-amplifier, whose built-in
+       input offset keeps the chain static with no input in ten mismatch seeds. The
+       block bench divides from 12 mV peak at X at the four corners, see the note
+       *Divider sensitivity at the slow corners*.
+     - testmode at every corner; ``make probe-divider``
    * - 3
      - The decay bench could pass a filter that oscillates at a small amplitude.
      - The step is 2 mV, the first ring must stay under 10 mV, and three equal windows
@@ -221,26 +219,32 @@ the resonator and the Q cell extracted and every other block schematic.
      - high
      - The swing follows the boost within about 2% of the net loss, which spreads
        several times wider at a forced code.
-     - The plan's fix, an amplitude loop from a rectifier at X through an integrator to the
-       boost, is not in the netlist. Four attempts (the note *Test-mode frequency*)
-       regulated at tt but not at every corner. The fifth, which samples the detector's
-       idle current, holds X at 25 to 38 mV and the tank within 1.6% of f0 at the four
-       corners on the extracted core, but the divider then counts nothing (R3), so the
-       fixed boost stays, cut to 2.5 um. Open.
-     - testmode.count and testmode.start_ns in the signoff run (count missed, in
-       ``signoff/pending``); ``signoff sim ... testends`` at the four corners
+     - The amplitude loop (cell ``amp_loop``: detector at X with its idle current sampled in
+       filter mode, integrator with a 600 um rppd zero, a sink on the Q tail line) replaces
+       the fixed boost. On the extracted core it held X at 24 to 35 mV at the centre codes
+       and the tank within 1.1 to 1.7% of f0 at the four corners; with a 300 um zero it
+       hunted at ss_cold and lost four counts (the note *Test-mode frequency*). Open: the
+       tank does not start at the f0 code ends at ss_hot within 150 ns, and the set-point
+       step at ss_hot does not settle cleanly.
+     - testmode.count and testmode.start_ns in the signoff run; ``signoff sim ...
+       testends`` and ``make probe-testmode-step``, recorded in that note and in
+       ``signoff/pending`` (rows testmode_code_ends and amp_loop)
    * - R3
      - No swing in the first window satisfies both the frequency pull and the divider.
      - high
      - The pull reaches about 2.6% at 60 mV, and 12 mV peak at the divider fails at
        ss_hot; a 3 mV built-in offset against a mismatch sigma near 8 mV leaves samples
        near balance.
-     - Not built: the limiter still takes the followers' outputs and keeps its built-in
-       offset, and there is no amplitude-present flag. Ten mismatch seeds with no input
-       gave no div_clk edge, with one sample within 0.1 mV of balance. Open.
-     - ``make probe-divider-idle`` (the note *Divider sensitivity at the slow corners*);
-       the divider's block bench at 2.44 GHz fails at 20 mV peak at tt and at 30 mV at
-       ss_hot (the note *Test-mode frequency*), so the 12 mV case was not run
+     - The limiter ``lim_x`` takes X through its own 10 fF coupling capacitors: four
+       stages with cross-coupled loads and an offset loop, ahead of ``div_amp``. Its block
+       bench divides from 12 mV peak at X at 1.2 GHz, 2.44 GHz and the top-code frequency
+       at the four corners (2.80 GHz at ss_hot). Ten mismatch seeds with no input gave no
+       div_clk edge, with one sample 4.3 mV from balance. The amplitude-present flag is
+       not built: the version tried compared the loop's integrator node with its own
+       sample, which does not measure the swing, and lost counts at every corner. Open.
+     - ``make probe-divider`` and ``make probe-divider-idle`` (the notes *Divider
+       sensitivity at the slow corners* and *Test-mode frequency*); testmode.count in the
+       signoff run; ``signoff/pending`` row divider_mismatch
    * - R4
      - powerup cannot show the start-up of a new self-biased leg.
      - medium

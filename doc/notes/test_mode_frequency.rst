@@ -438,9 +438,9 @@ centre codes are now 9 at tt and ss_cold and 16 at ss_hot.
 The first seven runs drove the boost PMOS's gate from a common-source stage on ``int``
 with a current-source load (detector units 2 um, idle 2 uA):
 
-===  ===================================  ======  ====  ======  =======  =====  ===============
+===  ===================================  ======  ====  ======  =======  =====  ========================
 Run  Change                               Corner  Code  Swing   Pull     Start  Swing 20-150 ns
-===  ===================================  ======  ====  ======  =======  =====  ===============
+===  ===================================  ======  ====  ======  =======  =====  ========================
 1    no series RC, stack 17 x 2 um,       tt      21    87.6    -4.00%   21.1   hunts 12 to 95
      stage 4 um, limit 2.8 um             ss_hot  0     57.2    -1.34%   54.3   hunts 1 to 83
 2    stage 1 um, limit 4 um,              tt      9     64.8    -3.88%   19.9   100 falling to 44
@@ -451,7 +451,7 @@ Run  Change                               Corner  Code  Swing   Pull     Start  
 5    as 4, stage 2 um                     tt      9     71.4    -4.19%   18.0   hunts 28 to 104
 6    as 4, 600 um rppd                    tt      9     88.3    -2.11%   20.5   hunts 8 to 92
 7    as 6, 20 um cap                      tt      9     87.2    -11.0%   20.5   hunts 64 to 92
-===  ===================================  ======  ====  ======  =======  =====  ===============
+===  ===================================  ======  ====  ======  =======  =====  ========================
 
 ``int`` moved by only 10 to 30 mV while the stage's output crossed the whole boost range,
 so the stage acted almost as a comparator against a steep plant, and the loop hunted with
@@ -460,39 +460,39 @@ remove it.
 
 The mirrored sink replaced the stage from run 8 on:
 
-===  ===================================  ======  ====  ======  =======  =====  ===============
-Run  Change                               Corner  Code  Swing   Pull     Start  Swing 20-150 ns
-===  ===================================  ======  ====  ======  =======  =====  ===============
-8    sink 8 times, 6 um cap, 100 um       tt      9     53.7    -4.67%   17.0   98 falling to 50
-     rppd                                 ss_hot  0     34.6    -2.84%   24.7   87 falling to 33
-9    sink 16 times, 4 um cap              tt      9     27.9    -1.33%   16.3   dead 70 to 120 ns
-10   as 9, memory cascode                 tt      9     1.2     dead     12.9   dead from 70 ns
-11   sink 8 times, memory cascode,        tt      9     49.5    -3.79%   16.9   98 falling to 43
+===  ===================================  =======  ====  ======  =======  =====  ========================
+Run  Change                               Corner   Code  Swing   Pull     Start  Swing 20-150 ns
+===  ===================================  =======  ====  ======  =======  =====  ========================
+8    sink 8 times, 6 um cap, 100 um       tt       9     53.7    -4.67%   17.0   98 falling to 50
+     rppd                                 ss_hot   0     34.6    -2.84%   24.7   87 falling to 33
+9    sink 16 times, 4 um cap              tt       9     27.9    -1.33%   16.3   dead 70 to 120 ns
+10   as 9, memory cascode                 tt       9     1.2     dead     12.9   dead from 70 ns
+11   sink 8 times, memory cascode,        tt       9     49.5    -3.79%   16.9   98 falling to 43
      6 um cap, 300 um rppd
-12   as 11, 4 um cap                      tt      9     37.0    -2.48%   16.6   98 falling to 31
-                                          ss_hot  16    54.4    -3.66%   18.5   116 falling to 49
-                                          ss_cold 9     41.6    -3.33%   16.8   40 from 100 ns
-13   as 12, sink 16 times                 tt      9     1.9     dead     13.8   dead from 70 ns
-14   as 13, 500 um rppd                   tt      9     17.6    -1.49%   15.9   14 to 17
-15   as 12, memory 16 um, stage 4 um      ss_hot  16    46.2    -2.69%   18.2   118 falling to 38
-16   as 12, detector units 4 um,          ss_hot  16    58.2    -4.42%   18.6   58 from 90 ns
-     stack 24 x 2 um, memory 8 um         tt      9     35.8    -2.72%   16.7   36 from 90 ns
-                                          ss_cold 9     53.4    -5.08%   17.0   49 to 57
-17   as 16, detector cascode 0.5/2 um,    tt      9     41.4    -2.94%   16.7   102 falling to 36
-     memory 16 um, stage 2 um             ss_cold 9     28.4    -2.14%   16.4   28 from 90 ns
-18   as 17, stack 19 x 2 um               tt      9     43.4    -3.19%   16.8   102 falling to 38
-                                          ss_hot  16    57.4    -3.70%   18.5   120 falling to 49
-                                          ff_cold 2     59.9    -7.91%   13.2   60, boost gone
-19   as 18, sink on vq                    ff_cold 2     30.4    -2.62%   12.8   30 from 100 ns
-                                          ss_hot  16    57.0    -3.61%   18.5   119 falling to 48
-                                          ss_cold 9     34.0    -2.51%   16.6   dips to 17, 31 to 34
-20   as 19, limit 2.8 um                  ss_hot  16    52.1    -3.27%   20.5   108 falling to 45
-                                          ss_hot  0     38.2    -3.02%   30.5   64 falling to 33
-                                          tt      9     39.7    -2.95%   19.1   91 falling to 37
-                                          ss_hot  63    57.5    -2.35%   19.5   153 falling to 51
-                                          ss_cold 9     28.9    -1.82%   17.9   dips to 12, 29 at 150 ns
-                                          ff_cold 2     28.7    -2.34%   14.3   28 from 100 ns
-===  ===================================  ======  ====  ======  =======  =====  ===============
+12   as 11, 4 um cap                      tt       9     37.0    -2.48%   16.6   98 falling to 31
+                                          ss_hot   16    54.4    -3.66%   18.5   116 falling to 49
+                                          ss_cold  9     41.6    -3.33%   16.8   40 from 100 ns
+13   as 12, sink 16 times                 tt       9     1.9     dead     13.8   dead from 70 ns
+14   as 13, 500 um rppd                   tt       9     17.6    -1.49%   15.9   14 to 17
+15   as 12, memory 16 um, stage 4 um      ss_hot   16    46.2    -2.69%   18.2   118 falling to 38
+16   as 12, detector units 4 um,          ss_hot   16    58.2    -4.42%   18.6   58 from 90 ns
+     stack 24 x 2 um, memory 8 um         tt       9     35.8    -2.72%   16.7   36 from 90 ns
+                                          ss_cold  9     53.4    -5.08%   17.0   49 to 57
+17   as 16, detector cascode 0.5/2 um,    tt       9     41.4    -2.94%   16.7   102 falling to 36
+     memory 16 um, stage 2 um             ss_cold  9     28.4    -2.14%   16.4   28 from 90 ns
+18   as 17, stack 19 x 2 um               tt       9     43.4    -3.19%   16.8   102 falling to 38
+                                          ss_hot   16    57.4    -3.70%   18.5   120 falling to 49
+                                          ff_cold  2     59.9    -7.91%   13.2   60, boost gone
+19   as 18, sink on vq                    ff_cold  2     30.4    -2.62%   12.8   30 from 100 ns
+                                          ss_hot   16    57.0    -3.61%   18.5   119 falling to 48
+                                          ss_cold  9     34.0    -2.51%   16.6   dips to 17, 31 to 34
+20   as 19, limit 2.8 um                  ss_hot   16    52.1    -3.27%   20.5   108 falling to 45
+                                          ss_hot   0     38.2    -3.02%   30.5   64 falling to 33
+                                          tt       9     39.7    -2.95%   19.1   91 falling to 37
+                                          ss_hot   63    57.5    -2.35%   19.5   153 falling to 51
+                                          ss_cold  9     28.9    -1.82%   17.9   dips to 12, 29 at 150 ns
+                                          ff_cold  2     28.7    -2.34%   14.3   28 from 100 ns
+===  ===================================  =======  ====  ======  =======  =====  ========================
 
 - The sink lets the loop settle instead of hunting. Eight times is the most the loop
   takes: at sixteen it overshoots after the start, the tank dies, and ``int`` then
@@ -688,3 +688,39 @@ the swing at ss_cold dipped to 10.8 mV at 140 ns and then held 14 to 21 mV in pl
 dying, and tt, ss_hot and ff_cold settled at 24 to 35 mV as before. The counts of that
 run are the flag's (above); the counts of the netlist without the flag come from the
 signoff run of ``make test``.
+
+Code ends with the loop
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/narrow_gyre.toml testends --corner C --samples 0`` on commit 28acb68
+(loop with the 300 um zero, extracted core, boost_en and div_en from sources at 5 ns,
+150 ns a code). Swing is the peak differential voltage at X over 120 to 150 ns:
+
+=========  ======  ============  =========  ============  ==================================
+Corner     Code    Filter f0     Swing      Pull          Envelope
+=========  ======  ============  =========  ============  ==================================
+tt         0       1.416 GHz     3.0 mV     -0.76%        peaks 5.7 mV at 30 ns, then 3
+tt         63      3.323 GHz     36.1 mV    -1.60%        settles from 42 mV
+ss_hot     0       1.199 GHz     1.0 mV     (no start)    never above 1.5 mV
+ss_hot     63      2.773 GHz     1.1 mV     (no start)    never above 1.5 mV
+ss_cold    0       1.456 GHz     20.4 mV    -1.67%        rising slowly from 12 mV
+ss_cold    63      3.376 GHz     32.8 mV    -1.07%        still rising at 150 ns
+ff_cold    0       1.694 GHz     22.7 mV    -1.61%        75 mV at 20 ns, falls to 19
+ff_cold    63      3.950 GHz     1.9 mV     (no start)    never above 3 mV
+=========  ======  ============  =========  ============  ==================================
+
+The run at ss_hot on commit 0590535 (600 um zero) read the same (1.0 and 1.1 mV). The
+loop's start boost (the 2.8 um limit, about a quarter of the Q full scale) does not start
+the extracted tank at three of the eight code ends within 150 ns; the schematic started
+code 0 at ss_hot in 31 ns (run 20 above). The start boost has to grow at the code ends
+without raising the overshoot at the centre, which is open.
+
+Set-point step
+~~~~~~~~~~~~~~
+
+``make probe-testmode-step`` (20 nA less set point at 150 ns, ss_hot, schematic, run on
+commit 0590535, whose loop is that of the netlist apart from the flag's comparator): on
+code 0 the swing was 39.4 mV at 120 to 150 ns and 12.4 mV at 270 to 300 ns, with an
+excursion 194% of the late value; on code 63 it was still settling from 78.1 mV at
+150 ns to 42.3 mV at 300 ns. The loop's stability over the envelope response is
+therefore not shown.

@@ -92,13 +92,13 @@ extraction, bare tank resonance 4.09 GHz at ss_hot to 5.40 GHz at ff_cold) and `
 G1 at X 5.35 mS at ss_hot to 6.52 mS at ff_cold, and its layout fault). The crossings run (`doc/crossings.md`, extracted core) misses
 q_high at ff, 1.08 V, 85 C (9.27).
 
-Test mode runs on a fixed boost of about a fifth of the Q DAC's full scale. It starts the
-tank within 45 ns, but the swing at X reaches 71 to 110 mV, so the tank runs 5.6 to 11.5%
-below its filter-mode f0 and the count misses at three corners. An amplitude loop that
-samples its detector's idle current holds X at 25 to 38 mV and the tank within 1.6% of f0
-at every corner on the extracted core, but the divider, fed from the buffer outputs, does
-not divide at that swing; the loop waits for the limiter from X and is not in the netlist
-(`doc/notes/test_mode_frequency.rst`). The Q
+Test mode runs on an amplitude loop that samples its detector's idle current in filter
+mode, and the divider takes X through a four-stage limiter with an offset loop. The
+limiter's block bench divides from 12 mV peak at X at each corner's top-code frequency
+(schematic). At the centre codes the loop held X at 24 to 35 mV and the tank within 1.1
+to 1.7% of f0 on the extracted core in the design runs, but it does not start the tank
+at the f0 code ends at ss_hot, its stability is not shown, and there is no
+amplitude-present flag (`doc/notes/test_mode_frequency.rst`, `signoff/pending`). The Q
 cell's full-scale window holds over the locked corners but not at ff, 1.08 V and 85 C, for want of the servo on a replica of the loss at X
 (`doc/notes/q_window.rst`). The other notes in `doc/notes/` give the causes and fixes of
 the first cut's failures, and `doc/layout.md` what extraction did to the range and Q.
