@@ -60,13 +60,13 @@ C {lab_pin.sym} 440 310 0 1 {name=l124 lab=o1n}
 C {lab_pin.sym} 400 340 0 0 {name=l125 lab=o1p}
 C {lab_pin.sym} 440 370 0 1 {name=l126 lab=x1}
 C {lab_pin.sym} 440 340 0 1 {name=l127 lab=vss}
-T {cross pair: negative conductance, about half the load} 360 382 0 0 0.15 0.15 {}
+T {cross pair: its negative conductance raises the gain} 360 382 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 340 0 0 {name=Mx1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 310 0 1 {name=l128 lab=o1p}
 C {lab_pin.sym} 820 340 0 0 {name=l129 lab=o1n}
 C {lab_pin.sym} 860 370 0 1 {name=l130 lab=x1}
 C {lab_pin.sym} 860 340 0 1 {name=l131 lab=vss}
-T {matched to Mx1p, well short of latching} 780 382 0 0 0.15 0.15 {}
+T {matched to Mx1p} 780 382 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 340 0 0 {name=Mtx1 l=0.2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 310 0 1 {name=l132 lab=x1}
 C {lab_pin.sym} 1240 340 0 0 {name=l133 lab=idiv}
@@ -105,13 +105,13 @@ C {lab_pin.sym} 440 650 0 1 {name=l152 lab=o2n}
 C {lab_pin.sym} 400 680 0 0 {name=l153 lab=o2p}
 C {lab_pin.sym} 440 710 0 1 {name=l154 lab=x2}
 C {lab_pin.sym} 440 680 0 1 {name=l155 lab=vss}
-T {cross pair: negative conductance, about half the load} 360 722 0 0 0.15 0.15 {}
+T {cross pair: its negative conductance raises the gain} 360 722 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 680 0 0 {name=Mx2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 650 0 1 {name=l156 lab=o2p}
 C {lab_pin.sym} 820 680 0 0 {name=l157 lab=o2n}
 C {lab_pin.sym} 860 710 0 1 {name=l158 lab=x2}
 C {lab_pin.sym} 860 680 0 1 {name=l159 lab=vss}
-T {matched to Mx2p, well short of latching} 780 722 0 0 0.15 0.15 {}
+T {matched to Mx2p} 780 722 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 680 0 0 {name=Mtx2 l=0.2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 650 0 1 {name=l160 lab=x2}
 C {lab_pin.sym} 1240 680 0 0 {name=l161 lab=idiv}
@@ -150,13 +150,13 @@ C {lab_pin.sym} 440 990 0 1 {name=l180 lab=o3n}
 C {lab_pin.sym} 400 1020 0 0 {name=l181 lab=o3p}
 C {lab_pin.sym} 440 1050 0 1 {name=l182 lab=x3}
 C {lab_pin.sym} 440 1020 0 1 {name=l183 lab=vss}
-T {cross pair: negative conductance, about half the load} 360 1062 0 0 0.15 0.15 {}
+T {cross pair: its negative conductance raises the gain} 360 1062 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1020 0 0 {name=Mx3n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 990 0 1 {name=l184 lab=o3p}
 C {lab_pin.sym} 820 1020 0 0 {name=l185 lab=o3n}
 C {lab_pin.sym} 860 1050 0 1 {name=l186 lab=x3}
 C {lab_pin.sym} 860 1020 0 1 {name=l187 lab=vss}
-T {matched to Mx3p, well short of latching} 780 1062 0 0 0.15 0.15 {}
+T {matched to Mx3p} 780 1062 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1020 0 0 {name=Mtx3 l=0.2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 990 0 1 {name=l188 lab=x3}
 C {lab_pin.sym} 1240 1020 0 0 {name=l189 lab=idiv}
@@ -195,13 +195,13 @@ C {lab_pin.sym} 440 1330 0 1 {name=l208 lab=outn}
 C {lab_pin.sym} 400 1360 0 0 {name=l209 lab=outp}
 C {lab_pin.sym} 440 1390 0 1 {name=l210 lab=x4}
 C {lab_pin.sym} 440 1360 0 1 {name=l211 lab=vss}
-T {cross pair: negative conductance, about half the load} 360 1402 0 0 0.15 0.15 {}
+T {cross pair: its negative conductance raises the gain} 360 1402 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1360 0 0 {name=Mx4n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1330 0 1 {name=l212 lab=outp}
 C {lab_pin.sym} 820 1360 0 0 {name=l213 lab=outn}
 C {lab_pin.sym} 860 1390 0 1 {name=l214 lab=x4}
 C {lab_pin.sym} 860 1360 0 1 {name=l215 lab=vss}
-T {matched to Mx4p, well short of latching} 780 1402 0 0 0.15 0.15 {}
+T {matched to Mx4p} 780 1402 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1360 0 0 {name=Mtx4 l=0.2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1330 0 1 {name=l216 lab=x4}
 C {lab_pin.sym} 1240 1360 0 0 {name=l217 lab=idiv}

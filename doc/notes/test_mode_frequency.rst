@@ -586,7 +586,7 @@ needs a gain near 20 there. Scratch decks (schematic, four corners) compared:
   -40 C they idle near 2 uA and give a gain of 0.5 a stage at 2.44 GHz. Rejected.
 - Resistor-loaded NMOS pairs with ideal tails, 2 to 8 um, 0.2 to 0.4 mA: 1.2 to 2.2 a
   stage at 3.4 GHz. A cross-coupled NMOS pair across each load with half the tail
-  current (negative conductance about half the load's) raises this to 2.0 to 2.6.
+  current raises this to 2.0 to 2.6.
 
 ``lim_x`` is four such stages on the ``idiv`` line: stage 1 at half size (4 um pair,
 0.2 mA) to keep the gate at X small, stages 2 to 4 with 8 um pairs at 0.4 mA, cross pairs
