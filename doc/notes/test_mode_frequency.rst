@@ -584,9 +584,9 @@ needs a gain near 20 there. Scratch decks (schematic, four corners) compared:
 
 - Self-biased CMOS inverters with a feedback resistor, AC-coupled: at 1.08 V and
   -40 C they idle near 2 uA and give a gain of 0.5 a stage at 2.44 GHz. Rejected.
-- Resistor-loaded NMOS pairs with ideal tails, 2 to 8 um, 0.2 to 0.4 mA: 1.2 to 2.2 a
-  stage at 3.4 GHz. A cross-coupled NMOS pair across each load with half the tail
-  current raises this to 2.0 to 2.6.
+- Resistor-loaded NMOS pairs with ideal tails, 2 to 8 um, 0.2 to 0.4 mA, 0.25 or 0.35 V
+  of drop: 1.1 to 2.1 a stage at 3.4 GHz. With a 4 um pair at 0.4 mA, a cross-coupled
+  NMOS pair across the loads with 0.1 to 0.3 mA of its own raises this to 1.95 to 2.65.
 
 ``lim_x`` is four such stages on the ``idiv`` line: stage 1 at half size (4 um pair,
 0.2 mA) to keep the gate at X small, stages 2 to 4 with 8 um pairs at 0.4 mA, cross pairs
