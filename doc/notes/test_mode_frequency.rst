@@ -577,7 +577,7 @@ Limiter (cell ``lim_x``)
 
 AC runs of the first cut's limiter (``div_amp``, schematic, driven through 200 ohm as in
 its block bench) gave a gain from the source to the CML divider's clock of 6.1 at
-2.44 GHz at tt and 4.4 at ss_hot, about 2.4 a stage: a resistor-loaded pair at 1.08 V
+2.44 GHz at tt and 4.4 at ss_hot, 1.5 to 2.4 a stage: a resistor-loaded pair at 1.08 V
 has only some 0.3 V of drop to spend, and the next stage's gate sets the pole. To reach
 a few hundred millivolts from 12 mV peak at X at the top-code frequency, the limiter
 needs a gain near 20 there. Scratch decks (schematic, four corners) compared:
@@ -600,7 +600,7 @@ ground left the inputs' common mode 0.25 V high for hundreds of nanoseconds). Th
 of the four stages divides the input offset, and ``div_amp`` follows through its own
 coupling capacitors, so its built-in offset now sets only the resting state with no
 input. The limiter draws tail current only while ``idiv`` runs, that is with div_en high:
-the divider block takes 2.7 to 3.9 mA then, against about 1.3 mA before.
+the divider block takes 2.7 to 3.9 mA then, against 1.0 to 1.4 mA before.
 
 The block bench (``make probe-divider``, ``benches/blocks/divider_tb.sp`` now driven at X
 through 200 ohm at the four corners, schematic, edges counted over 40 to 104 ns) gives no
