@@ -155,11 +155,11 @@ foreach {label fcode} {f0lo 0 f0hi 63} {
 }
 
 # G1 / gX AT FULL SCALE
+# Filter mode only: in test mode the amplitude loop's memory holds a sampled gate voltage,
+# which an operating point cannot solve, so the boost has no static G1 / gX.
 foreach {label fcode} {f0lo 0 f0hi 63} {
-    foreach {suffix boost} {"" 0 _boost 1} {
-        set ratio [lindex [bench::g1_over_gx g1gx_f${fcode}_b$boost $fcode 63 $boost 2000] 0]
-        bench::figure g1_over_gx${suffix}_$label $ratio
-    }
+    set ratio [lindex [bench::g1_over_gx g1gx_f${fcode}_b0 $fcode 63 0 2000] 0]
+    bench::figure g1_over_gx_$label $ratio
 }
 
 bench::note "[bench::views], corner $bench::corner, Q code 63, supply ramp 0 to $bench::vdd V in 100 ns"
