@@ -686,8 +686,11 @@ the change made. The schematic dips far less than the extracted core. On the ext
 core, with the 600 um resistor (commit 0590535, which also carried the flag of version 4),
 the swing at ss_cold dipped to 10.8 mV at 140 ns and then held 14 to 21 mV in place of
 dying, and tt, ss_hot and ff_cold settled at 24 to 35 mV as before. The counts of that
-run are the flag's (above); the counts of the netlist without the flag come from the
-signoff run of ``make test``.
+run are the flag's (above). The signoff run of ``make test`` on commit fb86259 (the
+600 um zero, no flag, extracted core) counted 30, 29, 30 and 30 at tt, ss_hot, ss_cold
+and ff_cold (ratios 0.32, 0.90, 0.37, 0.59), with X at 27.1, 33.6, 22.0 and 22.2 mV and
+the tank 1.64, 1.70, 1.19 and 1.46% below its filter-mode f0, so the count row is met at
+every corner.
 
 Code ends with the loop
 ~~~~~~~~~~~~~~~~~~~~~~~

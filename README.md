@@ -46,41 +46,42 @@ test-mode logic has its own self-checking bench, reset test and routed flow, and
 ## Results
 
 The figures below come from the `signoff run signoff/narrow_gyre.toml` that `.ci/run`
-(`make test`) made in a clean clone of commit 902b19f, which ended SIGNOFF OPEN and
-"149 passed, 0 failed" in about 50 minutes on 8 cores, most of it the four test-mode
-transients on the extracted core. The resonator and the Q cell are simulated as extracted
-from their layouts (capacitance only), and every other block as a schematic with
-estimated wire loads; "extracted core" below means that mix. Model figures come from the
-Verilog-A model built at each corner from block runs of the same netlists. Logic figures
-come from RTL simulation in Icarus and from the routed layout of the flow. "Worst" is the
-worst of the four corners, and decay_mismatch is ten fixed-seed mismatch samples at tt.
-`doc/datasheet.md` is generated from the same run. Later commits change documents, the
-datasheet's template and generator, and the texts of `signoff/pending`, and have had no
-full CI run.
+(`make test`) made in a clean clone of commit fb86259, on 8 cores. In that run the
+powerup bench stopped with an error before its start-up figure (its G1 / gX deck with the
+boost has no operating point once the amplitude loop holds a sampled memory), so the
+start-up row was not measured there and the run ended with an error; commit 2fab388 takes
+that figure in filter mode only, and the start-up figures below come from
+`signoff sim ... powerup` on it at the four corners. The resonator and the Q cell are
+simulated as extracted from their layouts (capacitance only), and every other block as a
+schematic with estimated wire loads; "extracted core" below means that mix. Model figures
+come from the Verilog-A model built at each corner from block runs of the same netlists.
+Logic figures come from RTL simulation in Icarus and from the routed layout of the flow.
+"Worst" is the worst of the four corners, and decay_mismatch is ten fixed-seed mismatch
+samples at tt. Later commits change documents only.
 
 | Row | Limit | Source | tt | Worst corner | Status |
 |---|---|---|---|---|---|
-| f0 range (codes 0 to 63, Q near 8) | covers 2.2 to 2.7 GHz | extracted core | 1.43 to 3.35 GHz | 2.80 GHz top at ss_hot, 1.71 GHz bottom at ff_cold | met |
-| largest f0 step | (design target: under 3%) | extracted core | 4.8% | 7.7% at ss_cold | printed; the centre code lies within 1.7% of 2.44 GHz |
-| q_low at 2.44 GHz | at most 4 | extracted core | 2.68 | 3.15 at ss_cold | met |
-| q_high at 2.44 GHz, stable codes | at least 12 | extracted core | 14.5 | 14.5 at tt | met |
-| f0 shift, Q 4 to 12 | at most 3% | extracted core | 1.01% | 1.01% at tt | met |
-| noise figure at Q 8 | at most 18 dB | extracted core | 14.0 dB | 16.2 dB at ss_hot | met |
-| noise figure at tt (stretch) | at most 14 dB | extracted core | 14.02 dB | | missed by 0.02 dB, printed |
-| gain at the centre | at least 0 dB | extracted core | 15.5 dB | 13.6 dB at ss_hot | met |
-| rejection at 1.8 GHz | at least 10 dB | extracted core | 13.7 dB | 13.0 dB at ff_cold | met |
-| decay, top Q code | ratio at most 0.5 | extracted core | 0.021 | 0.148 at ff_cold | met |
-| decay under mismatch | ratio at most 0.5 | extracted core | 0.056 worst sample | | met |
-| start-up after the supply ramp | at most 1000 ns | extracted core | 289 ns | 438 ns at ss_cold | met |
-| test-mode start | at most 100 ns | extracted core | 42.9 ns | 45.0 ns at ss_hot | met |
-| test-mode count | within 2% plus one count | extracted core | 29 against 30.5 (ratio 0.92) | 27 against 30.6 at ss_cold (ratio 2.24, 2.167 GHz for 2.448 GHz) | missed at ss_hot, ss_cold and ff_cold, pending |
-| whole circuit, 2.44 GHz tone, tt | at least 0 dB | extracted core | 15.4 dB | | met |
-| whole circuit, every corner | at least 0 dB | extracted core | 15.4 dB | 13.5 dB at ss_hot | met |
-| filter-mode power, top codes | at most 9 mW | extracted core | 6.53 mW | | met |
-| filter-mode current, centre codes (project row) | at most 3.8 mA | extracted core | 3.76 mA | | met |
-| G1 / gX at full scale (f0 codes 0 and 63) | (design target: 0.91 to 0.97) | extracted core | 0.91, 0.91 | 0.88 at ss_hot, 0.98 at ff_cold | printed |
+| f0 range (codes 0 to 63, Q near 8) | covers 2.2 to 2.7 GHz | extracted core | 1.42 to 3.32 GHz | 2.77 GHz top at ss_hot, 1.69 GHz bottom at ff_cold | met |
+| largest f0 step | (design target: under 3%) | extracted core | 4.8% | 7.8% at ss_cold | printed; the centre code lies within 1.5% of 2.44 GHz |
+| q_low at 2.44 GHz | at most 4 | extracted core | 2.66 | 3.14 at ss_cold | met |
+| q_high at 2.44 GHz, stable codes | at least 12 | extracted core | 13.6 | 13.6 at tt | met |
+| f0 shift, Q 4 to 12 | at most 3% | extracted core | 1.06% | 1.06% at tt | met |
+| noise figure at Q 8 | at most 18 dB | extracted core | 14.1 dB | 16.3 dB at ss_hot | met |
+| noise figure at tt (stretch) | at most 14 dB | extracted core | 14.10 dB | | missed by 0.10 dB, printed |
+| gain at the centre | at least 0 dB | extracted core | 15.2 dB | 13.4 dB at ss_hot | met |
+| rejection at 1.8 GHz | at least 10 dB | extracted core | 13.5 dB | 13.3 dB at ss_hot | met |
+| decay, top Q code | ratio at most 0.5 | extracted core | 0.023 | 0.086 at ff_cold | met |
+| decay under mismatch | ratio at most 0.5 | extracted core | 0.040 worst sample | | met |
+| start-up after the supply ramp | at most 1000 ns | extracted core, `signoff sim` on 2fab388 | 290 ns | 439 ns at ss_cold | met there; not measured in the CI run (see above) |
+| test-mode start | at most 100 ns | extracted core | 45.0 ns | 45.0 ns at tt | met |
+| test-mode count | within 2% plus one count | extracted core | 30 against 30.5 (ratio 0.32) | 29 against 30.4 at ss_hot (ratio 0.90) | met |
+| whole circuit, 2.44 GHz tone, tt | at least 0 dB | extracted core | 15.2 dB | | met |
+| whole circuit, every corner | at least 0 dB | extracted core | 15.2 dB | 13.4 dB at ss_hot | met |
+| filter-mode power, top codes | at most 9 mW | extracted core | 6.54 mW | | met |
+| filter-mode current, centre codes (project row) | at most 3.8 mA | extracted core | 3.80 mA (3.7976) | | met |
+| G1 / gX at full scale (f0 codes 0 and 63) | (design target: 0.91 to 0.97) | extracted core, `signoff sim` on 2fab388 | 0.90, 0.91 | 0.87 at ss_hot, 0.97 at ff_cold | printed |
 | model f0 against the transistors | at most 2% | model against extracted core | 0.11% | 0.12% at ss_hot | met |
-| input 1 dB compression (stretch) | at least -20 dBm | model | -38.7 dBm | -43.2 dBm at ff_cold | missed, printed |
+| input 1 dB compression (stretch) | at least -20 dBm | model | -37.8 dBm | -39.0 dBm at ff_cold | missed, printed |
 | counter bench | no count more than one away | RTL, Icarus | 0 failures in 161 cases | | met |
 | reset test | no unknown output after reset | RTL, Icarus | 0 unknown bits | | met |
 | setup slack, slow and fast, 5% derate | at least 0 ns | routed layout, OpenRCX | | 3.63 ns at slow | met |
@@ -95,8 +96,9 @@ q_high at ff, 1.08 V, 85 C (9.27).
 Test mode runs on an amplitude loop that samples its detector's idle current in filter
 mode, and the divider takes X through a four-stage limiter with an offset loop. The
 limiter's block bench divides from 12 mV peak at X at each corner's top-code frequency
-(schematic). At the centre codes the loop held X at 24 to 35 mV and the tank within 1.1
-to 1.7% of f0 on the extracted core in the design runs, but it does not start the tank
+(schematic). At the centre codes the loop held X at 22 to 34 mV and the tank within 1.2
+to 1.7% of f0 on the extracted core in the signoff run, and the count meets its row at
+every corner; but the loop does not start the tank
 at the f0 code ends at ss_hot, its stability is not shown, and there is no
 amplitude-present flag (`doc/notes/test_mode_frequency.rst`, `signoff/pending`). The Q
 cell's full-scale window holds over the locked corners but not at ff, 1.08 V and 85 C, for want of the servo on a replica of the loss at X
