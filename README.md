@@ -57,7 +57,7 @@ schematic with estimated wire loads; "extracted core" below means that mix. Mode
 come from the Verilog-A model built at each corner from block runs of the same netlists.
 Logic figures come from RTL simulation in Icarus and from the routed layout of the flow.
 "Worst" is the worst of the four corners, and decay_mismatch is ten fixed-seed mismatch
-samples at tt. Later commits change documents only.
+samples at tt. Later commits change documents, comments in the limiter's schematic (its netlist is unchanged) and the powerup bench named above, and have had no full CI run.
 
 | Row | Limit | Source | tt | Worst corner | Status |
 |---|---|---|---|---|---|
