@@ -94,7 +94,7 @@ Findings of the first review
        codes (against 5.6 to 11.5% with the fixed boost of the second cut), see the note
        *Test-mode frequency*.
      - testmode prints the oscillation frequency at X beside the filter-mode f0 and the
-       count at every corner; powerup prints G1 / gX with the boost
+       count at every corner; powerup prints G1 / gX at full scale in filter mode
    * - 10
      - A model that compresses only in its input stage would read the 1 dB point 30 dB
        too high.
