@@ -17,25 +17,8 @@ foreach fcode {0 63} {
     set qcode [sweep::q_code 8 $fcode]
     set f0 [dict get [bench::response $fcode $qcode] f0]
 
-    set core [bench::core_lines $fcode 0]
-    set step "pwl(0 0 $t_test 0 [expr {$t_test + 50e-12}] $bench::vdd)"
-    regsub {vboost bs 0 \S+} $core "vboost bs 0 $step" core
-    regsub {vdiven ds 0 \S+} $core "vdiven ds 0 $step" core
-
     set name ends_f$fcode
-    set body [join [list \
-        $core \
-        [bench::source_lines "trrandom(2 10p 0 200u 0)"] \
-        ".save v(xdut.xp) v(xdut.xn)" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "tran 5p $t_stop 0 5p" \
-        "let vx = v(xdut.xp) - v(xdut.xn)" \
-        "wrdata $name.dat vx" \
-        ".endc"] \n]
-    bench::ngspice [bench::deck $name $body] $name.dat
-    set table [measure::drop_repeats [measure::read_table [file join $bench::dir $name.dat]]]
+    set table [bench::testmode_core $name $fcode $t_test $t_stop]
     set time [dict get $table time]
     set vx [dict get $table vx]
 

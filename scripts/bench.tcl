@@ -161,6 +161,37 @@ proc bench::pin_lines {fcode qcode lines} {
         [bench::code_sources q_ $qcode]] \n]
 }
 
+# TEST MODE ON THE CORE
+# filter_core at the f0 code with boost_en and div_en stepped up at t_test, seeded source
+# noise, and a transient to t_stop that writes vx (the differential voltage at X) and the
+# vectors given. Returns the table.
+proc bench::testmode_core {name fcode t_test t_stop {vectors {}}} {
+    variable vdd; variable dir
+    set core [bench::core_lines $fcode 0]
+    set step "pwl(0 0 $t_test 0 [expr {$t_test + 50e-12}] $vdd)"
+    regsub {vboost bs 0 \S+} $core "vboost bs 0 $step" core
+    regsub {vdiven ds 0 \S+} $core "vdiven ds 0 $step" core
+    set save ".save v(xdut.xp) v(xdut.xn)"
+    set written "wrdata $name.dat vx"
+    if {[llength $vectors]} {
+        append save " [join $vectors]"
+        append written " [join $vectors]"
+    }
+    set body [join [list \
+        $core \
+        [bench::source_lines "trrandom(2 10p 0 200u 0)"] \
+        $save \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 5p $t_stop 0 5p" \
+        "let vx = v(xdut.xp) - v(xdut.xn)" \
+        $written \
+        ".endc"] \n]
+    bench::ngspice [bench::deck $name $body] $name.dat
+    return [measure::drop_repeats [measure::read_table [file join $dir $name.dat]]]
+}
+
 # FLAT CORE
 # filter_core's own lines as word lists, with vss tied to 0, for decks that reach inside
 # the core at the top level.

@@ -39,9 +39,9 @@ xdiv xp xn div_en idiv div_clk vdd vss divider
 cclk div_clk vss 5f
 
 .control
-* Edges are counted from 40 ns, after the limiter's offset loop has settled, over a
-* 64 ns window. Values that outlive a plot are kept as variables, because linearize
-* opens a new plot.
+* Edges are counted from 40 ns over a 64 ns window; the chain's first divided edge came
+* at 13 to 26 ns in the four corners' runs. Values that outlive a plot are kept as
+* variables, because linearize opens a new plot.
 set step = 2.5p
 set first = 16000
 set failures = 0

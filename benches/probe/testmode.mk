@@ -15,7 +15,8 @@ printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'osdi $(O
 endef
 
 # Division at 12 and 100 mV peak at X, at 1.2 and 2.44 GHz and the corner's top-code
-# frequency (the f0 table of the datasheet), no input and disabled, at the four corners.
+# frequency (the f0 table of the datasheet from the signoff run of 902b19f), no input and
+# disabled, at the four corners.
 DIVIDER_CORNERS := tt:tt:typ:1.2:27:3.35e9 ss_hot:ss:wcs:1.08:85:2.80e9 \
     ss_cold:ss:wcs:1.08:-40:3.41e9 ff_cold:ff:bcs:1.32:-40:3.99e9
 MODELS_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models

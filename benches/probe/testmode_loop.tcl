@@ -32,26 +32,10 @@ if {$step} {
     close $out
 }
 
-set core [bench::core_lines $code 0]
-set rise "pwl(0 0 $t_test 0 [expr {$t_test + 50e-12}] $bench::vdd)"
-regsub {vboost bs 0 \S+} $core "vboost bs 0 $rise" core
-regsub {vdiven ds 0 \S+} $core "vdiven ds 0 $rise" core
 set name loop_f$code
 if {$step} {append name _step$step}
 set vectors {v(xdut.xloop.int) v(xdut.xloop.gn) v(xdut.vq)}
-set body [join [list \
-    $core \
-    [bench::source_lines "trrandom(2 10p 0 200u 0)"] \
-    ".save v(xdut.xp) v(xdut.xn) [join $vectors]" \
-    ".control" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "tran 5p $t_stop 0 5p" \
-    "let vx = v(xdut.xp) - v(xdut.xn)" \
-    "wrdata $name.dat vx [join $vectors]" \
-    ".endc"] \n]
-bench::ngspice [bench::deck $name $body] $name.dat
-set table [measure::drop_repeats [measure::read_table [file join $bench::dir $name.dat]]]
+set table [bench::testmode_core $name $code $t_test $t_stop $vectors]
 set time [dict get $table time]
 set vx [dict get $table vx]
 set int [dict get $table v(xdut.xloop.int)]
