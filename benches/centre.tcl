@@ -12,16 +12,28 @@ set mag [dict get [bench::ac $fcode $qcode] mag]
 # NOISE AT THE PEAK
 # Contributions are the listed devices' shares of the output noise power. A drawn cell's
 # devices are found by their nets, since extraction renames them.
-set groups {
+set tank_groups {
     m1 {xres.xm1p xres.xm1n}
     m2 {xres.xm2p xres.xm2n}
     ib_source {xres.xmpp xres.xmpn}
     g1 {xq.xmg1p xq.xmg1n}
     g1_pmos {xq.xml1p xq.xml1n}
     g2 {xq.xmg2p xq.xmg2n}
+}
+set groups {
     input_nmos {xin.xmip xin.xmin}
     input_cascode {xin.xmcp xin.xmcn}
     input_pmos {xin.xmpp xin.xmpn}
+}
+if {$bench::order == 4} {
+    # Tank A's instances are xresa and xqa, tank B's xresb and xqb.
+    foreach tank {a b} {
+        dict for {group devices} $tank_groups {
+            dict set groups ${group}_$tank [lmap device $devices {regsub {^(xres|xq)\.} $device "\\1$tank."}]
+        }
+    }
+} else {
+    set groups [dict merge $tank_groups $groups]
 }
 set vectors {}
 dict for {group devices} $groups {
@@ -72,6 +84,9 @@ foreach {block amps} [bench::block_currents $fcode $qcode] {
     set total [expr {$total + $amps}]
 }
 bench::figure current_ma [expr {1e3 * $total}]
+
+# The reference current is drawn from vdd too.
+bench::figure power_mw [expr {1e3 * $bench::vdd * ($total + $bench::iref)}]
 
 # NOISE OVER THE BAND
 # For the datasheet only, at the same codes; the row above is taken at the peak.

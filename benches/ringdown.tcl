@@ -14,12 +14,13 @@ set worst 0
 # Below 20 uV the ring is lost in the solver's tolerances, so a ring that has fallen that far
 # between the first two windows is not judged on the third.
 set floor 20e-6
+lassign [bench::x_nodes] xp xn
 foreach fcode {0 32 63} {
     set table [bench::run_table ring_f$fcode [list \
         [bench::core_lines $fcode 63] \
         [bench::source_lines "pwl(0 0 1n 0 1.02n 2m)"] \
-        ".save v(xdut.xp) v(xdut.xn)"] \
-        {"tran 2p 49n 0 4p" "let vx = v(xdut.xp) - v(xdut.xn)"} vx]
+        ".save v(xdut.$xp) v(xdut.$xn)"] \
+        [list "tran 2p 49n 0 4p" "let vx = v(xdut.$xp) - v(xdut.$xn)"] vx]
     set time [dict get $table time]
     set vx [dict get $table vx]
     set a1 [measure::envelope $time $vx {*}$early]
@@ -37,5 +38,5 @@ foreach fcode {0 32 63} {
     bench::figure first_ring_mv_f$fcode [expr {$a1 * 1e3}]
     set worst [expr {max($worst, $ratio)}]
 }
-bench::note "[bench::views], corner $bench::corner, Q code 63, f0 codes 0 32 63"
+bench::note "[bench::views], corner $bench::corner, Q code 63, f0 codes 0 32 63, ring read at $xp and $xn"
 bench::figure decay_ratio $worst

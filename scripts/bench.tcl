@@ -9,7 +9,16 @@ namespace eval bench {
     variable vdd 0
     variable temp 27
     variable runs 0
+    variable iref 50e-6
     variable acmemo [dict create]
+
+    # LEVEL SIMULATED
+    # The second-order core unless the bench is started with --order 4.
+    variable order 2
+    variable levels {narrow_gyre.spice}
+    variable core filter_core
+    variable select_pins {}
+    variable select_lines {}
 }
 
 # ENVIRONMENT
@@ -34,6 +43,34 @@ proc bench::init {} {
     }
     file mkdir $dir
     bench::write_spiceinit
+    if {[lsearch -exact $::argv --order] >= 0} {
+        bench::set_order [lindex $::argv [expr {[lsearch -exact $::argv --order] + 1}]]
+    }
+}
+
+# The fourth-order core adds tsel, held low (tank A selected) unless a bench drives it.
+proc bench::set_order {order} {
+    variable levels; variable core; variable select_pins; variable select_lines; variable root
+    switch -- $order {
+        2 {
+            set levels {narrow_gyre.spice}
+            set core filter_core
+            set select_pins {}
+            set select_lines {}
+        }
+        4 {
+            set levels {narrow_gyre.spice narrow_gyre4.spice}
+            set core filter_core4
+            set select_pins {tsel}
+            set select_lines {"vtsel tss 0 0" "rtsel tss tsel 1k"}
+        }
+        default {error "bench: no order $order (2 or 4)"}
+    }
+    foreach level $levels {
+        set path [file join $root spice $level]
+        if {![file readable $path]} {error "bench: cannot read $path"}
+    }
+    set bench::order $order
 }
 
 proc bench::write_spiceinit {} {
@@ -58,7 +95,9 @@ proc bench::deck {name body {logic 0}} {
     puts $out "* $name"
     puts $out ".include $header"
     puts $out ".include $netlist"
-    puts $out ".include [file join $root spice narrow_gyre.spice]"
+    foreach level $bench::levels {
+        puts $out ".include [file join $root spice $level]"
+    }
     if {$logic} {
         # ngspice lowercases the d_cosim path and opens it from the run folder, so a copy
         # of the compiled logic sits there under a plain name.
@@ -133,9 +172,15 @@ proc bench::source_lines {ac} {
 }
 
 proc bench::core_lines {fcode qcode {boost 0} {div 0}} {
+    variable core; variable select_pins
     return [join [list \
-        "xdut inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 boost_en div_en div_clk vdd 0 filter_core" \
+        "xdut inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 [concat $select_pins boost_en] div_en div_clk vdd 0 $core" \
         [bench::core_pins $fcode $qcode $boost $div]] \n]
+}
+
+# The tank node that the output is taken from: X, or tank B's X in the fourth-order core
+proc bench::x_nodes {} {
+    return [expr {$bench::order == 4 ? {xbp xbn} : {xp xn}}]
 }
 
 # Every pin of the core but its input, with boost_en and div_en driven through 1 kohm
@@ -152,10 +197,11 @@ proc bench::core_pins {fcode qcode {boost 0} {div 0}} {
 proc bench::pin_lines {fcode qcode lines} {
     return [join [list \
         "vdd vdd 0 {vdd}" \
-        "iref vdd iref 50u" \
+        "iref vdd iref $bench::iref" \
         "cmixp outp 0 20f" \
         "cmixn outn 0 20f" \
         "cdivclk div_clk 0 5f" \
+        {*}$bench::select_lines \
         {*}$lines \
         [bench::code_sources f0_ $fcode] \
         [bench::code_sources q_ $qcode]] \n]
@@ -196,17 +242,18 @@ proc bench::testmode_core {name fcode t_test t_stop {vectors {}}} {
 # filter_core's own lines as word lists, with vss tied to 0, for decks that reach inside
 # the core at the top level.
 proc bench::core_words {} {
-    variable root
-    set lines [split [read_text [file join $root spice narrow_gyre.spice]] \n]
-    set start [lsearch -regexp $lines {^\.subckt filter_core }]
-    if {$start < 0} {error "bench: no filter_core in spice/narrow_gyre.spice"}
+    variable root; variable core; variable levels
+    set level [lindex $levels end]
+    set lines [split [read_text [file join $root spice $level]] \n]
+    set start [lsearch -regexp $lines "^\\.subckt $core "]
+    if {$start < 0} {error "bench: no $core in spice/$level"}
     set result {}
     foreach line [lrange $lines [expr {$start + 1}] end] {
         if {[string match .ends* $line]} {return $result}
         if {[string match {\**} $line] || [string trim $line] eq ""} {continue}
         lappend result [lmap word $line {expr {$word eq "vss" ? "0" : $word}}]
     }
-    error "bench: filter_core has no .ends"
+    error "bench: $core has no .ends"
 }
 
 # The core's lines with the one line of the given instance passed through the command
@@ -239,11 +286,14 @@ proc bench::probed_core {} {
 # or never when t_test is empty.
 proc bench::whole_lines {fcode qcode t_test} {
     variable vdd
+    variable select_pins; variable select_lines; variable order
     set test [expr {$t_test eq "" ? "vtest ts 0 0" : "vtest ts 0 pwl(0 0 $t_test 0 [expr {$t_test + 50e-12}] $vdd)"}]
+    set top [expr {$order == 4 ? "narrow_gyre4" : "narrow_gyre"}]
     return [join [list \
-        "xdut inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 test tclk rst_n count0 count1 count2 count3 count4 count5 count6 count7 done vdd 0 narrow_gyre" \
+        "xdut inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 [concat $select_pins test] tclk rst_n count0 count1 count2 count3 count4 count5 count6 count7 done vdd 0 $top" \
+        {*}$select_lines \
         "vdd vdd 0 {vdd}" \
-        "iref vdd iref 50u" \
+        "iref vdd iref $bench::iref" \
         "cmixp outp 0 20f" \
         "cmixn outn 0 20f" \
         "vtclk tcs 0 pulse(0 $vdd 2n 50p 50p 4.95n 10n)" "rtclk tcs tclk 50" \
@@ -385,11 +435,11 @@ proc bench::subckt_lines {text name} {
 # the simulated devices' model instances (xres.x3.nsg13_lv_nmos) that stand for the
 # schematic device instance.device.
 proc bench::simulated_devices {path} {
-    variable root; variable netlist
+    variable root; variable netlist; variable levels
     lassign [split [string tolower $path] .] instance device
-    set core [subckt_lines [read_text [file join $root spice narrow_gyre.spice]] filter_core]
-    set call [lsearch -inline -index 0 $core $instance]
-    if {$call eq ""} {error "bench: no instance $instance in filter_core"}
+    set top [subckt_lines [read_text [file join $root spice [lindex $levels end]]] $bench::core]
+    set call [lsearch -inline -index 0 $top $instance]
+    if {$call eq ""} {error "bench: no instance $instance in $bench::core"}
     set cell [lindex $call end]
     set schematic [subckt_lines [read_text [file join $root build netlist $cell.spice]] $cell]
     set line [lsearch -inline -index 0 $schematic $device]

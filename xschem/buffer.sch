@@ -50,7 +50,7 @@ C {lab_pin.sym} 860 200 0 1 {name=l116 lab=outp}
 C {lab_pin.sym} 820 170 0 0 {name=l117 lab=vpf}
 C {lab_pin.sym} 860 140 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} 860 170 0 1 {name=l119 lab=vdd}
-T {10x the vpf diode, 0.4 mA} 780 212 0 0 0.15 0.15 {}
+T {20x the vpf diode, 0.4 mA} 780 212 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 170 0 0 {name=Msn l=0.3u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 200 0 1 {name=l120 lab=outn}
 C {lab_pin.sym} 1240 170 0 0 {name=l121 lab=vpf}
