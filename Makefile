@@ -17,6 +17,7 @@ include layout/build.mk
 include benches/probe/input.mk
 include benches/probe/testmode.mk
 include benches/probe/qwindow.mk
+include benches/probe/fourth.mk
 
 .PHONY: all run netlist build check test crossings flow datasheet clean
 
