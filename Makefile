@@ -70,13 +70,15 @@ flow:
 # Tables and plots come from the last `make test` (its signoff run of the whole configuration).
 # make test also writes one into build/datasheet, to show that the generator reads the run.
 DATASHEET_RUN ?= $(BUILD)/signoff/narrow_gyre
+DATASHEET_RUN4 ?= $(BUILD)/signoff/narrow_gyre4
 DATASHEET_DIR ?= doc
 
 datasheet:
 	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
 	mkdir -p $(DATASHEET_DIR)
 	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) signoff/narrow_gyre.limits.toml \
-	    doc/datasheet.md.in $(DATASHEET_DIR)/datasheet.md $(DATASHEET_DIR)
+	    doc/datasheet.md.in $(DATASHEET_DIR)/datasheet.md $(DATASHEET_DIR) \
+	    $(DATASHEET_RUN4) signoff/narrow_gyre4.toml
 
 clean:
 	rm -rf $(BUILD)

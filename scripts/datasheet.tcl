@@ -1,6 +1,7 @@
-# Writes doc/datasheet.md and its plots from a signoff run folder.
+# Writes doc/datasheet.md and its plots from a signoff run folder, and from the
+# fourth-order version's run folder and configuration where they are given.
 #
-# Usage: tclsh scripts/datasheet.tcl RUN_DIR LIMITS TEMPLATE OUTPUT PLOT_DIR
+# Usage: tclsh scripts/datasheet.tcl RUN_DIR LIMITS TEMPLATE OUTPUT PLOT_DIR [RUN4_DIR CONFIG4]
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
@@ -290,6 +291,26 @@ proc datasheet::count_table {run} {
     return [join $lines \n]
 }
 
+# Both tanks of the fourth-order version at typical, from the one transient that counts
+# tank A and then tank B.
+proc datasheet::count4_table {run} {
+    set path [file join $run spec testmode tt command.log]
+    set figures [read_figures $path]
+    set lines [list "| Tank | Filter-mode f0 (GHz) | Oscillation (GHz) | Start (ns) | Expected count | Read count | Error ratio |" \
+                    "|---|---|---|---|---|---|---|"]
+    foreach tank {a b} {
+        set cells [list [string toupper $tank]]
+        lappend cells [format %.3f [figure $figures f0_filter_ghz $path]]
+        lappend cells [format %.3f [figure $figures f_osc_${tank}_ghz $path]]
+        lappend cells [format %.1f [figure $figures start_${tank}_ns $path]]
+        lappend cells [format %.1f [figure $figures expected_count $path]]
+        lappend cells [format %.0f [figure $figures count_$tank $path]]
+        lappend cells [format %.2f [figure $figures count_error_ratio_$tank $path]]
+        lappend lines "| [join $cells { | }] |"
+    }
+    return [join $lines \n]
+}
+
 # The bench prints the transistors' figures under schematic_*, whatever netlist they ran on,
 # so the labels take the netlist from signoff's values.
 proc datasheet::model_table {run netlist} {
@@ -360,6 +381,35 @@ proc datasheet::ac_plot {run work png netlist} {
         "plot [join [lmap p $plots {lindex $p 1}] {, }]"] \n]
 }
 
+# The AC response of both versions at their centre codes at tt (Q near 8), from the
+# centre benches' own AC runs.
+proc datasheet::pair_plot {run run4 work png} {
+    set plots {}
+    foreach {label dir} [list "second order" $run "fourth order" $run4] {
+        set figures [bench_figures $dir centre tt]
+        set fcode [format %.0f [dict get $figures f0_code]]
+        set qcode [format %.0f [dict get $figures q_code]]
+        set table [measure::read_table [file join $dir spec centre tt ac_f${fcode}_q$qcode.dat]]
+        set data [file join $work pair_[string map {" " _} $label].txt]
+        set out [open $data w]
+        foreach f [dict get $table frequency] re [dict get $table hr] im [dict get $table hi] {
+            if {$f < 1.5e9 || $f > 3.5e9} continue
+            puts $out "[expr {$f / 1e9}] [expr {20.0 * log10(hypot($re, $im))}]"
+        }
+        close $out
+        lappend plots "'$data' with lines lw 2 title '$label, f0 code $fcode, Q code $qcode (Q [format %.1f [dict get $figures q]])'"
+    }
+    gnuplot [join [list \
+        "set terminal pngcairo size 600,360 font 'sans,9' noenhanced" \
+        "set output '$png'" \
+        "set xlabel 'Frequency (GHz)'" \
+        "set ylabel 'Gain, source EMF to mixer gates (dB)'" \
+        "set title 'Second- and fourth-order versions at Q near 8, tt'" \
+        "set grid" \
+        "set key bottom center" \
+        "plot [join $plots {, }]"] \n]
+}
+
 proc datasheet::nf_plot {run work png netlist} {
     variable corners
     set plots {}
@@ -391,10 +441,10 @@ proc datasheet::nf_plot {run work png netlist} {
 # MAIN
 
 proc datasheet::main {argv} {
-    if {[llength $argv] != 5} {
-        fail "usage: tclsh scripts/datasheet.tcl RUN_DIR LIMITS TEMPLATE OUTPUT PLOT_DIR"
+    if {[llength $argv] != 5 && [llength $argv] != 7} {
+        fail "usage: tclsh scripts/datasheet.tcl RUN_DIR LIMITS TEMPLATE OUTPUT PLOT_DIR \[RUN4_DIR CONFIG4\]"
     }
-    lassign $argv run limits template output plots
+    lassign $argv run limits template output plots run4 config4
     set stamp [string trim [read_text [file join $run commit]]]
     set work [file join $run datasheet]
     file mkdir $work $plots
@@ -412,6 +462,16 @@ proc datasheet::main {argv} {
         @Q_TABLE@ [q_table $run] \
         @COUNT_TABLE@ [count_table $run] \
         @MODEL_TABLE@ [model_table $run [netlist_of $values model_f0]]]
+    if {$run4 ne ""} {
+        set values4 [simulated_views $run4 [read_values [file join $run4 spec values.csv]]]
+        dict set fields @RUN4@ [string trim [read_text [file join $run4 commit]]]
+        dict set fields @RESULTS4@ [results_table [read_limits $config4] $values4]
+        dict set fields @RANGE4_NETLIST@ [netlist_of $values4 f0_low]
+        dict set fields @Q4_NETLIST@ [netlist_of $values4 q_high]
+        dict set fields @F0_TABLE4@ [f0_table $run4]
+        dict set fields @Q_TABLE4@ [q_table $run4]
+        dict set fields @COUNT4_TABLE@ [count4_table $run4]
+    }
     foreach key [regexp -all -inline {@[A-Z0-9_]+@} $text] {
         if {![dict exists $fields $key]} {fail "unknown field $key in $template"}
     }
@@ -419,6 +479,9 @@ proc datasheet::main {argv} {
 
     ac_plot $run $work [file join $plots datasheet_ac.png] [netlist_of $values q_high]
     nf_plot $run $work [file join $plots datasheet_nf.png] [netlist_of $values nf]
+    if {$run4 ne ""} {
+        pair_plot $run $run4 $work [file join $plots datasheet_pair.png]
+    }
 
     set out [open $output w]
     puts -nonewline $out $text

@@ -52,7 +52,7 @@ done
 # DATASHEET
 # Written from the run above into build/datasheet; doc/datasheet.md is renewed by hand with
 # `make datasheet`.
-echo "=== datasheet from build/signoff/narrow_gyre"
+echo "=== datasheet from build/signoff/narrow_gyre and build/signoff/narrow_gyre4"
 if make --no-print-directory datasheet DATASHEET_DIR=build/datasheet; then
     passed=$((passed + 1))
 else
