@@ -6,6 +6,8 @@ set nodes {
     xdut.vpb xdut.vb xdut.vq xdut.vq2 xdut.vcm xdut.vpf xdut.vbf xdut.vgp
     xdut.xq.vqp xdut.xq.sr xdut.xq.s1 xdut.xq.d1p xdut.xq.g1p xdut.xq.h1p
     xdut.xp xdut.yp outp
+    xdut.xin.vg xdut.xin.c xdut.xin.f xdut.xin.dp
+    xdut.xloop.vcn xdut.xloop.vbd xdut.xloop.vcp xdut.xloop.int xdut.xloop.mg
 }
 set devices {
     m1 xres.xm1p nmos
@@ -28,6 +30,9 @@ set legs {
     q_reference xq.xmtr pmos
     g1_tail xq.xmt1 pmos
     ib_source xres.xmpp pmos
+    input_replica xin.xmr nmos
+    loop_reference xloop.xmbp pmos
+    loop_memory xloop.xmm pmos
 }
 
 # INTENDED STATE
@@ -102,6 +107,8 @@ foreach {label fcode} {f0lo 0 f0hi 63} {
     # SUPPLY RAMP
     set table [ramp ramp_$label $fcode 100n 2u 0.5n 2n]
     set settle [bench::settle_time $table $nodes 100e-9]
+    set slowest [lindex [lsort -real -index 1 [lmap node $nodes {list $node [bench::settle_time $table [list $node] 100e-9]}]] end 0]
+    bench::note "slowest node after the $label ramp: $slowest"
     bench::figure settle_ns_$label [expr {max($settle, 0) * 1e9}]
     set worst [expr {max($worst, $settle)}]
 
