@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 310 0 1 {name=l108 lab=vdd}
 C {lab_pin.sym} -20 340 0 0 {name=l109 lab=vpf}
 C {lab_pin.sym} 20 370 0 1 {name=l110 lab=vcn}
 C {lab_pin.sym} 20 340 0 1 {name=l111 lab=vdd}
-T {about 2 uA from the fixed reference} -60 382 0 0 0.15 0.15 {}
+T {about 4.3 uA from the fixed reference at tt} -60 382 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 0 {name=Mcr l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 310 0 1 {name=l112 lab=vcn}
 C {lab_pin.sym} 400 340 0 0 {name=l113 lab=vcn}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 440 1160 0 1 {name=l148 lab=sp0}
 C {lab_pin.sym} 400 1190 0 0 {name=l149 lab=vbd}
 C {lab_pin.sym} 440 1220 0 1 {name=l150 lab=sp1}
 C {lab_pin.sym} 440 1190 0 1 {name=l151 lab=vss}
-T {set point, a unit current over 19} 360 1232 0 0 0.15 0.15 {}
+T {set point, about 1/74 of a vbd unit (29 nA at tt)} 360 1232 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1190 0 0 {name=Ms2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1160 0 1 {name=l152 lab=sp1}
 C {lab_pin.sym} 820 1190 0 0 {name=l153 lab=vbd}

@@ -70,8 +70,8 @@ T {tail reference, gate on the replica drain} 1200 212 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 0 340 0 0 {name=Rq w=1.3e-6 l=1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 310 0 0 {name=l132 lab=sq}
 C {lab_pin.sym} 0 370 0 0 {name=l133 lab=vss}
-T {rhigh, the same drop as the rsil under the
-vq diode at 27 C, with the opposite slope} -60 382 0 0 0.15 0.15 {}
+T {rhigh, 16 mV against 11 mV on the rsil under
+the vq diode at tt, with the opposite slope} -60 382 0 0 0.15 0.15 {}
 T {BIAS AND COMMON MODE} -20 510 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 585 0 0 {name=Rn1p w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 555 0 0 {name=l134 lab=d1p}

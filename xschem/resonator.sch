@@ -32,8 +32,8 @@ C {lab_pin.sym} 860 30 0 1 {name=l108 lab=yp}
 C {lab_pin.sym} 820 0 0 0 {name=l109 lab=vpb}
 C {lab_pin.sym} 860 -30 0 1 {name=l110 lab=vdd}
 C {lab_pin.sym} 860 0 0 1 {name=l111 lab=vdd}
-T {Ib source, 4x the bias reference, 0.2 to 0.85
-mA with 0.14 V margin at ss_hot} 780 42 0 0 0.15 0.15 {}
+T {Ib source, 8x the bias reference, 0.22 to
+0.93 mA over the f0 codes at tt} 780 42 0 0 0.15 0.15 {}
 T {GYRATOR, MINUS SIDE} -20 95 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 170 0 0 {name=M1n l=0.2u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 140 0 1 {name=l112 lab=xn}
