@@ -15,12 +15,12 @@ C {ipin.sym} -300 180 0 0 {name=p8 lab=vtail}
 C {iopin.sym} -300 200 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -300 220 0 0 {name=p10 lab=vss}
 T {FOLLOWERS FROM X_A, THE BUFFER'S OWN} -20 -75 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Ccp model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Ccp model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l100 lab=xap}
 C {lab_pin.sym} 0 30 0 0 {name=l101 lab=gp}
-T {as in the buffer, so X_A carries what X_B
-carries from the buffer} -60 42 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=Ccn model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {380 fF, the follower's gate node is near 40 fF
+under this load; the buffer's 150 fF would lose a fifth} -60 42 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=Ccn model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l102 lab=xan}
 C {lab_pin.sym} 420 30 0 0 {name=l103 lab=gn}
 T {matched} 360 42 0 0 0.15 0.15 {}
@@ -61,7 +61,7 @@ T {INPUT COUPLING, THE INPUT STAGE'S OWN} -20 265 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 340 0 0 {name=Cnp model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 310 0 0 {name=l124 lab=fp}
 C {lab_pin.sym} 0 370 0 0 {name=l125 lab=gnp}
-T {ten times the NMOS gate node} -60 382 0 0 0.15 0.15 {}
+T {the input stage's coupling} -60 382 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 420 340 0 0 {name=Cnn model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 310 0 0 {name=l126 lab=fn}
 C {lab_pin.sym} 420 370 0 0 {name=l127 lab=gnn}
@@ -76,14 +76,15 @@ C {lab_pin.sym} 1260 310 0 0 {name=l130 lab=fn}
 C {lab_pin.sym} 1260 370 0 0 {name=l131 lab=gpn}
 T {matched} 1200 382 0 0 0.15 0.15 {}
 T {NMOS PAIR WITH CASCODES} -20 435 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=Mip l=0.2u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=Mip l=0.2u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 480 0 1 {name=l132 lab=sn}
 C {lab_pin.sym} -20 510 0 0 {name=l133 lab=gnp}
 C {lab_pin.sym} 20 540 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 20 510 0 1 {name=l135 lab=vss}
-T {gm_input's pair, so X_B sees the
-drains that X_A sees} -60 552 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 510 0 0 {name=Min l=0.2u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.3 of the input stage's width: moderate
+inversion keeps most of its gm at a third of the
+follower's load, and the cascode hides it from X_B} -60 552 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 510 0 0 {name=Min l=0.2u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 480 0 1 {name=l136 lab=sp}
 C {lab_pin.sym} 400 510 0 0 {name=l137 lab=gnn}
 C {lab_pin.sym} 440 540 0 1 {name=l138 lab=vss}
@@ -94,8 +95,8 @@ C {lab_pin.sym} 860 480 0 1 {name=l140 lab=dn}
 C {lab_pin.sym} 820 510 0 0 {name=l141 lab=vcm}
 C {lab_pin.sym} 860 540 0 1 {name=l142 lab=sn}
 C {lab_pin.sym} 860 510 0 1 {name=l143 lab=vss}
-T {cascode, also the NMOS half of the
-isolation from X_B back to X_A} 780 552 0 0 0.15 0.15 {}
+T {the input stage's cascode, also the NMOS half
+of the isolation from X_B back to X_A} 780 552 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 510 0 0 {name=Mcn l=0.13u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 480 0 1 {name=l144 lab=dp}
 C {lab_pin.sym} 1240 510 0 0 {name=l145 lab=vcm}
