@@ -77,6 +77,18 @@ dict for {group devices} $groups {
 bench::figure f0_code $fcode
 bench::figure q_code $qcode
 
+# COUPLING GAIN
+# In the fourth-order core, the peak gain from X_A to X_B, which divides tank B's noise
+# at the input.
+if {$bench::order == 4} {
+    set table [bench::run_table couple [list [bench::core_lines $fcode $qcode] [bench::source_lines "ac 1"]] [list \
+        "ac dec 2000 0.8e9 6e9" \
+        "let gab = (v(xdut.xbp) - v(xdut.xbn)) / (v(xdut.xap) - v(xdut.xan))" \
+        "let gabm = mag(gab)"] gabm]
+    lassign [measure::peak [dict get $table frequency] [dict get $table gabm]] - gain_ab
+    bench::figure gain_ab $gain_ab
+}
+
 # SUPPLY CURRENT
 set total 0.0
 foreach {block amps} [bench::block_currents $fcode $qcode] {

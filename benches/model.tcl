@@ -14,8 +14,12 @@ lassign [sweep::centre] fcode qcode
 set reference [bench::response $fcode $qcode]
 if {[dict get $reference growing]} {error "model: codes $fcode and $qcode grow"}
 set f0 [dict get $reference f0]
-set omega [expr {2.0 * $model::pi * $f0}]
 set tone 2.44e9
+
+# The block runs are taken at the band's centre and not at the transistors' own f0, so
+# the model's f0 is a prediction that its row can test.
+set f_block $sweep::f0_target
+set omega [expr {2.0 * $model::pi * $f_block}]
 
 # PROBED CORE
 # The same core at the same codes, with every block's current at X and Y on an ammeter.
@@ -84,7 +88,7 @@ proc complex_value {table name} {
 
 # One AC point at the transistors' f0, writing every ammeter and the listed nodes
 proc block_ac {name drives} {
-    global harness core ammeters f0
+    global harness core ammeters f_block
     set nodes {xp xn yp yn inp inn sp sn outp outn vpb}
     set lets {}
     set vectors {}
@@ -101,7 +105,7 @@ proc block_ac {name drives} {
         ".control" "set wr_singlescale" "set wr_vecnames" \
         "op" "let supply_resonator = [current_expression resonator vdd]" \
         "let supply_qcell = [current_expression qcell vdd]" "print supply_resonator supply_qcell" \
-        "ac lin 1 $f0 $f0" {*}$lets "wrdata $name.dat $vectors" ".endc"] \n]
+        "ac lin 1 $f_block $f_block" {*}$lets "wrdata $name.dat $vectors" ".endc"] \n]
     set log [bench::ngspice [bench::deck $name $body] $name.dat]
     set table [measure::read_table [file join $bench::dir $name.dat]]
     foreach key {supply_resonator supply_qcell} {
@@ -378,7 +382,7 @@ if {$bench::corner eq "tt"} {
 
 # FIGURES
 bench::note "model from block runs on the circuit ([bench::views]), corner $bench::corner, f0 code $fcode, Q code $qcode, $bench::runs ngspice runs"
-bench::note "model parameters are half-circuit values taken from block runs at the schematic f0 of [format %.4f [expr {$f0 / 1e9}]] GHz"
+bench::note "model parameters are half-circuit values taken from block runs at [format %.4f [expr {$f_block / 1e9}]] GHz, not at the transistors' f0 of [format %.4f [expr {$f0 / 1e9}]] GHz"
 bench::note "model tanh limits from schematic block runs at the linear model's swings for a $fit_dbm dBm source, large over small signal: [join [lmap {key ratio} $fits {format "%s %.3f" $key $ratio}] {, }]"
 foreach key {il1 il2 imi} {
     if {[dict get $p $key] == $unlimited} {bench::note "model: $key shows no compression at its fit swing, so it is left linear"}

@@ -1,7 +1,14 @@
-source [file join [file dirname [info script]] .. scripts sweep.tcl]
+source [file join [file dirname [info script]] .. scripts bench.tcl]
 
 bench::init
 if {$bench::order != 4} {error "pair: the bench needs the fourth-order core (--order 4)"}
+
+# The tanks are compared at fixed codes, so the bench needs no code search: the lowest,
+# middle and highest f0 codes, at a middle Q code for the offset and at the top Q code for
+# the round trip.
+set fcodes {0 32 63}
+set qmiddle 32
+set qtop 63
 
 # TANK NODES
 # One AC run at the codes given, driven from the source or, with the source idle, by a
@@ -15,73 +22,57 @@ proc tank_ac {name fcode qcode drive} {
         }
         default {error "pair: no drive $drive"}
     }
-    set table [bench::run_table $name [list [bench::core_lines $fcode $qcode] {*}$lines] [list \
+    return [bench::run_table $name [list [bench::core_lines $fcode $qcode] {*}$lines] [list \
         "ac dec 2000 0.8e9 6e9" \
         "let va = v(xdut.xap) - v(xdut.xan)" \
         "let vb = v(xdut.xbp) - v(xdut.xbn)" \
         "let ar = real(va)" "let ai = imag(va)" "let br = real(vb)" "let bi = imag(vb)"] \
         {ar ai br bi}]
-    return $table
-}
-
-# |b / a| over frequency, from the tables' real and imaginary parts
-proc ratio_mag {table num den} {
-    set result {}
-    foreach nr [dict get $table ${num}r] ni [dict get $table ${num}i] \
-            dr [dict get $table ${den}r] di [dict get $table ${den}i] {
-        lappend result [expr {hypot($nr, $ni) / hypot($dr, $di)}]
-    }
-    return $result
 }
 
 proc mag {table node} {
     return [lmap re [dict get $table ${node}r] im [dict get $table ${node}i] {expr {hypot($re, $im)}}]
 }
 
-# CENTRE CODES
-lassign [sweep::centre] fcode qcode
-set overall [bench::response $fcode $qcode]
-if {[dict get $overall growing]} {error "pair: codes $fcode and $qcode grow"}
-set f0 [dict get $overall f0]
-
-# TANK OFFSET AND COUPLING GAIN
-# Tank A's peak is that of X_A against the source; tank B's is that of X_B against X_A,
-# since gm_couple is flat over the band.
-set forward [tank_ac pair_f${fcode}_q$qcode $fcode $qcode source]
-set freq [dict get $forward frequency]
-set gab [ratio_mag $forward b a]
-lassign [measure::peak $freq [mag $forward a]] f_a
-lassign [measure::peak $freq $gab] f_b gab_peak
-set offset [expr {100.0 * abs($f_a - $f_b) / $f0}]
-
-# ROUND TRIP AT THE TOP Q CODE
-# G_AB from the source run and G_BA from a current into X_B with the source idle; their
-# product peaks near the tanks' common f0.
-set top 63
-set forward_top [tank_ac pair_f${fcode}_q$top $fcode $top source]
-set reverse_top [tank_ac pair_rev_f${fcode}_q$top $fcode $top xb]
-if {[dict get $forward_top frequency] ne [dict get $reverse_top frequency]} {
-    error "pair: the two round-trip runs have different frequency points"
+# |num / den| over frequency
+proc ratio_mag {table num den} {
+    return [lmap n [mag $table $num] d [mag $table $den] {expr {$n / $d}}]
 }
-set loop 0.0
-set loop_f 0.0
-foreach f [dict get $forward_top frequency] g1 [ratio_mag $forward_top b a] g2 [ratio_mag $reverse_top a b] {
-    if {$g1 * $g2 > $loop} {
-        set loop [expr {$g1 * $g2}]
-        set loop_f $f
+
+set offset_worst 0
+set loop_worst 0
+foreach fcode $fcodes {
+    # TANK OFFSET
+    # Tank A's peak is that of X_A against the source, and tank B's that of X_B against
+    # X_A, since gm_couple is flat over the band.
+    set forward [tank_ac pair_f${fcode}_q$qmiddle $fcode $qmiddle source]
+    set freq [dict get $forward frequency]
+    lassign [measure::peak $freq [mag $forward a]] f_a
+    lassign [measure::peak $freq [ratio_mag $forward b a]] f_b
+    set offset [expr {200.0 * abs($f_a - $f_b) / ($f_a + $f_b)}]
+    bench::figure f_a_ghz_f$fcode [expr {$f_a / 1e9}]
+    bench::figure f_b_ghz_f$fcode [expr {$f_b / 1e9}]
+    bench::figure tank_offset_pct_f$fcode $offset
+    set offset_worst [expr {max($offset_worst, $offset)}]
+
+    # ROUND TRIP
+    # G_AB from the source run and G_BA from a current into X_B with the source idle; the
+    # largest product over the sweep counts.
+    set top [tank_ac pair_f${fcode}_q$qtop $fcode $qtop source]
+    set back [tank_ac pair_back_f${fcode}_q$qtop $fcode $qtop xb]
+    if {[dict get $top frequency] ne [dict get $back frequency]} {
+        error "pair: the two round-trip runs have different frequency points"
     }
+    set loop 0.0
+    foreach forward_gain [ratio_mag $top b a] reverse_gain [ratio_mag $back a b] {
+        set loop [expr {max($loop, $forward_gain * $reverse_gain)}]
+    }
+    lassign [measure::peak [dict get $top frequency] [ratio_mag $top b a]] - gab_top
+    bench::figure gain_ab_top_f$fcode $gab_top
+    bench::figure round_trip_f$fcode $loop
+    set loop_worst [expr {max($loop_worst, $loop)}]
 }
-lassign [measure::peak [dict get $forward_top frequency] [ratio_mag $forward_top b a]] - gab_top
 
-bench::note "[bench::views], corner $bench::corner, f0 code $fcode, Q code $qcode, round trip at Q code $top"
-bench::figure f0_ghz [expr {$f0 / 1e9}]
-bench::figure q [dict get $overall q]
-bench::figure f_a_ghz [expr {$f_a / 1e9}]
-bench::figure f_b_ghz [expr {$f_b / 1e9}]
-bench::figure tank_offset_pct $offset
-bench::figure gain_ab $gab_peak
-bench::figure gain_ab_top $gab_top
-bench::figure round_trip $loop
-bench::figure round_trip_ghz [expr {$loop_f / 1e9}]
-bench::figure f0_code $fcode
-bench::figure q_code $qcode
+bench::note "[bench::views], corner $bench::corner, f0 codes [join $fcodes {, }], offset at Q code $qmiddle, round trip at Q code $qtop"
+bench::figure tank_offset_pct $offset_worst
+bench::figure round_trip $loop_worst
