@@ -114,7 +114,8 @@ C {lab_pin.sym} 400 680 0 0 {name=l157 lab=vpb}
 C {lab_pin.sym} 440 710 0 1 {name=l158 lab=vpb}
 C {lab_pin.sym} 440 680 0 1 {name=l159 lab=vdd}
 T {Ib reference diode, 1:8 with each tank's
-resonator sources and the gate line of both Q references} 360 722 0 0 0.15 0.15 {}
+resonator sources, and the gate line of both Q
+references and the coupling followers} 360 722 0 0 0.15 0.15 {}
 T {DIVIDER ENABLE INVERTER} -20 775 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=Mdin l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 820 0 1 {name=l160 lab=den}
@@ -206,8 +207,7 @@ C {lab_pin.sym} 440 1670 0 1 {name=l210 lab=vdd}
 C {lab_pin.sym} 400 1700 0 0 {name=l211 lab=vpf}
 C {lab_pin.sym} 440 1730 0 1 {name=l212 lab=vpf}
 C {lab_pin.sym} 440 1700 0 1 {name=l213 lab=vdd}
-T {buffer, coupling followers and fixed-current
-diode} 360 1742 0 0 0.15 0.15 {}
+T {buffer and fixed-current diode} 360 1742 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1700 0 0 {name=Mbf l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1670 0 1 {name=l214 lab=vdd}
 C {lab_pin.sym} 820 1700 0 0 {name=l215 lab=vpf}

@@ -9,7 +9,7 @@ C {ipin.sym} -300 60 0 0 {name=p2 lab=xan}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=xbp}
 C {iopin.sym} -300 100 0 0 {name=p4 lab=xbn}
 C {ipin.sym} -300 120 0 0 {name=p5 lab=vbf}
-C {ipin.sym} -300 140 0 0 {name=p6 lab=vpf}
+C {ipin.sym} -300 140 0 0 {name=p6 lab=vpb}
 C {ipin.sym} -300 160 0 0 {name=p7 lab=vcm}
 C {ipin.sym} -300 180 0 0 {name=p8 lab=vtail}
 C {iopin.sym} -300 200 0 0 {name=p9 lab=vdd}
@@ -45,15 +45,17 @@ C {lab_pin.sym} 400 170 0 0 {name=l113 lab=gn}
 C {lab_pin.sym} 440 200 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 440 170 0 1 {name=l115 lab=fn}
 T {matched to xmfp} 360 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 170 0 0 {name=Msp l=0.3u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 170 0 0 {name=Msp l=0.3u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 140 0 1 {name=l116 lab=vdd}
-C {lab_pin.sym} 820 170 0 0 {name=l117 lab=vpf}
+C {lab_pin.sym} 820 170 0 0 {name=l117 lab=vpb}
 C {lab_pin.sym} 860 200 0 1 {name=l118 lab=fp}
 C {lab_pin.sym} 860 170 0 1 {name=l119 lab=vdd}
-T {the buffer's source, 0.4 mA} 780 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 170 0 0 {name=Msn l=0.3u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.4 mA at the centre f0 code at tt, as in the
+buffer; on the f0 reference it gains about a third
+at ss_hot, where the pair's gm per current falls} 780 212 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 170 0 0 {name=Msn l=0.3u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 140 0 1 {name=l120 lab=vdd}
-C {lab_pin.sym} 1240 170 0 0 {name=l121 lab=vpf}
+C {lab_pin.sym} 1240 170 0 0 {name=l121 lab=vpb}
 C {lab_pin.sym} 1280 200 0 1 {name=l122 lab=fn}
 C {lab_pin.sym} 1280 170 0 1 {name=l123 lab=vdd}
 T {matched to xmsp} 1200 212 0 0 0.15 0.15 {}

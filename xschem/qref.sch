@@ -218,18 +218,19 @@ C {lab_pin.sym} 860 1390 0 1 {name=l230 lab=vq}
 C {lab_pin.sym} 860 1360 0 1 {name=l231 lab=vdd}
 T {force to full scale} 780 1402 0 0 0.15 0.15 {}
 T {Q REFERENCE DIODE} -20 1455 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1530 0 0 {name=Mqd l=2u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1530 0 0 {name=Mqd l=2u w=14.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1500 0 1 {name=l232 lab=vq}
 C {lab_pin.sym} -20 1530 0 0 {name=l233 lab=vq}
 C {lab_pin.sym} 20 1560 0 1 {name=l234 lab=qs}
 C {lab_pin.sym} 20 1530 0 1 {name=l235 lab=vss}
-T {long like its mirror in the Q cell, as in the
-second-order bias} -60 1572 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 420 1530 0 0 {name=Rqs w=1e-6 l=35e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {long like its mirror in the Q cell; 4.5% wider
+than the second-order diode, so full scale holds the
+round trip through the coupling stage at ff_cold} -60 1572 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 420 1530 0 0 {name=Rqs w=1e-6 l=33.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1500 0 0 {name=l236 lab=qs}
 C {lab_pin.sym} 420 1560 0 0 {name=l237 lab=vss}
-T {rsil rises with temperature and the rhigh
-under the Q cell's mirror falls} 360 1572 0 0 0.15 0.15 {}
+T {scaled with xmqd; rsil rises with temperature
+and the rhigh under the Q cell's mirror falls} 360 1572 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1530 0 0 {name=Moff l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1500 0 1 {name=l238 lab=vq}
 C {lab_pin.sym} 820 1530 0 0 {name=l239 lab=off}

@@ -17,7 +17,8 @@ probe-fourth: build
 	    'minutes = 60' >> $(FOURTH_CONFIG)
 	status=0; \
 	for corner in $(FOURTH_CORNERS); do \
-	    signoff sim $(FOURTH_CONFIG) fourth --corner $$corner --samples 0 || status=1; \
+	    signoff sim $(FOURTH_CONFIG) fourth --corner $$corner --samples 0 \
+	        --out $(BUILD)/signoff/fourth_$$corner || status=1; \
 	done; \
 	exit $$status
 
