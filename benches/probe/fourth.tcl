@@ -198,6 +198,23 @@ proc loop_figures {fcode qcode} {
 lassign [loop_figures $fcode 63] trip_top trip_top_max
 lassign [loop_figures $fcode $qcode] trip_centre trip_centre_max
 
+# RINGDOWN AT THE TOP Q CODE
+# As the ringdown bench, three windows at X_B and the worse ratio, but a 0.5 mV step,
+# since X_B rings with the gain of both tanks.
+set windows {{3e-9 8e-9} {23e-9 28e-9} {43e-9 48e-9}}
+set table [bench::run_table ring4_f${fcode}_q63 \
+    [fourth::lines $fcode 63 [list [bench::source_lines "pwl(0 0 1n 0 1.02n 0.5m)"] \
+        ".save v(xbp) v(xbn)"]] \
+    {"tran 2p 49n 0 4p" "let vx = v(xbp) - v(xbn)"} vx]
+set time [dict get $table time]
+set vx [dict get $table vx]
+lassign [lmap window $windows {measure::envelope $time $vx {*}$window}] a1 a2 a3
+set decay [expr {$a2 / $a1}]
+if {$a2 > 20e-6} {
+    set decay [expr {max($decay, $a3 / $a2)}]
+    if {![measure::still_falling $time $vx $windows]} {set decay [expr {max($decay, 1.0)}]}
+}
+
 # SUPPLY CURRENT AT THE CENTRE CODES
 set total 0.0
 set currents [fourth::block_currents $fcode $qcode]
@@ -226,6 +243,8 @@ bench::figure top_stable_code $top
 bench::figure q_top_stable [dict get $stable q]
 bench::figure f0_code0_ghz [expr {[dict get $low f0] / 1e9}]
 bench::figure f0_top_stable_ghz [expr {[dict get $stable f0] / 1e9}]
+bench::figure decay_ratio_top $decay
+bench::figure first_ring_mv_top [expr {$a1 * 1e3}]
 bench::figure round_trip_top $trip_top
 bench::figure round_trip_top_band_max $trip_top_max
 bench::figure round_trip_centre $trip_centre
