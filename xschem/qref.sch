@@ -236,8 +236,8 @@ C {lab_pin.sym} 860 1500 0 1 {name=l238 lab=vq}
 C {lab_pin.sym} 820 1530 0 0 {name=l239 lab=off}
 C {lab_pin.sym} 860 1560 0 1 {name=l240 lab=vss}
 C {lab_pin.sym} 860 1530 0 1 {name=l241 lab=vss}
-T {holds vq near 50 mV against full scale and
-boost, so the Q cell's G1 tail is off} 780 1572 0 0 0.15 0.15 {}
+T {holds vq far below the Q cell mirror's
+threshold against full scale and boost, so G1 is off} 780 1572 0 0 0.15 0.15 {}
 T {WIRE LOADS} -20 1625 0 0 0.3 0.3 {}
 C {capa.sym} 0 1700 0 0 {name=Cwvq m=1 value=20f}
 C {lab_pin.sym} 0 1670 0 0 {name=l242 lab=vq}

@@ -86,20 +86,34 @@ proc bench::response {fcode qcode} {
 # A current into X_B with the source idle gives G_BA from X_B back to X_A. The product
 # with G_AB at the same frequencies is the loop gain through the coupling stage.
 proc fourth::round_trip {fcode qcode} {
-    set table [bench::run_table rt_f${fcode}_q$qcode \
-        [fourth::lines $fcode $qcode [list [bench::source_lines "ac 0"] \
-            "iinjp 0 xbp dc 0 ac 1u" "iinjn 0 xbn dc 0 ac 1u 180" \
-            ".save v(xap) v(xan) v(xbp) v(xbn)"]] \
-        [list $fourth::sweep \
-            "let g = (v(xap) - v(xan)) / (v(xbp) - v(xbn))" \
-            "let gr = real(g)" "let gi = imag(g)"] \
-        {gr gi}]
+    set table [fourth::injected $fcode $qcode b]
     set r [bench::ac $fcode $qcode]
     set loop {}
     foreach fr [dict get $r gre] fi [dict get $r gim] br [dict get $table gr] bi [dict get $table gi] {
         lappend loop [expr {hypot($fr * $br - $fi * $bi, $fr * $bi + $fi * $br)}]
     }
-    return [list [dict get $r freq] $loop [dict get $table gr] [dict get $table gi]]
+    return [list [dict get $r freq] $loop]
+}
+
+# A differential current of 1 uA into X of one tank (a or b) with the source idle. The
+# table holds that tank's impedance (zmag) and the ratio of the other X to this one.
+proc fourth::injected {fcode qcode tank} {
+    variable sweep
+    set name inj${tank}_f${fcode}_q$qcode
+    variable memo
+    if {[info exists memo($name)]} {return $memo($name)}
+    set here [expr {$tank eq "a" ? "xa" : "xb"}]
+    set there [expr {$tank eq "a" ? "xb" : "xa"}]
+    set memo($name) [bench::run_table $name \
+        [fourth::lines $fcode $qcode [list [bench::source_lines "ac 0"] \
+            "iinjp 0 ${here}p dc 0 ac 1u" "iinjn 0 ${here}n dc 0 ac 1u 180" \
+            ".save v(xap) v(xan) v(xbp) v(xbn)"]] \
+        [list $sweep \
+            "let zmag = mag(v(${here}p) - v(${here}n)) / 2e-6" \
+            "let g = (v(${there}p) - v(${there}n)) / (v(${here}p) - v(${here}n))" \
+            "let gr = real(g)" "let gi = imag(g)"] \
+        {zmag gr gi}]
+    return $memo($name)
 }
 
 # SUPPLY CURRENT BY BLOCK
@@ -149,6 +163,14 @@ lassign [measure::peak $freq [dict get $r gmag]] fb
 set gab [measure::lookup $freq [dict get $r gmag] $f0]
 set qa [measure::q $freq [dict get $r amag]]
 set qb [measure::q $freq [dict get $r gmag]]
+
+# TANKS ON THEIR OWN
+# Each tank's impedance peak with a current into its X, free of the slope of the stage
+# that drives it.
+set za [fourth::injected $fcode $qcode a]
+set zb [fourth::injected $fcode $qcode b]
+lassign [measure::peak [dict get $za frequency] [dict get $za zmag]] fza peakza
+lassign [measure::peak [dict get $zb frequency] [dict get $zb zmag]] fzb peakzb
 
 if {[info exists ::env(FOURTH_QUICK)]} {
     bench::note "quick run at f0 code $fcode, Q code $qcode, [bench::views], corner $bench::corner"
@@ -232,6 +254,10 @@ bench::figure nf_db $nf
 bench::figure tank_a_f0_ghz [expr {$fa / 1e9}]
 bench::figure tank_b_f0_ghz [expr {$fb / 1e9}]
 bench::figure tank_offset_pct [expr {100.0 * abs($fa - $fb) / $f0}]
+bench::figure tank_a_own_f0_ghz [expr {$fza / 1e9}]
+bench::figure tank_b_own_f0_ghz [expr {$fzb / 1e9}]
+bench::figure tank_own_offset_pct [expr {100.0 * abs($fza - $fzb) / $f0}]
+bench::figure tank_b_over_a_impedance [expr {$peakzb / $peakza}]
 bench::figure tank_a_q $qa
 bench::figure tank_b_q $qb
 bench::figure g_ab $gab
