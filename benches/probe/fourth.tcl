@@ -86,20 +86,34 @@ proc bench::response {fcode qcode} {
 # A current into X_B with the source idle gives G_BA from X_B back to X_A. The product
 # with G_AB at the same frequencies is the loop gain through the coupling stage.
 proc fourth::round_trip {fcode qcode} {
-    set table [bench::run_table rt_f${fcode}_q$qcode \
-        [fourth::lines $fcode $qcode [list [bench::source_lines "ac 0"] \
-            "iinjp 0 xbp dc 0 ac 1u" "iinjn 0 xbn dc 0 ac 1u 180" \
-            ".save v(xap) v(xan) v(xbp) v(xbn)"]] \
-        [list $fourth::sweep \
-            "let g = (v(xap) - v(xan)) / (v(xbp) - v(xbn))" \
-            "let gr = real(g)" "let gi = imag(g)"] \
-        {gr gi}]
+    set table [fourth::injected $fcode $qcode b]
     set r [bench::ac $fcode $qcode]
     set loop {}
     foreach fr [dict get $r gre] fi [dict get $r gim] br [dict get $table gr] bi [dict get $table gi] {
         lappend loop [expr {hypot($fr * $br - $fi * $bi, $fr * $bi + $fi * $br)}]
     }
-    return [list [dict get $r freq] $loop [dict get $table gr] [dict get $table gi]]
+    return [list [dict get $r freq] $loop]
+}
+
+# A differential current of 1 uA into X of one tank (a or b) with the source idle. The
+# table holds that tank's impedance (zmag) and the ratio of the other X to this one.
+proc fourth::injected {fcode qcode tank} {
+    variable sweep
+    set name inj${tank}_f${fcode}_q$qcode
+    variable memo
+    if {[info exists memo($name)]} {return $memo($name)}
+    set here [expr {$tank eq "a" ? "xa" : "xb"}]
+    set there [expr {$tank eq "a" ? "xb" : "xa"}]
+    set memo($name) [bench::run_table $name \
+        [fourth::lines $fcode $qcode [list [bench::source_lines "ac 0"] \
+            "iinjp 0 ${here}p dc 0 ac 1u" "iinjn 0 ${here}n dc 0 ac 1u 180" \
+            ".save v(xap) v(xan) v(xbp) v(xbn)"]] \
+        [list $sweep \
+            "let zmag = mag(v(${here}p) - v(${here}n)) / 2e-6" \
+            "let g = (v(${there}p) - v(${there}n)) / (v(${here}p) - v(${here}n))" \
+            "let gr = real(g)" "let gi = imag(g)"] \
+        {zmag gr gi}]
+    return $memo($name)
 }
 
 # SUPPLY CURRENT BY BLOCK
@@ -150,6 +164,14 @@ set gab [measure::lookup $freq [dict get $r gmag] $f0]
 set qa [measure::q $freq [dict get $r amag]]
 set qb [measure::q $freq [dict get $r gmag]]
 
+# TANKS ON THEIR OWN
+# Each tank's impedance peak with a current into its X, free of the slope of the stage
+# that drives it.
+set za [fourth::injected $fcode $qcode a]
+set zb [fourth::injected $fcode $qcode b]
+lassign [measure::peak [dict get $za frequency] [dict get $za zmag]] fza peakza
+lassign [measure::peak [dict get $zb frequency] [dict get $zb zmag]] fzb peakzb
+
 if {[info exists ::env(FOURTH_QUICK)]} {
     bench::note "quick run at f0 code $fcode, Q code $qcode, [bench::views], corner $bench::corner"
     foreach {name value} [list f0_ghz [expr {$f0 / 1e9}] q [dict get $centre q] \
@@ -198,6 +220,23 @@ proc loop_figures {fcode qcode} {
 lassign [loop_figures $fcode 63] trip_top trip_top_max
 lassign [loop_figures $fcode $qcode] trip_centre trip_centre_max
 
+# RINGDOWN AT THE TOP Q CODE
+# As the ringdown bench, three windows at X_B and the worse ratio, but a 0.5 mV step,
+# since X_B rings with the gain of both tanks.
+set windows {{3e-9 8e-9} {23e-9 28e-9} {43e-9 48e-9}}
+set table [bench::run_table ring4_f${fcode}_q63 \
+    [fourth::lines $fcode 63 [list [bench::source_lines "pwl(0 0 1n 0 1.02n 0.5m)"] \
+        ".save v(xbp) v(xbn)"]] \
+    {"tran 2p 49n 0 4p" "let vx = v(xbp) - v(xbn)"} vx]
+set time [dict get $table time]
+set vx [dict get $table vx]
+lassign [lmap window $windows {measure::envelope $time $vx {*}$window}] a1 a2 a3
+set decay [expr {$a2 / $a1}]
+if {$a2 > 20e-6} {
+    set decay [expr {max($decay, $a3 / $a2)}]
+    if {![measure::still_falling $time $vx $windows]} {set decay [expr {max($decay, 1.0)}]}
+}
+
 # SUPPLY CURRENT AT THE CENTRE CODES
 set total 0.0
 set currents [fourth::block_currents $fcode $qcode]
@@ -215,6 +254,10 @@ bench::figure nf_db $nf
 bench::figure tank_a_f0_ghz [expr {$fa / 1e9}]
 bench::figure tank_b_f0_ghz [expr {$fb / 1e9}]
 bench::figure tank_offset_pct [expr {100.0 * abs($fa - $fb) / $f0}]
+bench::figure tank_a_own_f0_ghz [expr {$fza / 1e9}]
+bench::figure tank_b_own_f0_ghz [expr {$fzb / 1e9}]
+bench::figure tank_own_offset_pct [expr {100.0 * abs($fza - $fzb) / $f0}]
+bench::figure tank_b_over_a_impedance [expr {$peakzb / $peakza}]
 bench::figure tank_a_q $qa
 bench::figure tank_b_q $qb
 bench::figure g_ab $gab
@@ -226,6 +269,8 @@ bench::figure top_stable_code $top
 bench::figure q_top_stable [dict get $stable q]
 bench::figure f0_code0_ghz [expr {[dict get $low f0] / 1e9}]
 bench::figure f0_top_stable_ghz [expr {[dict get $stable f0] / 1e9}]
+bench::figure decay_ratio_top $decay
+bench::figure first_ring_mv_top [expr {$a1 * 1e3}]
 bench::figure round_trip_top $trip_top
 bench::figure round_trip_top_band_max $trip_top_max
 bench::figure round_trip_centre $trip_centre
