@@ -37,21 +37,22 @@ C {lab_pin.sym} 20 200 0 1 {name=l108 lab=vss}
 C {lab_pin.sym} -20 170 0 0 {name=l109 lab=gp}
 C {lab_pin.sym} 20 140 0 1 {name=l110 lab=outp}
 C {lab_pin.sym} 20 170 0 1 {name=l111 lab=outp}
-T {5 mS at 0.4 mA drives 20 fF of mixer gate far
-above 3 GHz} -60 212 0 0 0.15 0.15 {}
+T {at 0.32 mA it still drives 20 fF of mixer
+gate far above 3 GHz} -60 212 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 170 0 0 {name=Mfn l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 200 0 1 {name=l112 lab=vss}
 C {lab_pin.sym} 400 170 0 0 {name=l113 lab=gn}
 C {lab_pin.sym} 440 140 0 1 {name=l114 lab=outn}
 C {lab_pin.sym} 440 170 0 1 {name=l115 lab=outn}
 T {matched to xfp} 360 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 170 0 0 {name=Msp l=0.3u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 170 0 0 {name=Msp l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 200 0 1 {name=l116 lab=outp}
 C {lab_pin.sym} 820 170 0 0 {name=l117 lab=vpf}
 C {lab_pin.sym} 860 140 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} 860 170 0 1 {name=l119 lab=vdd}
-T {20x the vpf diode, 0.4 mA} 780 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 170 0 0 {name=Msn l=0.3u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16x the vpf diode, 0.32 mA, to hold the
+centre-code current under 3.7 mA} 780 212 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 170 0 0 {name=Msn l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 200 0 1 {name=l120 lab=outn}
 C {lab_pin.sym} 1240 170 0 0 {name=l121 lab=vpf}
 C {lab_pin.sym} 1280 140 0 1 {name=l122 lab=vdd}
