@@ -10,6 +10,10 @@ namespace eval bench {
     variable temp 27
     variable runs 0
     variable acmemo [dict create]
+    variable peakmemo [dict create]
+    variable session ""
+    variable session_log ""
+    variable session_requests 0
 }
 
 # ENVIRONMENT
@@ -78,6 +82,7 @@ proc bench::deck {name body {logic 0}} {
 # A run fails on a non-zero exit, on any ngspice error line, or on a missing output file.
 proc bench::ngspice {deck args} {
     variable dir; variable runs
+    bench::session_close
     set log [file rootname $deck].log
     set old [pwd]
     cd $dir
@@ -130,6 +135,27 @@ proc bench::source_lines {ac} {
         "rsn inn sn 25 dtemp=$dtemp" \
         "rgp sp 0 1meg dtemp=$dtemp" \
         "rgn sn 0 1meg dtemp=$dtemp"] \n]
+}
+
+# SEEDED NOISE
+# A Gaussian sample of rms SIGMA every STEP from START to STOP, linear between samples and
+# zero outside, as PWL text for bench::source_lines. Tcl's own generator is seeded, so a
+# run draws the same samples on every machine.
+proc bench::noise_pwl {sigma step start stop {seed 1}} {
+    expr {srand($seed)}
+    set pi [expr {acos(-1.0)}]
+    set pairs [list "0 0" "[format %.6g $start] 0"]
+    set count [expr {int(round(($stop - $start) / $step))}]
+    for {set k 1} {$k < $count} {incr k} {
+        set value [expr {$sigma * sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * $pi * rand())}]
+        lappend pairs "[format %.6g [expr {$start + $k * $step}]] [format %.4g $value]"
+    }
+    lappend pairs "[format %.6g $stop] 0"
+    set rows {}
+    for {set i 0} {$i < [llength $pairs]} {incr i 16} {
+        lappend rows [join [lrange $pairs $i [expr {$i + 15}]]]
+    }
+    return "pwl([join $rows "\n+ "])"
 }
 
 proc bench::core_lines {fcode qcode {boost 0} {div 0}} {
@@ -288,34 +314,133 @@ proc bench::small_signal_body {fcode qcode lines} {
         [bench::control $lines]] \n]
 }
 
+# AC SESSION
+# Setting up the extracted core takes most of a short AC run, so every AC sweep of a bench
+# goes to one interactive ngspice that holds the core with its code pins on sources, and
+# each code pair is set with alter. Its output goes to ac_session.log and is checked as
+# a batch run's log is.
+proc bench::session {} {
+    variable session; variable session_log; variable dir
+    if {$session ne ""} {return $session}
+    set body [join [list \
+        [bench::core_lines 0 0] \
+        [bench::source_lines "ac 1"] \
+        [bench::control {}]] \n]
+    set deck [bench::deck ac_session $body]
+    set session_log [open [file join $dir ac_session.log] w]
+    set old [pwd]
+    cd $dir
+    set session [open |[list ngspice -i [file tail $deck] 2>@1] r+]
+    cd $old
+    fconfigure $session -buffering line -translation lf
+    trace add execution exit enter bench::session_close
+    bench::session_do {"set noaskquit"}
+    return $session
+}
+
+# A batch run closes the session first, so a bench never holds more than one ngspice, and
+# the bench waits for the session at its exit, so ngspice's time is counted as its own.
+proc bench::session_close {args} {
+    variable session; variable session_log
+    if {$session eq ""} {return}
+    catch {
+        puts $session quit
+        while {[gets $session line] >= 0} {puts $session_log $line}
+    }
+    catch {close $session}
+    close $session_log
+    set session ""
+}
+
+# Sends the commands and reads up to the echo that follows them.
+proc bench::session_do {commands} {
+    variable session; variable session_log; variable session_requests; variable dir
+    set marker "@@done[incr session_requests]"
+    foreach command [list {*}$commands "echo $marker"] {puts $session $command}
+    while {[gets $session line] >= 0} {
+        puts $session_log $line
+        regsub {^ngspice \d+ -> } $line {} text
+        if {$text eq $marker} {
+            flush $session_log
+            return
+        }
+        if {[regexp -nocase {^\s*error|fatal|singular matrix|timestep too small|failed!$|no such command} $text]} {
+            flush $session_log
+            error "bench: ngspice reported '$text' in [file join $dir ac_session.log]"
+        }
+    }
+    flush $session_log
+    error "bench: the AC session ended early (see [file join $dir ac_session.log])"
+}
+
+# Sets the code pins as bench::code_sources drives them.
+proc bench::session_codes {fcode qcode} {
+    variable vdd
+    set commands {}
+    foreach prefix {f0_ q_} code [list $fcode $qcode] {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend commands "alter v${prefix}$bit dc = [expr {(($code >> $bit) & 1) ? $vdd : 0}]"
+        }
+    }
+    return $commands
+}
+
+# One sweep at the codes, written to NAME.dat and returned as frequency, re, im and mag.
+proc bench::session_sweep {fcode qcode name sweep} {
+    variable dir; variable runs
+    bench::session
+    bench::session_do [list {*}[bench::session_codes $fcode $qcode] \
+        "ac $sweep" \
+        "let hr = real(v(outp)-v(outn))" \
+        "let hi = imag(v(outp)-v(outn))" \
+        "wrdata $name.dat hr hi"]
+    incr runs
+    set table [measure::read_table [file join $dir $name.dat]]
+    set re [dict get $table hr]
+    set im [dict get $table hi]
+    return [dict create freq [dict get $table frequency] re $re im $im \
+        mag [lmap r $re i $im {expr {hypot($r, $i)}}]]
+}
+
 # AC RESPONSE
-# Returns frequency, real and imaginary parts of the source-to-mixer-gate gain.
+# Returns frequency, real and imaginary parts of the source-to-mixer-gate gain, 2000
+# points a decade from 0.8 to 6 GHz.
 proc bench::ac {fcode qcode} {
     variable acmemo
     set key $fcode,$qcode
+    if {![dict exists $acmemo $key]} {
+        dict set acmemo $key [bench::session_sweep $fcode $qcode ac_f${fcode}_q$qcode "dec 2000 0.8e9 6e9"]
+    }
+    return [dict get $acmemo $key]
+}
+
+# PEAK RESPONSE
+# f0, Q and the growing flag read only the points around the peak, so a sweep at 100
+# points a decade finds the peak and its half-power points, and the band from one coarse
+# point beyond each of them is swept again on the full sweep's own grid. The figures
+# come from exactly the points that the full sweep has there. Elsewhere the coarse points
+# stand in.
+proc bench::peak_ac {fcode qcode} {
+    variable acmemo; variable peakmemo
+    set key $fcode,$qcode
     if {[dict exists $acmemo $key]} {return [dict get $acmemo $key]}
-    set name ac_f${fcode}_q$qcode
-    set body [bench::small_signal_body $fcode $qcode [list \
-        "ac dec 2000 0.8e9 6e9" \
-        "let hr = real(v(outp)-v(outn))" \
-        "let hi = imag(v(outp)-v(outn))" \
-        "wrdata $name.dat hr hi"]]
-    bench::ngspice [bench::deck $name $body] $name.dat
-    variable dir
-    set table [measure::read_table [file join $dir $name.dat]]
-    set freq [dict get $table frequency]
-    set re [dict get $table hr]
-    set im [dict get $table hi]
-    set mag {}
-    foreach r $re i $im {lappend mag [expr {hypot($r, $i)}]}
-    set result [dict create freq $freq re $re im $im mag $mag]
-    dict set acmemo $key $result
+    if {[dict exists $peakmemo $key]} {return [dict get $peakmemo $key]}
+    set coarse [bench::session_sweep $fcode $qcode ac_f${fcode}_q${qcode}_coarse "dec 100 0.8e9 6e9"]
+    lassign [measure::fine_band [dict get $coarse freq] [dict get $coarse mag]] low high
+    set first [expr {int(floor(2000 * log10($low / 0.8e9) + 1e-6))}]
+    set last [expr {int(ceil(2000 * log10($high / 0.8e9) - 1e-6))}]
+    set start [expr {0.8e9 * 10.0 ** ($first / 2000.0)}]
+    set stop [expr {0.8e9 * 10.0 ** (($last + 0.5) / 2000.0)}]
+    set fine [bench::session_sweep $fcode $qcode ac_f${fcode}_q${qcode}_fine \
+        [format "dec 2000 %.17g %.17g" $start $stop]]
+    set result [measure::merge_sweeps $coarse $fine]
+    dict set peakmemo $key $result
     return $result
 }
 
 # f0, Q and the growing-pole flag of one code pair.
 proc bench::response {fcode qcode} {
-    set r [bench::ac $fcode $qcode]
+    set r [bench::peak_ac $fcode $qcode]
     set freq [dict get $r freq]
     set mag [dict get $r mag]
     lassign [measure::peak $freq $mag] f0 peak

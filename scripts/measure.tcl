@@ -1,7 +1,7 @@
 namespace eval measure {
     namespace export read_table column magnitude peak band_edges q db_at \
         rejection_db growing nf_db envelope decay_ratio still_falling \
-        start_time frequency
+        start_time frequency fine_band merge_sweeps
 
     variable boltzmann 1.380649e-23
     variable t0_noise 290.0
@@ -416,6 +416,80 @@ proc measure::growing {freqs re im} {
               $flow to $fhigh Hz, which is no resonance"
     }
     return [expr {$swing > 0.0 ? 1 : 0}]
+}
+
+# BAND FOR A FINE SWEEP
+# From a coarse sweep, the span from one point beyond the first point below half the
+# peak's power on the low side to the same point on the high side, or the sweep's end
+# where the response does not fall that far. The true half-power points lie inside it,
+# because the true peak is at least as high as the coarse one.
+proc measure::fine_band {freqs mags} {
+    variable half_power_db
+    lassign [ascending freqs $freqs mags $mags] freqs mags
+    set ys [to_db $mags]
+    set count [llength $ys]
+    set best 0
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $ys $i] > [lindex $ys $best]} {
+            set best $i
+        }
+    }
+    set level [expr {[lindex $ys $best] + $half_power_db}]
+    set low $best
+    while {$low > 0 && [lindex $ys $low] >= $level} {
+        incr low -1
+    }
+    set high $best
+    while {$high < $count - 1 && [lindex $ys $high] >= $level} {
+        incr high
+    }
+    set low [expr {max(0, $low - 1)}]
+    set high [expr {min($count - 1, $high + 1)}]
+    return [list [lindex $freqs $low] [lindex $freqs $high]]
+}
+
+# MERGED SWEEPS
+# Two sweeps as dicts of equal-length columns with a freq column: the fine one whole, and
+# the coarse one outside its span.
+proc measure::merge_sweeps {coarse fine} {
+    foreach name {coarse fine} sweep [list $coarse $fine] {
+        if {![dict exists $sweep freq]} {
+            fail "the $name sweep has no freq column"
+        }
+        set count [llength [dict get $sweep freq]]
+        dict for {key values} $sweep {
+            check_numbers "$name $key" $values 1
+            if {[llength $values] != $count} {
+                fail "$name column $key has [llength $values] values, not $count"
+            }
+        }
+        check_rising "$name freq" [dict get $sweep freq] "does not rise strictly"
+    }
+    if {[lsort [dict keys $coarse]] ne [lsort [dict keys $fine]]} {
+        fail "the sweeps have different columns ([dict keys $coarse]; [dict keys $fine])"
+    }
+    set first [lindex [dict get $fine freq] 0]
+    set last [lindex [dict get $fine freq] end]
+    set freqs [dict get $coarse freq]
+    if {$first < [lindex $freqs 0] || $last > [lindex $freqs end]} {
+        fail "the fine sweep $first to $last Hz is not inside the coarse one"
+    }
+    set below {}
+    set above {}
+    set i 0
+    foreach f $freqs {
+        if {$f < $first} {lappend below $i}
+        if {$f > $last} {lappend above $i}
+        incr i
+    }
+    set result [dict create]
+    dict for {key values} $coarse {
+        dict set result $key [concat \
+            [lmap i $below {lindex $values $i}] \
+            [dict get $fine $key] \
+            [lmap i $above {lindex $values $i}]]
+    }
+    return $result
 }
 
 # NOISE

@@ -513,6 +513,58 @@ test drop_repeats-1.3 {a table without time fails} -body {
     measure::drop_repeats [dict create frequency {1 2} v {1 2}]
 } -returnCodes error -match glob -result {*no time column*}
 
+test fine_band-1.1 {band holds the half-power points and no more than two steps beyond} -body {
+    set coarse [log_sweep 0.8e9 6e9 100]
+    lassign [response $coarse $f0 $q 1] re im
+    lassign [measure::fine_band $coarse [measure::magnitude $re $im]] low high
+    set step [expr {10.0 ** (2.0 / 100)}]
+    list [expr {$low < $flow && $low > $flow / $step}] [expr {$high > $fhigh && $high < $fhigh * $step}]
+} -result {1 1}
+
+test fine_band-1.2 {a narrow peak between coarse points is still inside} -body {
+    set coarse [log_sweep 0.8e9 6e9 100]
+    lassign [response $coarse 2.451e9 200.0 1] re im
+    lassign [measure::fine_band $coarse [measure::magnitude $re $im]] low high
+    list [expr {$low < 2.451e9 && $high > 2.451e9}] [expr {$high / $low < 1.1}]
+} -result {1 1}
+
+test fine_band-1.3 {descending input gives the same band} -body {
+    set coarse [log_sweep 0.8e9 6e9 100]
+    lassign [response $coarse $f0 $q 1] re im
+    set mags [measure::magnitude $re $im]
+    expr {[measure::fine_band $coarse $mags] eq [measure::fine_band [lreverse $coarse] [lreverse $mags]]}
+} -result 1
+
+test fine_band-1.4 {a response falling to the end runs to that end} -body {
+    set coarse [log_sweep 1e9 4e9 100]
+    lassign [response $coarse 0.5e9 2.0 1] re im
+    lassign [measure::fine_band $coarse [measure::magnitude $re $im]] low high
+    list [expr {$low == [lindex $coarse 0]}] [expr {$high < 2e9}]
+} -result {1 1}
+
+test fine_band-1.5 {a garbled magnitude fails} -body {
+    measure::fine_band {1e9 2e9 3e9} {0.1 x 0.2}
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test merge_sweeps-1.1 {fine points replace the coarse ones in their span} -body {
+    set merged [measure::merge_sweeps \
+        [dict create freq {1 2 3 4 5 6} mag {10 20 30 40 50 60}] \
+        [dict create freq {2.5 3 3.5 4} mag {25 31 35 41}]]
+    list [dict get $merged freq] [dict get $merged mag]
+} -result {{1 2 2.5 3 3.5 4 5 6} {10 20 25 31 35 41 50 60}}
+
+test merge_sweeps-1.2 {a fine sweep outside the coarse one fails} -body {
+    measure::merge_sweeps [dict create freq {1 2 3} mag {1 2 3}] [dict create freq {2.5 3.5} mag {2 3}]
+} -returnCodes error -match glob -result {*not inside the coarse one*}
+
+test merge_sweeps-1.3 {different columns fail} -body {
+    measure::merge_sweeps [dict create freq {1 2 3} mag {1 2 3}] [dict create freq {1.5 2} re {2 3}]
+} -returnCodes error -match glob -result {*different columns*}
+
+test merge_sweeps-1.4 {a short column fails} -body {
+    measure::merge_sweeps [dict create freq {1 2 3} mag {1 2}] [dict create freq {1.5 2} mag {2 3}]
+} -returnCodes error -match glob -result {*has 2 values, not 3*}
+
 # CLEANUP
 
 file delete -force -- $scratch
