@@ -5,6 +5,7 @@ bench::init
 # CODES
 lassign [sweep::centre] fcode qcode
 set f0 [dict get [bench::response $fcode $qcode] f0]
+set ac [bench::ac $fcode $qcode]
 
 # TONE THROUGH THE WHOLE CIRCUIT
 # The logic runs in d_cosim with test held low, so div_en and boost_en come from it.
@@ -29,7 +30,7 @@ foreach signal {v(done) v(xdut.div_en) v(xdut.boost_en)} {
 
 bench::note "[bench::views], logic in d_cosim, corner $bench::corner, f0 code $fcode, Q code $qcode"
 bench::figure tone_gain_db [expr {20.0 * log10($out / $amplitude)}]
-bench::figure ac_gain_db_at_tone [measure::db_at [dict get [bench::ac $fcode $qcode] freq] [dict get [bench::ac $fcode $qcode] mag] $tone]
+bench::figure ac_gain_db_at_tone [measure::db_at [dict get $ac freq] [dict get $ac mag] $tone]
 bench::figure f0_ghz [expr {$f0 / 1e9}]
 bench::figure f0_code $fcode
 bench::figure q_code $qcode

@@ -420,22 +420,46 @@ proc bench::ac {fcode qcode} {
 # point beyond each of them is swept again on the full sweep's own grid. The figures
 # come from exactly the points that the full sweep has there. Elsewhere the coarse points
 # stand in.
+# Where a neighbouring code pair has been swept, its band widened by the largest f0 step
+# of one code (or a little for a Q code) is swept on the same grid first, and stands alone
+# when it holds the peak and runs one coarse step past both half-power points, as the
+# coarse sweep's band would. The band-pass has one resonance, which the neighbour's coarse
+# sweep showed.
 proc bench::peak_ac {fcode qcode} {
     variable acmemo; variable peakmemo
     set key $fcode,$qcode
     if {[dict exists $acmemo $key]} {return [dict get $acmemo $key]}
     if {[dict exists $peakmemo $key]} {return [dict get $peakmemo $key]}
+    set coarse_step [expr {10.0 ** 0.01}]
+    foreach {df dq widen} {-1 0 1.12 1 0 1.12 0 -1 1.05 0 1 1.05} {
+        set near [expr {$fcode + $df}],[expr {$qcode + $dq}]
+        if {![dict exists $peakmemo $near]} {continue}
+        set r [dict get $peakmemo $near]
+        lassign [measure::band_edges [dict get $r freq] [dict get $r mag]] low high
+        set window [bench::grid_sweep $fcode $qcode ac_f${fcode}_q${qcode}_near \
+            [expr {$low / $widen / $coarse_step}] [expr {$high * $widen * $coarse_step}]]
+        if {[measure::band_inside [dict get $window freq] [dict get $window mag] $coarse_step]} {
+            dict set peakmemo $key $window
+            return $window
+        }
+        break
+    }
     set coarse [bench::session_sweep $fcode $qcode ac_f${fcode}_q${qcode}_coarse "dec 100 0.8e9 6e9"]
     lassign [measure::fine_band [dict get $coarse freq] [dict get $coarse mag]] low high
-    set first [expr {int(floor(2000 * log10($low / 0.8e9) + 1e-6))}]
-    set last [expr {int(ceil(2000 * log10($high / 0.8e9) - 1e-6))}]
-    set start [expr {0.8e9 * 10.0 ** ($first / 2000.0)}]
-    set stop [expr {0.8e9 * 10.0 ** (($last + 0.5) / 2000.0)}]
-    set fine [bench::session_sweep $fcode $qcode ac_f${fcode}_q${qcode}_fine \
-        [format "dec 2000 %.17g %.17g" $start $stop]]
+    set fine [bench::grid_sweep $fcode $qcode ac_f${fcode}_q${qcode}_fine $low $high]
     set result [measure::merge_sweeps $coarse $fine]
     dict set peakmemo $key $result
     return $result
+}
+
+# A sweep from low to high on the grid of the full sweep, 2000 points a decade from 0.8 GHz,
+# held inside its 1751 points
+proc bench::grid_sweep {fcode qcode name low high} {
+    set first [expr {max(0, int(floor(2000 * log10($low / 0.8e9) + 1e-6)))}]
+    set last [expr {min(1750, int(ceil(2000 * log10($high / 0.8e9) - 1e-6)))}]
+    set start [expr {0.8e9 * 10.0 ** ($first / 2000.0)}]
+    set stop [expr {0.8e9 * 10.0 ** (($last + 0.5) / 2000.0)}]
+    return [bench::session_sweep $fcode $qcode $name [format "dec 2000 %.17g %.17g" $start $stop]]
 }
 
 # f0, Q and the growing-pole flag of one code pair.

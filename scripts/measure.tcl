@@ -1,7 +1,7 @@
 namespace eval measure {
     namespace export read_table column magnitude peak band_edges q db_at \
         rejection_db growing nf_db envelope decay_ratio still_falling \
-        start_time frequency fine_band merge_sweeps
+        start_time frequency fine_band merge_sweeps band_inside
 
     variable boltzmann 1.380649e-23
     variable t0_noise 290.0
@@ -446,6 +446,46 @@ proc measure::fine_band {freqs mags} {
     set low [expr {max(0, $low - 1)}]
     set high [expr {min($count - 1, $high + 1)}]
     return [list [lindex $freqs $low] [lindex $freqs $high]]
+}
+
+# WHOLE BAND IN A WINDOW
+# 1 when a sweep holds its peak inside and, on each side, runs on by at least the factor
+# MARGIN beyond the first point below half the peak's power, as the span of fine_band does;
+# 0 otherwise.
+proc measure::band_inside {freqs mags margin} {
+    variable half_power_db
+    lassign [ascending freqs $freqs mags $mags] freqs mags
+    check_numbers margin [list $margin]
+    set ys [to_db $mags]
+    set count [llength $ys]
+    set best 0
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $ys $i] > [lindex $ys $best]} {
+            set best $i
+        }
+    }
+    if {$best == 0 || $best == $count - 1} {
+        return 0
+    }
+    set level [expr {[lindex $ys $best] + $half_power_db}]
+    set low $best
+    while {$low > 0 && [lindex $ys $low] >= $level} {
+        incr low -1
+    }
+    set high $best
+    while {$high < $count - 1 && [lindex $ys $high] >= $level} {
+        incr high
+    }
+    if {[lindex $ys $low] >= $level || [lindex $ys $high] >= $level} {
+        return 0
+    }
+    if {[lindex $freqs $low] < $margin * [lindex $freqs 0]} {
+        return 0
+    }
+    if {[lindex $freqs $high] * $margin > [lindex $freqs end]} {
+        return 0
+    }
+    return 1
 }
 
 # MERGED SWEEPS

@@ -546,6 +546,34 @@ test fine_band-1.5 {a garbled magnitude fails} -body {
     measure::fine_band {1e9 2e9 3e9} {0.1 x 0.2}
 } -returnCodes error -match glob -result {*non-numeric*}
 
+test band_inside-1.1 {a window with room beyond both half-power points holds the band} -body {
+    set window [log_sweep [expr {$flow / 1.05}] [expr {$fhigh * 1.05}] 2000]
+    lassign [response $window $f0 $q 1] re im
+    measure::band_inside $window [measure::magnitude $re $im] 1.02
+} -result 1
+
+test band_inside-1.2 {a window that stops short of the high half-power point does not} -body {
+    set window [log_sweep [expr {$flow / 1.05}] [expr {$fhigh * 0.99}] 2000]
+    lassign [response $window $f0 $q 1] re im
+    measure::band_inside $window [measure::magnitude $re $im] 1.02
+} -result 0
+
+test band_inside-1.3 {too little room beyond the low half-power point does not} -body {
+    set window [log_sweep [expr {$flow / 1.01}] [expr {$fhigh * 1.05}] 2000]
+    lassign [response $window $f0 $q 1] re im
+    measure::band_inside $window [measure::magnitude $re $im] 1.02
+} -result 0
+
+test band_inside-1.4 {a window beside the peak does not} -body {
+    set window [log_sweep 1e9 2e9 2000]
+    lassign [response $window $f0 $q 1] re im
+    measure::band_inside $window [measure::magnitude $re $im] 1.02
+} -result 0
+
+test band_inside-1.5 {a short magnitude list fails} -body {
+    measure::band_inside {1e9 2e9 3e9 4e9} {0.1 0.2 0.1} 1.02
+} -returnCodes error -match glob -result {*has 4 values but mags has 3*}
+
 test merge_sweeps-1.1 {fine points replace the coarse ones in their span} -body {
     set merged [measure::merge_sweeps \
         [dict create freq {1 2 3 4 5 6} mag {10 20 30 40 50 60}] \
