@@ -9,22 +9,42 @@ set expected [expr {$f0 * 200e-9 / 16}]
 
 # TEST MODE
 # ngspice devices are silent in a transient, so the source carries a seeded Gaussian
-# voltage with the 50 ohm thermal density over 50 GHz (about 200 uV rms across the
-# differential pair), which is what starts the oscillation.
+# voltage with the 50 ohm thermal density over 25 GHz (a sample every 20 ps, about 140 uV
+# rms across the differential pair), which is what starts the oscillation.
+# The noise lasts from test's rise for t_noise only. Every sample is a breakpoint after
+# which the time step starts again below 1 ps, and once the tank has grown well clear of
+# the noise floor the noise changes nothing the bench reads.
+# XSPICE lowers trtol to 1 for the whole circuit when a deck holds A devices; xtrtol keeps
+# the 7 that every bench without the logic runs at.
+# Without the breakpoints the steps grow, and gear's own damping at 2.4 GHz would then pull
+# the swing and f_osc (by 1% at 12 ps). The run is trapezoidal, which keeps the swing, and
+# holds its step to 8 ps, where its frequency error is about 0.1%.
 # The run stops when done rises, 370 to 390 ns with a counting divider. 460 ns leaves room
 # for the counter's timeout, which raises done 430 to 440 ns in when no count arrives.
 set t_test 20e-9
+set t_noise 30e-9
+set noise_end [expr {$t_test + $t_noise}]
 set counts {v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)}
 set table [measure::drop_repeats [bench::run_table testmode [list \
     [bench::whole_lines $fcode $qcode $t_test] \
-    [bench::source_lines "trrandom(2 10p 0 200u 0)"] \
+    [bench::source_lines [bench::noise_pwl 141e-6 20e-12 $t_test $noise_end]] \
+    ".options method=trap" \
     ".save v(xdut.xcore.xp) v(xdut.xcore.xn) v(test) v(done) [join $counts { }]"] \
-    [list "stop when v(done) > [expr {$bench::vdd / 2}]" "tran 10p 460n 0 10p" \
+    [list "stop when v(done) > [expr {$bench::vdd / 2}]" "set xtrtol=7" "tran 10p 460n 0 8p" \
         "let vx = v(xdut.xcore.xp) - v(xdut.xcore.xn)"] \
     [list vx v(test) v(done) {*}$counts] 1]]
 set time [dict get $table time]
 set vx [dict get $table vx]
 if {[lindex [dict get $table v(done)] end] < $bench::vdd / 2} {error "testmode: done never rose"}
+
+# START FROM THE NOISE
+# The tank must have grown tenfold over its noise floor before the noise stops, so that
+# the start is the noise's and not the solver's.
+set floor [measure::envelope $time $vx [expr {$t_test + 1e-9}] [expr {$t_test + 5e-9}]]
+set grown [measure::envelope $time $vx [expr {$noise_end - 4e-9}] $noise_end]
+if {$grown < 10 * $floor} {
+    error "testmode: the tank stood at [format %.3g [expr {$grown * 1e3}]] mV, under ten times its noise floor, when the noise stopped"
+}
 set count [bench::count_value $table]
 set start [measure::start_time $time $vx $t_test {250e-9 300e-9}]
 set fosc [measure::frequency $time $vx 200e-9 300e-9]
@@ -37,4 +57,5 @@ bench::figure f_osc_error_pct [expr {100.0 * ($fosc - $f0) / $f0}]
 bench::figure count $count
 bench::figure expected_count $expected
 bench::figure count_error_ratio [expr {abs($count - $expected) / (0.02 * $expected + 1)}]
+bench::figure noise_growth [expr {$grown / $floor}]
 bench::figure amplitude_mv [expr {1e3 * [measure::envelope $time $vx 250e-9 300e-9]}]
