@@ -5,7 +5,7 @@
 PROBE_DIR := $(BUILD)/probe
 DIVIDER_SEEDS := 1 2 3 4 5 6 7 8 9 10
 
-.PHONY: probe-divider probe-divider-idle
+.PHONY: probe-divider probe-divider-idle probe-divider-sel
 
 # ngspice reads the kit's compiled MOS and resistor models from a .spiceinit in its run folder.
 OSDI_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
@@ -38,6 +38,30 @@ probe-divider: netlist
 	    [ $$? -eq 0 ] || status=1; \
 	    echo "$$corner:"; \
 	    grep -E '^(edges|expected|ratio|idd|start|static|failures)' $$dir/divider_tb.log || status=1; \
+	done; \
+	exit $$status
+
+# The fourth-order chain: each tank selected in turn, 12 mV at its X against 100 mV on the
+# other tank at another frequency, no input, and disabled with tsel high, at the four corners.
+DIVIDER_SEL_CORNERS := $(DIVIDER_CORNERS)
+
+probe-divider-sel: netlist
+	status=0; \
+	for entry in $(DIVIDER_SEL_CORNERS); do \
+	    set -- $$(echo $$entry | tr : ' '); \
+	    corner=$$1; mos=$$2; rc=$$3; vsupply=$$4; temp=$$5; ftop=$$6; \
+	    dir=$(PROBE_DIR)/divider_sel/$$corner; \
+	    mkdir -p $$dir; \
+	    $(call probe_spiceinit,$$dir); \
+	    sed 's|\.\./\.\./build/netlist/|../../../netlist/|; s|\.\./\.\./spice/|../../../../spice/|' \
+	        benches/blocks/divider_sel_tb.sp > $$dir/divider_sel_tb.sp; \
+	    printf '%s\n' ".lib $(MODELS_DIR)/cornerMOSlv.lib mos_$$mos" ".lib $(MODELS_DIR)/cornerRES.lib res_$$rc" \
+	        ".lib $(MODELS_DIR)/cornerCAP.lib cap_$$rc" ".param vsupply=$$vsupply" ".temp $$temp" \
+	        ".csparam f_top=$$ftop" > $$dir/corner.spice; \
+	    (cd $$dir && ngspice -b divider_sel_tb.sp > divider_sel_tb.log 2>&1); \
+	    [ $$? -eq 0 ] || status=1; \
+	    echo "$$corner:"; \
+	    grep -E '^(edges|expected|ratio|idd|div_clk|forceb|failures)' $$dir/divider_sel_tb.log || status=1; \
 	done; \
 	exit $$status
 
