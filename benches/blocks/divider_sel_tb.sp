@@ -43,13 +43,27 @@ rinbp srcbp xbp 200
 rinbn srcbn xbn 200
 
 * SELECTION AND DIVIDER
-* The Q reference controls go to the Q reference legs, stood in for by their gate loads.
+* The Q reference controls go to the Q reference legs, stood in for by their loads.
 xtsel tsel boost_en div_en idiv forcea forceb offa offb idiva idivb vdd vss tank_sel
-cfa forcea vss 10f
-cfb forceb vss 10f
-coa offa vss 10f
-cob offb vss 10f
-xdiv xap xan xbp xbn div_en idiv idiva idivb div_clk vdd vss divider_sel
+cfa forcea vss 15f
+cfb forceb vss 15f
+coa offa vss 15f
+cob offb vss 15f
+xlima xap xan idiva limap liman vdd vss lim_x
+xlimb xbp xbn idivb limbp limbn vdd vss lim_x
+xsel limap liman limbp limbn idiva idivb selp seln vdd vss lim_sel
+xdiv selp seln div_en idiv div_clk vdd vss divider4
+
+* WIRE LOADS
+* as in filter_core4
+cwlap xap vss 2f
+cwlan xan vss 2f
+cwlbp xbp vss 2f
+cwlbn xbn vss 2f
+cwsap limap vss 6f
+cwsan liman vss 6f
+cwsbp limbp vss 6f
+cwsbn limbn vss 6f
 cclk div_clk vss 5f
 
 .control
