@@ -21,14 +21,15 @@ set t_b [expr {$t_low + $gap}]
 set t_stop [expr {$t_b + 440e-9}]
 
 # TEST MODE
-# The source carries the seeded noise of testmode. The run stops when done rises in the
-# second window, or at the counter's timeout.
+# The source carries the seeded noise of testmode over the first 60 ns after each rise of
+# test, which is where the tanks start. The run stops when done rises in the second
+# window, or at the counter's timeout.
 set half [expr {$bench::vdd / 2}]
 set counts {v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)}
 set nodes {v(xdut.xcore.xap) v(xdut.xcore.xan) v(xdut.xcore.xbp) v(xdut.xcore.xbn)}
 set table [measure::drop_repeats [bench::run_table testmode4 [list \
     {*}[bench4::whole_lines $fcode $qcode [bench4::steps [list $t_a $t_low $t_b]] [bench4::steps [list $t_sel]]] \
-    [bench::source_lines "trrandom(2 10p 0 200u 0)"] \
+    {*}[bench4::noise_source testmode4_noise [list $t_a [expr {$t_a + 60e-9}] $t_b [expr {$t_b + 60e-9}]] 1] \
     "bsecond second 0 v = time > $t_b ? v(done) : 0" \
     ".save [join $nodes] v(test) v(tsel) v(done) v(second) [join $counts]"] \
     [list "stop when v(second) > $half" "tran 10p $t_stop 0 10p" \

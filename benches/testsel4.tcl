@@ -12,10 +12,13 @@ bench::figure tank_b_f0_ghz [expr {[dict get $f0 b] / 1e9}]
 
 # EACH TANK SELECTED FROM FILTER MODE
 # boost_en and div_en rise at 5 ns; swing and frequency are read over the last 50 ns.
+# TSEL_SKIP_SELECT=1 leaves these two runs out.
 set t_on 5e-9
 set t_stop 200e-9
 set loops {v(xloopa.mg) v(xloopb.mg) v(xloopa.int) v(xloopb.int)}
-foreach tsel {0 1} tank {a b} other {b a} {
+set selections [expr {[info exists ::env(TSEL_SKIP_SELECT)] && $::env(TSEL_SKIP_SELECT) ? {} : {0 1}}]
+foreach tsel $selections tank {a b} other {b a} {
+    if {$tsel eq ""} {continue}
     set table [bench4::testmode_core sel_$tank $fcode $qcode [list $t_on] \
         [expr {$tsel ? [list 0] : {}}] $t_stop $loops]
     set run [bench4::tank_figures $table $tank 150e-9 200e-9]

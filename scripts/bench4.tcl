@@ -175,3 +175,34 @@ proc bench4::count_at {table t} {
     }
     return $count
 }
+
+# SOURCE NOISE IN WINDOWS
+# The seeded Gaussian voltage of testmode (200 uV rms a 10 ps sample) only over the given
+# windows, as a PWL in an include file of its own. Outside them the source is quiet, so the
+# time step is not cut every 10 ps where no tank has to start.
+proc bench4::noise_source {name windows seed} {
+    variable ::bench::dir
+    expr {srand($seed)}
+    set points {0 0}
+    foreach {t1 t2} $windows {
+        lappend points [format %.5e $t1] 0
+        for {set t [expr {$t1 + 10e-12}]} {$t < $t2} {set t [expr {$t + 10e-12}]} {
+            set u [expr {max(rand(), 1e-12)}]
+            set value [expr {200e-6 * sqrt(-2.0 * log($u)) * cos(6.283185307179586 * rand())}]
+            lappend points [format %.5e $t] [format %.4e $value]
+        }
+        lappend points [format %.5e $t2] 0
+    }
+    set out [open [file join $dir $name.inc] w]
+    puts $out "vsrc sp sn dc 0 pwl("
+    foreach {t v} $points {puts $out "+ $t $v"}
+    puts $out "+ )"
+    close $out
+    variable ::bench::temp
+    set dtemp [format %.4f [expr {16.85 - $temp}]]
+    return [list ".include $name.inc" \
+        "rsp sp inp 25 dtemp=$dtemp" \
+        "rsn inn sn 25 dtemp=$dtemp" \
+        "rgp sp 0 1meg dtemp=$dtemp" \
+        "rgn sn 0 1meg dtemp=$dtemp"]
+}

@@ -103,3 +103,23 @@ probe-testmode-seeds: netlist
 # The set point lowered by 20 nA at 150 ns, at ss_hot on both code ends.
 probe-testmode-step: netlist
 	for code in 0 63; do tclsh benches/probe/testmode_loop.tcl ss_hot $$code 0 20 || exit 1; done
+
+# FOURTH-ORDER TEST MODE
+# The core run with tsel from sources (testsel4) and the counting transient (testmode4),
+# through a scratch copy of the configuration that lists the fourth-order cells.
+TSEL_CONFIG := $(BUILD)/scratchsel.toml
+TSEL_CELLS := "lim_x", "gm_couple", "bias4", "qref", "tank_sel", "lim_sel"
+TSEL_CELL_LIST := "resonator", "qcell", "gm_input", "buffer", "bias", "div_amp", "cml_div2", "cml2cmos", "tspc_div2", "amp_loop", $(TSEL_CELLS)
+TSEL_BENCH ?= testmode4
+TSEL_CORNER ?= tt
+
+.PHONY: probe-tsel-config probe-tsel
+probe-tsel-config: build
+	sed 's/"lim_x"\]/$(TSEL_CELLS)]/' signoff/narrow_gyre.toml > $(TSEL_CONFIG)
+	printf '%s\n' '' '[[bench]]' 'name = "testsel4"' 'command = "tclsh benches/testsel4.tcl"' \
+	    'cell = [$(TSEL_CELL_LIST)]' 'minutes = 60' \
+	    '' '[[bench]]' 'name = "testmode4"' 'command = "tclsh benches/testmode4.tcl"' \
+	    'cell = [$(TSEL_CELL_LIST)]' 'minutes = 60' >> $(TSEL_CONFIG)
+
+probe-tsel: probe-tsel-config
+	signoff sim $(TSEL_CONFIG) $(TSEL_BENCH) --corner $(TSEL_CORNER) --samples 0
