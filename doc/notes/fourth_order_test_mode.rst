@@ -1,0 +1,92 @@
+Fourth-order test mode
+======================
+
+In the fourth-order core (``filter_core4``) each tank has its own Q reference leg, its own
+amplitude loop (``amp_loop``) and its own limiter from X (``lim_x``). The tester pin
+``tsel`` chooses the tank that oscillates: low selects tank A, high tank B. Only the
+selected tank's Q reference is forced to full scale, and only its loop and its limiter
+run. The other tank's Q reference is switched off, which turns its G1 off, so it can
+neither start by itself nor return a large swing to the selected tank. Both limiters
+reach the one divider through a small CML selector.
+
+Selection circuit
+-----------------
+
+The cell ``tank_sel`` holds static CMOS gates that combine ``tsel`` with ``boost_en``
+and ``div_en``, and two switches on the divider's tail gate line ``idiv``. Every output
+is gated by ``boost_en`` or ``div_en``, so in filter mode all of them are low whatever
+``tsel`` is, and the core is exactly as without the cell.
+
+==========================  ======  ======  ======  ======  =========  =========
+State                       forcea  offa    forceb  offb    idiva      idivb
+==========================  ======  ======  ======  ======  =========  =========
+filter mode, any tsel       low     low     low     low     held low   held low
+test mode, tsel low         high    low     low     high    idiv       held low
+test mode, tsel high        low     high    high    low     held low   idiv
+==========================  ======  ======  ======  ======  =========  =========
+
+- ``forcea`` and ``forceb`` force each tank's Q reference leg (``qref``) to full scale and
+  are also the ``boost_en`` inputs of the two loops, so a loop runs only with its own
+  tank selected. The unselected loop stays in its filter-mode state, sampling its
+  detector's idle current.
+- ``offa`` and ``offb`` pull the unselected tank's Q reference to ground, which turns its
+  G1 off. Each control has its own NOR gate, because the legs sit at opposite tanks.
+- ``idiva`` and ``idivb`` are the tail gate lines of the two limiters. Each is passed from
+  ``idiv`` through a transmission gate (NMOS and PMOS, 4 um each) and held at ground by a
+  small NMOS when its tank is not selected. The line carries no DC current, so the
+  switch only adds about 1 kohm in front of some 0.4 pF of tail gates. The NMOS alone
+  would pass the diode voltage poorly at ss_cold and 1.08 V.
+
+The selector ``lim_sel`` is two NMOS pairs sized as the limiter's last pair (8 um,
+0.4 mA) on one pair of rppd loads. Pair A has its tail on ``idiva`` and pair B on
+``idivb``, so the same lines that enable a limiter also choose its half of the selector,
+and no further control is needed. The selector's outputs feed ``div_amp`` through its
+coupling capacitors as the single limiter did in the second-order divider
+(``divider4`` is that divider without its limiter).
+
+We did not tie the two limiters' outputs together. The disabled limiter's last-stage
+loads would stay on the shared nodes and halve the active stage's load and swing, and
+each limiter's offset loop feeds its outputs back to its own inputs, so tied outputs
+would also tie the two offset loops. With the selector each limiter keeps its own
+outputs and its own offset loop. The disabled limiter rests with its outputs at vdd and
+no current, which is the state that the second-order limiter starts from in every test.
+
+The selector adds one tail of 0.4 mA while the divider runs and nothing in filter mode.
+Neither new cell has a self-biased leg: the gates are static CMOS, and the selector's
+tails mirror ``idiv``, whose diode is fed from ``vpf``. No start-up device is therefore
+needed.
+
+Sequence
+--------
+
+The tester counts tank A, then tank B, at the same codes.
+
+1. In filter mode, with ``tsel`` low, raise ``test``. Tank A starts and the logic counts
+   as in the second-order version (``done`` 350 to 370 ns after ``test`` rises).
+2. Read the count, and lower ``test``.
+3. Raise ``tsel``. It acts only through ``boost_en`` and ``div_en``, so it may change at
+   any time while ``test`` is low, and never while ``test`` is high.
+4. Hold filter mode for the gap (at least 100 ns, see below), then raise ``test`` again
+   and read the count of tank B.
+
+The gap is needed because tank B's loop samples its detector's idle current while
+``test`` is low and while it is not selected. During tank A's count X_B carries A's
+frequency, driven through the coupling stage, so the sample taken then holds the
+detector current at that swing. If ``test`` rose again at once, loop B would regulate its
+detector that much above a false idle current, and tank B would run at a larger swing
+and a larger pull. In the gap tank A dies within a few nanoseconds (G1 back at the filter
+Q code), and loop B resamples with X_B quiet. Loop A's memory gate meanwhile shares its
+charge with the integrator, as in the second-order loop, which needs about 100 ns of
+filter mode before tank A may be counted again. For the same reason ``tsel`` must not
+change while ``test`` is high: the newly selected loop would start from a sample taken
+while its tank was driven by the other.
+
+Block bench of the selector
+---------------------------
+
+``make probe-divider-sel`` runs ``benches/blocks/divider_sel_tb.sp`` (schematic): both
+limiters, ``tank_sel``, ``lim_sel`` and ``divider4`` with the wire loads of
+``filter_core4``, driven at X_A and X_B through 200 ohm each. Each tank in turn is
+selected and driven at 12 mV peak differential, while the other is driven at 100 mV on
+another frequency, so that a count of the wrong tank would show. Edges are counted over
+40 to 104 ns.
