@@ -90,3 +90,57 @@ limiters, ``tank_sel``, ``lim_sel`` and ``divider4`` with the wire loads of
 selected and driven at 12 mV peak differential, while the other is driven at 100 mV on
 another frequency, so that a count of the wrong tank would show. Edges are counted over
 40 to 104 ns.
+
+=========  ==========  ===============  ===============  ==============  ============
+Corner     Selected    12 mV at f_top   12 mV at         Current while   Disabled,
+           tank        (edges, ratio)   2.44 GHz         enabled         tsel high
+=========  ==========  ===============  ===============  ==============  ============
+tt         A           13 of 13.4,      10 of 9.76,      3.81 mA         0.07 uA
+                       16.00            16.00
+tt         B           13 of 13.4,      10 of 9.76,      3.81 mA
+                       16.00            16.00
+=========  ==========  ===============  ===============  ==============  ============
+
+At tt, f_top is 3.35 GHz, and the unselected tank carried 100 mV at 2.44 GHz in the
+first column and at 3.35 GHz in the second. With no input at either X there was no
+div_clk edge, and with ``div_en`` and ``boost_en`` low and ``tsel`` high the chain drew
+0.07 uA and ``forceb`` stayed at 0 V. The run took 18 CPU-minutes (commit 0e99caf).
+The other corners were not run for want of time; an earlier run at ss_hot (2.80 GHz),
+with the selector and the divider in one subcircuit and 3 fF less on the selector's
+outputs, divided 11 of 11.2 edges at 12 mV and f_top with either tank selected, and 10 of 9.76
+at 2.44 GHz with tank A selected, each at ratio 16.00, before it was stopped.
+
+CPU time
+--------
+
+The counting bench ``benches/testmode4.tcl`` runs ``narrow_gyre4`` with the logic in
+d_cosim through the sequence above (``test`` at 20 ns, down at 400 ns, ``tsel`` up at
+402 ns, ``test`` up again after a 100 ns gap), about 940 ns of simulated time at a 10 ps
+step. Its first run at tt (commit d9893bc, resonator and Q cells extracted, codes given
+as f0 code 29 and Q code 47 to skip the search) was stopped unfinished after 27.6
+CPU-minutes, so no count from it is recorded here. It cannot be brought under 20
+minutes at tt as it stands.
+
+The time goes into the timepoints of the extracted core, not into the logic. Copies of
+the core's test-mode deck (commit 0e99caf, tt, 12 ns with the boost step at 5 ns, 5 ps
+maximum step, including an operating point of about 7.5 s) took:
+
+=====================================  ==========  ==========  ===================
+Deck                                   Timepoints  CPU time    Per timepoint
+=====================================  ==========  ==========  ===================
+seeded noise a 10 ps sample            6065        168.6 s     27 ms
+seeded noise a 20 ps sample            4241        122.0 s     27 ms
+no source noise                        2414        85.7 s      32 ms
+noise a 10 ps sample, reltol 1e-3      6065        144.0 s     22 ms
+=====================================  ==========  ==========  ===================
+
+Each point of the noise source is a breakpoint, after which ngspice cuts the step, so a
+noise sample every 10 ps more than doubles the timepoints. ``testmode4`` therefore
+carries the noise only over the 60 ns after each rise of ``test``, as a seeded PWL. Even
+so, at about 30 ms a timepoint (two extracted Q cells of some 220 devices each, two
+resonators, two loops and two limiters), a 10 ps step costs about 3 CPU-seconds per
+simulated nanosecond before the divider's edges and the noise windows, so the two
+windows alone (about 740 ns) need some 40 CPU-minutes. Each nanosecond of the gap costs
+about 3 CPU-seconds, so the 100 ns gap is about 5 of them. A run under 20 minutes would
+need the time per point and the number of points each cut by about half, and neither
+has been tried.
