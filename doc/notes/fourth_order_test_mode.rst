@@ -110,6 +110,49 @@ with the selector and the divider in one subcircuit and 3 fF less on the selecto
 outputs, divided 11 of 11.2 edges at 12 mV and f_top with either tank selected, and 10 of 9.76
 at 2.44 GHz with tank A selected, each at ratio 16.00, before it was stopped.
 
+Core in test mode
+-----------------
+
+``benches/testsel4.tcl`` runs ``filter_core4`` with ``boost_en``, ``div_en`` and
+``tsel`` from sources, on the extracted resonator and Q cell, at the centre codes that
+its search finds on the fourth-order response (f0 code 29 and Q code 47 at tt, overall
+f0 2.448 GHz, tank A 2.442 GHz and tank B 2.461 GHz from the per-tank AC, commit
+0e99caf). It is run through ``make probe-tsel TSEL_BENCH=testsel4``, which writes the
+scratch configuration ``build/scratchsel.toml``.
+
+Its first run at tt reached the configuration's 60-minute limit inside the first
+transient (tank A, 200 ns at a 5 ps step) and printed only the filter-mode figures
+above. The operating points of that run and of a copy with ``tsel`` high agree at every
+one of the 638 nodes outside ``tank_sel`` to 1e-4, supply current included, so ``tsel``
+changes nothing in filter mode.
+
+Two shorter copies of its decks were then run by hand at a 10 ps step for 130 ns
+(same netlist, same codes, same seeded source noise). With ``tsel`` high, tank B did not
+start:
+
+==========================  ====================================================
+Figure (tsel high)          Value
+==========================  ====================================================
+swing at X_B, 80 to 130 ns  0.30 mV (0.6, 0.3, 0.2, 0.3, 0.2 mV in 20 ns steps
+                            from 20 ns)
+swing at X_A, 80 to 130 ns  0.18 mV
+div_clk edges               none
+loop B                      ``int`` 0.809 V against its held gate 0.781 V, that
+                            is at its start boost
+loop A                      ``int`` and gate both at 0.781 V, sampling
+CPU time                    1409 s for 57509 timepoints
+==========================  ====================================================
+
+The selection itself acted: ``forceb`` forced tank B's Q reference, loop B ran and loop
+A sampled. Tank B is lossier than tank A at the same code. From the per-tank AC of the
+same run, tank B's own section (X_B over X_A) has a Q of 4.5 at Q code 47 and 8.1 at Q
+code 63, against 5.9 and 12.7 for tank A (X_A over the source), so full scale plus the
+loop's start boost (a quarter of full scale), which starts tank A with a small margin in
+the second-order core, is below tank B's loss. The loads at X_B must match those at X_A
+(finding F1 of the design review), or the start leg of the plan's test mode at every
+code must be built, before tank B can be counted. The copy with ``tsel`` low (tank A)
+was not finished in time for this note.
+
 CPU time
 --------
 
