@@ -81,6 +81,11 @@ filter mode before tank A may be counted again. For the same reason ``tsel`` mus
 change while ``test`` is high: the newly selected loop would start from a sample taken
 while its tank was driven by the other.
 
+The 100 ns is the second-order loop's resampling time and has not been measured on the
+fourth-order core. ``testsel4`` holds a re-entry run for it (tank A for 150 ns, then tank
+B after each gap in ``TSEL_GAPS``, read against tank B's run from filter mode), which has
+not been run to its end.
+
 Block bench of the selector
 ---------------------------
 
