@@ -152,8 +152,8 @@ The selection itself acted: ``forceb`` forced tank B's Q reference, loop B ran a
 A sampled. Tank B is lossier than tank A at the same code. From the per-tank AC of the
 same run, tank B's own section (X_B over X_A) has a Q of 4.5 at Q code 47 and 8.1 at Q
 code 63, against 5.9 and 12.7 for tank A (X_A over the source), so full scale plus the
-loop's start boost (a quarter of full scale), which starts tank A with a small margin in
-the second-order core, is below tank B's loss. The loads at X_B must match those at X_A
+loop's start boost (a quarter of full scale), which starts the second-order tank at the
+centre code, is below tank B's loss. The loads at X_B must match those at X_A
 (finding F1 of the design review), or the start leg of the plan's test mode at every
 code must be built, before tank B can be counted. The copy with ``tsel`` low (tank A)
 was not finished in time for this note.
@@ -165,12 +165,12 @@ The counting bench ``benches/testmode4.tcl`` runs ``narrow_gyre4`` with the logi
 d_cosim through the sequence above (``test`` at 20 ns, down at 400 ns, ``tsel`` up at
 402 ns, ``test`` up again after a 100 ns gap), about 940 ns of simulated time at a 10 ps
 step. Its first run at tt (commit d9893bc, resonator and Q cells extracted, codes given
-as f0 code 29 and Q code 47 to skip the search) was stopped unfinished after 27.6
-CPU-minutes, so no count from it is recorded here. It cannot be brought under 20
+as f0 code 29 and Q code 47 to skip the search) was stopped by hand, unfinished, after
+27.6 CPU-minutes, so no count from it is recorded here. It cannot be brought under 20
 minutes at tt as it stands.
 
-The time goes into the timepoints of the extracted core, not into the logic. Copies of
-the core's test-mode deck (commit 0e99caf, tt, 12 ns with the boost step at 5 ns, 5 ps
+The core's timepoints alone account for more than the budget. Copies of the core's
+test-mode deck (commit 0e99caf, tt, 12 ns with the boost step at 5 ns, 5 ps
 maximum step, including an operating point of about 7.5 s) took:
 
 =====================================  ==========  ==========  ===================
@@ -181,6 +181,9 @@ seeded noise a 20 ps sample            4241        122.0 s     27 ms
 no source noise                        2414        85.7 s      32 ms
 noise a 10 ps sample, reltol 1e-3      6065        144.0 s     22 ms
 =====================================  ==========  ==========  ===================
+
+The copy with ``tsel`` high above (130 ns, 10 ps maximum step, noise a 10 ps sample)
+took 57509 timepoints, 4.4 for every 10 ps, at 24.5 ms each.
 
 Each point of the noise source is a breakpoint, after which ngspice cuts the step, so a
 noise sample every 10 ps more than doubles the timepoints. ``testmode4`` therefore
