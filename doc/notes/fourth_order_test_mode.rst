@@ -104,16 +104,18 @@ tt         A           13 of 13.4,      10 of 9.76,      3.81 mA         0.07 uA
                        16.00            16.00
 tt         B           13 of 13.4,      10 of 9.76,      3.81 mA
                        16.00            16.00
+ss_hot     A           11 of 11.2,      10 of 9.76,      3.15 mA         0.15 uA
+                       16.00            16.00
+ss_hot     B           11 of 11.2,      10 of 9.76,      3.15 mA
+                       16.00            16.00
 =========  ==========  ===============  ===============  ==============  ============
 
-At tt, f_top is 3.35 GHz, and the unselected tank carried 100 mV at 2.44 GHz in the
-first column and at 3.35 GHz in the second. With no input at either X there was no
-div_clk edge, and with ``div_en`` and ``boost_en`` low and ``tsel`` high the chain drew
-0.07 uA and ``forceb`` stayed at 0 V. The run took 18 CPU-minutes (commit 0e99caf).
-The other corners were not run for want of time; an earlier run at ss_hot (2.80 GHz),
-with the selector and the divider in one subcircuit and 3 fF less on the selector's
-outputs, divided 11 of 11.2 edges at 12 mV and f_top with either tank selected, and 10 of 9.76
-at 2.44 GHz with tank A selected, each at ratio 16.00, before it was stopped.
+f_top is 3.35 GHz at tt and 2.80 GHz at ss_hot, and the unselected tank carried 100 mV
+at 2.44 GHz in the first column and at f_top in the second. With no input at either X
+there was no div_clk edge, and with ``div_en`` and ``boost_en`` low and ``tsel`` high the
+chain drew 0.07 uA (tt) and 0.15 uA (ss_hot) and ``forceb`` stayed at 0 V. Each corner
+took 18 to 19 CPU-minutes (tt on commit 0e99caf, ss_hot on commit 1886989, with the same
+netlists of the cells in the bench). ss_cold and ff_cold were not run for want of time.
 
 Core in test mode
 -----------------
