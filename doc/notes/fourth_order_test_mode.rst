@@ -158,7 +158,7 @@ loop's start boost (a quarter of full scale), which starts the second-order tank
 centre code, is below tank B's loss. The loads at X_B must match those at X_A
 (finding F1 of the design review), or the start leg of the plan's test mode at every
 code must be built, before tank B can be counted. The copy with ``tsel`` low (tank A)
-was not finished in time for this note.
+was stopped unfinished after 33.5 CPU-minutes.
 
 CPU time
 --------
