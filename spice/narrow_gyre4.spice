@@ -24,20 +24,27 @@ xqb xbp xbn ybp ybn vqb vq2 vgp vcm vdd vss qcell
 xbuf xbp xbn outp outn vbf vpf vdd vss buffer
 
 * TEST MODE
-* Each tank has its own loop and limiter. Only limiter A reaches the divider here, and
-* limiter B's tail line is held low.
-xloopa xap xan boost_en vpf vpb vqa vdd vss amp_loop
-xloopb xbp xbn boost_en vpf vpb vqb vdd vss amp_loop
-xlima xap xan idiv limap liman vdd vss lim_x
+* Each tank has its own loop and limiter, which run only while tsel selects that tank.
+* The limiters sit on tail lines of their own, and a CML selector on the same two lines
+* passes the selected one to the divider, so each limiter keeps its own offset loop.
+xloopa xap xan forcea vpf vpb vqa vdd vss amp_loop
+xloopb xbp xbn forceb vpf vpb vqb vdd vss amp_loop
+xlima xap xan idiva limap liman vdd vss lim_x
 xlimb xbp xbn idivb limbp limbn vdd vss lim_x
-xdiv limap liman div_en idiv div_clk vdd vss divider4
+xsel limap liman limbp limbn idiva idivb selp seln vdd vss lim_sel
+xdiv selp seln div_en idiv div_clk vdd vss divider4
 
-* TEST-MODE CONTROLS, HELD INACTIVE
-xtforcea forcea vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xtforceb forceb vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xtoffa offa vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xtoffb offb vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xtidivb idivb vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* TEST-MODE SELECTION
+* tsel acts only through boost_en and div_en, so in filter mode every control is low.
+xtsel tsel boost_en div_en idiv forcea forceb offa offb idiva idivb vdd vss tank_sel
+cwsap limap vss 6f
+cwsan liman vss 6f
+cwsbp limbp vss 6f
+cwsbn limbn vss 6f
+cwfa forcea vss 8f
+cwfb forceb vss 8f
+cwoa offa vss 8f
+cwob offb vss 8f
 
 * INTER-CELL WIRE LOADS
 * Tank A with the input stage and tank B with the buffer as in the second-order core,

@@ -5,7 +5,7 @@
 PROBE_DIR := $(BUILD)/probe
 DIVIDER_SEEDS := 1 2 3 4 5 6 7 8 9 10
 
-.PHONY: probe-divider probe-divider-idle
+.PHONY: probe-divider probe-divider-idle probe-divider-sel
 
 # ngspice reads the kit's compiled MOS and resistor models from a .spiceinit in its run folder.
 OSDI_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
@@ -38,6 +38,30 @@ probe-divider: netlist
 	    [ $$? -eq 0 ] || status=1; \
 	    echo "$$corner:"; \
 	    grep -E '^(edges|expected|ratio|idd|start|static|failures)' $$dir/divider_tb.log || status=1; \
+	done; \
+	exit $$status
+
+# The fourth-order chain: each tank selected in turn, 12 mV at its X against 100 mV on the
+# other tank at another frequency, no input, and disabled with tsel high, at the four corners.
+DIVIDER_SEL_CORNERS := $(DIVIDER_CORNERS)
+
+probe-divider-sel: netlist
+	status=0; \
+	for entry in $(DIVIDER_SEL_CORNERS); do \
+	    set -- $$(echo $$entry | tr : ' '); \
+	    corner=$$1; mos=$$2; rc=$$3; vsupply=$$4; temp=$$5; ftop=$$6; \
+	    dir=$(PROBE_DIR)/divider_sel/$$corner; \
+	    mkdir -p $$dir; \
+	    $(call probe_spiceinit,$$dir); \
+	    sed 's|\.\./\.\./build/netlist/|../../../netlist/|; s|\.\./\.\./spice/|../../../../spice/|' \
+	        benches/blocks/divider_sel_tb.sp > $$dir/divider_sel_tb.sp; \
+	    printf '%s\n' ".lib $(MODELS_DIR)/cornerMOSlv.lib mos_$$mos" ".lib $(MODELS_DIR)/cornerRES.lib res_$$rc" \
+	        ".lib $(MODELS_DIR)/cornerCAP.lib cap_$$rc" ".param vsupply=$$vsupply" ".temp $$temp" \
+	        ".csparam f_top=$$ftop" > $$dir/corner.spice; \
+	    (cd $$dir && ngspice -b divider_sel_tb.sp > divider_sel_tb.log 2>&1); \
+	    [ $$? -eq 0 ] || status=1; \
+	    echo "$$corner:"; \
+	    grep -E '^(edges|expected|ratio|idd|div_clk|forceb|failures)' $$dir/divider_sel_tb.log || status=1; \
 	done; \
 	exit $$status
 
@@ -79,3 +103,23 @@ probe-testmode-seeds: netlist
 # The set point lowered by 20 nA at 150 ns, at ss_hot on both code ends.
 probe-testmode-step: netlist
 	for code in 0 63; do tclsh benches/probe/testmode_loop.tcl ss_hot $$code 0 20 || exit 1; done
+
+# FOURTH-ORDER TEST MODE
+# The core run with tsel from sources (testsel4) and the counting transient (testmode4),
+# through a scratch copy of the configuration that lists the fourth-order cells.
+TSEL_CONFIG := $(BUILD)/scratchsel.toml
+TSEL_CELLS := "lim_x", "gm_couple", "bias4", "qref", "tank_sel", "lim_sel"
+TSEL_CELL_LIST := "resonator", "qcell", "gm_input", "buffer", "bias", "div_amp", "cml_div2", "cml2cmos", "tspc_div2", "amp_loop", $(TSEL_CELLS)
+TSEL_BENCH ?= testmode4
+TSEL_CORNER ?= tt
+
+.PHONY: probe-tsel-config probe-tsel
+probe-tsel-config: build
+	sed 's/"lim_x"\]/$(TSEL_CELLS)]/' signoff/narrow_gyre.toml > $(TSEL_CONFIG)
+	printf '%s\n' '' '[[bench]]' 'name = "testsel4"' 'command = "tclsh benches/testsel4.tcl"' \
+	    'cell = [$(TSEL_CELL_LIST)]' 'minutes = 60' \
+	    '' '[[bench]]' 'name = "testmode4"' 'command = "tclsh benches/testmode4.tcl"' \
+	    'cell = [$(TSEL_CELL_LIST)]' 'minutes = 60' >> $(TSEL_CONFIG)
+
+probe-tsel: probe-tsel-config
+	signoff sim $(TSEL_CONFIG) $(TSEL_BENCH) --corner $(TSEL_CORNER) --samples 0
