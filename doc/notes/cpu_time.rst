@@ -1,0 +1,400 @@
+CPU time of the benches
+=======================
+
+Every bench of ``signoff/narrow_gyre.toml`` is run at the four locked corners, and
+``ringdown`` also at ten mismatch samples at tt. The benches share no results, so each one
+repeats its own code search (``sweep::centre`` and its neighbours) before its own runs.
+Almost all of the time goes to two kinds of ngspice run on the extracted core: short AC
+sweeps, which the code searches and the code tables of ``range`` and ``qtune`` ask for by
+the hundred, and transients of the whole circuit with the logic in d_cosim, of which the
+counting transient of ``testmode`` was by far the longest. The CI run has 120 minutes,
+and a machine may have only two cores, so no bench may take more than 20 minutes a
+corner.
+
+A transient of the whole circuit costs about 5.5 ms of device evaluation (PSP through
+OSDI) a Newton iteration. An AC run costs about 1.6 s for its operating point, which
+ngspice solves afresh with gmin stepping before every sweep, and 1.5 ms a frequency
+point. Setting a deck up (parsing and subcircuit expansion) takes another 3 s a run.
+
+Counting transient
+------------------
+
+The ``testmode`` deck runs the whole circuit from reset to the rise of done, 370 to 390
+ns, with the tester clock at 100 MHz, test raised at 20 ns and the 200 ns window opened
+by the logic about 120 ns later. Short copies of its deck at tt (the deck that
+``signoff sim`` wrote at commit d845829, run with ``ngspice -b`` in a scratch folder with
+the same ``.spiceinit`` and ``rusage all`` at the end) showed where the time went:
+
+- The source noise (``trrandom(2 10p 0 200u 0)``) holds a new value every 10 ps, and each
+  is a breakpoint. After a breakpoint ngspice starts again at order one with a step below
+  1 ps and doubles it, so every 10 ps took about five steps. The deck ran at 2.2 ps a step
+  from time zero, in filter mode as much as in test mode.
+- The d_cosim instance and its bridges make ngspice lower trtol from 7 to 1 for the whole
+  circuit (log line ``Reducing trtol to 1 for xspice 'A' devices``). Without the noise
+  this held the step near 5.7 ps. ``set xtrtol=7`` gives back the 7 that every bench
+  without the logic runs at.
+- Device evaluation was 86% of the time, factoring and solving 8%. The saved vectors and
+  the logic's events cost nothing that could be measured.
+
+.. list-table:: Short runs at tt; the noise stops at 50 ns except in E0
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - CPU time
+     - Time points
+     - Mean step, 20 to 50 ns
+     - Mean step, 50 to 70 ns
+     - f_osc, 50 to 60 ns
+     - Swing, 55 to 60 ns
+   * - E0
+     - as written by the bench, to 60 ns
+     - 414 s
+     - 28013
+     - 2.2 ps
+     - 2.1 ps (to 60 ns)
+     - 2.410 GHz
+     - 17.2 mV
+   * - F1
+     - seeded noise from 20 to 50 ns only, to 70 ns
+     - 379 s
+     - 20940
+     - 2.2 ps
+     - 5.7 ps
+     - 2.402 GHz
+     - 18.9 mV
+   * - F2
+     - F1 with ``set xtrtol=7``
+     - 337 s
+     - 17688
+     - 2.2 ps
+     - 9.5 ps (the 10 ps maximum)
+     - 2.396 GHz
+     - 17.2 mV
+   * - F3
+     - F2 with a 20 ps maximum step
+     - 315 s
+     - 16548
+     - 2.3 ps
+     - 12.5 ps
+     - 2.374 GHz
+     - 12.4 mV
+
+The tank is still growing at 50 to 70 ns, so these columns show trends rather than the
+bench's figures. F3 shows the hazard of a longer step: second-order gear damps a 2.4 GHz
+ring by 0.9% a cycle at a 12 ps step and lowers its frequency by 1.0%. The whole bench
+under gear at a 20 ps step (the tree of commit 601ef04 with the noise of the change below
+and ``set xtrtol=7``, tt) read f_osc 2.3725 GHz, a count of 29 and a swing of 24.4 mV, against
+2.402 GHz and a count of 30 in the CI run of fb86259, whose ``testmode`` deck is the one
+of d845829. The old deck was accurate only because the breakpoints kept every step under
+5 ps, where gear's damping is 0.07% a cycle. A run of the old deck at tt here was stopped
+by the 60-minute time-out after about 56 CPU-minutes.
+
+What was changed
+~~~~~~~~~~~~~~~~
+
+- The noise is a seeded PWL of Gaussian samples from Tcl's own generator
+  (``bench::noise_pwl``), from test's rise for 30 ns. Its samples are 20 ps apart at 141
+  uV rms, the density of the old source (200 uV every 10 ps) to within 1% at 2.4 GHz, with
+  half the breakpoints. The bench fails unless the swing over the last 4 ns of the noise
+  is at least ten times the swing over 1 to 5 ns after test's rise, so that the start is
+  the noise's, and prints that ratio as ``noise_growth``.
+- ``set xtrtol=7`` before the transient.
+- The transient is trapezoidal (``.options method=trap`` after the project's line) with
+  an 8 ps maximum step. Trapezoidal integration keeps the amplitude of a ring at any step
+  and lowers its frequency by about (wT)^2/12, 0.12% at 8 ps and 0.07% at 6 ps.
+
+The window, the logic in d_cosim, the tester clock and every transistor are as before,
+and the count is read from the count pins at done's rise as before. The table compares
+the runs at the four corners (``signoff sim signoff/narrow_gyre.toml testmode --corner C
+-j 1``, extracted core) with the CI run of fb86259 as the datasheet gives it. The 6 ps
+runs are the tree of commit e09459e with this deck at a 6 ps step, and they were run
+first. The 8 ps step of 6756fda saved only 6 to 12% of their time, although it wrote a
+quarter fewer time points (50750 against 66487 at ss_cold), so each point cost more.
+
+.. list-table:: Test mode at the centre codes; CPU time of the whole bench a corner
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - f0 code, Q code
+     - start_ns
+     - f_osc (GHz)
+     - f_osc_error_pct
+     - count / expected
+     - count_error_ratio
+     - amplitude_mv
+     - noise_growth
+     - CPU time
+   * - tt
+     - CI, fb86259
+     - 28, 51
+     - 45.0
+     - 2.402
+     -
+     - 30 / 30.5
+     - 0.32
+     -
+     -
+     -
+   * - tt
+     - trapezoidal, 6 ps
+     - 28, 51
+     - 34.5
+     - 2.4007
+     - -1.68
+     - 30 / 30.52
+     - 0.323
+     - 26.9
+     - 48.4
+     - 1430 s
+   * - tt
+     - trapezoidal, 8 ps, 6756fda
+     - 28, 51
+     - 35.0
+     - 2.3994
+     - -1.73
+     - 30 / 30.52
+     - 0.323
+     - 26.9
+     - 46.6
+     - 1253 s
+   * - ss_hot
+     - CI, fb86259
+     - 44, 48
+     - 41.7
+     - 2.394
+     -
+     - 29 / 30.4
+     - 0.90
+     -
+     -
+     -
+   * - ss_hot
+     - trapezoidal, 6 ps
+     - 44, 48
+     - 36.4
+     - 2.3936
+     - -1.74
+     - 30 / 30.45
+     - 0.279
+     - 34.8
+     - 34.8
+     - 1264 s
+   * - ss_hot
+     - trapezoidal, 8 ps, 6756fda
+     - 44, 48
+     - 36.5
+     - 2.3923
+     - -1.79
+     - 30 / 30.45
+     - 0.279
+     - 34.8
+     - 34.0
+     - 1184 s
+   * - ss_cold
+     - CI, fb86259
+     - 27, 43
+     - 23.8
+     - 2.418
+     -
+     - 30 / 30.6
+     - 0.37
+     -
+     -
+     -
+   * - ss_cold
+     - trapezoidal, 6 ps
+     - 27, 43
+     - 21.9
+     - 2.4195
+     - -1.15
+     - 30 / 30.60
+     - 0.369
+     - 19.2
+     - 249
+     - 1272 s
+   * - ss_cold
+     - trapezoidal, 8 ps, 6756fda
+     - 27, 43
+     - 22.0
+     - 2.4182
+     - -1.20
+     - 30 / 30.60
+     - 0.369
+     - 19.2
+     - 244
+     - 1176 s
+   * - ff_cold
+     - CI, fb86259
+     - 16, 44
+     - 16.0
+     - 2.440
+     -
+     - 30 / 31.0
+     - 0.59
+     -
+     -
+     -
+   * - ff_cold
+     - trapezoidal, 6 ps
+     - 16, 44
+     - 16.1
+     - 2.4388
+     - -1.51
+     - 30 / 30.95
+     - 0.588
+     - 22.1
+     - 168
+     - 1403 s
+   * - ff_cold
+     - trapezoidal, 8 ps, 6756fda
+     - 16, 44
+     - 16.2
+     - 2.4375
+     - -1.56
+     - 30 / 30.95
+     - 0.588
+     - 22.1
+     - 167
+     - 1316 s
+
+f_osc holds to within 0.11% of the old deck at every corner, and the codes, filter f0,
+count and ratio are those of the CI run except at ss_hot, where the count read 30 in
+place of 29 (the count of a 200 ns window moves by one with the phase of div_clk against
+the window). The start moved at tt (from 45.0 ns to about 35 ns): Tcl's generator draws
+other samples than ngspice's ``trrandom``, and the start of a tank from noise varies with
+the samples by a few of its growth time constants.
+
+AC sweeps
+---------
+
+A code search asks for f0, Q and the growing flag of one code pair at a time, and the
+code tables of ``range`` and ``qtune`` for 64 pairs each. Each pair was one ngspice run
+of 1751 points (2000 a decade from 0.8 to 6 GHz), about 7 s on the loaded machine.
+
+- One interactive ngspice a bench (``bench::session``) holds the core with its code pins
+  on sources, and each pair is set with ``alter``, so the deck is set up once a bench.
+  The operating point starts from the same initial guess every time. A batch run of the
+  bench closes the session first, so a bench never holds two ngspice processes, and the
+  bench waits for the session at its exit, so that its time counts as the bench's.
+- f0, Q and the growing flag read only the points around the peak. A coarse sweep (100
+  points a decade, a subset of the full grid) finds the peak and its half-power points,
+  and the band from one coarse point beyond each of them is swept again on the full
+  grid (``measure::fine_band``, ``measure::merge_sweeps``). Where a neighbouring pair has
+  been swept, its band widened by 12% (one f0 code) or 5% (one Q code) is swept on the
+  grid first, and stands alone when it holds the peak and runs one coarse step past both
+  half-power points (``measure::band_inside``); otherwise the coarse sweep follows. This
+  relies on the band-pass having one resonance. ``bench::ac`` still returns the full sweep
+  for the benches that read the response away from the peak (rejection at 1.8 GHz, the
+  gain at the tone).
+- The searches interpolate the next code, on f0 squared for the f0 DAC and on 1/Q for the
+  Q DAC, try the code beside a guess on the target's side, and bisect whenever two runs
+  have not halved the bracket. They end on the same pair of codes as bisection wherever
+  the searched value turns once. 800 synthetic f0 tables and 1000 Q tables, growing codes
+  included, gave the old bisection's codes every time. The centre search took 16 pairs
+  at tt in place of 22.
+
+``range`` and ``qtune`` printed the same figures as before to the last printed digit, 71
+and 134 of them at tt, and at ss_cold, where the largest f0 step of one code is
+7.8%, also 71 and 134 (runs of 6756fda against the export of d845829). The centre codes of ``testmode`` at the four
+corners are those of the CI run.
+
+Other benches
+-------------
+
+``ringdown`` is a transient of the core alone, held by its 4 ps maximum step (12266 points
+a code), and it was left as it is. Its late windows read rings of a few uV, and gear's
+damping at a longer step would lower the decay ratio, which is the unsafe side of a
+stability row. One mismatch sample costs what the nominal run does (469 s of wall time for
+the first sample of ``--samples 2`` at tt). ``power`` and the transient of ``whole`` were
+left as they are too, since both are held by their maximum step and a longer one would
+move their figures. ``whole``, ``centre`` and ``model`` gain from the faster AC search;
+``powerup`` runs no AC search, and its two times differ by the load of the machine.
+
+Results
+-------
+
+CPU time is the user plus system time that ``/usr/bin/time -v`` reported for ``signoff
+sim signoff/narrow_gyre.toml BENCH --corner tt -j 1`` (``--samples 0`` for ``ringdown``),
+extracted core, on the shared 8-core machine while other work ran on it. "Before" is commit
+d845829 (``powerup``, ``model`` and the ss_cold runs from an export of it), "after" the
+commit named.
+
+.. list-table:: CPU time of one corner, tt unless named
+   :header-rows: 1
+
+   * - Bench
+     - Before (d845829)
+     - After
+     - After, commit
+     - Figures after against before
+   * - range
+     - 619 s
+     - 264 s
+     - e09459e
+     - the same 71 figures
+   * - range, ss_cold
+     - 659 s
+     - 293 s
+     - 6756fda
+     - the same 71 figures
+   * - qtune
+     - 506 s
+     - 223 s
+     - e09459e
+     - the same 134 figures
+   * - qtune, ss_cold
+     - 536 s
+     - 240 s
+     - 6756fda
+     - the same 134 figures
+   * - centre
+     - 156 s
+     - 80 s
+     - 6756fda
+     - the same figures
+   * - whole
+     - 303 s
+     - 214 s
+     - 6756fda
+     - the same figures
+   * - testmode
+     - over 56 min, stopped by the 60-minute time-out
+     - 1253 s
+     - 6756fda
+     - see the table above
+   * - ringdown, nominal
+     - 401 s
+     - not changed
+     -
+     -
+   * - ringdown, one mismatch sample
+     - 469 s wall
+     - not changed
+     -
+     -
+   * - power
+     - 206 s
+     - not changed
+     -
+     -
+   * - powerup
+     - 63 s
+     - 71 s
+     - 6756fda
+     - the same figures
+   * - model
+     - not measured
+     - not measured
+     -
+     -
+
+Summed from the tt times above, four corners and ten samples of ``ringdown`` (``model``
+left out) come to about 260 CPU-minutes on this machine, against over 450 before. That
+is far above the 70 minutes that the second-order configuration was to come down to.
+``ringdown`` is now the largest part (four corners and ten samples at about 7 minutes
+each), followed by ``testmode`` at 19.6 to 21.9 minutes a corner, which is over the
+20-minute limit of a corner on this loaded machine, so its time-out stays at 30 minutes.
+Shorter runs of both would need a cheaper step that does not damp the 2.4 GHz ring;
+trapezoidal integration in ``ringdown`` at a longer step is the first thing to try.
