@@ -385,13 +385,13 @@ commit named.
      - 6756fda
      - the same figures
    * - model
-     - not measured
-     - not measured
-     -
-     -
+     - 727 s
+     - 630 s
+     - 070af82
+     - the same but model_imi, 0.0256554 before and 0.0256561 after
 
-Summed from the tt times above, four corners and ten samples of ``ringdown`` (``model``
-left out) come to about 260 CPU-minutes on this machine, against over 450 before. That
+Summed from the tt times above, four corners and ten samples of ``ringdown`` come to
+about 300 CPU-minutes on this machine, against over 500 before. That
 is far above the 70 minutes that the second-order configuration was to come down to.
 ``ringdown`` is now the largest part (four corners and ten samples at about 7 minutes
 each), followed by ``testmode`` at 19.6 to 21.9 minutes a corner, which is over the
