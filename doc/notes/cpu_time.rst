@@ -387,7 +387,7 @@ commit named.
    * - model
      - 727 s
      - 630 s
-     - 070af82
+     - 6756fda
      - the same but model_imi, 0.0256554 before and 0.0256561 after
 
 Summed from the tt times above, four corners and ten samples of ``ringdown`` come to
