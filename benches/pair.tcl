@@ -10,6 +10,10 @@ set fcodes {0 32 63}
 set qmiddle 32
 set qtop 63
 
+# The mismatch samples take f0 code 32 alone, without the round trip (--spread).
+set spread [expr {[lsearch -exact $argv --spread] >= 0}]
+if {$spread} {set fcodes {32}}
+
 # TANK NODES
 # One AC run at the codes given, driven from the source or, with the source idle, by a
 # differential current into X_B. Returns the complex differential voltages at X_A and X_B.
@@ -26,8 +30,10 @@ proc tank_ac {name fcode qcode drive} {
         "ac dec 2000 0.8e9 6e9" \
         "let va = v(xdut.xap) - v(xdut.xan)" \
         "let vb = v(xdut.xbp) - v(xdut.xbn)" \
-        "let ar = real(va)" "let ai = imag(va)" "let br = real(vb)" "let bi = imag(vb)"] \
-        {ar ai br bi}]
+        "let vo = v(outp) - v(outn)" \
+        "let ar = real(va)" "let ai = imag(va)" "let br = real(vb)" "let bi = imag(vb)" \
+        "let outr = real(vo)" "let outi = imag(vo)"] \
+        {ar ai br bi outr outi}]
 }
 
 proc mag {table node} {
@@ -54,6 +60,12 @@ foreach fcode $fcodes {
     bench::figure f_b_ghz_f$fcode [expr {$f_b / 1e9}]
     bench::figure tank_offset_pct_f$fcode $offset
     set offset_worst [expr {max($offset_worst, $offset)}]
+    if {$spread} {
+        lassign [measure::peak $freq [mag $forward out]] f0
+        bench::figure f0_ghz [expr {$f0 / 1e9}]
+        bench::figure q [measure::q $freq [mag $forward out]]
+        continue
+    }
 
     # ROUND TRIP
     # G_AB from the source run and G_BA from a current into X_B with the source idle; the
@@ -73,6 +85,10 @@ foreach fcode $fcodes {
     set loop_worst [expr {max($loop_worst, $loop)}]
 }
 
-bench::note "[bench::views], corner $bench::corner, f0 codes [join $fcodes {, }], offset at Q code $qmiddle, round trip at Q code $qtop"
 bench::figure tank_offset_pct $offset_worst
-bench::figure round_trip $loop_worst
+if {$spread} {
+    bench::note "[bench::views], corner $bench::corner, sample seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : {none}}], f0 code 32, Q code $qmiddle"
+} else {
+    bench::note "[bench::views], corner $bench::corner, f0 codes [join $fcodes {, }], offset at Q code $qmiddle, round trip at Q code $qtop"
+    bench::figure round_trip $loop_worst
+}

@@ -6,6 +6,8 @@ bench::init
 # A 2 mV step keeps the first ring well inside the G1 pair's linear range, so a pole pair
 # that grows cannot hide behind compression. Three equal windows are compared, and the
 # worse ratio counts, so a ring that settles at a constant amplitude reads near 1.
+# The run is trapezoidal, which does not damp a ring at any step, so the 8 ps step cannot
+# make a growing or lasting ring look as if it decays.
 set early {3e-9 8e-9}
 set late {23e-9 28e-9}
 set later {43e-9 48e-9}
@@ -19,8 +21,9 @@ foreach fcode {0 32 63} {
     set table [bench::run_table ring_f$fcode [list \
         [bench::core_lines $fcode 63] \
         [bench::source_lines "pwl(0 0 1n 0 1.02n 2m)"] \
+        ".options method=trap" \
         ".save v(xdut.$xp) v(xdut.$xn)"] \
-        [list "tran 2p 49n 0 4p" "let vx = v(xdut.$xp) - v(xdut.$xn)"] vx]
+        [list "tran 8p 49n 0 8p" "let vx = v(xdut.$xp) - v(xdut.$xn)"] vx]
     set time [dict get $table time]
     set vx [dict get $table vx]
     set a1 [measure::envelope $time $vx {*}$early]

@@ -569,6 +569,7 @@ proc bench::subckt_lines {text name} {
     set inside 0
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {$words eq ""} {continue}
         if {[lindex $words 0] eq ".subckt"} {set inside [expr {[lindex $words 1] eq $name}]}
         if {$inside} {lappend lines $words}
         if {$inside && [lindex $words 0] eq ".ends"} {break}
