@@ -366,9 +366,14 @@ commit named.
      - see the table above
    * - ringdown, nominal
      - 401 s
-     - not changed
-     -
-     -
+     - 243 s
+     - see below
+     - decay_ratio 0.0234 (CI of fb86259: 0.023)
+   * - ringdown, nominal, ff_cold
+     - not measured
+     - 241 s
+     - see below
+     - decay_ratio 0.0869 (CI of fb86259: 0.086)
    * - ringdown, one mismatch sample
      - 469 s wall
      - not changed
@@ -396,5 +401,12 @@ is far above the 70 minutes that the second-order configuration was to come down
 ``ringdown`` is now the largest part (four corners and ten samples at about 7 minutes
 each), followed by ``testmode`` at 19.6 to 21.9 minutes a corner, which is over the
 20-minute limit of a corner on this loaded machine, so its time-out stays at 30 minutes.
-Shorter runs of both would need a cheaper step that does not damp the 2.4 GHz ring;
-trapezoidal integration in ``ringdown`` at a longer step is the first thing to try.
+Shorter runs of both would need a cheaper step that does not damp the 2.4 GHz ring.
+
+``ringdown`` was then made trapezoidal at an 8 ps maximum step (``tran 8p 49n 0 8p``
+after ``.options method=trap``). Trapezoidal integration does not damp a ring, so the
+longer step cannot make a lasting ring read as decaying, which gear at a long step would.
+At tt it read 0.0234 against 0.023 in the CI run of fb86259, and at ff_cold, the worst
+corner, 0.0869 against 0.086, in 243 and 241 CPU-seconds (``signoff sim
+signoff/narrow_gyre.toml ringdown --corner C --samples 0``, extracted core, on the commit
+that made the change). That takes about 40% off the largest item above.
