@@ -219,8 +219,8 @@ proc datasheet::results_table {limits values} {
     return [join $lines \n]
 }
 
-proc datasheet::f0_table {run} {
-    variable corners
+proc datasheet::f0_table {run {corners ""}} {
+    if {$corners eq ""} {set corners $datasheet::corners}
     set columns {}
     foreach corner $corners {
         set path [file join $run spec range $corner command.log]
@@ -468,7 +468,7 @@ proc datasheet::main {argv} {
         dict set fields @RESULTS4@ [results_table [read_limits $config4] $values4]
         dict set fields @RANGE4_NETLIST@ [netlist_of $values4 f0_low]
         dict set fields @Q4_NETLIST@ [netlist_of $values4 q_high]
-        dict set fields @F0_TABLE4@ [f0_table $run4]
+        dict set fields @F0_TABLE4@ [f0_table $run4 tt]
         dict set fields @Q_TABLE4@ [q_table $run4]
         dict set fields @COUNT4_TABLE@ [count4_table $run4]
     }
