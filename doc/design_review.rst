@@ -266,3 +266,74 @@ the resonator and the Q cell extracted and every other block schematic.
      - The CI run's wall time (about an hour on 8 cores, over the aim of about 30 minutes, most of it the four test-mode transients on the extracted core); ``signoff sim ... testends`` at the four
        corners, recorded in the note *Test-mode frequency* (no row reads testends, so
        ``signoff run`` leaves it out)
+
+Findings F1 to F5 of the review of the second revision
+------------------------------------------------------
+
+The plan's fourth-order section was read by a reviewer who had no part in it, by hand
+calculation only. The fourth-order rows are the project's own, in
+``signoff/narrow_gyre4.toml``, with the resonator and the Q cell extracted and every other
+block schematic. "Signoff run" below means the ``signoff run`` of that configuration in
+``make test`` (the README names its commit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - The two tanks are not identical, so the response is staggered and the per-tank
+       count misses.
+     - high
+     - X_A carries the input stage's output and gm_couple's input, X_B gm_couple's
+       output and the buffer's gate; with CX near 0.62 pF a side f_A sits about 14%
+       below f_B.
+     - gm_couple is built so that X_A and X_B carry the same loads (the note
+       *Fourth-order core*). Row tank_offset, at most 0.5%, worst of f0 codes 0, 32 and
+       63.
+     - pair.tank_offset_pct at every corner in the signoff run; spread.tank_offset_pct
+       in ten mismatch samples at tt (stretch row)
+   * - F2
+     - A 20 dB isolation rule lets the tanks ring as a pair at the top Q code.
+     - high
+     - G_AB grows with Q to 4.4 to 9 at full scale, so a return 20 dB under the forward
+       gain gives a round trip of 1.9 to 8.1.
+     - Rows gain_ab (at least 2 at the centre codes) and round_trip (at most 0.25 at Q
+       code 63 and f0 codes 0, 32 and 63); the top Q code decays at every corner and in
+       ten mismatch samples.
+     - centre.gain_ab, pair.round_trip, ringdown.decay_ratio at every corner and under
+       mismatch in the signoff run
+   * - F3
+     - In test mode the unselected tank does not stay in filter mode.
+     - high
+     - test forced the one Q DAC to full scale and the loop acted on a shared vq, so tank
+       B started by itself or ran at Q near 16 driven by A.
+     - A Q reference leg a tank (``qref``), with force and off inputs driven from tsel by
+       ``tank_sel``; a loop and a limiter a tank, and a CML selector (``lim_sel``) into
+       the divider (the note *Fourth-order test mode*).
+     - ``make probe-divider-sel`` (selector block bench, tt and ss_hot); filter mode with
+       tsel low and high (638 nodes equal); rows count_a and count_b, which are open:
+       tank B did not start at tt in the core run, and the counting bench does not fit
+       the CI time (``signoff/pending``)
+   * - F4
+     - The fourth-order top codes exceed 9 mW.
+     - medium
+     - About 11 to 12 mW at the top codes from the landed figures.
+     - The power row is taken at the centre codes (at most 9 mW at tt); the top codes
+       are a stretch row at 9 mW.
+     - centre.power_mw at tt and power.power_mw (stretch) at tt in the signoff run
+   * - F5
+     - The CPU budget cannot hold with eight more counting transients.
+     - medium
+     - The four landed counting transients took 152 to 184 of the 279 CPU-minutes.
+     - Both tanks in one transient at tt; the benches' AC runs in one ngspice session
+       with a coarse and fine sweep, the counting transient without the 10 ps noise
+       breakpoints and with trapezoidal integration, ringdown trapezoidal (the note
+       *CPU time of the benches*). The fourth-order f0 table is swept at tt only.
+     - the CI run's wall and CPU time, recorded in the README, and the allowance table
+       ``signoff/cpu_allowance.md``; the budget of 150 CPU-minutes is not met yet
