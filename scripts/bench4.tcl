@@ -12,16 +12,12 @@ proc bench4::spice {} {
 # filter_core4's lines at the top level with vss tied to 0, so that a deck can reach the
 # tank nodes and the loops by name.
 proc bench4::core_words {} {
-    set lines [split [bench::read_text [bench4::spice]] \n]
-    set start [lsearch -regexp $lines {^\.subckt filter_core4 }]
-    if {$start < 0} {error "bench4: no filter_core4 in spice/narrow_gyre4.spice"}
-    set result {}
-    foreach line [lrange $lines [expr {$start + 1}] end] {
-        if {[string match .ends* $line]} {return $result}
-        if {[string match {\**} $line] || [string trim $line] eq ""} {continue}
-        lappend result [lmap word $line {expr {$word eq "vss" ? "0" : $word}}]
-    }
-    error "bench4: filter_core4 has no .ends"
+    set saved [list $bench::core $bench::levels]
+    set bench::core filter_core4
+    set bench::levels {narrow_gyre.spice narrow_gyre4.spice}
+    set words [bench::core_words]
+    lassign $saved bench::core bench::levels
+    return $words
 }
 
 # The flat core at the codes, with boost_en, div_en and tsel driven through 1 kohm from the

@@ -5,7 +5,7 @@ PROBE_FOURTH_GOAL := $(.DEFAULT_GOAL)
 # filter_core4 with the resonator and Q cell extracted, run through a scratch copy of the
 # configuration that lists the new cells and adds the probe as a bench. One corner a run.
 FOURTH_CONFIG := $(BUILD)/probe/fourth.toml
-FOURTH_CELLS := "lim_x", "gm_couple", "bias4", "qref"
+FOURTH_CELLS := "lim_x", "gm_couple", "bias4", "qref", "tank_sel", "lim_sel"
 FOURTH_CORNERS ?= tt ss_hot ss_cold ff_cold
 
 .PHONY: probe-fourth
