@@ -421,7 +421,7 @@ proc bench::subckt_lines {text name} {
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $words 0] eq ".subckt"} {set inside [expr {[lindex $words 1] eq $name}]}
-        if {$inside} {lappend lines $words}
+        if {$inside && [llength $words]} {lappend lines $words}
         if {$inside && [lindex $words 0] eq ".ends"} {break}
     }
     if {$lines eq ""} {error "bench: no subcircuit $name"}

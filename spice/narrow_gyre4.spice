@@ -16,7 +16,7 @@ xresa xap xan yap yan vb vpb vdd vss resonator
 xqa xap xan yap yan vqa vq2 vgp vcm vdd vss qcell
 
 * COUPLING
-xcouple xap xan xbp xbn vbf vpb vcm iref vdd vss gm_couple
+xcouple xap xan xbp xbn vpf vcm iref vdd vss gm_couple
 
 * TANK B
 xresb xbp xbn ybp ybn vb vpb vdd vss resonator
