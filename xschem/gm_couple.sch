@@ -14,12 +14,12 @@ C {ipin.sym} -300 160 0 0 {name=p7 lab=vtail}
 C {iopin.sym} -300 180 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 200 0 0 {name=p9 lab=vss}
 T {INPUT COUPLING} -20 -75 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cnp model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cnp model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l100 lab=xap}
 C {lab_pin.sym} 0 30 0 0 {name=l101 lab=gnp}
-T {600 fF, a sixth of the gate node loses
-0.1 of the signal} -60 42 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=Cnn model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {0.29 pF: 0.84 of X_A reaches the gate, and
+tank A carries about 40 fF more than the buffer's load} -60 42 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=Cnn model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l102 lab=xan}
 C {lab_pin.sym} 420 30 0 0 {name=l103 lab=gnn}
 T {matched} 360 42 0 0 0.15 0.15 {}
@@ -33,14 +33,14 @@ C {lab_pin.sym} 1260 -30 0 0 {name=l106 lab=f}
 C {lab_pin.sym} 1260 30 0 0 {name=l107 lab=gnn}
 T {matched} 1200 42 0 0 0.15 0.15 {}
 T {NMOS PAIR WITH CASCODES} -20 185 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=Mip l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=Mip l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l108 lab=sn}
 C {lab_pin.sym} -20 260 0 0 {name=l109 lab=gnp}
 C {lab_pin.sym} 20 290 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l111 lab=vss}
 T {short channel for gm per gate load;
 its gate is tank A's only load here} -60 302 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=Min l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=Min l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 230 0 1 {name=l112 lab=sp}
 C {lab_pin.sym} 400 260 0 0 {name=l113 lab=gnn}
 C {lab_pin.sym} 440 290 0 1 {name=l114 lab=vss}
@@ -60,16 +60,16 @@ C {lab_pin.sym} 1280 290 0 1 {name=l122 lab=sp}
 C {lab_pin.sym} 1280 260 0 1 {name=l123 lab=vss}
 T {matched to xmcp} 1200 302 0 0 0.15 0.15 {}
 T {CURRENT INTO THE PAIR} -20 445 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=Mbp l=0.3u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=Mbp l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l124 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l125 lab=vpf}
 C {lab_pin.sym} 20 550 0 1 {name=l126 lab=sn}
 C {lab_pin.sym} 20 520 0 1 {name=l127 lab=vdd}
-T {0.25 mA (12x the vpf diode) into the source
-node: the pair runs at 1.6 times the cascode's
+T {0.32 mA (16x the vpf diode) into the source
+node: the pair runs at 1.9 times the cascode's
 current, and the cascode and PMOS keep the
 input stage's} -60 562 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=Mbn l=0.3u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=Mbn l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 490 0 1 {name=l128 lab=vdd}
 C {lab_pin.sym} 400 520 0 0 {name=l129 lab=vpf}
 C {lab_pin.sym} 440 550 0 1 {name=l130 lab=sp}
@@ -121,7 +121,7 @@ C {sg13g2_pr/rppd.sym} 420 1300 0 0 {name=Rsn w=0.5e-6 l=80e-6 model=rppd body=v
 C {lab_pin.sym} 420 1270 0 0 {name=l154 lab=dn}
 C {lab_pin.sym} 420 1330 0 0 {name=l155 lab=c}
 T {matched} 360 1342 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 1300 0 0 {name=Rd w=0.5e-6 l=310e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 1300 0 0 {name=Rd w=0.5e-6 l=380e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 1270 0 0 {name=l156 lab=c}
 C {lab_pin.sym} 840 1330 0 0 {name=l157 lab=vss}
 T {holds the drains at the input stage's level,
@@ -160,12 +160,12 @@ C {lab_pin.sym} 420 1960 0 0 {name=l172 lab=dp}
 C {lab_pin.sym} 420 2020 0 0 {name=l173 lab=xbn}
 T {matched} 360 2032 0 0 0.15 0.15 {}
 T {X_B COPY OF THE LOAD ON X_A} -20 2175 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2250 0 0 {name=Cxp model=cap_cmim w=5.9e-6 l=5.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2250 0 0 {name=Cxp model=cap_cmim w=5.3e-6 l=5.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2220 0 0 {name=l174 lab=xbp}
 C {lab_pin.sym} 0 2280 0 0 {name=l175 lab=vss}
-T {38 fF: tank A carries the NMOS gate through
-xcnp less the buffer's load that tank B carries} -60 2292 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2250 0 0 {name=Cxn model=cap_cmim w=5.9e-6 l=5.9e-6 m=1 spiceprefix=X}
+T {42 fF: the NMOS gate that tank A carries through
+xcnp, less the buffer's load that tank B carries} -60 2292 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2250 0 0 {name=Cxn model=cap_cmim w=5.3e-6 l=5.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 2220 0 0 {name=l176 lab=xbn}
 C {lab_pin.sym} 420 2280 0 0 {name=l177 lab=vss}
 T {matched} 360 2292 0 0 0.15 0.15 {}
