@@ -159,34 +159,75 @@ C {sg13g2_pr/cap_cmim.sym} 420 1990 0 0 {name=Con model=cap_cmim w=40e-6 l=40e-6
 C {lab_pin.sym} 420 1960 0 0 {name=l172 lab=dp}
 C {lab_pin.sym} 420 2020 0 0 {name=l173 lab=xbn}
 T {matched} 360 2032 0 0 0.15 0.15 {}
-T {X_B COPY OF THE LOAD ON X_A} -20 2175 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2250 0 0 {name=Cxp model=cap_cmim w=5.3e-6 l=5.3e-6 m=1 spiceprefix=X}
+T {X_B COPY OF THE GATE NETWORK ON X_A} -20 2175 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2250 0 0 {name=Cyp model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2220 0 0 {name=l174 lab=xbp}
-C {lab_pin.sym} 0 2280 0 0 {name=l175 lab=vss}
-T {42 fF: the NMOS gate that tank A carries through
-xcnp, less the buffer's load that tank B carries} -60 2292 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2250 0 0 {name=Cxn model=cap_cmim w=5.3e-6 l=5.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2280 0 0 {name=l175 lab=yp}
+T {xcnp's copy} -60 2292 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2250 0 0 {name=Cyn model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 2220 0 0 {name=l176 lab=xbn}
-C {lab_pin.sym} 420 2280 0 0 {name=l177 lab=vss}
+C {lab_pin.sym} 420 2280 0 0 {name=l177 lab=yn}
 T {matched} 360 2292 0 0 0.15 0.15 {}
-T {WIRE LOADS} -20 2435 0 0 0.3 0.3 {}
-C {capa.sym} 0 2510 0 0 {name=Cwgnp m=1 value=2f}
-C {lab_pin.sym} 0 2480 0 0 {name=l178 lab=gnp}
-C {lab_pin.sym} 0 2540 0 0 {name=l179 lab=vss}
-T {estimated wire load} -60 2552 0 0 0.15 0.15 {}
-C {capa.sym} 420 2510 0 0 {name=Cwgnn m=1 value=2f}
-C {lab_pin.sym} 420 2480 0 0 {name=l180 lab=gnn}
-C {lab_pin.sym} 420 2540 0 0 {name=l181 lab=vss}
-T {estimated wire load} 360 2552 0 0 0.15 0.15 {}
-C {capa.sym} 840 2510 0 0 {name=Cwdp m=1 value=3f}
-C {lab_pin.sym} 840 2480 0 0 {name=l182 lab=dp}
-C {lab_pin.sym} 840 2540 0 0 {name=l183 lab=vss}
-T {estimated wire load} 780 2552 0 0 0.15 0.15 {}
-C {capa.sym} 1260 2510 0 0 {name=Cwdn m=1 value=3f}
-C {lab_pin.sym} 1260 2480 0 0 {name=l184 lab=dn}
-C {lab_pin.sym} 1260 2540 0 0 {name=l185 lab=vss}
-T {estimated wire load} 1200 2552 0 0 0.15 0.15 {}
-C {capa.sym} 0 2680 0 0 {name=Cwgh m=1 value=2f}
-C {lab_pin.sym} 0 2650 0 0 {name=l186 lab=gh}
-C {lab_pin.sym} 0 2710 0 0 {name=l187 lab=vss}
-T {estimated wire load} -60 2722 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2250 0 0 {name=Myp l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2220 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 820 2250 0 0 {name=l179 lab=yp}
+C {lab_pin.sym} 860 2280 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 860 2250 0 1 {name=l181 lab=vss}
+T {xmip's copy as a capacitor, drain and source
+grounded: tank B carries what tank A carries
+through xcnp at every process, MIM corner and
+temperature, which a MIM alone did not} 780 2292 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2250 0 0 {name=Myn l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2220 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 1240 2250 0 0 {name=l183 lab=yn}
+C {lab_pin.sym} 1280 2280 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 1280 2250 0 1 {name=l185 lab=vss}
+T {matched to xmyp} 1200 2292 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 2420 0 0 {name=Ryp w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2390 0 0 {name=l186 lab=f}
+C {lab_pin.sym} 0 2450 0 0 {name=l187 lab=yp}
+T {biased as xmip's gate} -60 2462 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 2420 0 0 {name=Ryn w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 2390 0 0 {name=l188 lab=f}
+C {lab_pin.sym} 420 2450 0 0 {name=l189 lab=yn}
+T {matched} 360 2462 0 0 0.15 0.15 {}
+T {NEUTRALIZATION} -20 2605 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2680 0 0 {name=Czp model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2650 0 0 {name=l190 lab=sp}
+C {lab_pin.sym} 0 2710 0 0 {name=l191 lab=gnp}
+T {15 fF from the opposite source node cancels
+xmip's gate-drain capacitance, which returned
+X_B's swing to X_A through the cascode} -60 2722 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2680 0 0 {name=Czn model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 2650 0 0 {name=l192 lab=sn}
+C {lab_pin.sym} 420 2710 0 0 {name=l193 lab=gnn}
+T {matched} 360 2722 0 0 0.15 0.15 {}
+T {WIRE LOADS} -20 2865 0 0 0.3 0.3 {}
+C {capa.sym} 0 2940 0 0 {name=Cwgnp m=1 value=2f}
+C {lab_pin.sym} 0 2910 0 0 {name=l194 lab=gnp}
+C {lab_pin.sym} 0 2970 0 0 {name=l195 lab=vss}
+T {estimated wire load} -60 2982 0 0 0.15 0.15 {}
+C {capa.sym} 420 2940 0 0 {name=Cwgnn m=1 value=2f}
+C {lab_pin.sym} 420 2910 0 0 {name=l196 lab=gnn}
+C {lab_pin.sym} 420 2970 0 0 {name=l197 lab=vss}
+T {estimated wire load} 360 2982 0 0 0.15 0.15 {}
+C {capa.sym} 840 2940 0 0 {name=Cwdp m=1 value=3f}
+C {lab_pin.sym} 840 2910 0 0 {name=l198 lab=dp}
+C {lab_pin.sym} 840 2970 0 0 {name=l199 lab=vss}
+T {estimated wire load} 780 2982 0 0 0.15 0.15 {}
+C {capa.sym} 1260 2940 0 0 {name=Cwdn m=1 value=3f}
+C {lab_pin.sym} 1260 2910 0 0 {name=l200 lab=dn}
+C {lab_pin.sym} 1260 2970 0 0 {name=l201 lab=vss}
+T {estimated wire load} 1200 2982 0 0 0.15 0.15 {}
+C {capa.sym} 0 3110 0 0 {name=Cwgh m=1 value=2f}
+C {lab_pin.sym} 0 3080 0 0 {name=l202 lab=gh}
+C {lab_pin.sym} 0 3140 0 0 {name=l203 lab=vss}
+T {estimated wire load} -60 3152 0 0 0.15 0.15 {}
+C {capa.sym} 420 3110 0 0 {name=Cwyp m=1 value=2f}
+C {lab_pin.sym} 420 3080 0 0 {name=l204 lab=yp}
+C {lab_pin.sym} 420 3140 0 0 {name=l205 lab=vss}
+T {estimated wire load} 360 3152 0 0 0.15 0.15 {}
+C {capa.sym} 840 3110 0 0 {name=Cwyn m=1 value=2f}
+C {lab_pin.sym} 840 3080 0 0 {name=l206 lab=yn}
+C {lab_pin.sym} 840 3140 0 0 {name=l207 lab=vss}
+T {estimated wire load} 780 3152 0 0 0.15 0.15 {}
