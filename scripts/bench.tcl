@@ -465,7 +465,19 @@ proc bench::block_currents {fcode qcode} {
     set lines {}
     set blocks {}
     foreach words [bench::core_words] {
-        if {[string match x* [lindex $words 0]]} {
+        set model [lsearch -glob $words sg13_*]
+        if {[string match x* [lindex $words 0]] && $model > 0} {
+            # A kit device placed in the core itself (a tie) gets its own ammeter on
+            # every terminal at vdd.
+            set name [lindex $words 0]
+            set nodes [lrange $words 1 [expr {$model - 1}]]
+            if {"vdd" in $nodes} {
+                set nodes [lmap node $nodes {expr {$node eq "vdd" ? "vdd_$name" : $node}}]
+                set words [list $name {*}$nodes {*}[lrange $words $model end]]
+                lappend lines "vm_$name vdd vdd_$name 0"
+                lappend blocks $name
+            }
+        } elseif {[string match x* [lindex $words 0]]} {
             set name [lindex $words 0]
             set position [expr {[llength $words] - 3}]
             if {[lindex $words $position] ne "vdd"} {error "bench: $name has no vdd before vss"}
