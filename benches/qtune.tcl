@@ -45,6 +45,15 @@ bench::figure growing_codes $growing
 bench::figure f0_code $fcode
 bench::figure f0_ghz [expr {$f4 / 1e9}]
 
+# DATASHEET CURVES
+# At tt the whole sweep of the codes nearest Q 4, 6, 8, 10 and 12 is written out for the
+# datasheet's plot, since the code search reads only the band around each peak.
+if {$bench::corner eq "tt"} {
+    foreach target {4 6 8 10 12} {
+        bench::ac $fcode [lindex [nearest $stable $target] 0]
+    }
+}
+
 # CODE TABLE
 # For the datasheet, Q and f0 of every stable Q code; a growing code prints a flag alone.
 foreach row $stable {

@@ -8,6 +8,8 @@ bench::init
 # worse ratio counts, so a ring that settles at a constant amplitude reads near 1.
 # The run is trapezoidal, which does not damp a ring at any step, so the 8 ps step cannot
 # make a growing or lasting ring look as if it decays.
+# The fourth-order pair rings at X_B through both tanks' gain, so its step is a quarter.
+set step [expr {$bench::order == 4 ? "0.5m" : "2m"}]
 set early {3e-9 8e-9}
 set late {23e-9 28e-9}
 set later {43e-9 48e-9}
@@ -16,11 +18,16 @@ set worst 0
 # Below 20 uV the ring is lost in the solver's tolerances, so a ring that has fallen that far
 # between the first two windows is not judged on the third.
 set floor 20e-6
+# --codes limits the f0 codes (the fourth-order mismatch samples take code 32 alone).
+set fcodes {0 32 63}
+if {[lsearch -exact $argv --codes] >= 0} {
+    set fcodes [split [lindex $argv [expr {[lsearch -exact $argv --codes] + 1}]] ,]
+}
 lassign [bench::x_nodes] xp xn
-foreach fcode {0 32 63} {
+foreach fcode $fcodes {
     set table [bench::run_table ring_f$fcode [list \
         [bench::core_lines $fcode 63] \
-        [bench::source_lines "pwl(0 0 1n 0 1.02n 2m)"] \
+        [bench::source_lines "pwl(0 0 1n 0 1.02n $step)"] \
         ".options method=trap" \
         ".save v(xdut.$xp) v(xdut.$xn)"] \
         [list "tran 8p 49n 0 8p" "let vx = v(xdut.$xp) - v(xdut.$xn)"] vx]
@@ -41,5 +48,5 @@ foreach fcode {0 32 63} {
     bench::figure first_ring_mv_f$fcode [expr {$a1 * 1e3}]
     set worst [expr {max($worst, $ratio)}]
 }
-bench::note "[bench::views], corner $bench::corner, Q code 63, f0 codes 0 32 63, ring read at $xp and $xn"
+bench::note "[bench::views], corner $bench::corner, Q code 63, f0 codes [join $fcodes { }], $step step, ring read at $xp and $xn"
 bench::figure decay_ratio $worst

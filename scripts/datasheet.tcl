@@ -293,7 +293,10 @@ proc datasheet::count_table {run} {
 
 # Both tanks of the fourth-order version at typical, from the one transient that counts
 # tank A and then tank B.
-proc datasheet::count4_table {run} {
+proc datasheet::count4_table {run config} {
+    if {![regexp -line {^name = "testmode"$} [read_text $config]]} {
+        return "No count is given: the counting bench of both tanks is not in the sign-off configuration yet (its rows stand in `signoff/pending`)."
+    }
     set path [file join $run spec testmode tt command.log]
     set figures [read_figures $path]
     set lines [list "| Tank | Filter-mode f0 (GHz) | Oscillation (GHz) | Start (ns) | Expected count | Read count | Error ratio |" \
@@ -470,7 +473,7 @@ proc datasheet::main {argv} {
         dict set fields @Q4_NETLIST@ [netlist_of $values4 q_high]
         dict set fields @F0_TABLE4@ [f0_table $run4 tt]
         dict set fields @Q_TABLE4@ [q_table $run4]
-        dict set fields @COUNT4_TABLE@ [count4_table $run4]
+        dict set fields @COUNT4_TABLE@ [count4_table $run4 $config4]
     }
     foreach key [regexp -all -inline {@[A-Z0-9_]+@} $text] {
         if {![dict exists $fields $key]} {fail "unknown field $key in $template"}
