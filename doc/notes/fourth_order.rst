@@ -33,11 +33,7 @@ only detunes the two sections, and both move together with code and corner.
 
 Each qref leg is the second-order Q DAC with its diode, mirrored from vpb. Its force
 input turns every bit on, as boost_en does in the second-order bias. Its off input pulls vq
-down through a 4/0.13 um NMOS, which turns the Q cell's G1 tail off. In this netlist
-forcea, forceb, offa and offb are held low by tie devices, and so is limiter B's tail line,
-so only limiter A reaches the divider. The test-mode selection replaces these ties. In a
-copy of the probe's deck at tt (f0 code 29, Q code 30) with forcea and offb driven high,
-vqa rose from 0.462 to 0.543 V, and vqb fell to 10 mV with tank B's tail gate at 1.09 V.
+down through a 4/0.13 um NMOS, which turns the Q cell's G1 tail off.
 
 The wire loads of the second-order core are kept on each tank. The coupling stage sits
 between the tanks, about 40 um from either X, which adds 4 fF on X_A and on X_B; the
@@ -46,33 +42,41 @@ shared bias lines carry twice the second-order load.
 Coupling stage
 --------------
 
-gm_couple is the buffer's follower pair driving a copy of the input stage. X_A therefore
-carries a follower gate as X_B carries the buffer's, and X_B is driven through the same
-output coupling, cascode, PMOS device and drain common-mode network as X_A. Three sizes
-depart from the copies, because an exact copy gave a G_AB of 0.86 at f0 code 28 and Q
-code 20 (overall Q 4.1) at tt (``FOURTH_CODES=28,20 FOURTH_QUICK=1`` on commit 2323df1).
-The follower figures below come from copies of the probe's AC deck at tt with the cell
-edited by hand.
+gm_couple drives X_B through the output half of the input stage: the same output
+coupling (40 um square), NMOS cascode, 80/0.2 um PMOS device and drain common-mode
+network, at the input stage's current (0.40 mA a side at tt). The difference is on the
+input side. X_A reaches a 32/0.13 um NMOS pair directly through 0.29 pF, and the PMOS
+devices' gates are held at the supply by 1.35 pF instead of being driven.
 
-- The follower drives about 0.5 pF of gate node through the input stage's couplings, so
-  its gain fell to 0.31. The NMOS pair is 48 um wide instead of 160 um. In moderate
-  inversion it keeps most of its gm at a third of the gate load, and behind the cascode
-  X_B does not see it. This raised the follower's gain to 0.43.
-- Under that load the follower's gate node is near 40 fF, so the buffer's 150 fF
-  coupling would pass only four fifths of X_A to the gate. It is 380 fF (16 um square), which raised G_AB at the
-  tt centre codes (f0 code 29, Q code 46) from 1.80 to 2.06 and moved tank A down by
-  0.4%. The first figure is from a probe run of the uncommitted cell with the narrow pair
-  and the buffer's coupling, the second from commit 1449641.
-- The follower current source mirrors vpb instead of vpf, sized for the buffer's 0.4 mA
-  at the centre f0 code at tt. At ss_hot the centre code is higher (46 against 29), so
-  the follower gains current where the copy's gm per current falls. At 1.08 V the source
-  has too little headroom to take the whole gain: the stage drew 1.66 mA against 1.60 mA
-  at tt. G_AB at ss_hot rose from 1.61 to 1.75, and at ff_cold, whose centre code is 16,
-  fell from 2.62 to 2.34 (probe runs on commits 1449641 and 1d3152c).
+- The PMOS gates are held because the first cut's driven PMOS fed X_B's swing back to its
+  gate through its gate-drain capacitance. Its gate was driven from a follower with
+  about 250 ohm of output impedance under a capacitive load, so the returned current
+  showed at X_B as a loss. Tank B's impedance peak was 0.74 to 0.81 of tank A's at the
+  same code. In a copy with the PMOS gates held and the NMOS gates still driven from a
+  buffer copy, tank B's Q rose from 4.32 to 6.04 against tank A's 5.93 (tt, f0 code 29,
+  Q code 50).
+- X_A drives the NMOS gates without a follower. Under the pair's gate load a copy of the
+  buffer's follower passed 0.44 to 0.58 of X_A to the gates, while the 0.29 pF coupling
+  passes 0.84 and saves the follower's 0.64 mA.
+- A PMOS source of 0.32 mA a side (16x the vpf diode) feeds the pair's source nodes, so
+  the pair runs at about 0.7 mA while the cascode and PMOS device keep the input stage's
+  0.40 mA. The short pair needs about 0.15 V more gate than the input stage's, so its
+  common-mode divider is 380 um long instead of 72 um, which puts the drains at the
+  input stage's level. At ss_hot the PMOS device then keeps 0.37 V of Vds against the
+  input stage's 0.45 V (0.20 V Vdsat).
+- A 15 fF capacitor from each source node to the opposite gate cancels the pair's
+  gate-drain capacitance. Without it the round trip at ff_cold and f0 code 0 was 0.29.
 
-A wider follower at the same current did not raise its gain (0.387 at 40 and 80 um, f0
-code 28 and Q code 40), and twice the current raised it from 0.31 to 0.39 only (160 um
-pair, Q code 20).
+Equal loads hold as follows. X_A carries the input stage's output and the pair's gate
+network. X_B carries the same output network from gm_couple, the buffer, and a copy of
+the pair's gate network: the same 0.29 pF coupling into a 32/0.13 um NMOS with drain and
+source grounded, biased from the same line. The copy's device is a capacitor in
+inversion instead of a saturated gate, and X_B also carries the buffer (150 fF into a
+bootstrapped gate), so X_B is a little heavier: tank A runs 0.26 to 0.45% above tank B
+at f0 code 63 and within 0.15% at code 0. A MIM load copy of the same value did not track: it follows the capacitor corner
+and the gate does not, and the tank offset spread from 0.47% (tank A higher, ss_hot) to
+0.86% (tank B higher, ff_cold). This is the matched-dummy form of equal loads that the
+plan allows, chosen over a copy of the buffer because of the gain above.
 
 Q range
 -------
@@ -81,78 +85,82 @@ Two identical sections at loaded Q_t give an overall Q of Q_t / 0.644. The base 
 the Q DAC is 0.2 of full scale (0.42 in the second order), so Q code 0 gives an overall Q
 under 4 at ss_cold. The binary legs take the rest, an LSB of 1.3% of full scale. The Q
 reference diode is 4.5% wider than the second-order one, with its rsil shorter in
-proportion. Full scale is still above an overall Q of 12 at tt. Together with the
-follower bias above, this took the round trip at the top code at ff_cold from 0.41 to
-0.23 (commits 1449641 and 1d3152c).
+proportion.
 
 Results
 -------
 
-Every figure below is from ``signoff sim build/probe/fourth.toml fourth --corner CORNER
---samples 0`` on commit 73f8311, the command that ``make probe-fourth`` runs on the scratch
-copy of ``signoff/narrow_gyre.toml`` that it writes. The resonator and the Q cell are
-extracted (capacitance only) and every other block is a schematic.
-Codes are chosen at each corner by the second-order sweep run on the overall response:
-the f0 code nearest 2.44 GHz, then the Q code nearest an overall Q of 8.
+Every figure below is from ``signoff sim signoff/narrow_gyre4.toml BENCH --corner CORNER
+--out build/sim_BENCH_CORNER_c4`` on the commit named. The resonator and the Q cell are
+extracted (capacitance only) and every other block is a schematic. The pair bench
+compares the tanks at f0 codes 0, 32 and 63: tank A's f0 is the peak of V(X_A) /
+V(source), tank B's the peak of V(X_B) / V(X_A), both at Q code 32, and the round trip is
+the largest |G_AB G_BA| at Q code 63.
 
-- Tank A's f0 is the peak of V(X_A) / V(source), tank B's the peak of V(X_B) / V(X_A),
-  and the offset is their difference over the overall f0.
-- A tank's own f0 is the peak of its impedance, with a current into its X and the source
-  idle.
-- G_AB is |V(X_B) / V(X_A)| at the overall f0.
-- The round trip is |G_AB G_BA|, with G_BA = V(X_A) / V(X_B) from a current into X_B with
-  the source idle. It is given at f0 and as the largest value within 20% of f0.
-- The decay ratio is that of the ringdown bench, at X_B after a 0.5 mV step at Q code 63.
-- The current excludes iref, and the power includes it.
+The pair bench ran on commit 2c6260a and the centre and qtune benches on commit
+544327e, which changes only the benches' current measurement. Codes are chosen at each
+corner by the second-order sweep run on the overall response: the f0 code nearest
+2.44 GHz, then the Q code nearest an overall Q of 8.
 
-=======================================  ========  ========  ========  ========
-Figure                                   tt        ss_hot    ss_cold   ff_cold
-=======================================  ========  ========  ========  ========
-f0 code, Q code                          29, 50    46, 46    28, 43    16, 44
-overall f0 (GHz)                         2.436     2.442     2.445     2.436
-overall Q                                8.09      7.87      8.03      7.96
-tank A f0 (GHz)                          2.4344    2.4405    2.4453    2.4351
-tank B f0 (GHz)                          2.4430    2.4479    2.4493    2.4398
-tank offset                              0.35%     0.30%     0.16%     0.19%
-tank A own f0 (GHz)                      2.4357    2.4420    2.4468    2.4364
-tank B own f0 (GHz)                      2.4337    2.4441    2.4414    2.4275
-own offset                               0.08%     0.09%     0.22%     0.37%
-tank B / tank A impedance peak           0.77      0.81      0.75      0.74
-G_AB at the centre codes                 2.11      1.75      1.88      2.34
-round trip at Q code 63, at f0           0.114     0.120     0.164     0.229
-round trip at Q code 63, largest         0.117     0.123     0.170     0.243
-overall Q at Q code 0                    2.79      2.80      3.14      2.97
-overall Q at Q code 63                   13.9      15.9      17.7      19.2
-largest stable Q code                    63        63        63        63
-decay ratio at Q code 63                 0.0007    0.0005    0.0003    0.0004
-gain to outp/outn (dB)                   18.9      15.2      17.5      21.6
-rejection at 1.8 GHz (dB)                19.6      19.3      19.6      19.3
-noise figure (dB)                        14.7      17.2      14.0      12.1
-current at the centre codes (mA)         7.31      7.97      5.81      6.71
-power at the centre codes (mW)           8.83      8.66      6.33      8.93
-=======================================  ========  ========  ========  ========
+=======================================  ========  ========  ========  ========  ==========
+Figure                                   tt        ss_hot    ss_cold   ff_cold   Limit
+=======================================  ========  ========  ========  ========  ==========
+f0 code, Q code (centre)                 30, 46    47, 44    29, 39    17, 41
+overall f0 (GHz)                         2.437     2.430     2.440     2.461
+overall Q                                7.95      7.88      7.96      8.12
+G_AB at the centre codes                 2.35      2.07      2.30      2.62      at least 2
+gain to outp/outn (dB)                   18.1      15.4      17.6      20.9      at least 0
+rejection at 1.8 GHz (dB)                20.1      19.8      20.2      21.1      at least 18
+noise figure (dB)                        14.9      17.3      14.1      12.3      at most 18
+power at the centre codes (mW)           8.51      8.20      6.16      8.89      9 at tt
+tank offset, f0 code 0                   0.02%     0.06%     0.15%     0.08%
+tank offset, f0 code 32                  0.16%     0.24%     0.32%     0.12%
+tank offset, f0 code 63                  0.30%     0.36%     0.45%     0.26%     at most 0.5%
+round trip at Q code 63, worst           0.0023    0.0071    0.0040    0.053     at most 0.25
+q_low                                    2.93      2.92      3.34      3.16      at most 4
+q_high                                   15.7      17.7      21.0      22.3      at least 12
+f0 shift, overall Q 4 to 12              1.84%     1.73%     1.38%     1.61%     at most 3%
+=======================================  ========  ========  ========  ========  ==========
 
-The stage currents at tt are: input stage 0.85 mA, each resonator 1.10 mA, each Q cell
-0.75 mA, coupling stage 1.60 mA, buffer 0.79 mA, bias 0.17 mA and each Q reference
-0.09 mA.
+Tank A is the higher at f0 codes 32 and 63 at every corner. The worst round trip is at
+f0 code 0 except at ss_hot (code 32), and at ff_cold and f0 code 0, where G_AB at Q code
+63 reaches 16, it is 0.053 against 0.291 before the neutralization. The
+stage currents at tt and the centre codes are: input stage 0.85 mA, each resonator
+1.12 mA, each Q cell 0.73 mA, coupling stage 1.50 mA, buffer 0.63 mA, bias 0.17 mA and
+each Q reference 0.08 mA, 7.04 mA in all.
+
+On the first cut the same benches gave G_AB 1.75 at ss_hot and 1.88 at ss_cold, a tank
+offset of 2.79% at tt (f0 code 0, pair bench on commit 45d915f), and 8.83 mW at tt.
 
 Open items
 ----------
 
-- G_AB misses 2 at ss_hot (1.75) and ss_cold (1.88). At ss_hot the follower's gain was
-  0.46 in a copy of the probe's deck, so most of the loss is in the input-stage copy,
-  whose gm per current falls when hot. The follower also runs short of headroom at
-  1.08 V (see above). Biasing the follower gates from vss instead of vbf gave 1.82 and
-  1.91 in such copies. More follower current at tt would take the power over 9 mW, which
-  the centre codes reach at 8.83 mW. The noise figure still holds 18 dB at ss_hot
-  (17.2 dB).
-- The tank offset includes the slope of the follower's gain across the band, which moves
-  the peak of V(X_B) / V(X_A) away from tank B's own resonance. The tanks' own peaks
-  differ by up to 0.37% (ff_cold, tank B lower), which the per-tank counts will see.
-- The round trip at ff_cold (0.243 at its largest) leaves little margin, and no mismatch
-  sample has been run.
-- Tank B's own Q is below tank A's at the same code (see the ratio of their impedance
-  peaks), so X_B carries more loss than X_A. The cause has not been separated; the two
-  candidates are the coupling follower's input conductance under its heavy load and the
-  copy's PMOS gate, which is driven from the follower instead of the source. Equal Q
-  would raise G_AB at the same overall Q.
+- G_AB at ss_hot is 2.07, 3.5% above its limit. More current into the pair's source
+  nodes raises it, and the power at tt has 0.49 mW left for it.
+- Tank A runs above tank B at the high f0 codes, by up to 0.45% at ss_cold. A narrower
+  device in X_B's gate-network copy would centre the offsets; it has not been run.
+- No mismatch sample has been run on the round trip or the tank offset.
+
+Attempts that did not work
+--------------------------
+
+The figures in this section are from copies of the pair bench's decks with the coupling
+stage edited by hand (extracted core).
+
+- A copy of the buffer driving an NMOS-only copy of the input stage: the tanks' Q
+  matched (6.04 against 5.93), but G_AB was 1.53 at an overall Q of 9.3 (tt). With 0.16
+  to 0.34 mA a side into the pair's source nodes it reached 1.96 to 2.21, at 7.4 to
+  7.7 mA in all.
+- A copy of the buffer driving the first cut's complementary copy, with capacitors from
+  each drain to the opposite PMOS gate: 18 fF raised tank B's Q from 0.75 to 0.90 of
+  tank A's and G_AB to 1.70 at an overall Q of 7.8 (tt), and 45 fF overshot (tank B's Q
+  1.17 times tank A's, its f0 1.3% lower).
+- The current into the pair's source nodes mirrored from vpb, so that it grows at
+  ss_hot: with the 72 um divider the drains rose until the PMOS device left saturation
+  (Vds 0.12 V), which put 0.9 mS on X_B, and G_AB fell to 1.83 at ss_hot.
+- A 48/0.13 um pair behind 0.6 pF: G_AB 2.59 at ss_hot (overall Q 8.1), but the two
+  gate loads took both tanks 2.6% lower at ss_hot and f0 code 46, more than the range's
+  top at ss_hot can spare.
+- The MIM load copy on X_B (commit 3da25a0, pair bench): tank offset 0.44% at tt, 0.47%
+  at ss_hot and 0.86% at ff_cold, and a round trip of 0.291 at ff_cold, before the
+  neutralization and the gate-network copy.
