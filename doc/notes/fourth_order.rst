@@ -139,6 +139,12 @@ Open items
   nodes raises it, and the power at tt has 0.49 mW left for it.
 - Tank A runs above tank B at the high f0 codes, by up to 0.45% at ss_cold. A narrower
   device in X_B's gate-network copy would centre the offsets; it has not been run.
+- The range and ringdown benches were stopped before they finished on this design, so
+  f0_low, f0_high and decay have no figure. In the range bench's own AC decks at ss_hot
+  (commit 544327e), f0 code 63 peaks at 2.711 GHz at Q codes 44 and 45 (overall Q 7.8
+  and 8.1), against 2.745 GHz on the first cut: the two gate networks leave 0.4% above
+  the 2.7 GHz limit. In the ringdown bench's transient at ff_cold and f0 code 0, the
+  ring at X_B fell to 0.044 of its early amplitude by 23 ns.
 - No mismatch sample has been run on the round trip or the tank offset.
 
 Attempts that did not work
