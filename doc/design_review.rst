@@ -212,7 +212,7 @@ the resonator and the Q cell extracted and every other block schematic.
        under mismatch. The servo on a replica of the loss at X is not built.
      - ``make probe-qwindow`` and ``make probe-gyrator`` (recorded in that note);
        qtune.q_high and ringdown at every corner in the signoff run; ``make
-       crossings`` (doc/crossings.md), where q_high misses at ff, 1.08 V, 85 C (9.27, extracted core)
+       crossings`` (doc/crossings.md), where q_high misses at ff, 1.08 V, 85 C (9.27 on commit e48852f, 8.85 in a qtune run on commit b32fe10, extracted core)
        and stands in ``signoff/pending``
    * - R2
      - A small boost pair cannot hold the test-mode swing at 30 to 60 mV.

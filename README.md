@@ -17,6 +17,11 @@ test-mode logic has its own self-checking bench, reset test and routed flow, and
 `doc/datasheet.md` holds the code tables and the test procedure. What is open stands in
 `signoff/pending`.
 
+A fourth-order version, narrow_gyre4, cascades two copies of the tank on the same codes
+for steeper skirts: the input stage drives tank A, a coupling stage carries X_A to X_B, and
+the buffer hangs on tank B. A tester pin, tsel, picks the tank that oscillates in test
+mode, so each tank is counted on its own.
+
 ## Block diagram
 
 ```
@@ -29,19 +34,38 @@ test-mode logic has its own self-checking bench, reset test and routed flow, and
    |       per side, PMOS Ib source    |     [bias] iref mirror, f0 DAC,
    |  [qcell] complementary G1 at X    |<---  multiplying Q DAC, replica biases
    |     with its Q reference, G2 at Y |
-   |  [amp_loop] detector at X, sampled idle current, integrator --> boost on vq,
-   |     amp_ok once the loop holds the swing (test mode)
+   |  [amp_loop] detector at X, sampled idle current, integrator --> boost on vq
+   |     (test mode)
    +-----------------------------------+
         |                          |
         |                    [lim_x] four-stage limiter from X, offset loop
         |                          |
-        |                    [divider] div_amp, CML /2, CML to CMOS, TSPC /2 x3,
-        |                          clk_gate (amp_ok) --> div_clk (f0 / 16)
+        |                    [divider] div_amp, CML /2, CML to CMOS, TSPC /2 x3
+        |                          --> div_clk (f0 / 16)
         |                          |
    [buffer]  AC-coupled PMOS source followers --> outp/outn (mixer gates, 20 fF)
                                    |
         [test_counter] tclk 100 MHz, test, rst_n --> div_en, boost_en, count[7:0], done
 ```
+
+The fourth-order version reuses every cell above and adds three:
+
+```
+ source -> [gm_input] -> X_A [tank A] -> [gm_couple] -> X_B [tank B] -> [buffer] -> outp/outn
+                           |                              |
+              [amp_loop], [lim_x], [qref]    [amp_loop], [lim_x], [qref]
+                           +---------- [lim_sel] ---------+--> [divider] --> div_clk
+ [bias4] iref mirror and f0 DAC, shared by both tanks   [tank_sel] tsel, boost_en, div_en
+         --> force and off of each qref, each limiter's tail line
+```
+
+gm_couple is a cascoded, neutralized NMOS pair driven from X_A through its own coupling,
+with the input stage's output network into X_B, and X_B carries a copy of the pair's gate
+network so that both tanks see the same load (`doc/notes/fourth_order.rst`). Each tank
+has its own Q reference leg (qref), whose low end reaches an overall Q under 4. In test
+mode tank_sel forces the selected tank's Q reference to full scale, runs only its loop and
+limiter, and turns the other tank's G1 off; lim_sel passes the selected limiter to the
+divider (`doc/notes/fourth_order_test_mode.rst`).
 
 ## Results
 
@@ -91,7 +115,7 @@ samples at tt. Later commits change documents, comments in the limiter's schemat
 The drawn cells' own configurations, run with `signoff run` on the same commit, passed: `signoff/resonator.toml` (DRC, LVS,
 extraction, bare tank resonance 4.09 GHz at ss_hot to 5.40 GHz at ff_cold) and `signoff/qcell.toml` (DRC, LVS, extraction,
 G1 at X 5.35 mS at ss_hot to 6.52 mS at ff_cold, and its layout fault). The crossings run (`doc/crossings.md`, extracted core) misses
-q_high at ff, 1.08 V, 85 C (9.27).
+q_high at ff, 1.08 V, 85 C (9.27 on commit e48852f, 8.85 in a qtune run on commit b32fe10).
 
 Test mode runs on an amplitude loop that samples its detector's idle current in filter
 mode, and the divider takes X through a four-stage limiter with an offset loop. The
@@ -123,6 +147,7 @@ gnuplot (Debian's `gnuplot-nox`, for the datasheet's plots) and the sign-off com
 | `make layout` | runs the Magic scripts in `layout/` and writes `build/gds/resonator.gds` and `build/gds/qcell.gds`; `make layout-png` renews the layout plots in `doc/` |
 | `make crossings` | runs the core's benches at the crossings of supply, temperature and passives that the locked corners leave out (outside CI, recorded in `doc/crossings.md`) |
 | `make probe-qwindow`, `probe-gyrator`, `probe-cmloop`, `probe-current`, `probe-input`, `probe-divider`, `probe-divider-idle` | block probes outside CI: the Q cell's full-scale window, the gyrator alone, the common-mode loops, the current by block, the input stage, and the divider; their results are recorded in `doc/notes/` |
+| `make probe-fourth`, `probe-divider-sel`, `probe-tsel` | fourth-order probes outside CI: the core at the four corners, the limiter selector's block bench, and the fourth-order test-mode benches (`TSEL_BENCH=testmode4` counts both tanks in one transient, at `TSEL_CORNER`); recorded in the two fourth-order notes |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -136,8 +161,8 @@ in `signoff/pending`, with its reason. While designing, one bench at one corner 
 with `signoff sim signoff/narrow_gyre.toml BENCH --corner tt`. The drawn resonator and Q
 cell have configurations of their own, `signoff/resonator.toml` and `signoff/qcell.toml`,
 with DRC in the kit's KLayout deck, LVS, extraction and one row on the cell alone. The
-project's own row current_budget holds the filter-mode current at the centre codes to the
-plan's budget.
+project's own row current_budget holds the filter-mode current at the centre codes to 3.7
+mA, a little over the plan's budget of about 3.6 mA.
 
 | Bench | Rows | What it runs |
 |---|---|---|
@@ -150,9 +175,28 @@ plan's budget.
 | testmode | osc_start, count | whole circuit with the logic in d_cosim, test raised, seeded source noise, at the centre code |
 | whole | whole_typical, whole | whole circuit with the logic, 2.44 GHz tone to the mixer gates |
 | power | power | whole circuit at the top codes in filter mode |
-| model | model_f0, p1db | block runs of filter_core at the centre codes, then the Verilog-A model's AC, noise and 2.44 GHz power sweep; at tt a filter_core tone at -50 and -30 dBm against the model |
+| model | model_f0, p1db | block runs of filter_core at the centre codes at 2.44 GHz, then the Verilog-A model's AC, noise and 2.44 GHz power sweep; at tt a filter_core tone at -50 and -30 dBm against the model |
 | logic | logic_bench, logic_reset | test_counter in Icarus: counter bench at 2.2, 2.44 and 2.7 GHz with 50 fixed-seed phases each and interrupted windows, and the power-up reset test |
 | flow | setup_slack, hold_slack, route_violations | stock OpenROAD flow of test_counter on sg13g2_stdcell, timed at the slow and fast Liberty corners with a 5% derate |
+
+`signoff/narrow_gyre4.toml` holds the fourth-order version's rows, which are the
+project's own since the specification locks none for it. It runs the benches above with
+`--order 4` on filter_core4 and narrow_gyre4 at the same four corners, with the resonator
+and the Q cell extracted in both tanks.
+
+| Bench | Rows | What it runs |
+|---|---|---|
+| range | f0_low, f0_high | as above on the pair; every f0 code at tt only |
+| qtune | q_low, q_high, f0_shift | overall Q over the Q codes at the f0 code nearest 2.44 GHz |
+| centre | nf, gain, rejection (at least 18 dB), power (at most 9 mW at tt), gain_ab (at least 2) | as above, and the peak gain from X_A to X_B |
+| pair | tank_offset (at most 0.5%), round_trip (at most 0.25) | per-tank AC at f0 codes 0, 32 and 63: offset at Q code 32, round trip through gm_couple at Q code 63 |
+| spread | tank_offset_mismatch, f0_spread (stretch) | ten fixed-seed samples at tt, f0 code 32 and Q code 32 |
+| ringdown, ringcentre | decay, decay_mismatch | 0.5 mV step at Q code 63, read at X_B; the mismatch samples at f0 code 32 |
+| whole | whole_typical | narrow_gyre4 with its logic at tt, 2.44 GHz tone |
+| power | power_top (stretch) | narrow_gyre4 at the top codes at tt |
+
+The rows count_a and count_b (each tank's count with the other present) have no bench in
+the configuration yet and stand in `signoff/pending`.
 
 Planted faults are run by `signoff run` on copies of the tree. The window of test_counter
 one tclk cycle too long is caught by logic_bench. The input stage's output coupling
@@ -161,7 +205,8 @@ transconductance, gain and P1dB. The Q DAC's MSB leg drawn at the width of the b
 is caught by q_high. In `signoff/qcell.toml`, a G1 island dropped from the Q cell's layout
 is caught by LVS. The first cut's fault in the Q cell's schematic (the G2 tail ten times
 too wide) reaches no row now that the Q cell is simulated from its extraction, and stands
-as a listed miss in `signoff/pending`.
+as a listed miss in `signoff/pending`. In `signoff/narrow_gyre4.toml`, the coupling
+stage's neutralization capacitors wired to their own side are caught by round_trip.
 
 ## Layout of the repository
 

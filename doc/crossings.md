@@ -38,6 +38,12 @@ raised for the extracted cell, read q_high 9.01 at ff_hot_low and 11.05 at
 ss_hot_passives_fast. The higher full scale lifted the second above the row and the
 first to 9.27.
 
+The amplitude loop and the limiter joined X after that run, and the buffer's followers
+went to 0.32 mA a side. On commit b32fe10 the qtune bench alone at ff_hot_low (`signoff
+sim benches/crossings/crossings.toml qtune --corner ff_hot_low`, extracted core) read a
+highest stable Q of 8.85, lowest Q 2.30 and an f0 shift of 0.86%. The other crossings
+were not rerun.
+
 The highest stable Q misses at ff, 1.08 V and 85 C. On the schematic Q cell the
 full-scale G1 / gX there was 0.89 at the centre code, where Q 12 needs about 0.91, while
 ss at 1.32 V and 85 C was within 0.5% of growth on the top f0 code (the note *Q window of
