@@ -69,65 +69,91 @@ divider (`doc/notes/fourth_order_test_mode.rst`).
 
 ## Results
 
-The figures below come from the `signoff run signoff/narrow_gyre.toml` that `.ci/run`
-(`make test`) made in a clean clone of commit fb86259, on 8 cores. In that run the
-powerup bench stopped with an error before its start-up figure (its G1 / gX deck with the
-boost has no operating point once the amplitude loop holds a sampled memory), so the
-start-up row was not measured there and the run ended with an error; commit 2fab388 takes
-that figure in filter mode only, and the start-up figures below come from
-`signoff sim ... powerup` on it at the four corners. The resonator and the Q cell are
-simulated as extracted from their layouts (capacitance only), and every other block as a
-schematic with estimated wire loads; "extracted core" below means that mix. Model figures
-come from the Verilog-A model built at each corner from block runs of the same netlists.
-Logic figures come from RTL simulation in Icarus and from the routed layout of the flow.
-"Worst" is the worst of the four corners, and decay_mismatch is ten fixed-seed mismatch
-samples at tt. Later commits change documents, comments in the limiter's schematic (its netlist is unchanged) and the powerup bench named above, and have had no full CI run.
+The second-order figures below come from the `signoff run signoff/narrow_gyre.toml` of
+`.ci/run` (`make test`) in a clean clone of commit b32fe10 on 8 cores, read from its run
+folders. That run had not finished when these figures were taken: range at ss_cold and
+ff_cold reached the bench's 10-minute time-out on the loaded machine (commit f4dc721
+raises the time-outs), and test mode, the model at tt and ff_cold, the faults and the
+fourth-order configuration were still running. Rows from that run are marked "CI run";
+the others name their own run. The resonator and the Q cell are simulated as extracted
+from their layouts (capacitance only), and every other block as a schematic with
+estimated wire loads; "extracted core" below means that mix. "Worst" is the worst of the
+corners that were read.
 
 | Row | Limit | Source | tt | Worst corner | Status |
 |---|---|---|---|---|---|
-| f0 range (codes 0 to 63, Q near 8) | covers 2.2 to 2.7 GHz | extracted core | 1.42 to 3.32 GHz | 2.77 GHz top at ss_hot, 1.69 GHz bottom at ff_cold | met |
-| largest f0 step | (design target: under 3%) | extracted core | 4.8% | 7.8% at ss_cold | printed; the centre code lies within 1.5% of 2.44 GHz |
-| q_low at 2.44 GHz | at most 4 | extracted core | 2.66 | 3.14 at ss_cold | met |
-| q_high at 2.44 GHz, stable codes | at least 12 | extracted core | 13.6 | 13.6 at tt | met |
-| f0 shift, Q 4 to 12 | at most 3% | extracted core | 1.06% | 1.06% at tt | met |
-| noise figure at Q 8 | at most 18 dB | extracted core | 14.1 dB | 16.3 dB at ss_hot | met |
-| noise figure at tt (stretch) | at most 14 dB | extracted core | 14.10 dB | | missed by 0.10 dB, printed |
-| gain at the centre | at least 0 dB | extracted core | 15.2 dB | 13.4 dB at ss_hot | met |
-| rejection at 1.8 GHz | at least 10 dB | extracted core | 13.5 dB | 13.3 dB at ss_hot | met |
-| decay, top Q code | ratio at most 0.5 | extracted core | 0.023 | 0.086 at ff_cold | met |
-| decay under mismatch | ratio at most 0.5 | extracted core | 0.040 worst sample | | met |
-| start-up after the supply ramp | at most 1000 ns | extracted core, `signoff sim` on 2fab388 | 290 ns | 439 ns at ss_cold | met there; not measured in the CI run (see above) |
-| test-mode start | at most 100 ns | extracted core | 45.0 ns | 45.0 ns at tt | met |
-| test-mode count | within 2% plus one count | extracted core | 30 against 30.5 (ratio 0.32) | 29 against 30.4 at ss_hot (ratio 0.90) | met |
-| whole circuit, 2.44 GHz tone, tt | at least 0 dB | extracted core | 15.2 dB | | met |
-| whole circuit, every corner | at least 0 dB | extracted core | 15.2 dB | 13.4 dB at ss_hot | met |
-| filter-mode power, top codes | at most 9 mW | extracted core | 6.54 mW | | met |
-| filter-mode current, centre codes (project row) | at most 3.8 mA | extracted core | 3.80 mA (3.7976) | | met |
-| G1 / gX at full scale (f0 codes 0 and 63) | (design target: 0.91 to 0.97) | extracted core, `signoff sim` on 2fab388 | 0.90, 0.91 | 0.87 at ss_hot, 0.97 at ff_cold | printed |
-| model f0 against the transistors | at most 2% | model against extracted core | 0.11% | 0.12% at ss_hot | met |
-| input 1 dB compression (stretch) | at least -20 dBm | model | -37.8 dBm | -39.0 dBm at ff_cold | missed, printed |
-| counter bench | no count more than one away | RTL, Icarus | 0 failures in 161 cases | | met |
-| reset test | no unknown output after reset | RTL, Icarus | 0 unknown bits | | met |
-| setup slack, slow and fast, 5% derate | at least 0 ns | routed layout, OpenRCX | | 3.63 ns at slow | met |
-| hold slack, slow and fast, 5% derate | at least 0 ns | routed layout, OpenRCX | | 0.12 ns at fast | met |
-| route violations | none | routed layout | 0 | | met |
+| f0 range (codes 0 to 63, Q near 8) | covers 2.2 to 2.7 GHz | extracted core, CI run | 1.42 to 3.32 GHz | 2.77 GHz top at ss_hot | met at tt and ss_hot; ss_cold and ff_cold timed out |
+| q_low at 2.44 GHz | at most 4 | extracted core, CI run | 2.67 | 3.14 at ss_cold | met |
+| q_high at 2.44 GHz, stable codes | at least 12 | extracted core, CI run | 13.6 | 13.6 at tt | met |
+| f0 shift, Q 4 to 12 | at most 3% | extracted core, CI run | 1.05% | 1.05% at tt | met |
+| noise figure at Q 8 | at most 18 dB | extracted core, CI run | 14.12 dB | 16.28 dB at ss_hot | met |
+| noise figure at tt (stretch) | at most 14 dB | extracted core, CI run | 14.12 dB | | missed by 0.12 dB, printed |
+| gain at the centre | at least 0 dB | extracted core, CI run | 15.2 dB | 13.8 dB at ss_hot | met |
+| rejection at 1.8 GHz | at least 10 dB | extracted core, CI run | 13.5 dB | 13.5 dB at tt | met |
+| filter-mode current, centre codes (project row) | at most 3.7 mA | extracted core, CI run | 3.64 mA | | met |
+| decay, top Q code | ratio at most 0.5 | extracted core, CI run | 0.023 | 0.087 at ff_cold | met |
+| start-up after the supply ramp, slowest node (the input stage's drain) | at most 1000 ns | extracted core, CI run | 498 ns | 566 ns at ss_cold | met |
+| whole circuit, 2.44 GHz tone | at least 0 dB | extracted core, CI run | 15.1 dB | 13.8 dB at ss_hot | met |
+| filter-mode power, top codes | at most 9 mW | extracted core, CI run | 6.35 mW | | met |
+| model f0 against the transistors | at most 2% | model against extracted core, CI run | 0.11% (`signoff sim` on e92fb8d) | 0.11% at ss_hot | met at ss_hot and ss_cold in the CI run |
+| input 1 dB compression (stretch) | at least -20 dBm | model, CI run | -37.8 dBm (`signoff sim` on e92fb8d) | -39.1 dBm at ss_cold | missed, printed |
+| test-mode start and count | at most 100 ns; within 2% plus one count | extracted core, `signoff sim ... testmode` on 6756fda | 35.0 ns; 30 against 30.5 | ratio 0.59 at ff_cold | met at the four corners (`doc/notes/cpu_time.rst`) |
 
-The drawn cells' own configurations, run with `signoff run` on the same commit, passed: `signoff/resonator.toml` (DRC, LVS,
-extraction, bare tank resonance 4.09 GHz at ss_hot to 5.40 GHz at ff_cold) and `signoff/qcell.toml` (DRC, LVS, extraction,
-G1 at X 5.35 mS at ss_hot to 6.52 mS at ff_cold, and its layout fault). The crossings run (`doc/crossings.md`, extracted core) misses
-q_high at ff, 1.08 V, 85 C (9.27 on commit e48852f, 8.85 in a qtune run on commit b32fe10).
+The model is now built from block runs at 2.44 GHz and not at the transistors' own f0, so
+its f0 is a prediction; the rows of the logic (counter bench, reset test, slack, route
+violations) were not read from this run.
+
+The fourth-order version's figures come from `signoff sim signoff/narrow_gyre4.toml
+BENCH --corner C` runs on the coupling stage of commit 2c6260a (the bench runs named in
+`doc/notes/fourth_order.rst`, and range at ss_hot and ringdown at ff_cold on b32fe10),
+extracted core, not from a CI run.
+
+| Row (fourth order) | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| gain from X_A to X_B at the centre codes | at least 2 | 2.35 | 2.07 | 2.30 | 2.62 |
+| noise figure at overall Q 8 (dB) | at most 18 | 14.9 | 17.3 | 14.1 | 12.3 |
+| gain (dB) | at least 0 | 18.1 | 15.4 | 17.6 | 20.9 |
+| rejection at 1.8 GHz (dB) | at least 18 | 20.1 | 19.8 | 20.2 | 21.1 |
+| power at the centre codes (mW) | at most 9 at tt | 8.51 | 8.20 | 6.16 | 8.89 |
+| tank offset, worst of f0 codes 0, 32, 63 | at most 0.5% | 0.30% | 0.36% | 0.45% | 0.26% |
+| round trip at Q code 63 | at most 0.25 | 0.0023 | 0.0071 | 0.0040 | 0.053 |
+| lowest overall Q | at most 4 | 2.93 | 2.92 | 3.34 | 3.16 |
+| highest stable overall Q | at least 12 | 15.7 | 17.7 | 21.0 | 22.3 |
+| f0 shift, overall Q 4 to 12 | at most 3% | 1.84% | 1.73% | 1.38% | 1.61% |
+| f0 at the top code (GHz) | at least 2.7 | | 2.712 | | |
+| decay, top Q code | ratio at most 0.5 | | | | 0.046 |
+
+The count of each tank in test mode has not been taken: the counting transient of both
+tanks does not fit the 20-minute limit of a corner, and in the one core run at tt (on the
+first coupling stage) tank B did not start (`doc/notes/fourth_order_test_mode.rst`). Ten
+mismatch samples at tt on the first coupling stage gave a tank offset of up to 0.88% and an
+f0 spread (sigma over mean) of 0.96%; they were not rerun on the second.
+
+The drawn cells' own configurations, `signoff/resonator.toml` (DRC, LVS, extraction, bare
+tank resonance) and `signoff/qcell.toml` (DRC, LVS, extraction, G1 at X and its layout
+fault), passed in the CI run of fb86259 and were not rerun here. The crossings run
+(`doc/crossings.md`, extracted core) misses q_high at ff, 1.08 V, 85 C (9.27 on commit
+e48852f, 8.85 in a qtune run on commit b32fe10).
 
 Test mode runs on an amplitude loop that samples its detector's idle current in filter
-mode, and the divider takes X through a four-stage limiter with an offset loop. The
-limiter's block bench divides from 12 mV peak at X at each corner's top-code frequency
-(schematic). At the centre codes the loop held X at 22 to 34 mV and the tank within 1.2
-to 1.7% of f0 on the extracted core in the signoff run, and the count meets its row at
-every corner; but the loop does not start the tank
+mode, and the divider takes X through a four-stage limiter with an offset loop. At the
+centre codes the count meets its row at every corner, but the loop does not start the tank
 at the f0 code ends at ss_hot, its stability is not shown, and there is no
 amplitude-present flag (`doc/notes/test_mode_frequency.rst`, `signoff/pending`). The Q
-cell's full-scale window holds over the locked corners but not at ff, 1.08 V and 85 C, for want of the servo on a replica of the loss at X
-(`doc/notes/q_window.rst`). The other notes in `doc/notes/` give the causes and fixes of
-the first cut's failures, and `doc/layout.md` what extraction did to the range and Q.
+cell's full-scale window holds over the locked corners but not at ff, 1.08 V and 85 C, for
+want of the servo on a replica of the loss at X (`doc/notes/q_window.rst`). The other
+notes in `doc/notes/` give the causes and fixes of the first cut's failures, and
+`doc/layout.md` what extraction did to the range and Q.
+
+### CI time
+
+The CI run of b32fe10 had taken about 40 minutes on 8 cores when these figures were
+read, with the second-order counting transients still running; it had not printed its
+total. `scripts/test.sh` prints the wall and CPU time of a run on its last line but one.
+The per-bench times of its runs and the allowance of each bench are in
+`signoff/cpu_allowance.md`. The budget of 150 CPU-minutes is not met: the second-order
+runs that had finished summed to 213 minutes (each run's wall time on one thread), before
+the four counting transients (about 20 minutes each in `doc/notes/cpu_time.rst`).
 
 ## Set-up and use
 
