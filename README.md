@@ -95,12 +95,12 @@ corners that were read.
 | start-up after the supply ramp, slowest node (the input stage's drain) | at most 1000 ns | extracted core, CI run | 498 ns | 566 ns at ss_cold | met |
 | whole circuit, 2.44 GHz tone | at least 0 dB | extracted core, CI run | 15.1 dB | 13.8 dB at ss_hot | met |
 | filter-mode power, top codes | at most 9 mW | extracted core, CI run | 6.35 mW | | met |
-| model f0 against the transistors | at most 2% | model against extracted core, CI run | 0.11% (`signoff sim` on e92fb8d) | 0.11% at ss_hot | met at ss_hot and ss_cold in the CI run |
-| input 1 dB compression (stretch) | at least -20 dBm | model, CI run | -37.8 dBm (`signoff sim` on e92fb8d) | -39.1 dBm at ss_cold | missed, printed |
+| model f0 against the transistors | at most 2% | model against extracted core, CI run | 0.12% | 0.13% at ff_cold | met |
+| input 1 dB compression (stretch) | at least -20 dBm | model, CI run | -37.8 dBm | -39.1 dBm at ss_cold | missed, printed |
 | test-mode start and count | at most 100 ns; within 2% plus one count | extracted core, `signoff sim ... testmode` on 6756fda | 35.0 ns; 30 against 30.5 | ratio 0.59 at ff_cold | met at the four corners (`doc/notes/cpu_time.rst`) |
 
 The model is now built from block runs at 2.44 GHz and not at the transistors' own f0, so
-its f0 is a prediction; the rows of the logic (counter bench, reset test, slack, route
+its f0 is a prediction (`doc/model.md`); the rows of the logic (counter bench, reset test, slack, route
 violations) were not read from this run.
 
 The fourth-order version's figures come from `signoff sim signoff/narrow_gyre4.toml
