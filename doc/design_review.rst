@@ -296,8 +296,10 @@ block schematic. "Signoff run" below means the ``signoff run`` of that configura
      - gm_couple is built so that X_A and X_B carry the same loads (the note
        *Fourth-order core*). Row tank_offset, at most 0.5%, worst of f0 codes 0, 32 and
        63.
-     - pair.tank_offset_pct at every corner in the signoff run; spread.tank_offset_pct
-       in ten mismatch samples at tt (stretch row)
+     - pair.tank_offset_pct at every corner: 0.30, 0.36, 0.45 and 0.26% at tt, ss_hot,
+       ss_cold and ff_cold (``signoff sim`` on the coupling stage of commit 2c6260a, the
+       note *Fourth-order core*); spread.tank_offset_pct in ten mismatch samples at tt
+       (stretch row), up to 0.88% on the first coupling stage, not rerun
    * - F2
      - A 20 dB isolation rule lets the tanks ring as a pair at the top Q code.
      - high
@@ -306,8 +308,11 @@ block schematic. "Signoff run" below means the ``signoff run`` of that configura
      - Rows gain_ab (at least 2 at the centre codes) and round_trip (at most 0.25 at Q
        code 63 and f0 codes 0, 32 and 63); the top Q code decays at every corner and in
        ten mismatch samples.
-     - centre.gain_ab, pair.round_trip, ringdown.decay_ratio at every corner and under
-       mismatch in the signoff run
+     - centre.gain_ab 2.35, 2.07, 2.30 and 2.62, pair.round_trip 0.0023 to 0.053 at the
+       four corners (the same runs); ringdown.decay_ratio 0.046 at ff_cold (``signoff
+       sim`` on b32fe10); the other corners and the mismatch samples of the decay are
+       left to the signoff run. A fault with the neutralization capacitors on the wrong
+       side reads a round trip of 0.352 at ff_cold and is caught by round_trip.
    * - F3
      - In test mode the unselected tank does not stay in filter mode.
      - high
@@ -326,7 +331,8 @@ block schematic. "Signoff run" below means the ``signoff run`` of that configura
      - About 11 to 12 mW at the top codes from the landed figures.
      - The power row is taken at the centre codes (at most 9 mW at tt); the top codes
        are a stretch row at 9 mW.
-     - centre.power_mw at tt and power.power_mw (stretch) at tt in the signoff run
+     - centre.power_mw 8.51 mW at tt (the same runs); power.power_mw (stretch) at tt is
+       left to the signoff run
    * - F5
      - The CPU budget cannot hold with eight more counting transients.
      - medium
@@ -335,5 +341,7 @@ block schematic. "Signoff run" below means the ``signoff run`` of that configura
        with a coarse and fine sweep, the counting transient without the 10 ps noise
        breakpoints and with trapezoidal integration, ringdown trapezoidal (the note
        *CPU time of the benches*). The fourth-order f0 table is swept at tt only.
-     - the CI run's wall and CPU time, recorded in the README, and the allowance table
-       ``signoff/cpu_allowance.md``; the budget of 150 CPU-minutes is not met yet
+     - the CI run's times in the README and the allowance table
+       ``signoff/cpu_allowance.md``; the budget of 150 CPU-minutes is not met (the
+       second-order runs alone sum to over 300 minutes), and the counting transient of
+       both tanks is not in the configuration
