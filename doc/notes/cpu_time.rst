@@ -410,3 +410,27 @@ At tt it read 0.0234 against 0.023 in the CI run of fb86259, and at ff_cold, the
 corner, 0.0869 against 0.086, in 243 and 241 CPU-seconds (``signoff sim
 signoff/narrow_gyre.toml ringdown --corner C --samples 0``, extracted core, on the commit
 that made the change). That takes about 40% off the largest item above.
+
+Fourth-order configuration
+--------------------------
+
+The fourth-order core has about twice the nodes of the second-order one, so each of its
+runs costs about twice as much. Its configuration was laid out to repeat as little as it
+can:
+
+- ``range`` sweeps every f0 code at tt only; the other corners read the two code ends.
+- The tank rows (``pair``) are taken at fixed codes, f0 codes 0, 32 and 63 at Q codes
+  32 and 63, so the bench needs no code search (about 2 minutes a corner).
+- The mismatch samples of the decay (``ringcentre``) take f0 code 32 alone, and those of
+  the tank offset and f0 spread (``spread``) one AC run each.
+- The counting transient of both tanks is not in the configuration (see the note
+  *Fourth-order test mode*).
+
+In single-corner runs on the shared machine (extracted core, ``signoff sim`` on the
+commits named in ``signoff/cpu_allowance.md``) range took 11.4 minutes at tt, qtune 14 to
+17 minutes a corner, centre 5.5 to 6.7, whole 7.5 at tt and ringdown about 5 at ff_cold.
+
+The time-outs were raised to 20 minutes a corner (15 for the short benches) after range
+at ss_cold and ff_cold reached its 10-minute time-out in the CI run of b32fe10, whose
+machine also carried two other simulations for its first 15 minutes. testmode keeps 30
+minutes, over the 20-minute limit of a corner, because it takes 19.6 to 21.9.
