@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. .. scripts sweep.tcl]
+source [file join [file dirname [info script]] .. .. scripts bench4.tcl]
 
 bench::init
 
@@ -11,17 +12,7 @@ namespace eval fourth {
 # filter_core4's lines at the top level with vss tied to 0, so that the decks can reach
 # X_A and X_B. Its port names are the names that bench::pin_lines drives.
 proc fourth::core_words {} {
-    variable spice
-    set lines [split [bench::read_text $spice] \n]
-    set start [lsearch -regexp $lines {^\.subckt filter_core4 }]
-    if {$start < 0} {error "fourth: no filter_core4 in $spice"}
-    set result {}
-    foreach line [lrange $lines [expr {$start + 1}] end] {
-        if {[string match .ends* $line]} {return $result}
-        if {[string match {\**} $line] || [string trim $line] eq ""} {continue}
-        lappend result [lmap word $line {expr {$word eq "vss" ? "0" : $word}}]
-    }
-    error "fourth: filter_core4 has no .ends"
+    return [bench4::core_words]
 }
 
 proc fourth::pins {fcode qcode} {
