@@ -70,15 +70,17 @@ divider (`doc/notes/fourth_order_test_mode.rst`).
 ## Results
 
 The second-order figures below come from the `signoff run signoff/narrow_gyre.toml` of
-`.ci/run` (`make test`) in a clean clone of commit b32fe10 on 8 cores, read from its run
-folders. That run had not finished when these figures were taken: range at ss_cold and
-ff_cold reached the bench's 10-minute time-out on the loaded machine (commit f4dc721
-raises the time-outs), and test mode, the model at tt and ff_cold, the faults and the
-fourth-order configuration were still running. Rows from that run are marked "CI run";
-the others name their own run. The resonator and the Q cell are simulated as extracted
-from their layouts (capacitance only), and every other block as a schematic with
-estimated wire loads; "extracted core" below means that mix. "Worst" is the worst of the
-corners that were read.
+`.ci/run` (`make test`) in a clean clone of commit b32fe10 on 8 cores. It ended SIGNOFF
+FAIL with 21 of 23 specification items met: range at ss_cold and ff_cold reached the
+bench's 10-minute time-out (the machine also carried two other simulations for the run's
+first 15 minutes), so f0_low and f0_high have no value there; commit f4dc721 raises the
+time-outs. Its faults stood as before (three caught, the G2 tail fault open and listed).
+The rest of that `make test` (the fourth-order configuration, the drawn cells' own
+configurations and the datasheet) had not finished when the session ended. Rows from that
+run are marked "CI run"; the others name their own run. The resonator and the Q cell are
+simulated as extracted from their layouts (capacitance only), and every other block as a
+schematic with estimated wire loads; "extracted core" below means that mix. "Worst" is the
+worst of the corners that were read, and the mismatch row is ten fixed-seed samples at tt.
 
 | Row | Limit | Source | tt | Worst corner | Status |
 |---|---|---|---|---|---|
@@ -97,11 +99,15 @@ corners that were read.
 | filter-mode power, top codes | at most 9 mW | extracted core, CI run | 6.35 mW | | met |
 | model f0 against the transistors | at most 2% | model against extracted core, CI run | 0.12% | 0.13% at ff_cold | met |
 | input 1 dB compression (stretch) | at least -20 dBm | model, CI run | -37.8 dBm | -39.1 dBm at ss_cold | missed, printed |
-| test-mode start and count | at most 100 ns; within 2% plus one count | extracted core, `signoff sim ... testmode` on 6756fda | 35.0 ns; 30 against 30.5 | ratio 0.59 at ff_cold | met at the four corners (`doc/notes/cpu_time.rst`) |
+| decay under mismatch | ratio at most 0.5 | extracted core, CI run | 0.040 worst sample | | met |
+| test-mode start | at most 100 ns | extracted core, CI run | 35.0 ns | 36.4 ns at ss_hot | met |
+| test-mode count | within 2% plus one count | extracted core, CI run | 30 against 30.5 (ratio 0.32) | 30 against 31.0 at ff_cold (ratio 0.59) | met |
+| counter bench, reset test | no failure, no unknown bit | RTL, Icarus, CI run | 0, 0 | | met |
+| setup and hold slack, 5% derate | at least 0 ns | routed layout, CI run | | 3.63 ns setup, 0.12 ns hold | met |
+| route violations | none | routed layout, CI run | 0 | | met |
 
 The model is now built from block runs at 2.44 GHz and not at the transistors' own f0, so
-its f0 is a prediction (`doc/model.md`); the rows of the logic (counter bench, reset test, slack, route
-violations) were not read from this run.
+its f0 is a prediction (`doc/model.md`).
 
 The fourth-order version's figures come from `signoff sim signoff/narrow_gyre4.toml
 BENCH --corner C` runs on the coupling stage of commit 2c6260a (the bench runs named in
@@ -147,13 +153,13 @@ notes in `doc/notes/` give the causes and fixes of the first cut's failures, and
 
 ### CI time
 
-The CI run of b32fe10 had taken about 40 minutes on 8 cores when these figures were
-read, with the second-order counting transients still running; it had not printed its
-total. `scripts/test.sh` prints the wall and CPU time of a run on its last line but one.
+In the CI run of b32fe10 the second-order configuration took 51 minutes on 8 cores
+(44 for its rows, 6.5 for its faults); the run had not printed its total when the session
+ended. `scripts/test.sh` prints the wall and CPU time of a run on its last line but one.
 The per-bench times of its runs and the allowance of each bench are in
 `signoff/cpu_allowance.md`. The budget of 150 CPU-minutes is not met: the second-order
-runs that had finished summed to 213 minutes (each run's wall time on one thread), before
-the four counting transients (about 20 minutes each in `doc/notes/cpu_time.rst`).
+configuration's runs summed to about 320 minutes of single-thread run time before its
+faults, 77 of them the four counting transients.
 
 ## Set-up and use
 
