@@ -111,7 +111,8 @@ its f0 is a prediction (`doc/model.md`).
 
 The fourth-order version's figures come from `signoff sim signoff/narrow_gyre4.toml
 BENCH --corner C` runs on the coupling stage of commit 2c6260a (the bench runs named in
-`doc/notes/fourth_order.rst`, and range at ss_hot and ringdown at ff_cold on b32fe10),
+`doc/notes/fourth_order.rst`, range at ss_hot and ringdown at ff_cold on b32fe10, and
+ringdown at ss_cold and whole at tt on f4dc721),
 extracted core, not from a CI run.
 
 | Row (fourth order) | Limit | tt | ss_hot | ss_cold | ff_cold |
@@ -127,7 +128,8 @@ extracted core, not from a CI run.
 | highest stable overall Q | at least 12 | 15.7 | 17.7 | 21.0 | 22.3 |
 | f0 shift, overall Q 4 to 12 | at most 3% | 1.84% | 1.73% | 1.38% | 1.61% |
 | f0 at the top code (GHz) | at least 2.7 | | 2.712 | | |
-| decay, top Q code | ratio at most 0.5 | | | | 0.046 |
+| decay, top Q code | ratio at most 0.5 | | | 0.0026 | 0.046 |
+| whole circuit with its logic, 2.44 GHz tone (dB) | at least 0 at tt | 18.0 | | | |
 
 The count of each tank in test mode has not been taken: the counting transient of both
 tanks does not fit the 20-minute limit of a corner, and in the one core run at tt (on the

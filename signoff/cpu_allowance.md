@@ -17,7 +17,7 @@ early runs are slow. A dash means that the run had not finished when the session
 | narrow_gyre | testmode | 4 corners | 6 | 24 | 18.5 to 20.2 |
 | narrow_gyre | whole | 4 corners | 1.5 | 6 | 3.4 to 3.8 |
 | narrow_gyre | power | tt | 1 | 1 | 3.4 |
-| narrow_gyre | model | 4 corners | 2 | 8 | 6.0 to 9.1 |
+| narrow_gyre | model | 4 corners | 2 | 8 | 6.0 to 10.3 |
 | narrow_gyre | logic, flow | once | 4 | 4 | 1.9 (flow) |
 | narrow_gyre | faults q_low, q_high, gain, window | their rows at 4 corners | | 20 | 6.5 minutes of wall time on 8 cores |
 | narrow_gyre4 | range | tt with the code table, 3 corners without | 3 at tt, 1 | 6 | 11.4 at tt (`signoff sim` on 7431590) |
