@@ -10,22 +10,25 @@ buffer hangs on X_B. Each tank is the drawn resonator and Q cell, unchanged. The
 Circuit
 -------
 
-=============  ==========================================================================
-Instance       Contents
-=============  ==========================================================================
-xbias          bias4: the second-order bias without its Q DAC (iref mirror, f0 DAC,
-               vb replica, G2 reference, input common mode, fixed references, divider
-               reference)
-xqrefa, xqrefb qref: one Q reference leg a tank, with the tank's Q code, force and off
-xin            gm_input into X_A
-xresa, xqa     tank A
-xcouple        gm_couple from X_A into X_B
-xresb, xqb     tank B
-xbuf           buffer from X_B to outp/outn
-xloopa, xloopb amp_loop on X_A and vqa, on X_B and vqb
-xlima, xlimb   lim_x from X_A and from X_B
-xdiv           divider4: the second-order divider without its limiter
-=============  ==========================================================================
+================  ==========================================================================
+Instance          Contents
+================  ==========================================================================
+xbias             bias4: the second-order bias without its Q DAC (iref mirror, f0 DAC, vb
+                  replica, G2 reference, input common mode, fixed references, divider
+                  reference)
+xqrefa, xqrefb    qref: one Q reference leg a tank, with the tank's Q code, force and off
+xin               gm_input into X_A
+xresa, xqa        tank A
+xcouple           gm_couple from X_A into X_B
+xresb, xqb        tank B
+xbuf              buffer from X_B to outp/outn
+xloopa, xloopb    amp_loop on X_A and vqa, on X_B and vqb
+xlima, xlimb      lim_x from X_A and from X_B
+xdiv              divider4: the second-order divider without its limiter
+xtsel             tank_sel: the test-mode selection from tsel, boost_en and div_en (the note
+                  *Fourth-order test mode*)
+xsel              lim_sel: the CML selector of the two limiters into the divider
+================  ==========================================================================
 
 Both tanks hang on the same gate lines of one f0 DAC: vpb (the Ib reference diode, 1:8
 with each resonator source), vb, vq2, vgp and vcm. A mismatch between the tanks therefore
@@ -95,7 +98,7 @@ Every figure below is from ``signoff sim signoff/narrow_gyre4.toml BENCH --corne
 extracted (capacitance only) and every other block is a schematic. The pair bench
 compares the tanks at f0 codes 0, 32 and 63: tank A's f0 is the peak of V(X_A) /
 V(source), tank B's the peak of V(X_B) / V(X_A), both at Q code 32, and the round trip is
-the largest |G_AB G_BA| at Q code 63.
+the largest ``abs(G_AB G_BA)`` at Q code 63.
 
 The pair bench ran on commit 2c6260a and the centre and qtune benches on commit
 544327e, which changes only the benches' current measurement. Codes are chosen at each

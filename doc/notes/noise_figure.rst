@@ -85,21 +85,21 @@ parts of the stage's own admittance at X with the source legs on its input, all 
 2.44 GHz. The margins are Vds - Vdsat of the cascode and the PMOS device, whose drains
 reach X, and of the NMOS pair device. Schematic, with the circuit of commit e686b48:
 
-==============  ======  =======  =======  =======  ========  ========  ========
-Case            I (mA)  Gm (mS)  gX (mS)  CX (fF)  Cascode   PMOS      NMOS
-                                                   (mV)      (mV)      (mV)
-==============  ======  =======  =======  =======  ========  ========  ========
-tt              0.846   4.80     0.302    102      269       395       71
-ss_hot          0.766   4.05     0.293    103      272       243       65
-ss_cold         0.672   4.66     0.342    102      457       161       94
-ff_cold         0.942   5.83     0.323    101      283       541       81
-tt 1.08 V 85 C  0.825   4.21     0.302    104      184       328       46
-tt 1.32 V 85 C  0.923   4.61     0.290    102      167       558       64
-tt 1.08 V -40 C 0.743   4.89     0.338    102      376       236       77
-tt 1.32 V -40 C 0.872   5.55     0.313    101      357       463       98
-ss 1.32 V -40 C 0.805   5.37     0.302    101      435       387       118
-ff 1.08 V 85 C  0.885   4.42     0.313    104      108       408       29
-==============  ======  =======  =======  =======  ========  ========  ========
+===============  ======  =======  =======  =======  ========  ========  ========
+Case             I (mA)  Gm (mS)  gX (mS)  CX (fF)  Cascode   PMOS      NMOS
+                                                    (mV)      (mV)      (mV)
+===============  ======  =======  =======  =======  ========  ========  ========
+tt               0.846   4.80     0.302    102      269       395       71
+ss_hot           0.766   4.05     0.293    103      272       243       65
+ss_cold          0.672   4.66     0.342    102      457       161       94
+ff_cold          0.942   5.83     0.323    101      283       541       81
+tt 1.08 V 85 C   0.825   4.21     0.302    104      184       328       46
+tt 1.32 V 85 C   0.923   4.61     0.290    102      167       558       64
+tt 1.08 V -40 C  0.743   4.89     0.338    102      376       236       77
+tt 1.32 V -40 C  0.872   5.55     0.313    101      357       463       98
+ss 1.32 V -40 C  0.805   5.37     0.302    101      435       387       118
+ff 1.08 V 85 C   0.885   4.42     0.313    104      108       408       29
+===============  ======  =======  =======  =======  ========  ========  ========
 
 The stage's conductance at X is 0.29 to 0.34 mS a side, about half of the first cut's
 0.58 mS, and moves by under 8% between 1.08 and 1.32 V at either temperature. The first
