@@ -367,7 +367,9 @@ proc bench::small_signal_body {fcode qcode lines} {
 # AC SESSION
 # Setting up the extracted core takes most of a short AC run, so every AC sweep of a bench
 # goes to one interactive ngspice that holds the core with its code pins on sources, and
-# each code pair is set with alter. Its output goes to ac_session.log and is checked as
+# each code pair is set with alter. Each sweep's plot is destroyed once it is written,
+# because ngspice keeps every plot, and the fourth-order range ran out of memory at about
+# 150 sweeps. Its output goes to ac_session.log and is checked as
 # a batch run's log is.
 proc bench::session {} {
     variable session; variable session_log; variable dir
@@ -443,7 +445,8 @@ proc bench::session_sweep {fcode qcode name sweep} {
         "ac $sweep" \
         "let hr = real(v(outp)-v(outn))" \
         "let hi = imag(v(outp)-v(outn))" \
-        "wrdata $name.dat hr hi"]
+        "wrdata $name.dat hr hi" \
+        "destroy all"]
     incr runs
     set table [measure::read_table [file join $dir $name.dat]]
     set re [dict get $table hr]
