@@ -109,11 +109,13 @@ worst of the corners that were read, and the mismatch row is ten fixed-seed samp
 The model is now built from block runs at 2.44 GHz and not at the transistors' own f0, so
 its f0 is a prediction (`doc/model.md`).
 
-The fourth-order version's figures come from `signoff sim signoff/narrow_gyre4.toml
-BENCH --corner C` runs on the coupling stage of commit 2c6260a (the bench runs named in
-`doc/notes/fourth_order.rst`, range at ss_hot and ringdown at ff_cold on b32fe10, and
-ringdown at ss_cold and whole at tt on f4dc721),
-extracted core, not from a CI run.
+The fourth-order figures come from the `signoff run signoff/narrow_gyre4.toml` of the same
+CI run, read from its run folders before it ended (extracted core). In it range at tt
+failed: the benches' ngspice session kept every AC plot and ran out of memory at about 150
+sweeps; commit 6aa0be4 destroys each plot once written, and range at tt is taken from
+`signoff sim signoff/narrow_gyre4.toml range --corner tt` on that commit. The decay at the
+corners, whole and power had not finished in the CI run; the decay at ss_cold and ff_cold and
+whole at tt are from `signoff sim` runs of the same netlists (b32fe10 and later).
 
 | Row (fourth order) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -127,15 +129,17 @@ extracted core, not from a CI run.
 | lowest overall Q | at most 4 | 2.93 | 2.92 | 3.34 | 3.16 |
 | highest stable overall Q | at least 12 | 15.7 | 17.7 | 21.0 | 22.3 |
 | f0 shift, overall Q 4 to 12 | at most 3% | 1.84% | 1.73% | 1.38% | 1.61% |
-| f0 at the top code (GHz) | at least 2.7 | | 2.712 | | |
+| f0 at the bottom code (GHz) | at most 2.2 | F0LOW_TT | 1.172 | 1.420 | 1.652 |
+| f0 at the top code (GHz) | at least 2.7 | F0HIGH_TT | 2.712 | 3.292 | 3.853 |
 | decay, top Q code | ratio at most 0.5 | | | 0.0026 | 0.046 |
 | whole circuit with its logic, 2.44 GHz tone (dB) | at least 0 at tt | 18.0 | | | |
+| decay under mismatch, f0 code 32, worst of the samples read | ratio at most 0.5 | 0.00046 | | | |
+| tank offset under mismatch, ten samples (stretch) | at most 0.5% | 0.59% worst, 2 of 10 over | | | |
+| f0 spread under mismatch, sigma over mean (stretch) | at most 2% | 0.93% | | | |
 
 The count of each tank in test mode has not been taken: the counting transient of both
 tanks does not fit the 20-minute limit of a corner, and in the one core run at tt (on the
-first coupling stage) tank B did not start (`doc/notes/fourth_order_test_mode.rst`). Ten
-mismatch samples at tt on the first coupling stage gave a tank offset of up to 0.88% and an
-f0 spread (sigma over mean) of 0.96%; they were not rerun on the second.
+first coupling stage) tank B did not start (`doc/notes/fourth_order_test_mode.rst`).
 
 The drawn cells' own configurations, `signoff/resonator.toml` (DRC, LVS, extraction, bare
 tank resonance) and `signoff/qcell.toml` (DRC, LVS, extraction, G1 at X and its layout
