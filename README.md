@@ -129,8 +129,8 @@ whole at tt are from `signoff sim` runs of the same netlists (b32fe10 and later)
 | lowest overall Q | at most 4 | 2.93 | 2.92 | 3.34 | 3.16 |
 | highest stable overall Q | at least 12 | 15.7 | 17.7 | 21.0 | 22.3 |
 | f0 shift, overall Q 4 to 12 | at most 3% | 1.84% | 1.73% | 1.38% | 1.61% |
-| f0 at the bottom code (GHz) | at most 2.2 | F0LOW_TT | 1.172 | 1.420 | 1.652 |
-| f0 at the top code (GHz) | at least 2.7 | F0HIGH_TT | 2.712 | 3.292 | 3.853 |
+| f0 at the bottom code (GHz) | at most 2.2 | 1.383 | 1.172 | 1.420 | 1.652 |
+| f0 at the top code (GHz) | at least 2.7 | 3.246 | 2.712 | 3.292 | 3.853 |
 | decay, top Q code | ratio at most 0.5 | | | 0.0026 | 0.046 |
 | whole circuit with its logic, 2.44 GHz tone (dB) | at least 0 at tt | 18.0 | | | |
 | decay under mismatch, f0 code 32, worst of the samples read | ratio at most 0.5 | 0.00046 | | | |
