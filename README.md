@@ -75,8 +75,9 @@ FAIL with 21 of 23 specification items met: range at ss_cold and ff_cold reached
 bench's 10-minute time-out (the machine also carried two other simulations for the run's
 first 15 minutes), so f0_low and f0_high have no value there; commit f4dc721 raises the
 time-outs. Its faults stood as before (three caught, the G2 tail fault open and listed).
-The rest of that `make test` (the fourth-order configuration, the drawn cells' own
-configurations and the datasheet) had not finished when the session ended. Rows from that
+The rest of that `make test` was still running when the figures were read: the
+fourth-order rows below come from its run folders, and the drawn cells' own configurations
+and the datasheet had not run. Rows from that
 run are marked "CI run"; the others name their own run. The resonator and the Q cell are
 simulated as extracted from their layouts (capacitance only), and every other block as a
 schematic with estimated wire loads; "extracted core" below means that mix. "Worst" is the
