@@ -70,7 +70,9 @@ fi
 
 # RUN TIME
 # CPU time is that of every process this script and the build before it waited for.
-cpu=$(times | tail -n 1 | awk '{t = 0; for (i = 1; i <= 2; i++) {split($i, p, "m"); sub("s", "", p[2]); t += 60 * p[1] + p[2]}; printf "%.0f", t}')
+# times runs in this shell, not in a command substitution, whose subshell has no children.
+times > build/times.txt
+cpu=$(tail -n 1 build/times.txt | awk '{t = 0; for (i = 1; i <= 2; i++) {split($i, p, "m"); sub("s", "", p[2]); t += 60 * p[1] + p[2]}; printf "%.0f", t}')
 cpu=$((cpu + ${CI_BUILD_CPU_S:-0}))
 wall=$(( $(date +%s) - ${CI_START_S:-$start_s} ))
 awk -v wall="$wall" -v cpu="$cpu" 'BEGIN {printf "run time: wall %.1f min, CPU %.1f min\n", wall / 60, cpu / 60}'

@@ -161,13 +161,16 @@ notes in `doc/notes/` give the causes and fixes of the first cut's failures, and
 
 ### CI time
 
-In the CI run of b32fe10 the second-order configuration took 51 minutes on 8 cores
-(44 for its rows, 6.5 for its faults); the run had not printed its total when the session
-ended. `scripts/test.sh` prints the wall and CPU time of a run on its last line but one.
-The per-bench times of its runs and the allowance of each bench are in
-`signoff/cpu_allowance.md`. The budget of 150 CPU-minutes is not met: the second-order
-configuration's runs summed to about 320 minutes of single-thread run time before its
-faults, 77 of them the four counting transients.
+The `make test` of the CI run of b32fe10 took 78.2 minutes of wall time on 8 cores (the
+machine also carried up to three other simulations during parts of it) and ended "161
+passed, 3 failed": the two configurations that failed on the range time-outs and the
+AC session's memory, and the datasheet step, which found no f0_low value because of them.
+The drawn cells' configurations passed. The second-order configuration took 51 minutes,
+the fourth-order one 27. Its CPU time line read 0.0 minutes, because `times` ran in a
+command substitution; commit 4d1c0e2 reads it in the script's own shell. The runs of the
+second-order configuration summed to about 320 minutes of single-thread run time before its
+faults, 77 of them the four counting transients. The per-bench times and the allowance of
+each bench are in `signoff/cpu_allowance.md`. The budget of 150 CPU-minutes is not met.
 
 ## Set-up and use
 
