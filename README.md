@@ -167,7 +167,7 @@ passed, 3 failed": the two configurations that failed on the range time-outs and
 AC session's memory, and the datasheet step, which found no f0_low value because of them.
 The drawn cells' configurations passed. The second-order configuration took 51 minutes,
 the fourth-order one 27. Its CPU time line read 0.0 minutes, because `times` ran in a
-command substitution; commit 4d1c0e2 reads it in the script's own shell. The runs of the
+command substitution; commit 9072308 reads it in the script's own shell. The runs of the
 second-order configuration summed to about 320 minutes of single-thread run time before its
 faults, 77 of them the four counting transients. The per-bench times and the allowance of
 each bench are in `signoff/cpu_allowance.md`. The budget of 150 CPU-minutes is not met.
