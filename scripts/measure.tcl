@@ -418,15 +418,11 @@ proc measure::growing {freqs re im} {
     return [expr {$swing > 0.0 ? 1 : 0}]
 }
 
-# BAND FOR A FINE SWEEP
-# From a coarse sweep, the span from one point beyond the first point below half the
-# peak's power on the low side to the same point on the high side, or the sweep's end
-# where the response does not fall that far. The true half-power points lie inside it,
-# because the true peak is at least as high as the coarse one.
-proc measure::fine_band {freqs mags} {
+# HALF-POWER WALK
+# The largest point of a dB list, and the first points on either side that fall below half
+# its power (or the list's ends), with that level.
+proc measure::half_power_walk {ys} {
     variable half_power_db
-    lassign [ascending freqs $freqs mags $mags] freqs mags
-    set ys [to_db $mags]
     set count [llength $ys]
     set best 0
     for {set i 1} {$i < $count} {incr i} {
@@ -443,6 +439,19 @@ proc measure::fine_band {freqs mags} {
     while {$high < $count - 1 && [lindex $ys $high] >= $level} {
         incr high
     }
+    return [list $best $low $high $level]
+}
+
+# BAND FOR A FINE SWEEP
+# From a coarse sweep, the span from one point beyond the first point below half the
+# peak's power on the low side to the same point on the high side, or the sweep's end
+# where the response does not fall that far. The true half-power points lie inside it,
+# because the true peak is at least as high as the coarse one.
+proc measure::fine_band {freqs mags} {
+    lassign [ascending freqs $freqs mags $mags] freqs mags
+    set ys [to_db $mags]
+    set count [llength $ys]
+    lassign [half_power_walk $ys] best low high level
     set low [expr {max(0, $low - 1)}]
     set high [expr {min($count - 1, $high + 1)}]
     return [list [lindex $freqs $low] [lindex $freqs $high]]
@@ -453,28 +462,13 @@ proc measure::fine_band {freqs mags} {
 # MARGIN beyond the first point below half the peak's power, as the span of fine_band does;
 # 0 otherwise.
 proc measure::band_inside {freqs mags margin} {
-    variable half_power_db
     lassign [ascending freqs $freqs mags $mags] freqs mags
     check_numbers margin [list $margin]
     set ys [to_db $mags]
     set count [llength $ys]
-    set best 0
-    for {set i 1} {$i < $count} {incr i} {
-        if {[lindex $ys $i] > [lindex $ys $best]} {
-            set best $i
-        }
-    }
+    lassign [half_power_walk $ys] best low high level
     if {$best == 0 || $best == $count - 1} {
         return 0
-    }
-    set level [expr {[lindex $ys $best] + $half_power_db}]
-    set low $best
-    while {$low > 0 && [lindex $ys $low] >= $level} {
-        incr low -1
-    }
-    set high $best
-    while {$high < $count - 1 && [lindex $ys $high] >= $level} {
-        incr high
     }
     if {[lindex $ys $low] >= $level || [lindex $ys $high] >= $level} {
         return 0
