@@ -37,6 +37,9 @@ xdiv selp seln div_en idiv div_clk vdd vss divider4
 * TEST-MODE SELECTION
 * tsel acts only through boost_en and div_en, so in filter mode every control is low.
 xtsel tsel boost_en div_en idiv forcea forceb offa offb idiva idivb vdd vss tank_sel
+
+* Estimated for about 60 um of route from each limiter to the selector, and about 80 um
+* from tank_sel to each tank's Q reference and loop.
 cwsap limap vss 6f
 cwsan liman vss 6f
 cwsbp limbp vss 6f
