@@ -3,6 +3,7 @@
 #
 # Usage: tclsh scripts/datasheet.tcl RUN_DIR LIMITS TEMPLATE OUTPUT PLOT_DIR [RUN4_DIR CONFIG4]
 
+package require csv
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval datasheet {
@@ -112,8 +113,10 @@ proc datasheet::read_values {path} {
     }
     set values {}
     foreach line [lrange $lines 1 end] {
-        set fields [split [string trim $line] ,]
-        if {[llength $fields] != 5} {fail "unparsed line '$line' in $path"}
+        # signoff quotes a field that holds a comma (a statistic's "where").
+        if {[catch {csv::split [string trim $line]} fields] || [llength $fields] != 5} {
+            fail "unparsed line '$line' in $path"
+        }
         lassign $fields row where value unit netlist
         if {![is_number $value]} {fail "row $row at $where is not a number in $path"}
         lappend values [dict create row $row where $where value $value unit $unit netlist $netlist]
@@ -173,6 +176,7 @@ proc datasheet::results_table {limits values} {
         set name [dict get $row name]
         set cells [dict create]
         set samples {}
+        set statistics {}
         set netlists {}
         set status met
         foreach value $values {
@@ -185,6 +189,9 @@ proc datasheet::results_table {limits values} {
             if {![meets $row $v]} {set status missed}
             if {[lsearch -exact $corners $where] >= 0} {
                 dict set cells $where [fmt $v]
+            } elseif {[regexp {^\S+, (.+ of \d+ samples)$} $where -> statistic]} {
+                # A statistic row (sigma/mean) is one figure over the samples.
+                lappend statistics "$statistic: [fmt $v]"
             } else {
                 lappend samples $v
             }
@@ -206,6 +213,8 @@ proc datasheet::results_table {limits values} {
         if {[llength $samples] > 0} {
             set worst [lindex [lsort -real $samples] [expr {[dict exists $row min] ? 0 : "end"}]]
             lappend columns "worst of [llength $samples]: [fmt $worst]"
+        } elseif {[llength $statistics] > 0} {
+            lappend columns [join $statistics "; "]
         } else {
             lappend columns ""
         }

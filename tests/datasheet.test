@@ -68,6 +68,17 @@ test read-values-short {a row with a field missing fails} -body {
     datasheet::read_values [write_file values_short.csv "row,where,value,unit,netlist\nnf,tt,21\n"]
 } -returnCodes error -match glob -result {*unparsed line*}
 
+test read-values-quoted {a statistic's quoted where field, which holds commas, is one field} -body {
+    set values [datasheet::read_values [write_file values_quoted.csv \
+        "row,where,value,unit,netlist\nf0_spread,\"tt, sigma/mean of 10 samples\",0.0093,,schematic\n"]]
+    list [dict get [lindex $values 0] where] [dict get [lindex $values 0] value]
+} -result {{tt, sigma/mean of 10 samples} 0.0093}
+
+test read-values-open-quote {a quote left open fails} -body {
+    datasheet::read_values [write_file values_open.csv \
+        "row,where,value,unit,netlist\nf0_spread,\"tt, sigma,0.0093,,schematic\n"]
+} -returnCodes error -match glob -result {*unparsed line*}
+
 # RESULTS TABLE
 # The worst sample is the largest for a max row and the smallest for a min row, whatever
 # the order in which the samples come.
@@ -91,6 +102,11 @@ test results-worst-min {a min row takes the smallest sample} -body {
     one_row {name gain figure c.g min 0 unit dB} \
         "row,where,value,unit,netlist\ngain,tt/1,3,dB,schematic\ngain,tt/2,-1,dB,schematic\ngain,tt/3,2,dB,schematic\n"
 } -result {| gain | at least 0 dB |  |  |  |  | worst of 3: -1.00 | schematic | missed |}
+
+test results-statistic {a sigma/mean row prints its statistic, not a worst sample} -body {
+    one_row {name f0_spread figure s.f max 0.02 statistic sigma/mean} \
+        "row,where,value,unit,netlist\nf0_spread,\"tt, sigma/mean of 10 samples\",0.0093,,schematic\n"
+} -result {| f0_spread | at most 0.02 |  |  |  |  | sigma/mean of 10 samples: 0.00930 | schematic | met |}
 
 test results-missed-corner {one corner over the limit marks the row missed} -body {
     one_row {name nf figure c.nf max 18 unit dB} \
