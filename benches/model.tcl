@@ -266,17 +266,21 @@ set swings [linear_swings $fit_dbm]
 set start 20e-9
 set stop [expr {$start + 24 / $tone}]
 set tran "tran 2p [format %.6g $stop] 0 4p"
+# The transistor runs are trapezoidal at an 8 ps step (51 points a cycle), which neither
+# damps the tone nor moves its phasor by more than about 0.1% in frequency, in a third of
+# the time of gear at 4 ps; the model's own runs are cheap and keep gear at 4 ps.
+set tran_circuit "tran 8p [format %.6g $stop] 0 8p"
 
 proc block_tran {name drives vectors} {
-    global harness core start stop tran tone
+    global harness core start stop tran_circuit tone
     set lets {}
     set names {}
     foreach {label expression} $vectors {
         lappend lets "let $label = $expression"
         lappend names $label
     }
-    set body [join [list $harness $core {*}$drives \
-        ".control" "set wr_singlescale" "set wr_vecnames" $tran {*}$lets \
+    set body [join [list $harness $core {*}$drives ".options method=trap" \
+        ".control" "set wr_singlescale" "set wr_vecnames" $tran_circuit {*}$lets \
         "wrdata $name.dat $names" ".endc"] \n]
     bench::ngspice [bench::deck $name $body] $name.dat
     set table [measure::read_table [file join $bench::dir $name.dat]]
@@ -371,8 +375,8 @@ if {$bench::corner eq "tt"} {
         set emf [model::emf_amplitude $dbm]
         set body [join [list [bench::core_lines $fcode $qcode] \
             [bench::source_lines "sin(0 $emf $tone)"] \
-            ".save v(outp) v(outn) v(sp) v(sn)" \
-            ".control" "set wr_singlescale" "set wr_vecnames" $tran \
+            ".save v(outp) v(outn) v(sp) v(sn)" ".options method=trap" \
+            ".control" "set wr_singlescale" "set wr_vecnames" $tran_circuit \
             "let vout = v(outp)-v(outn)" "let vsrc = v(sp)-v(sn)" \
             "wrdata $name.dat vout vsrc" ".endc"] \n]
         bench::ngspice [bench::deck $name $body] $name.dat

@@ -6,8 +6,11 @@ bench::init
 # A 2 mV step keeps the first ring well inside the G1 pair's linear range, so a pole pair
 # that grows cannot hide behind compression. Three equal windows are compared, and the
 # worse ratio counts, so a ring that settles at a constant amplitude reads near 1.
-# The run is trapezoidal, which does not damp a ring at any step, so the 8 ps step cannot
-# make a growing or lasting ring look as if it decays.
+# The run is trapezoidal, which does not damp a ring at any step, so the 16 ps step cannot
+# make a growing or lasting ring look as if it decays. At f0 code 63 (3.3 GHz at tt) that
+# is 19 points a cycle; against 8 ps it read the same late windows within 0.3%, the first
+# ring 2% higher and f 0.7% lower, in half the time (ring_f63 at tt on the extracted core,
+# the note 'CPU time of the benches').
 # The fourth-order pair rings at X_B through both tanks' gain, so its step is a quarter.
 set step [expr {$bench::order == 4 ? "0.5m" : "2m"}]
 set early {3e-9 8e-9}
@@ -30,7 +33,7 @@ foreach fcode $fcodes {
         [bench::source_lines "pwl(0 0 1n 0 1.02n $step)"] \
         ".options method=trap" \
         ".save v(xdut.$xp) v(xdut.$xn)"] \
-        [list "tran 8p 49n 0 8p" "let vx = v(xdut.$xp) - v(xdut.$xn)"] vx]
+        [list "tran 16p 49n 0 16p" "let vx = v(xdut.$xp) - v(xdut.$xn)"] vx]
     set time [dict get $table time]
     set vx [dict get $table vx]
     set a1 [measure::envelope $time $vx {*}$early]

@@ -18,7 +18,9 @@ set expected [expr {$f0 * 200e-9 / 16}]
 # the 7 that every bench without the logic runs at.
 # Without the breakpoints the steps grow, and gear's own damping at 2.4 GHz would then pull
 # the swing and f_osc (by 1% at 12 ps). The run is trapezoidal, which keeps the swing, and
-# holds its step to 8 ps, where its frequency error is about 0.1%.
+# holds its step to 12 ps, where its frequency error is about 0.3% (a count of 30 moves by
+# 0.1). Against 8 ps, a run to 90 ns at tt read f_osc 0.14% lower and the swing 0.4% higher
+# over 70 to 90 ns, in 17% less time (the note 'CPU time of the benches').
 # The run stops when done rises, 370 to 390 ns with a counting divider. 460 ns leaves room
 # for the counter's timeout, which raises done 430 to 440 ns in when no count arrives.
 set t_test 20e-9
@@ -30,7 +32,7 @@ set table [measure::drop_repeats [bench::run_table testmode [list \
     [bench::source_lines [bench::noise_pwl 141e-6 20e-12 $t_test $noise_end]] \
     ".options method=trap" \
     ".save v(xdut.xcore.xp) v(xdut.xcore.xn) v(test) v(done) [join $counts { }]"] \
-    [list "stop when v(done) > [expr {$bench::vdd / 2}]" "set xtrtol=7" "tran 10p 460n 0 8p" \
+    [list "stop when v(done) > [expr {$bench::vdd / 2}]" "set xtrtol=7" "tran 12p 460n 0 12p" \
         "let vx = v(xdut.xcore.xp) - v(xdut.xcore.xn)"] \
     [list vx v(test) v(done) {*}$counts] 1]]
 set time [dict get $table time]

@@ -10,6 +10,8 @@ set ac [bench::ac $fcode $qcode]
 # TONE THROUGH THE WHOLE CIRCUIT
 # The logic runs in d_cosim with test held low, so div_en and boost_en come from it.
 # A 2 mV tone at 2.44 GHz is read over 24 whole cycles after 20 ns of settling.
+# The run is trapezoidal at an 8 ps step (51 points a cycle), which does not damp the tone,
+# and xtrtol gives back the trtol of 7 that XSPICE would lower to 1 for the whole circuit.
 set tone 2.44e9
 set amplitude 2e-3
 set start 20e-9
@@ -17,8 +19,9 @@ set stop [expr {$start + 24 / $tone}]
 set table [measure::drop_repeats [bench::run_table whole_tone [list \
     [bench::whole_lines $fcode $qcode ""] \
     [bench::source_lines "sin(0 $amplitude $tone)"] \
+    ".options method=trap" \
     ".save v(outp) v(outn) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(done) v(xdut.div_en) v(xdut.boost_en)"] \
-    [list "tran 2p [format %.6g $stop] 0 4p" "let vout = v(outp) - v(outn)"] \
+    [list "set xtrtol=7" "tran 8p [format %.6g $stop] 0 8p" "let vout = v(outp) - v(outn)"] \
     {vout v(done) v(xdut.div_en) v(xdut.boost_en)} 1]]
 set time [dict get $table time]
 set out [measure::tone_amplitude $time [dict get $table vout] $tone $start $stop]

@@ -377,6 +377,7 @@ proc bench::session {} {
     set body [join [list \
         [bench::core_lines 0 0] \
         [bench::source_lines "ac 1"] \
+        {*}[bench::op_seed] \
         [bench::control {}]] \n]
     set deck [bench::deck ac_session $body]
     set session_log [open [file join $dir ac_session.log] w]
@@ -388,6 +389,35 @@ proc bench::session {} {
     trace add execution exit enter bench::session_close
     bench::session_do {"set noaskquit"}
     return $session
+}
+
+# OPERATING POINT SEED
+# ngspice solves each sweep's operating point from its own starting guesses, where direct
+# Newton fails on the whole core and gmin stepping takes about 400 iterations. Started
+# from a solved operating point it takes 5 to 40. So the session's deck holds a .nodeset
+# of every circuit node at the middle codes, from one batch run at the same corner. A
+# nodeset only starts the iteration: ngspice lets the nodes go before the solution
+# converges, so each code's operating point is its own (the one at codes 0 and 0 from the
+# seed of codes 32 and 32 read 18 uV from the unseeded one at X, inside reltol).
+proc bench::op_seed {} {
+    variable dir
+    set body [join [list \
+        [bench::core_lines 32 32] \
+        [bench::source_lines "ac 1"] \
+        ".control" "op" "print all > op_seed.txt" ".endc"] \n]
+    bench::ngspice [bench::deck op_seed $body] op_seed.txt
+    set lines {}
+    foreach line [split [measure::read_text [file join $dir op_seed.txt] bench] \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+) = (\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "bench: unparsed line '$line' in [file join $dir op_seed.txt]"
+        }
+        # Device-internal nodes and branch currents carry a '#'.
+        if {[string first # $name] >= 0} continue
+        lappend lines ".nodeset v($name)=$value"
+    }
+    if {[llength $lines] < 10} {error "bench: the operating point seed holds [llength $lines] nodes"}
+    return $lines
 }
 
 # A batch run closes the session first, so a bench never holds more than one ngspice, and
@@ -405,16 +435,32 @@ proc bench::session_close {args} {
 }
 
 # Sends the commands and reads up to the echo that follows them.
+# Started from the seed, the direct Newton iteration can meet a singular matrix (the mid
+# node of two series rppd resistors in the Q cell, once at f0 code 9 of range at tt), and
+# ngspice then goes on to gmin stepping. That warning passes only when a stepping method
+# reports its completion before the request ends; otherwise it fails the bench.
 proc bench::session_do {commands} {
     variable session; variable session_log; variable session_requests; variable dir
     set marker "@@done[incr session_requests]"
     foreach command [list {*}$commands "echo $marker"] {puts $session $command}
+    set singular ""
     while {[gets $session line] >= 0} {
         puts $session_log $line
         regsub {^ngspice \d+ -> } $line {} text
         if {$text eq $marker} {
             flush $session_log
+            if {$singular ne ""} {
+                error "bench: ngspice reported '$singular' in [file join $dir ac_session.log] and no stepping method completed after it"
+            }
             return
+        }
+        if {[regexp {^Warning: singular matrix:} $text]} {
+            set singular $text
+            continue
+        }
+        if {[regexp -nocase {^Note: .*stepping completed} $text]} {
+            set singular ""
+            continue
         }
         if {[regexp -nocase {^\s*error|fatal|singular matrix|timestep too small|failed!$|no such command} $text]} {
             flush $session_log

@@ -247,8 +247,10 @@ capacitors drawn far too small are caught by the gain row, and they move the mod
 transconductance, gain and P1dB. The Q DAC's MSB leg drawn at the width of the bit below
 is caught by q_high. In `signoff/qcell.toml`, a G1 island dropped from the Q cell's layout
 is caught by LVS. The first cut's fault in the Q cell's schematic (the G2 tail ten times
-too wide) reaches no row now that the Q cell is simulated from its extraction, and stands
-as a listed miss in `signoff/pending`. In `signoff/narrow_gyre4.toml`, the coupling
+too wide) reached no row of `signoff/narrow_gyre.toml` once the Q cell was simulated from
+its extraction (it was aimed at q_low and listed as a miss); it is now planted in
+`signoff/qcell.toml`, where LVS of the drawn Q cell against the patched schematic refused
+it (`signoff run signoff/qcell.toml --only faults`, 2 of 2). In `signoff/narrow_gyre4.toml`, the coupling
 stage's neutralization capacitors wired to their own side are caught by round_trip.
 
 ## Layout of the repository
