@@ -17,23 +17,22 @@ if {$spread} {set fcodes {32}}
 # TANK NODES
 # One AC run at the codes given, driven from the source or, with the source idle, by a
 # differential current into X_B. Returns the complex differential voltages at X_A and X_B.
+# Every run goes to the AC session, which holds the injection into X_B with no AC drive;
+# each run sets the source's and the injection's AC magnitudes for its drive.
+set bench::session_lines [list "iinjp 0 xdut.xbp dc 0 ac 0" "iinjn 0 xdut.xbn dc 0 ac 0 180"]
+
 proc tank_ac {name fcode qcode drive} {
     switch -- $drive {
-        source {set lines [list [bench::source_lines "ac 1"]]}
-        xb {
-            set lines [list [bench::source_lines "ac 0"] \
-                "iinjp 0 xdut.xbp dc 0 ac 1u" "iinjn 0 xdut.xbn dc 0 ac 1u 180"]
-        }
+        source {set levels {1 0}}
+        xb {set levels {0 1u}}
         default {error "pair: no drive $drive"}
     }
-    return [bench::run_table $name [list [bench::core_lines $fcode $qcode] {*}$lines] [list \
-        "ac dec 2000 0.8e9 6e9" \
-        "let va = v(xdut.xap) - v(xdut.xan)" \
-        "let vb = v(xdut.xbp) - v(xdut.xbn)" \
-        "let vo = v(outp) - v(outn)" \
-        "let ar = real(va)" "let ai = imag(va)" "let br = real(vb)" "let bi = imag(vb)" \
-        "let outr = real(vo)" "let outi = imag(vo)"] \
-        {ar ai br bi outr outi}]
+    lassign $levels source injection
+    return [bench::session_run $fcode $qcode $name "dec 2000 0.8e9 6e9" {
+        ar "real(v(xdut.xap) - v(xdut.xan))" ai "imag(v(xdut.xap) - v(xdut.xan))"
+        br "real(v(xdut.xbp) - v(xdut.xbn))" bi "imag(v(xdut.xbp) - v(xdut.xbn))"
+        outr "real(v(outp) - v(outn))" outi "imag(v(outp) - v(outn))"
+    } [list "alter vsrc acmag = $source" "alter iinjp acmag = $injection" "alter iinjn acmag = $injection"]]
 }
 
 proc mag {table node} {

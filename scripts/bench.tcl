@@ -13,6 +13,7 @@ namespace eval bench {
     variable acmemo [dict create]
     variable peakmemo [dict create]
     variable session ""
+    variable session_lines {}
     variable session_log ""
     variable session_requests 0
 
@@ -371,12 +372,15 @@ proc bench::small_signal_body {fcode qcode lines} {
 # because ngspice keeps every plot, and the fourth-order range ran out of memory at about
 # 150 sweeps. Its output goes to ac_session.log and is checked as
 # a batch run's log is.
+# A bench may add netlist lines (sources with no AC drive, say) in bench::session_lines
+# before its first sweep.
 proc bench::session {} {
-    variable session; variable session_log; variable dir
+    variable session; variable session_log; variable dir; variable session_lines
     if {$session ne ""} {return $session}
     set body [join [list \
         [bench::core_lines 0 0] \
         [bench::source_lines "ac 1"] \
+        {*}$session_lines \
         {*}[bench::op_seed] \
         [bench::control {}]] \n]
     set deck [bench::deck ac_session $body]
@@ -483,18 +487,24 @@ proc bench::session_codes {fcode qcode} {
     return $commands
 }
 
-# One sweep at the codes, written to NAME.dat and returned as frequency, re, im and mag.
-proc bench::session_sweep {fcode qcode name sweep} {
+# One AC run at the codes: the commands BEFORE (alter lines), "ac SWEEP", then the let
+# lines of LETS (name expression ...), written to NAME.dat; returns its table.
+proc bench::session_run {fcode qcode name sweep lets {before {}}} {
     variable dir; variable runs
     bench::session
-    bench::session_do [list {*}[bench::session_codes $fcode $qcode] \
-        "ac $sweep" \
-        "let hr = real(v(outp)-v(outn))" \
-        "let hi = imag(v(outp)-v(outn))" \
-        "wrdata $name.dat hr hi" \
-        "destroy all"]
+    set commands [list {*}[bench::session_codes $fcode $qcode] {*}$before "ac $sweep"]
+    foreach {vector expression} $lets {lappend commands "let $vector = $expression"}
+    lappend commands "wrdata $name.dat [join [dict keys $lets]]" "destroy all"
+    bench::session_do $commands
     incr runs
-    set table [measure::read_table [file join $dir $name.dat]]
+    return [measure::read_table [file join $dir $name.dat]]
+}
+
+# One sweep at the codes, written to NAME.dat and returned as frequency, re, im and mag.
+proc bench::session_sweep {fcode qcode name sweep} {
+    variable dir
+    set table [bench::session_run $fcode $qcode $name $sweep \
+        {hr "real(v(outp)-v(outn))" hi "imag(v(outp)-v(outn))"}]
     set re [dict get $table hr]
     set im [dict get $table hi]
     return [dict create freq [dict get $table frequency] re $re im $im \
