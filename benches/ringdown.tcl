@@ -27,13 +27,22 @@ if {[lsearch -exact $argv --codes] >= 0} {
     set fcodes [split [lindex $argv [expr {[lsearch -exact $argv --codes] + 1}]] ,]
 }
 lassign [bench::x_nodes] xp xn
+
+# One ngspice run takes every f0 code in turn: the code pins are altered between the
+# transients, and each transient solves its own operating point, so the deck is set up once.
+set commands {}
 foreach fcode $fcodes {
-    set table [bench::run_table ring_f$fcode [list \
-        [bench::core_lines $fcode 63] \
-        [bench::source_lines "pwl(0 0 1n 0 1.02n $step)"] \
-        ".options method=trap" \
-        ".save v(xdut.$xp) v(xdut.$xn)"] \
-        [list "tran 16p 49n 0 16p" "let vx = v(xdut.$xp) - v(xdut.$xn)"] vx]
+    lappend commands {*}[bench::session_codes $fcode 63] "tran 16p 49n 0 16p" \
+        "let vx = v(xdut.$xp) - v(xdut.$xn)" "wrdata ring_f$fcode.dat vx" "destroy all"
+}
+bench::ngspice [bench::deck ringdown [join [list \
+    [bench::core_lines [lindex $fcodes 0] 63] \
+    [bench::source_lines "pwl(0 0 1n 0 1.02n $step)"] \
+    ".options method=trap" \
+    ".save v(xdut.$xp) v(xdut.$xn)" \
+    [bench::control $commands]] \n]] {*}[lmap fcode $fcodes {string cat ring_f$fcode.dat}]
+foreach fcode $fcodes {
+    set table [measure::read_table [file join $bench::dir ring_f$fcode.dat]]
     set time [dict get $table time]
     set vx [dict get $table vx]
     set a1 [measure::envelope $time $vx {*}$early]

@@ -9,8 +9,10 @@ set expected [expr {$f0 * 200e-9 / 16}]
 
 # TEST MODE
 # ngspice devices are silent in a transient, so the source carries a seeded Gaussian
-# voltage with the 50 ohm thermal density over 25 GHz (a sample every 20 ps, about 140 uV
-# rms across the differential pair), which is what starts the oscillation.
+# voltage with the 50 ohm thermal density at f0, which is what starts the oscillation.
+# Samples 40 ps apart, joined linearly, have a density of sigma^2 T sinc^4(f T) at f; at
+# 102 uV rms that is the density of 141 uV every 20 ps (the source before) within 0.5% at
+# 2.44 GHz, with half the breakpoints.
 # The noise lasts from test's rise for t_noise only. Every sample is a breakpoint after
 # which the time step starts again below 1 ps, and once the tank has grown well clear of
 # the noise floor the noise changes nothing the bench reads.
@@ -29,7 +31,7 @@ set noise_end [expr {$t_test + $t_noise}]
 set counts {v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)}
 set table [measure::drop_repeats [bench::run_table testmode [list \
     [bench::whole_lines $fcode $qcode $t_test] \
-    [bench::source_lines [bench::noise_pwl 141e-6 20e-12 $t_test $noise_end]] \
+    [bench::source_lines [bench::noise_pwl 102e-6 40e-12 $t_test $noise_end]] \
     ".options method=trap" \
     ".save v(xdut.xcore.xp) v(xdut.xcore.xn) v(test) v(done) [join $counts { }]"] \
     [list "stop when v(done) > [expr {$bench::vdd / 2}]" "set xtrtol=7" "tran 12p 460n 0 12p" \
