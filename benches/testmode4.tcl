@@ -21,18 +21,20 @@ set t_b [expr {$t_low + $gap}]
 set t_stop [expr {$t_b + 440e-9}]
 
 # TEST MODE
-# The source carries the seeded noise of testmode over the first 60 ns after each rise of
+# The source carries the seeded noise of testmode over the first 30 ns after each rise of
 # test, which is where the tanks start. The run stops when done rises in the second
-# window, or at the counter's timeout.
+# window, or at the counter's timeout. As in testmode the run is trapezoidal at a 12 ps
+# step, and xtrtol gives back the trtol of 7 that XSPICE lowers to 1.
 set half [expr {$bench::vdd / 2}]
 set counts {v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)}
 set nodes {v(xdut.xcore.xap) v(xdut.xcore.xan) v(xdut.xcore.xbp) v(xdut.xcore.xbn)}
 set table [measure::drop_repeats [bench::run_table testmode4 [list \
     {*}[bench4::whole_lines $fcode $qcode [bench4::steps [list $t_a $t_low $t_b]] [bench4::steps [list $t_sel]]] \
-    {*}[bench4::noise_source testmode4_noise [list $t_a [expr {$t_a + 60e-9}] $t_b [expr {$t_b + 60e-9}]] 1] \
+    {*}[bench4::noise_source testmode4_noise [list $t_a [expr {$t_a + 30e-9}] $t_b [expr {$t_b + 30e-9}]] 1] \
+    ".options method=trap" \
     "bsecond second 0 v = time > $t_b ? v(done) : 0" \
     ".save [join $nodes] v(test) v(tsel) v(done) v(second) [join $counts]"] \
-    [list "stop when v(second) > $half" "tran 10p $t_stop 0 10p" \
+    [list "stop when v(second) > $half" "set xtrtol=7" "tran 12p $t_stop 0 12p" \
         "let vxa = v(xdut.xcore.xap) - v(xdut.xcore.xan)" \
         "let vxb = v(xdut.xcore.xbp) - v(xdut.xcore.xbn)"] \
     [list vxa vxb v(test) v(tsel) v(done) {*}$counts] 1]]

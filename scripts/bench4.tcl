@@ -60,6 +60,13 @@ proc bench::ac {fcode qcode} {
     return $result
 }
 
+# The code search reads f0, Q and the growing flag through bench::peak_ac, whose AC
+# session holds the core of bench::order. The benches that source this file keep order 2
+# and build the fourth-order core themselves, so the search reads the response above.
+proc bench::peak_ac {fcode qcode} {
+    return [bench::ac $fcode $qcode]
+}
+
 # Filter-mode f0 of the whole response and of each tank's own section
 proc bench4::tank_f0 {fcode qcode} {
     set r [bench::ac $fcode $qcode]
@@ -173,18 +180,21 @@ proc bench4::count_at {table t} {
 }
 
 # SOURCE NOISE IN WINDOWS
-# The seeded Gaussian voltage of testmode (200 uV rms a 10 ps sample) only over the given
-# windows, as a PWL in an include file of its own. Outside them the source is quiet, so the
-# time step is not cut every 10 ps where no tank has to start.
-proc bench4::noise_source {name windows seed} {
+# The seeded Gaussian voltage of testmode (102 uV rms a sample 40 ps apart, the 50 ohm
+# density at f0) only over the given windows, as a PWL in an include file of its own.
+# Outside them the source is quiet, so the time step is not cut where no tank has to start.
+proc bench4::noise_source {name windows seed {sigma 102e-6} {step 40e-12}} {
     variable ::bench::dir
     expr {srand($seed)}
     set points {0 0}
     foreach {t1 t2} $windows {
         lappend points [format %.5e $t1] 0
-        for {set t [expr {$t1 + 10e-12}]} {$t < $t2} {set t [expr {$t + 10e-12}]} {
+        # Whole steps short of t2, so that no sample rounds onto the window's end.
+        set samples [expr {int(ceil(($t2 - $t1) / $step - 0.5)) - 1}]
+        for {set k 1} {$k <= $samples} {incr k} {
+            set t [expr {$t1 + $k * $step}]
             set u [expr {max(rand(), 1e-12)}]
-            set value [expr {200e-6 * sqrt(-2.0 * log($u)) * cos(6.283185307179586 * rand())}]
+            set value [expr {$sigma * sqrt(-2.0 * log($u)) * cos(6.283185307179586 * rand())}]
             lappend points [format %.5e $t] [format %.4e $value]
         }
         lappend points [format %.5e $t2] 0

@@ -119,7 +119,7 @@ probe-tsel-config: build
 	printf '%s\n' '' '[[bench]]' 'name = "testsel4"' 'command = "tclsh benches/testsel4.tcl"' \
 	    'cell = [$(TSEL_CELL_LIST)]' 'minutes = 60' \
 	    '' '[[bench]]' 'name = "testmode4"' 'command = "tclsh benches/testmode4.tcl"' \
-	    'cell = [$(TSEL_CELL_LIST)]' 'minutes = 60' >> $(TSEL_CONFIG)
+	    'cell = [$(TSEL_CELL_LIST)]' 'minutes = 120' >> $(TSEL_CONFIG)
 
 probe-tsel: probe-tsel-config
 	signoff sim $(TSEL_CONFIG) $(TSEL_BENCH) --corner $(TSEL_CORNER) --samples 0

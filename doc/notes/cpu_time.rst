@@ -434,3 +434,152 @@ The time-outs were raised to 20 minutes a corner (15 for the short benches) afte
 at ss_cold and ff_cold reached its 10-minute time-out in the CI run of b32fe10, whose
 machine also carried two other simulations for its first 15 minutes. testmode keeps 30
 minutes, over the 20-minute limit of a corner, because it takes 19.6 to 21.9.
+
+Second round: seeded operating points and longer trapezoidal steps
+-------------------------------------------------------------------
+
+The ``make test`` of commit 90472c5 in CI took 69.3 minutes of wall time and 455.1
+CPU-minutes, three times the budget. Each bench was then run once at tt with ``signoff
+sim signoff/CONFIG.toml BENCH --corner tt --samples 0``, six at a time on the 8-core
+machine (column "before", the tree of 89f08a5, which differs from 90472c5 only in the
+datasheet's reader). What was found and changed:
+
+- **The AC session's operating points.** ngspice solves the operating point before each
+  AC sweep from its own starting guesses. On the whole core direct Newton iteration fails
+  and dynamic gmin stepping follows: 407 iterations (3.2 s on the loaded machine) for one
+  operating point at tt, about two thirds of a code-search sweep. Started from a solved
+  operating point through ``.nodeset`` lines it took 5 iterations at the same codes, 19
+  one Q code away and 40 at codes 0 and 0 from a seed at codes 32 and 32, whose solution
+  read X 18 uV from the unseeded one (inside reltol). ``bench::op_seed`` solves the core
+  at codes 32 and 32 in a batch run, and the session's deck holds a ``.nodeset`` of every
+  circuit node from it; ngspice lets the nodes go before it converges, so each code's
+  operating point is its own. A seed far from a code can meet a singular matrix in the
+  direct iteration (once in range at tt, the mid node of two series rppd resistors in the
+  Q cell at f0 code 9), after which gmin stepping finishes the job; the session lets that
+  warning pass only when a stepping method reports its completion before the request ends
+  (tests in ``tests/bench.test``). Figures after against before: range at tt the same to
+  the last digit, qtune the same but Q at code 58 (10.318 against 10.344, 0.25%, two codes
+  from the first growing one), the fourth-order qtune the same in q_low, q_high, f0_shift
+  and its f0 code (the only figures compared there).
+- **pair** ran nine batch AC runs a corner, each set up afresh; they now go to the seeded
+  session, which holds the injection into X_B at no AC drive and sets the source's and the
+  injection's AC magnitudes for each run. Same figures (round trip 0.0023082 against
+  0.0023085 at tt).
+- **ringdown** is trapezoidal at a 16 ps step (19 points a cycle at 3.3 GHz, f0 code 63) in
+  place of 8 ps. A ring at code 63 read the late windows within 0.3% of the 8 ps run, the
+  first ring 2% higher and the frequency 0.7% lower; at 24 ps the first ring moved 6% and
+  the frequency 1.8%, so 16 ps was kept. The three f0 codes run in one ngspice process, the
+  code pins altered between the transients. decay_ratio at tt 0.0228 against 0.0234.
+- **model**: the transistor transients (the two large-signal block runs, and at tt the two
+  filter tones) are trapezoidal at 8 ps in place of gear at 4 ps; the model's own runs are
+  unchanged. f0_error_pct the same, p1db -37.8159 against -37.8166 dBm, compression at -30
+  dBm 4.212 against 4.206 dB on the transistors.
+- **whole** and **power**: trapezoidal at 8 ps for the tone of ``whole``, and in both
+  ``set xtrtol=7``, since XSPICE lowers trtol to 1 for the whole circuit when the logic is
+  in the deck (the deck bench ``power`` takes it from ``[spice] init``). Tone gain 15.153
+  against 15.147 dB at tt, power 6.351 mW unchanged.
+- **testmode**: a 12 ps step in place of 8 ps (frequency error about 0.3%), and the noise
+  as samples 40 ps apart at 102 uV rms in place of 20 ps at 141 uV, the same density at
+  2.44 GHz within 0.2% (a PWL of linearly joined samples has the density sigma^2 T
+  sinc^4(f T)) with half the breakpoints. A run to 90 ns at tt at 12 ps against 8 ps read
+  f_osc 0.14% lower and the swing 0.4% higher over 70 to 90 ns, with 17% less time. A
+  version of the noise in a B source (no breakpoints at all) ran 39% faster to 60 ns but
+  left the tank at a quarter of the swing at 55 to 60 ns, so it was not used. The whole
+  bench at tt read count 30 against 30.52 expected (ratio 0.323, as before), start 33.5 ns,
+  f_osc 2.3959 GHz (2.3994 at 8 ps) and noise_growth 40.9.
+- The G2 tail fault of the Q cell's schematic, which reached no row of
+  ``narrow_gyre.toml`` since the Q cell is simulated from its extraction, moved to
+  ``signoff/qcell.toml``, where LVS refuses it, so its four qtune runs are gone.
+
+.. list-table:: Wall time of one bench at tt, ``signoff sim``, five to seven runs at a time
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Before (89f08a5)
+     - After
+   * - narrow_gyre
+     - range
+     - 287 s
+     - 119 s
+   * - narrow_gyre
+     - qtune
+     - 275 s
+     - 144 s
+   * - narrow_gyre
+     - ringdown
+     - 276 s
+     - 113 s (three codes in one run)
+   * - narrow_gyre
+     - model
+     - 801 s
+     - 410 s
+   * - narrow_gyre
+     - whole
+     - 301 s
+     - 141 s
+   * - narrow_gyre
+     - power
+     - 302 s
+     - 230 s
+   * - narrow_gyre
+     - testmode
+     - 1525 s
+     - 920 s (two runs at a time)
+   * - narrow_gyre4
+     - range
+     - 621 s
+     - 245 s
+   * - narrow_gyre4
+     - qtune
+     - 506 s
+     - 248 s
+   * - narrow_gyre4
+     - centre
+     - 216 s
+     - 131 s
+   * - narrow_gyre4
+     - pair
+     - 193 s
+     - 86 s
+   * - narrow_gyre4
+     - ringdown
+     - 645 s
+     - 264 s
+   * - narrow_gyre4
+     - whole
+     - 596 s
+     - 220 s
+   * - narrow_gyre4
+     - power
+     - 495 s
+     - 295 s
+
+The "after" runs were on commits b3f3f28 to c1e8880 of this round. The load differed
+between the runs (the testmode run after had one other run beside it), so the pairs
+compare the order of the saving, not its last few percent.
+
+The CI run of c1e8880 (``env -u HOME CI=true bash .ci/run`` in a clean clone on 8 cores,
+with one other simulation beside it for most of the run) ended "171 passed, 0 failed"
+and printed ``run time: wall 53.7 min, CPU 287.6 min``, against 69.3 and 455.1 for
+90472c5: ``narrow_gyre.toml`` SIGNOFF PASS (23 of 23 rows, its three faults caught),
+``narrow_gyre4.toml`` SIGNOFF OPEN (15 of 17, count_a and count_b listed),
+``qcell.toml`` and ``resonator.toml`` SIGNOFF PASS, and the datasheet written. The
+per-bench times are in ``signoff/cpu_allowance.md``.
+
+What is left stands against the 150-minute budget as follows. The four counting
+transients take 16 to 20 minutes each under load, and the window, the logic in d_cosim
+and every transistor stay. The ring-downs of both versions with their twenty mismatch
+samples take 77 minutes, each a transient of the whole core of about 3000 points a code
+at two Newton iterations a point, where each iteration evaluates some 540 PSP devices of
+the second-order core (218 of them in the extracted Q cell, one a finger, 44 of them
+dummies with every terminal on one net). The code searches of range and qtune at ss_cold
+and ff_cold take about twice those at tt: there the direct iteration from the seed fails
+(76 of 80 operating points of qtune at ss_cold fell back to gmin stepping, against 7 of 83
+at tt), even at codes next to the seed's, while at the seed's own codes it converges in 5
+iterations; raising the iteration limit to 400 did not help (656 iterations in all). Two
+things were tried and not kept: a B source in place of the noise's PWL (see above), and
+at ss_cold a direct iteration with gmin and source stepping off, which fell through to
+ngspice's transient operating point after 1571 iterations without naming a node. Neither
+the counting transient nor the ring-downs can be cut much further without a cheaper step
+that keeps the ring, and the budget is not met.

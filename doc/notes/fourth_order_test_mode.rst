@@ -197,3 +197,54 @@ windows alone (about 740 ns) need some 40 CPU-minutes. Each nanosecond of the ga
 about 3 CPU-seconds, so the 100 ns gap is about 5 of them. A run under 20 minutes would
 need the time per point and the number of points each cut by about half, and neither
 has been tried.
+
+Counting transient at tt on the second coupling stage
+-----------------------------------------------------
+
+``benches/testmode4.tcl`` was brought to the settings of the second-order counting bench
+(trapezoidal at a 12 ps step, ``set xtrtol=7``, the source noise as samples 40 ps apart at
+102 uV rms, now over the first 30 ns after each rise of ``test``) and run once to its end
+at tt: ``FOURTH_CODES=30,46 make probe-tsel TSEL_BENCH=testmode4 TSEL_CORNER=tt`` on
+commit c1e8880 with the changes to ``benches/testmode4.tcl`` and ``scripts/bench4.tcl`` of
+the commit that adds this section (all but the noise source's end-point fix below), in a
+scratch configuration with a 120-minute limit, resonator and Q cells extracted,
+f0 code 30 and Q code 46 (the centre codes of the fourth-order ``centre`` at tt in the CI
+run of c1e8880). It ran 912 ns of simulated time in 45 minutes of wall time (beside the
+CI run of that commit) and ended on the counter's timeout: ``done`` never rose for tank A.
+Neither tank started:
+
+=================  ==============  ==============  ===================================
+Window (ns)        Swing at X_A    Swing at X_B    State
+=================  ==============  ==============  ===================================
+21 to 25           0.37 mV         0.44 mV         ``test`` high, ``tsel`` low, noise
+45 to 50           0.93 mV         0.55 mV         end of the noise
+100 to 110         0.12 uV         0.14 uV
+200 to 210         0.6 nV          0.2 nV
+450 to 460         0.35 uV         3.3 uV          ``test`` low, ``tsel`` high (gap)
+550 to 560         0.30 uV         55 uV           ``test`` high, tank B selected
+700 to 710         0.2 nV          1.6 nV
+=================  ==============  ==============  ===================================
+
+After the noise, tank A's swing fell by about 7700 in 50 ns, a time constant of 5.6 ns,
+which is a damped tank with a Q of about 43 at 2.44 GHz: full scale of its Q reference
+and the loop's start boost leave tank A short of its loss in the fourth-order circuit,
+where the first cut (the note's section above) left only tank B short. The second cut
+of gm_couple hangs its gate network on X_A and a copy of it on X_B, which adds loss at
+both tanks that the second-order start boost was not sized for. The cure is the start
+leg of the plan's test mode at every code (a larger boost range from amp_loop), which is
+the same change that the second-order code ends need at ss_hot (the pending row
+testmode_code_ends); until it is built, count_a and count_b have no figure. The bench's
+source also warned of a repeated PWL time point at a window's end (a sample rounding onto
+it); ``bench4::noise_source`` now steps by whole samples short of the end. Since the AC
+session came in, the code search of ``testmode4`` and ``testsel4`` (``bench4::centre``
+without ``FOURTH_CODES``) would have read the second-order core, whose session the two
+benches' order 2 builds; ``scripts/bench4.tcl`` now sends the search to its own
+fourth-order response. This run gave its codes explicitly, so the search was not used.
+
+Attempts at the counting transient of both tanks, all at tt:
+
+1. Core bench ``testsel4`` on the first coupling stage (commit 0e99caf): tank B did not
+   start (0.30 mV at X_B over 80 to 130 ns); tank A's copy was stopped unfinished.
+2. ``testmode4`` on commit d9893bc: stopped by hand after 27.6 CPU-minutes, no count.
+3. ``testmode4`` as above on the second coupling stage: run to its end; neither tank
+   started.

@@ -69,54 +69,47 @@ divider (`doc/notes/fourth_order_test_mode.rst`).
 
 ## Results
 
-The second-order figures below come from the `signoff run signoff/narrow_gyre.toml` of
-`.ci/run` (`make test`) in a clean clone of commit b32fe10 on 8 cores. It ended SIGNOFF
-FAIL with 21 of 23 specification items met: range at ss_cold and ff_cold reached the
-bench's 10-minute time-out (the machine also carried two other simulations for the run's
-first 15 minutes), so f0_low and f0_high have no value there; commit f4dc721 raises the
-time-outs. Its faults stood as before (three caught, the G2 tail fault open and listed).
-The rest of that `make test` was still running when the figures were read: the
-fourth-order rows below come from its run folders, and the drawn cells' own configurations
-and the datasheet had not run. Rows from that
-run are marked "CI run"; the others name their own run. The resonator and the Q cell are
-simulated as extracted from their layouts (capacitance only), and every other block as a
-schematic with estimated wire loads; "extracted core" below means that mix. "Worst" is the
-worst of the corners that were read, and the mismatch row is ten fixed-seed samples at tt.
+Every figure below comes from the `signoff run` of `.ci/run` (`make test`) in a clean
+clone of commit c1e8880 on 8 cores, which ended "171 passed, 0 failed":
+`signoff/narrow_gyre.toml` SIGNOFF PASS with 23 of 23 specification items met and its
+three planted faults caught, `signoff/narrow_gyre4.toml` SIGNOFF OPEN with 15 of 17 (the
+two per-tank counts listed in `signoff/pending`), and the drawn cells' configurations
+SIGNOFF PASS. The resonator and the Q cell are simulated as extracted from their layouts
+(capacitance only), and every other block as a schematic with estimated wire loads;
+"extracted core" below means that mix. "Worst" is the worst of the four corners, and the
+mismatch row is ten fixed-seed samples at tt. `doc/datasheet.md` is generated from the
+same run.
 
 | Row | Limit | Source | tt | Worst corner | Status |
 |---|---|---|---|---|---|
-| f0 range (codes 0 to 63, Q near 8) | covers 2.2 to 2.7 GHz | extracted core, CI run | 1.42 to 3.32 GHz | 2.77 GHz top at ss_hot | met at tt and ss_hot; ss_cold and ff_cold timed out |
-| q_low at 2.44 GHz | at most 4 | extracted core, CI run | 2.67 | 3.14 at ss_cold | met |
-| q_high at 2.44 GHz, stable codes | at least 12 | extracted core, CI run | 13.6 | 13.6 at tt | met |
-| f0 shift, Q 4 to 12 | at most 3% | extracted core, CI run | 1.05% | 1.05% at tt | met |
-| noise figure at Q 8 | at most 18 dB | extracted core, CI run | 14.12 dB | 16.28 dB at ss_hot | met |
-| noise figure at tt (stretch) | at most 14 dB | extracted core, CI run | 14.12 dB | | missed by 0.12 dB, printed |
-| gain at the centre | at least 0 dB | extracted core, CI run | 15.2 dB | 13.8 dB at ss_hot | met |
-| rejection at 1.8 GHz | at least 10 dB | extracted core, CI run | 13.5 dB | 13.5 dB at tt | met |
-| filter-mode current, centre codes (project row) | at most 3.7 mA | extracted core, CI run | 3.64 mA | | met |
-| decay, top Q code | ratio at most 0.5 | extracted core, CI run | 0.023 | 0.087 at ff_cold | met |
-| start-up after the supply ramp, slowest node (the input stage's drain) | at most 1000 ns | extracted core, CI run | 498 ns | 566 ns at ss_cold | met |
-| whole circuit, 2.44 GHz tone | at least 0 dB | extracted core, CI run | 15.1 dB | 13.8 dB at ss_hot | met |
-| filter-mode power, top codes | at most 9 mW | extracted core, CI run | 6.35 mW | | met |
-| model f0 against the transistors | at most 2% | model against extracted core, CI run | 0.12% | 0.13% at ff_cold | met |
-| input 1 dB compression (stretch) | at least -20 dBm | model, CI run | -37.8 dBm | -39.1 dBm at ss_cold | missed, printed |
-| decay under mismatch | ratio at most 0.5 | extracted core, CI run | 0.040 worst sample | | met |
-| test-mode start | at most 100 ns | extracted core, CI run | 35.0 ns | 36.4 ns at ss_hot | met |
-| test-mode count | within 2% plus one count | extracted core, CI run | 30 against 30.5 (ratio 0.32) | 30 against 31.0 at ff_cold (ratio 0.59) | met |
-| counter bench, reset test | no failure, no unknown bit | RTL, Icarus, CI run | 0, 0 | | met |
-| setup and hold slack, 5% derate | at least 0 ns | routed layout, CI run | | 3.63 ns setup, 0.12 ns hold | met |
-| route violations | none | routed layout, CI run | 0 | | met |
+| f0 range (codes 0 to 63, Q near 8) | covers 2.2 to 2.7 GHz | extracted core | 1.42 to 3.32 GHz | 1.69 GHz bottom at ff_cold, 2.77 GHz top at ss_hot | met |
+| q_low at 2.44 GHz | at most 4 | extracted core | 2.67 | 3.14 at ss_cold | met |
+| q_high at 2.44 GHz, stable codes | at least 12 | extracted core | 13.6 | 13.6 at tt | met |
+| f0 shift, Q 4 to 12 | at most 3% | extracted core | 1.05% | 1.05% at tt | met |
+| noise figure at Q 8 | at most 18 dB | extracted core | 14.12 dB | 16.28 dB at ss_hot | met |
+| noise figure at tt (stretch) | at most 14 dB | extracted core | 14.12 dB | | missed by 0.12 dB, printed |
+| gain at the centre | at least 0 dB | extracted core | 15.2 dB | 13.8 dB at ss_hot | met |
+| rejection at 1.8 GHz | at least 10 dB | extracted core | 13.5 dB | 13.5 dB at tt | met |
+| filter-mode current, centre codes (project row) | at most 3.7 mA | extracted core | 3.64 mA | | met |
+| decay, top Q code | ratio at most 0.5 | extracted core | 0.023 | 0.088 at ff_cold | met |
+| start-up after the supply ramp, slowest node (the input stage's drain) | at most 1000 ns | extracted core | 498 ns | 566 ns at ss_cold | met |
+| whole circuit, 2.44 GHz tone | at least 0 dB | extracted core | 15.2 dB | 13.8 dB at ss_hot | met |
+| filter-mode power, top codes | at most 9 mW | extracted core | 6.35 mW | | met |
+| model f0 against the transistors | at most 2% | model against extracted core | 0.12% | 0.13% at ff_cold | met |
+| input 1 dB compression (stretch) | at least -20 dBm | model | -37.8 dBm | -39.1 dBm at ss_cold | missed, printed |
+| decay under mismatch | ratio at most 0.5 | extracted core | 0.039 worst sample | | met |
+| test-mode start | at most 100 ns | extracted core | 33.5 ns | 33.5 ns at tt | met |
+| test-mode count | within 2% plus one count | extracted core | 30 against 30.5 (ratio 0.32) | 30 against 31.0 at ff_cold (ratio 0.59) | met |
+| counter bench, reset test | no failure, no unknown bit | RTL, Icarus | 0, 0 | | met |
+| setup and hold slack, 5% derate | at least 0 ns | routed layout | | 3.63 ns setup, 0.12 ns hold | met |
+| route violations | none | routed layout | 0 | | met |
 
 The model is now built from block runs at 2.44 GHz and not at the transistors' own f0, so
 its f0 is a prediction (`doc/model.md`).
 
 The fourth-order figures come from the `signoff run signoff/narrow_gyre4.toml` of the same
-CI run, read from its run folders before it ended (extracted core). In it range at tt
-failed: the benches' ngspice session kept every AC plot and ran out of memory at about 150
-sweeps; commit 6aa0be4 destroys each plot once written, and range at tt is taken from
-`signoff sim signoff/narrow_gyre4.toml range --corner tt` on that commit. Whole at tt had not finished in the CI run and is taken from a `signoff sim` run of the
-same netlists. The top-code power misses its stretch row, as the review of the plan
-expected (finding F4).
+CI run (extracted core). The top-code power misses its stretch row, as the review of the
+plan expected (finding F4).
 
 | Row (fourth order) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -132,20 +125,23 @@ expected (finding F4).
 | f0 shift, overall Q 4 to 12 | at most 3% | 1.84% | 1.73% | 1.38% | 1.61% |
 | f0 at the bottom code (GHz) | at most 2.2 | 1.383 | 1.172 | 1.420 | 1.652 |
 | f0 at the top code (GHz) | at least 2.7 | 3.246 | 2.712 | 3.292 | 3.853 |
-| decay, top Q code | ratio at most 0.5 | 0.00078 | 0.00044 | 0.0026 | 0.046 |
+| decay, top Q code | ratio at most 0.5 | 0.00079 | 0.00044 | 0.0027 | 0.049 |
 | power at the top codes (stretch, mW) | at most 9 at tt | 12.26 | | | |
 | whole circuit with its logic, 2.44 GHz tone (dB) | at least 0 at tt | 18.0 | | | |
-| decay under mismatch, f0 code 32, worst of the samples read | ratio at most 0.5 | 0.00046 | | | |
+| decay under mismatch, f0 code 32, worst of ten samples | ratio at most 0.5 | 0.00061 | | | |
 | tank offset under mismatch, ten samples (stretch) | at most 0.5% | 0.59% worst, 2 of 10 over | | | |
 | f0 spread under mismatch, sigma over mean (stretch) | at most 2% | 0.93% | | | |
 
-The count of each tank in test mode has not been taken: the counting transient of both
-tanks does not fit the 20-minute limit of a corner, and in the one core run at tt (on the
-first coupling stage) tank B did not start (`doc/notes/fourth_order_test_mode.rst`).
+The count of each tank in test mode has not been taken. The counting transient of both
+tanks (`make probe-tsel`, outside CI, since it takes about 45 minutes at tt against the
+20-minute limit of a corner) ran to its end once at tt on commit c1e8880 with the bench's
+later settings, and neither tank started: full scale of the Q reference plus the loop's
+start boost is short of each tank's loss in the fourth-order circuit
+(`doc/notes/fourth_order_test_mode.rst`).
 
 The drawn cells' own configurations, `signoff/resonator.toml` (DRC, LVS, extraction, bare
-tank resonance) and `signoff/qcell.toml` (DRC, LVS, extraction, G1 at X and its layout
-fault), passed in the CI run of fb86259 and were not rerun here. The crossings run
+tank resonance) and `signoff/qcell.toml` (DRC, LVS, extraction, G1 at X, its layout fault
+and the G2 tail fault of its schematic), passed in the same CI run. The crossings run
 (`doc/crossings.md`, extracted core) misses q_high at ff, 1.08 V, 85 C (9.27 on commit
 e48852f, 8.85 in a qtune run on commit b32fe10).
 
@@ -161,16 +157,14 @@ notes in `doc/notes/` give the causes and fixes of the first cut's failures, and
 
 ### CI time
 
-The `make test` of the CI run of b32fe10 took 78.2 minutes of wall time on 8 cores (the
-machine also carried up to three other simulations during parts of it) and ended "161
-passed, 3 failed": the two configurations that failed on the range time-outs and the
-AC session's memory, and the datasheet step, which found no f0_low value because of them.
-The drawn cells' configurations passed. The second-order configuration took 51 minutes,
-the fourth-order one 27. Its CPU time line read 0.0 minutes, because `times` ran in a
-command substitution; commit 9072308 reads it in the script's own shell. The runs of the
-second-order configuration summed to about 320 minutes of single-thread run time before its
-faults, 77 of them the four counting transients. The per-bench times and the allowance of
-each bench are in `signoff/cpu_allowance.md`. The budget of 150 CPU-minutes is not met.
+The last CI run, `env -u HOME CI=true bash .ci/run` in a clean clone of commit c1e8880 on
+8 cores (one other simulation ran beside it for most of the run), printed `run time: wall
+53.7 min, CPU 287.6 min` and "171 passed, 0 failed". The run before, of 90472c5, took 69.3
+minutes and 455.1 CPU-minutes. The budget of 150 CPU-minutes is not met (row
+ci_cpu_budget in `signoff/pending`): the four counting transients took 71 minutes of run
+time and the ring-downs of both versions with their mismatch samples 77. The per-bench
+times and the allowance of each bench are in `signoff/cpu_allowance.md`, and the cuts so
+far in the note *CPU time of the benches* (`doc/notes/cpu_time.rst`).
 
 ## Set-up and use
 

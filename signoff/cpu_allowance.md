@@ -2,37 +2,42 @@
 
 CI has 120 minutes, and a machine may have only two cores, so the whole of `make test`
 must stay under 150 CPU-minutes. Each bench has an allowance a run below. "Measured" is
-the wall time of one run on one thread in the `signoff run` of `make test` in a clean clone
-of commit b32fe10 on 8 cores (from the start of the run's command to its log), or the run
-named; for the first 15 minutes that machine also carried two other simulations, so its
-early runs are slow. A dash means that the run had not finished when the session ended.
+the wall time of one run on one thread in the `signoff run` of `make test` in the CI run
+of commit c1e8880 (a clean clone on 8 cores, `env -u HOME CI=true bash .ci/run`), from the
+start of the run's command to its log; eight runs went at a time, and one other simulation
+ran beside them, so a run took longer than it would alone. That CI run printed
+`run time: wall 53.7 min, CPU 287.6 min`.
 
-| Configuration | Bench | Runs | Allowance a run (min) | Allowance (min) | Measured a run (min) |
-|---|---|---|---|---|---|
-| narrow_gyre | range | 4 corners | 2 | 8 | 9.3 to 9.6; ss_cold and ff_cold reached the 10-minute time-out |
-| narrow_gyre | qtune | 4 corners | 2 | 8 | 6.7 to 9.1 |
-| narrow_gyre | centre | 4 corners | 1 | 4 | 3.7 to 4.2 |
-| narrow_gyre | ringdown | 4 corners, 10 samples | 1 | 14 | 9.3 to 10.4 (samples 4.9 to 9.9) |
-| narrow_gyre | powerup | 4 corners | 0.5 | 2 | 0.9 to 1.3 |
-| narrow_gyre | testmode | 4 corners | 6 | 24 | 18.5 to 20.2 |
-| narrow_gyre | whole | 4 corners | 1.5 | 6 | 3.4 to 3.8 |
-| narrow_gyre | power | tt | 1 | 1 | 3.4 |
-| narrow_gyre | model | 4 corners | 2 | 8 | 6.0 to 10.3 |
-| narrow_gyre | logic, flow | once | 4 | 4 | 1.9 (flow) |
-| narrow_gyre | faults q_low, q_high, gain, window | their rows at 4 corners | | 20 | 6.5 minutes of wall time on 8 cores |
-| narrow_gyre4 | range | tt with the code table, 3 corners without | 3 at tt, 1 | 6 | 11.4 at tt (`signoff sim` on 7431590) |
-| narrow_gyre4 | qtune | 4 corners | 2 | 8 | 14 to 17 (the note *Fourth-order core*) |
-| narrow_gyre4 | centre | 4 corners | 1.5 | 6 | 5.5 to 6.7 (the same note) |
-| narrow_gyre4 | pair | 4 corners | 0.5 | 2 | about 2 (the same note) |
-| narrow_gyre4 | spread | 10 samples | 0.2 | 2 | 0.3 (`signoff sim` on 7431590) |
-| narrow_gyre4 | ringdown | 4 corners | 1.5 | 6 | about 5 at ff_cold (`signoff sim` on b32fe10) |
-| narrow_gyre4 | ringcentre | 10 samples | 0.5 | 5 | - |
-| narrow_gyre4 | whole | tt | 3 | 3 | 7.5 (`signoff sim` on 7431590, first coupling stage) |
-| narrow_gyre4 | power | tt | 1 | 1 | - |
-| narrow_gyre4 | fault round_trip | pair at 4 corners | 0.5 | 2 | about 2 a corner |
-| resonator, qcell | DRC, LVS, extraction, cell rows | once | | 5 | - |
-| total | | | | 145 | over 300 |
+| Configuration | Bench | Runs | Allowance a run (min) | Allowance (min) | Measured a run (min) | Measured in all (min) |
+|---|---|---|---|---|---|---|
+| narrow_gyre | range | 4 corners | 2 | 8 | 2.0 to 4.5 | 12.2 |
+| narrow_gyre | qtune | 4 corners | 2 | 8 | 1.7 to 4.4 | 9.9 |
+| narrow_gyre | centre | 4 corners | 1 | 4 | 1.1 to 1.9 | 5.7 |
+| narrow_gyre | ringdown | 4 corners, 10 samples | 1 | 14 | 2.6 to 2.8 | 38.3 |
+| narrow_gyre | powerup | 4 corners | 0.5 | 2 | 1.3 to 1.7 | 5.7 |
+| narrow_gyre | testmode | 4 corners | 6 | 24 | 16.4 to 20.3 | 70.9 |
+| narrow_gyre | whole | 4 corners | 1.5 | 6 | 2.1 to 3.0 | 10.1 |
+| narrow_gyre | power | tt | 1 | 1 | 3.8 | 3.8 |
+| narrow_gyre | model | 4 corners | 2 | 8 | 4.2 to 7.3 | 21.1 |
+| narrow_gyre | logic, flow | once | 4 | 4 | 0.0 and 2.3 | 2.3 |
+| narrow_gyre | faults gain, q_high, logic_bench | their rows at 4 corners | | 20 | 0.8 to 3.1 | 11.1 |
+| narrow_gyre4 | range | tt with the code table, 3 corners without | 3 at tt, 1 | 6 | 5.2 at tt, 2.0 to 4.8 | 16.8 |
+| narrow_gyre4 | qtune | 4 corners | 2 | 8 | 4.1 to 9.1 | 26.6 |
+| narrow_gyre4 | centre | 4 corners | 1.5 | 6 | 2.9 to 4.2 | 14.1 |
+| narrow_gyre4 | pair | 4 corners | 0.5 | 2 | 1.5 to 1.9 | 6.9 |
+| narrow_gyre4 | spread | 10 samples | 0.2 | 2 | 0.3 to 0.4 | 3.6 |
+| narrow_gyre4 | ringdown | 4 corners | 1.5 | 6 | 5.2 to 5.5 | 21.2 |
+| narrow_gyre4 | ringcentre | 10 samples | 0.5 | 5 | 1.5 to 1.9 | 17.7 |
+| narrow_gyre4 | whole | tt | 3 | 3 | 3.4 | 3.4 |
+| narrow_gyre4 | power | tt | 1 | 1 | 4.9 | 4.9 |
+| narrow_gyre4 | fault round_trip | pair at 4 corners | 0.5 | 2 | 1.1 to 1.6 | 5.7 |
+| resonator, qcell | DRC, LVS, extraction, cell rows, faults | once | | 5 | | about 1 |
+| total | | | | 145 | | about 320 of run time, 287.6 CPU-minutes |
 
-The allowance is the target and is not met. The two largest items are the counting
-transient of test mode, whose time is now device evaluation at an 8 ps step, and the
-code searches and code tables of range and qtune, which run one AC sweep a code pair.
+The allowance is the target and is not met (row ci_cpu_budget in `signoff/pending`). The
+runs at ss_cold and ff_cold of the code searches take about twice those at tt, because
+an operating point there still falls back to gmin stepping from the seed. The largest
+items are the four counting transients of test mode (71 minutes), the ring-downs of both
+versions with their mismatch samples (77 minutes), and the code searches and code tables
+of range and qtune (66 minutes); the note *CPU time of the benches* gives the two rounds
+of cuts that brought the whole from 455 to 288 CPU-minutes.
