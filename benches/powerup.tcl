@@ -35,11 +35,54 @@ set legs {
     loop_memory xloop.xmm pmos
 }
 
+# FOURTH ORDER
+# Both tanks (xresa, xqa at X_A; xresb, xqb at X_B), each with its own Q reference (vqa,
+# vqb) and loop, and gm_couple with its self-biased drain common-mode loop (c, f), its
+# gate bias (vg, gh) and its drains (dp, dn).
+if {$bench::order == 4} {
+    set nodes {
+        xdut.vpb xdut.vb xdut.vqa xdut.vqb xdut.vq2 xdut.vcm xdut.vpf xdut.vbf xdut.vgp
+        xdut.xqa.vqp xdut.xqa.sr xdut.xqa.s1 xdut.xqa.d1p xdut.xqa.g1p xdut.xqa.h1p
+        xdut.xqb.vqp xdut.xqb.sr xdut.xqb.s1 xdut.xqb.d1p xdut.xqb.g1p xdut.xqb.h1p
+        xdut.xap xdut.yap xdut.xbp xdut.ybp outp
+        xdut.xin.vg xdut.xin.c xdut.xin.f xdut.xin.dp
+        xdut.xcouple.vg xdut.xcouple.gh xdut.xcouple.c xdut.xcouple.f xdut.xcouple.dp
+        xdut.xcouple.gnp xdut.xcouple.sn
+        xdut.xloopa.vcn xdut.xloopa.vbd xdut.xloopa.vcp xdut.xloopa.int xdut.xloopa.mg
+        xdut.xloopb.vcn xdut.xloopb.vbd xdut.xloopb.vcp xdut.xloopb.int xdut.xloopb.mg
+    }
+    set devices {}
+    foreach tank {a b} {
+        lappend devices m1_$tank xres$tank.xm1p nmos m2_$tank xres$tank.xm2p nmos \
+            ib_source_$tank xres$tank.xmpp pmos g1_$tank xq$tank.xmg1p nmos \
+            g1_pmos_$tank xq$tank.xml1p pmos g1_tail_$tank xq$tank.xmt1 pmos \
+            g2_$tank xq$tank.xmg2p nmos g2_tail_$tank xq$tank.xmt2 nmos \
+            g2_load_$tank xq$tank.xml2p pmos
+    }
+    lappend devices couple_input xcouple.xmip nmos couple_cascode xcouple.xmcp nmos \
+        couple_load xcouple.xmpp pmos couple_bias xcouple.xmbp pmos \
+        follower xbuf.xmfp pmos follower_source xbuf.xmsp pmos
+    set legs {f0_reference xbias.xmpr pmos input_replica xin.xmr nmos couple_replica xcouple.xmr nmos}
+    foreach tank {a b} {
+        lappend legs q_reference_$tank xq$tank.xmtr pmos g1_tail_$tank xq$tank.xmt1 pmos \
+            ib_source_$tank xres$tank.xmpp pmos loop_reference_$tank xloop$tank.xmbp pmos \
+            loop_memory_$tank xloop$tank.xmm pmos
+    }
+}
+
 # INTENDED STATE
 # Hints for the operating point with every leg conducting; the solver starts from them
 # and settles on the nearest solution, so only the branch is chosen here.
 proc intended_nodesets {} {
     set vdd $bench::vdd
+    if {$bench::order == 4} {
+        set lines [list ".nodeset v(xdut.vpb)=[expr {$vdd - 0.6}] v(xdut.vgp)=0.23 v(xdut.vb)=0.85"]
+        foreach tank {a b} {
+            lappend lines ".nodeset v(xdut.vq$tank)=0.45 v(xdut.xq$tank.vqp)=[expr {$vdd - 0.6}] v(xdut.xq$tank.sr)=0.85 v(xdut.xq$tank.s1)=0.85" \
+                ".nodeset v(xdut.xq$tank.d1p)=0.5 v(xdut.xq$tank.d1n)=0.5 v(xdut.x${tank}p)=0.3 v(xdut.x${tank}n)=0.3"
+        }
+        return [join $lines \n]
+    }
     return [join [list \
         ".nodeset v(xdut.vpb)=[expr {$vdd - 0.6}] v(xdut.vq)=0.45 v(xdut.vgp)=0.23" \
         ".nodeset v(xdut.xq.vqp)=[expr {$vdd - 0.6}] v(xdut.xq.sr)=0.85 v(xdut.xq.s1)=0.85" \
@@ -68,7 +111,8 @@ proc ramp {name fcode rise stop step largest} {
     set saves [lmap node $nodes {string cat "v(" $node ")"}]
     foreach {leg path kind} $legs {lappend saves [leg_vector $path $kind]}
     return [bench::run_table $name [list \
-        "xdut inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 boost_en div_en div_clk vdd 0 filter_core" \
+        "xdut inp inn outp outn iref f0_0 f0_1 f0_2 f0_3 f0_4 f0_5 q_0 q_1 q_2 q_3 q_4 q_5 [concat $bench::select_pins boost_en] div_en div_clk vdd 0 $bench::core" \
+        {*}[lmap pin $bench::select_pins {string cat "r$pin $pin 0 1k"}] \
         "vdd vdd 0 pwl(0 0 $rise {vdd})" \
         "iref vdd iref pwl(0 0 $rise 50u)" \
         "cmixp outp 0 20f" "cmixn outn 0 20f" "cdivclk div_clk 0 5f" \
@@ -163,8 +207,9 @@ foreach {label fcode} {f0lo 0 f0hi 63} {
 
 # G1 / gX AT FULL SCALE
 # Filter mode only: in test mode the amplitude loop's memory holds a sampled gate voltage,
-# which an operating point cannot solve, so the boost has no static G1 / gX.
-foreach {label fcode} {f0lo 0 f0hi 63} {
+# which an operating point cannot solve, so the boost has no static G1 / gX. The probe
+# reaches the second-order core's Q cell only.
+foreach {label fcode} [expr {$bench::order == 4 ? {} : {f0lo 0 f0hi 63}}] {
     set ratio [lindex [bench::g1_over_gx g1gx_f${fcode}_b0 $fcode 63 0 2000] 0]
     bench::figure g1_over_gx_$label $ratio
 }

@@ -173,3 +173,21 @@ stage edited by hand (extracted core).
 - The MIM load copy on X_B (commit 3da25a0, pair bench): tank offset 0.44% at tt, 0.47%
   at ss_hot and 0.86% at ff_cold, and a round trip of 0.291 at ff_cold, before the
   neutralization and the gate-network copy.
+
+Start-up
+--------
+
+``powerup`` takes ``--order 4``: the same supply ramps (100 ns at f0 codes 0 and 63 with
+Q code 63, and the 10 us ramp at ss_cold) on ``filter_core4``, watching the bias nodes
+of both tanks and both loops, gm_couple's gate bias (``vg``, ``gh``), its drain
+common-mode loop (``c``, ``f``), a drain, a gate and a source of its input pair, and the
+currents of both Q references, both G1 tails, both Ib sources, both loops and gm_couple's
+replica against the intended operating point. Runs of ``signoff sim
+signoff/narrow_gyre4.toml powerup --corner C --samples 0`` (extracted core, the commit
+that added the row) read a settling time of 511 ns at tt, 498 at ss_hot, 632 at ss_cold
+and 547 at ff_cold against the 1000 ns of the second-order row, every node and leg within
+2% of the intended point after each ramp (and after the slow ramp at ss_cold); the slowest
+node was the input stage's drain, or tank B's G1 PMOS gate at ss_cold after the ramp at
+code 0. gm_couple's input pair has the least headroom of the devices read: Vds - Vdsat
+of 18 mV at tt, 24 at ss_hot, 33 at ss_cold and 12 at ff_cold, at the edge of saturation,
+against 130 mV and more for the tank's own devices. It is recorded here, not gated.

@@ -229,6 +229,7 @@ and the Q cell extracted in both tanks.
 | pair | tank_offset (at most 0.5%), round_trip (at most 0.25) | per-tank AC at f0 codes 0, 32 and 63: offset at Q code 32, round trip through gm_couple at Q code 63 |
 | spread | tank_offset_mismatch, f0_spread (stretch) | ten fixed-seed samples at tt, f0 code 32 and Q code 32 |
 | ringdown, ringcentre | decay, decay_mismatch | 0.5 mV step at Q code 63, read at X_B; the mismatch samples at f0 code 32 |
+| powerup | startup | as above, on both tanks and loops, gm_couple's self-biased legs and both Q references |
 | whole | whole_typical | narrow_gyre4 with its logic at tt, 2.44 GHz tone |
 | power | power_top (stretch) | narrow_gyre4 at the top codes at tt |
 

@@ -28,6 +28,7 @@ ran beside them, so a run took longer than it would alone. That CI run printed
 | narrow_gyre4 | spread | 10 samples | 0.2 | 2 | 0.3 to 0.4 | 3.6 |
 | narrow_gyre4 | ringdown | 4 corners | 1.5 | 6 | 5.2 to 5.5 | 21.2 |
 | narrow_gyre4 | ringcentre | 10 samples | 0.5 | 5 | 1.5 to 1.9 | 17.7 |
+| narrow_gyre4 | powerup | 4 corners | | | 1.6 at tt alone (added after the CI run) | |
 | narrow_gyre4 | whole | tt | 3 | 3 | 3.4 | 3.4 |
 | narrow_gyre4 | power | tt | 1 | 1 | 4.9 | 4.9 |
 | narrow_gyre4 | fault round_trip | pair at 4 corners | 0.5 | 2 | 1.1 to 1.6 | 5.7 |
