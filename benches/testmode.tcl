@@ -25,6 +25,11 @@ set expected [expr {$f0 * 200e-9 / 16}]
 # over 70 to 90 ns, in 17% less time (the note 'CPU time of the benches').
 # The run stops when done rises, 370 to 390 ns with a counting divider. 460 ns leaves room
 # for the counter's timeout, which raises done 430 to 440 ns in when no count arrives.
+# At the stop ngspice prints "doAnalyses: Too many iterations without convergence" and
+# "tran simulation interrupted": the first is the message that the operating point's
+# direct iteration left behind before gmin stepping solved it, which ngspice prints again
+# when the stop interrupts the run. The bench reads the run only up to done's rise, and
+# fails where done never rose.
 set t_test 20e-9
 set t_noise 30e-9
 set noise_end [expr {$t_test + $t_noise}]
