@@ -583,3 +583,9 @@ at ss_cold a direct iteration with gmin and source stepping off, which fell thro
 ngspice's transient operating point after 1571 iterations without naming a node. Neither
 the counting transient nor the ring-downs can be cut much further without a cheaper step
 that keeps the ring, and the budget is not met.
+
+The CI run of b9ef04b, which adds the fourth-order start-up row and changes no other
+bench, ran with nothing else on the machine and printed ``run time: wall 46.4 min, CPU
+264.0 min``, "171 passed, 0 failed", with every figure of the run of c1e8880 unchanged and
+the new row met at the four corners. Its per-bench times are those of
+``signoff/cpu_allowance.md``. The budget of 150 CPU-minutes is still not met.

@@ -70,11 +70,12 @@ divider (`doc/notes/fourth_order_test_mode.rst`).
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` (`make test`) in a clean
-clone of commit c1e8880 on 8 cores, which ended "171 passed, 0 failed":
+clone of commit b9ef04b on 8 cores, which ended "171 passed, 0 failed":
 `signoff/narrow_gyre.toml` SIGNOFF PASS with 23 of 23 specification items met and its
-three planted faults caught, `signoff/narrow_gyre4.toml` SIGNOFF OPEN with 15 of 17 (the
+three planted faults caught, `signoff/narrow_gyre4.toml` SIGNOFF OPEN with 16 of 18 (the
 two per-tank counts listed in `signoff/pending`), and the drawn cells' configurations
-SIGNOFF PASS. The resonator and the Q cell are simulated as extracted from their layouts
+SIGNOFF PASS. The CI run of c1e8880 before it read the same figures in every row that
+both ran. The resonator and the Q cell are simulated as extracted from their layouts
 (capacitance only), and every other block as a schematic with estimated wire loads;
 "extracted core" below means that mix. "Worst" is the worst of the four corners, and the
 mismatch row is ten fixed-seed samples at tt. `doc/datasheet.md` is generated from the
@@ -126,6 +127,7 @@ plan expected (finding F4).
 | f0 at the bottom code (GHz) | at most 2.2 | 1.383 | 1.172 | 1.420 | 1.652 |
 | f0 at the top code (GHz) | at least 2.7 | 3.246 | 2.712 | 3.292 | 3.853 |
 | decay, top Q code | ratio at most 0.5 | 0.00079 | 0.00044 | 0.0027 | 0.049 |
+| start-up after the supply ramp, slowest node (ns) | at most 1000 | 511 | 498 | 632 | 547 |
 | power at the top codes (stretch, mW) | at most 9 at tt | 12.26 | | | |
 | whole circuit with its logic, 2.44 GHz tone (dB) | at least 0 at tt | 18.0 | | | |
 | decay under mismatch, f0 code 32, worst of ten samples | ratio at most 0.5 | 0.00061 | | | |
@@ -157,14 +159,15 @@ notes in `doc/notes/` give the causes and fixes of the first cut's failures, and
 
 ### CI time
 
-The last CI run, `env -u HOME CI=true bash .ci/run` in a clean clone of commit c1e8880 on
-8 cores (one other simulation ran beside it for most of the run), printed `run time: wall
-53.7 min, CPU 287.6 min` and "171 passed, 0 failed". The run before, of 90472c5, took 69.3
-minutes and 455.1 CPU-minutes. The budget of 150 CPU-minutes is not met (row
-ci_cpu_budget in `signoff/pending`): the four counting transients took 71 minutes of run
-time and the ring-downs of both versions with their mismatch samples 77. The per-bench
-times and the allowance of each bench are in `signoff/cpu_allowance.md`, and the cuts so
-far in the note *CPU time of the benches* (`doc/notes/cpu_time.rst`).
+The last CI run, `env -u HOME CI=true bash .ci/run` in a clean clone of commit b9ef04b on
+8 cores with nothing else running, printed `run time: wall 46.4 min, CPU 264.0 min` and
+"171 passed, 0 failed". The run of c1e8880 before it (one other simulation beside it)
+printed 53.7 and 287.6 minutes, and that of 90472c5 69.3 and 455.1. The budget of 150
+CPU-minutes is not met (row ci_cpu_budget in `signoff/pending`): the four counting
+transients took 56 minutes of run time and the ring-downs of both versions with their
+mismatch samples 60. The per-bench times and the allowance of each bench are in
+`signoff/cpu_allowance.md`, and the cuts so far in the note *CPU time of the benches*
+(`doc/notes/cpu_time.rst`).
 
 ## Set-up and use
 
