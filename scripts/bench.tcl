@@ -399,10 +399,11 @@ proc bench::session {} {
 # ngspice solves each sweep's operating point from its own starting guesses, where direct
 # Newton fails on the whole core and gmin stepping takes about 400 iterations. Started
 # from a solved operating point it takes 5 to 40. So the session's deck holds a .nodeset
-# of every circuit node at the middle codes, from one batch run at the same corner. A
-# nodeset only starts the iteration: ngspice lets the nodes go before the solution
-# converges, so each code's operating point is its own (the one at codes 0 and 0 from the
-# seed of codes 32 and 32 read 18 uV from the unseeded one at X, inside reltol).
+# of every circuit node but the code-following ones below at the middle codes, from one
+# batch run at the same corner. A nodeset only starts the iteration: ngspice lets the
+# nodes go before the solution converges, so each code's operating point is its own (the
+# one at codes 0 and 0 from the seed of codes 32 and 32 read 18 uV from the unseeded one
+# at X, inside reltol).
 proc bench::op_seed {} {
     variable dir
     set body [join [list \
@@ -416,8 +417,13 @@ proc bench::op_seed {} {
         if {![regexp {^\s*(\S+) = (\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
             error "bench: unparsed line '$line' in [file join $dir op_seed.txt]"
         }
-        # Device-internal nodes and branch currents carry a '#'.
+        # Device-internal nodes and branch currents carry a '#'. The code pins, their
+        # sources and the DAC nodes that follow a code bit (a leg's node, an inverted bit)
+        # get no hint: a hint holds a node at the seed's code through the first iterations,
+        # and at ss_cold the direct iteration then failed at codes next to the seed's and
+        # gmin stepping took over (356 iterations); without those hints it took 24.
         if {[string first # $name] >= 0} continue
+        if {[regexp {(^|\.)(f0_s?[0-5]|q_s?[0-5]|[ab][0-5]|q[0-5]n)$} $name]} continue
         lappend lines ".nodeset v($name)=$value"
     }
     if {[llength $lines] < 10} {error "bench: the operating point seed holds [llength $lines] nodes"}
