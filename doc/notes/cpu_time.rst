@@ -589,3 +589,44 @@ bench, ran with nothing else on the machine and printed ``run time: wall 46.4 mi
 264.0 min``, "171 passed, 0 failed", with every figure of the run of c1e8880 unchanged and
 the new row met at the four corners. Its per-bench times are those of
 ``signoff/cpu_allowance.md``. The budget of 150 CPU-minutes is still not met.
+
+Third round: no hints on the code pins
+--------------------------------------
+
+In the CI run of b9ef04b an AC sweep at ss_cold or ff_cold still fell back to gmin
+stepping (76 of 80 operating points of qtune at ss_cold, 7 of 83 at tt), so the code
+searches at the cold corners took about twice their time at tt. Comparing the seed's
+operating point at ss_cold with one at codes next to it showed what moves: the code pins
+and their sources by the full supply, the Q DAC's inverted bit, and the legs' nodes
+(``xbias.a2`` to ``a5``, ``xbias.b0``) by 0.36 to 0.45 V; every other node by 15 mV or
+less. The seed held the code pins at the seed's code through the first iterations, and the
+release left the direct iteration a supply-sized step on nodes that, at -40 C, only
+leakage holds. Without hints on those nodes (``bench::op_seed`` skips the code pins, their
+sources, ``a0`` to ``a5``, ``b0`` to ``b5`` and ``q0n`` to ``q5n``) the same operating
+point at ss_cold took 24 iterations in place of 356, and read X 1.2 uV from the
+gmin-stepping one. A raised iteration limit (400), a 1e-12 or 1e-10 S shunt on every
+node, and spice3 gmin stepping had been tried first: the first two changed nothing, and
+spice3 gmin stepping took 223 iterations at five steps and failed at three.
+
+Single runs with ``signoff sim ... --samples 0``, six at a time, against the CI run of
+b9ef04b: no operating point fell back to gmin stepping in qtune at ss_cold and at tt,
+range at ss_cold, and the fourth-order qtune at ss_cold, range at tt and centre at
+ff_cold. qtune at ss_cold took 110 s (3.0 minutes in the CI run), range at ss_cold 156 s
+(3.7), the fourth-order qtune at ss_cold 269 s (8.1) and centre at ff_cold 153 s (3.9).
+Their figures moved as follows: Q of the fourth-order Q codes 57 to 62, the top of its
+stable codes, by 0.13 to 0.35%, Q of the second-order Q code 58 by 0.23%, the figures that
+are small differences of two frequencies by under 0.001 percentage points
+(centre_error_pct 0.3046 against 0.3037% in range at ss_cold, f0_shift_pct 0.7669
+against 0.7677% in qtune at ss_cold), and every other figure by 0.1% or less (gain at
+ff_cold 20.841 against 20.860 dB).
+
+The CI run of 4f990ac, with this change and nothing else on the machine, printed ``run
+time: wall 44.5 min, CPU 267.6 min`` and "171 passed, 0 failed", every row met as before.
+Its code searches took less: the fourth-order qtune 19.1 minutes of run time against
+23.4, its centre 10.3 against 12.4, its range 13.0 against 14.4, the second-order qtune at
+ss_cold 1.7 against 3.0 minutes. The transients, which the change does not touch, took up
+to 40% longer than in the run of b9ef04b (the second-order ring-down samples 24.8 minutes
+against 17.8), so the CPU line did not fall; the two runs differ by less than that spread.
+The budget of 150 CPU-minutes is not met; three rounds of cuts are recorded here, and the
+largest items left (the counting transients, 56 minutes, and the ring-downs, 60 to 70)
+are transients whose step and window the rows fix.

@@ -70,12 +70,13 @@ divider (`doc/notes/fourth_order_test_mode.rst`).
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` (`make test`) in a clean
-clone of commit b9ef04b on 8 cores, which ended "171 passed, 0 failed":
+clone of commit 4f990ac on 8 cores, which ended "171 passed, 0 failed":
 `signoff/narrow_gyre.toml` SIGNOFF PASS with 23 of 23 specification items met and its
 three planted faults caught, `signoff/narrow_gyre4.toml` SIGNOFF OPEN with 16 of 18 (the
 two per-tank counts listed in `signoff/pending`), and the drawn cells' configurations
-SIGNOFF PASS. The CI run of c1e8880 before it read the same figures in every row that
-both ran. The resonator and the Q cell are simulated as extracted from their layouts
+SIGNOFF PASS. The CI runs of c1e8880 and b9ef04b before it read the same figures to the
+last printed digit, but for the fourth-order highest Q, gain and f0 shift at ff_cold,
+which moved by 0.1 to 1.3% with the operating-point seed of 4f990ac. The resonator and the Q cell are simulated as extracted from their layouts
 (capacitance only), and every other block as a schematic with estimated wire loads;
 "extracted core" below means that mix. "Worst" is the worst of the four corners, and the
 mismatch row is ten fixed-seed samples at tt. `doc/datasheet.md` is generated from the
@@ -116,14 +117,14 @@ plan expected (finding F4).
 |---|---|---|---|---|---|
 | gain from X_A to X_B at the centre codes | at least 2 | 2.35 | 2.07 | 2.30 | 2.62 |
 | noise figure at overall Q 8 (dB) | at most 18 | 14.9 | 17.3 | 14.1 | 12.3 |
-| gain (dB) | at least 0 | 18.1 | 15.4 | 17.6 | 20.9 |
+| gain (dB) | at least 0 | 18.1 | 15.4 | 17.6 | 20.8 |
 | rejection at 1.8 GHz (dB) | at least 18 | 20.1 | 19.8 | 20.2 | 21.1 |
 | power at the centre codes (mW) | at most 9 at tt | 8.51 | 8.20 | 6.16 | 8.89 |
 | tank offset, worst of f0 codes 0, 32, 63 | at most 0.5% | 0.30% | 0.36% | 0.45% | 0.26% |
 | round trip at Q code 63 | at most 0.25 | 0.0023 | 0.0071 | 0.0040 | 0.053 |
 | lowest overall Q | at most 4 | 2.93 | 2.92 | 3.34 | 3.16 |
-| highest stable overall Q | at least 12 | 15.7 | 17.7 | 21.0 | 22.3 |
-| f0 shift, overall Q 4 to 12 | at most 3% | 1.84% | 1.73% | 1.38% | 1.61% |
+| highest stable overall Q | at least 12 | 15.7 | 17.7 | 21.0 | 22.2 |
+| f0 shift, overall Q 4 to 12 | at most 3% | 1.84% | 1.73% | 1.38% | 1.59% (1.61% in the run of b9ef04b) |
 | f0 at the bottom code (GHz) | at most 2.2 | 1.383 | 1.172 | 1.420 | 1.652 |
 | f0 at the top code (GHz) | at least 2.7 | 3.246 | 2.712 | 3.292 | 3.853 |
 | decay, top Q code | ratio at most 0.5 | 0.00079 | 0.00044 | 0.0027 | 0.049 |
@@ -159,13 +160,13 @@ notes in `doc/notes/` give the causes and fixes of the first cut's failures, and
 
 ### CI time
 
-The last CI run, `env -u HOME CI=true bash .ci/run` in a clean clone of commit b9ef04b on
-8 cores with nothing else running, printed `run time: wall 46.4 min, CPU 264.0 min` and
-"171 passed, 0 failed". The run of c1e8880 before it (one other simulation beside it)
-printed 53.7 and 287.6 minutes, and that of 90472c5 69.3 and 455.1. The budget of 150
-CPU-minutes is not met (row ci_cpu_budget in `signoff/pending`): the four counting
-transients took 56 minutes of run time and the ring-downs of both versions with their
-mismatch samples 60. The per-bench times and the allowance of each bench are in
+The last CI run, `env -u HOME CI=true bash .ci/run` in a clean clone of commit 4f990ac on
+8 cores with nothing else running, printed `run time: wall 44.5 min, CPU 267.6 min` and
+"171 passed, 0 failed". The runs before it printed 46.4 and 264.0 minutes (b9ef04b), 53.7
+and 287.6 (c1e8880, one other simulation beside it) and 69.3 and 455.1 (90472c5). The
+budget of 150 CPU-minutes is not met (row ci_cpu_budget in `signoff/pending`): the four
+counting transients took 56 minutes of run time and the ring-downs of both versions with
+their mismatch samples 70. The per-bench times and the allowance of each bench are in
 `signoff/cpu_allowance.md`, and the cuts so far in the note *CPU time of the benches*
 (`doc/notes/cpu_time.rst`).
 
