@@ -36,7 +36,7 @@ before, so the two totals differ by less than the runs' spread.
 | narrow_gyre4 | power | tt | 1 | 1 | 4.9 | 4.9 | 5.2 |
 | narrow_gyre4 | fault round_trip | pair at 4 corners | 0.5 | 2 | 1.4 to 1.6 | 5.9 | 6.1 |
 | resonator, qcell | DRC, LVS, extraction, cell rows, faults | once | | 5 | | about 1 | about 1 |
-| total | | | | 145 | | about 280 of run time, 264.0 CPU-minutes | about 287 of run time, 267.6 CPU-minutes |
+| total | | | | 145 | | about 264 of run time, 264.0 CPU-minutes | about 267 of run time, 267.6 CPU-minutes |
 
 The allowance is the target and is not met (row ci_cpu_budget in `signoff/pending`); the
 fourth-order powerup came after the allowances were set and has none. The runs at ss_cold
