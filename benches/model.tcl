@@ -266,9 +266,11 @@ set swings [linear_swings $fit_dbm]
 set start 20e-9
 set stop [expr {$start + 24 / $tone}]
 set tran "tran 2p [format %.6g $stop] 0 4p"
-# The transistor runs are trapezoidal at an 8 ps step (51 points a cycle), which neither
-# damps the tone nor moves its phasor by more than about 0.1% in frequency, in a third of
-# the time of gear at 4 ps; the model's own runs are cheap and keep gear at 4 ps.
+# The transistor runs are trapezoidal at an 8 ps step (51 points a cycle), which does not
+# damp the tone and lowers its frequency by about (wT)^2/12, 0.12%. At tt they took about
+# half the time of gear at 4 ps (large_x 95 s against 173 s, large_y 82 s against 168 s,
+# the -50 dBm filter tone 77 s against 185 s, on the loaded machine), with p1db and the
+# compression at -30 dBm within 0.01 dB; the model's own runs are cheap and keep gear.
 set tran_circuit "tran 8p [format %.6g $stop] 0 8p"
 
 proc block_tran {name drives vectors} {

@@ -21,8 +21,9 @@ set expected [expr {$f0 * 200e-9 / 16}]
 # Without the breakpoints the steps grow, and gear's own damping at 2.4 GHz would then pull
 # the swing and f_osc (by 1% at 12 ps). The run is trapezoidal, which keeps the swing, and
 # holds its step to 12 ps, where its frequency error is about 0.3% (a count of 30 moves by
-# 0.1). Against 8 ps, a run to 90 ns at tt read f_osc 0.14% lower and the swing 0.4% higher
-# over 70 to 90 ns, in 17% less time (the note 'CPU time of the benches').
+# 0.1). Against 8 ps, a run to 90 ns at tt (with the noise then in use, 141 uV every 20 ps)
+# read f_osc 0.14% lower and the swing 0.4% higher over 70 to 90 ns, in 17% less time (the
+# note 'CPU time of the benches').
 # The run stops when done rises, 370 to 390 ns with a counting divider. 460 ns leaves room
 # for the counter's timeout, which raises done 430 to 440 ns in when no count arrives.
 # At the stop ngspice prints "doAnalyses: Too many iterations without convergence" and

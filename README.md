@@ -75,8 +75,9 @@ clone of commit 4f990ac on 8 cores, which ended "171 passed, 0 failed":
 three planted faults caught, `signoff/narrow_gyre4.toml` SIGNOFF OPEN with 16 of 18 (the
 two per-tank counts listed in `signoff/pending`), and the drawn cells' configurations
 SIGNOFF PASS. The CI runs of c1e8880 and b9ef04b before it read the same figures to the
-last printed digit, but for the fourth-order highest Q, gain and f0 shift at ff_cold,
-which moved by 0.1 to 1.3% with the operating-point seed of 4f990ac. The resonator and the Q cell are simulated as extracted from their layouts
+last printed digit, but for the fourth-order f0 at the bottom code, highest Q, gain and
+f0 shift at ff_cold, which moved by 0.02 to 1.6% with the operating-point seed of 4f990ac
+(f0 shift 1.586% against 1.611%). The resonator and the Q cell are simulated as extracted from their layouts
 (capacitance only), and every other block as a schematic with estimated wire loads;
 "extracted core" below means that mix. "Worst" is the worst of the four corners, and the
 mismatch row is ten fixed-seed samples at tt. `doc/datasheet.md` is generated from the
@@ -125,7 +126,7 @@ plan expected (finding F4).
 | lowest overall Q | at most 4 | 2.93 | 2.92 | 3.34 | 3.16 |
 | highest stable overall Q | at least 12 | 15.7 | 17.7 | 21.0 | 22.2 |
 | f0 shift, overall Q 4 to 12 | at most 3% | 1.84% | 1.73% | 1.38% | 1.59% (1.61% in the run of b9ef04b) |
-| f0 at the bottom code (GHz) | at most 2.2 | 1.383 | 1.172 | 1.420 | 1.652 |
+| f0 at the bottom code (GHz) | at most 2.2 | 1.383 | 1.172 | 1.420 | 1.653 |
 | f0 at the top code (GHz) | at least 2.7 | 3.246 | 2.712 | 3.292 | 3.853 |
 | decay, top Q code | ratio at most 0.5 | 0.00079 | 0.00044 | 0.0027 | 0.049 |
 | start-up after the supply ramp, slowest node (ns) | at most 1000 | 511 | 498 | 632 | 547 |
@@ -162,7 +163,9 @@ notes in `doc/notes/` give the causes and fixes of the first cut's failures, and
 
 The last CI run, `env -u HOME CI=true bash .ci/run` in a clean clone of commit 4f990ac on
 8 cores with nothing else running, printed `run time: wall 44.5 min, CPU 267.6 min` and
-"171 passed, 0 failed". The runs before it printed 46.4 and 264.0 minutes (b9ef04b), 53.7
+"171 passed, 0 failed". That is outside the plan's budget on both counts: over 150
+CPU-minutes, and over the 35 minutes on 8 cores that it implies (and the specification's
+aim of 30 minutes for CI). The runs before it printed 46.4 and 264.0 minutes (b9ef04b), 53.7
 and 287.6 (c1e8880, one other simulation beside it) and 69.3 and 455.1 (90472c5). The
 budget of 150 CPU-minutes is not met (row ci_cpu_budget in `signoff/pending`): the four
 counting transients took 56 minutes of run time and the ring-downs of both versions with
