@@ -3,6 +3,9 @@ source [file join [file dirname [info script]] .. scripts sweep.tcl]
 bench::init
 
 # CODES AND FILTER-MODE F0
+# --target HZ counts at the f0 code nearest HZ in place of 2.44 GHz.
+set at [lsearch -exact $argv --target]
+if {$at >= 0} {set sweep::f0_target [lindex $argv [expr {$at + 1}]]}
 lassign [sweep::centre] fcode qcode
 set f0 [dict get [bench::response $fcode $qcode] f0]
 set expected [expr {$f0 * 200e-9 / 16}]
@@ -47,6 +50,17 @@ set time [dict get $table time]
 set vx [dict get $table vx]
 if {[lindex [dict get $table v(done)] end] < $bench::vdd / 2} {error "testmode: done never rose"}
 
+# COUNT
+# Printed ahead of the start checks, so that a tank that never started still shows the
+# count that the tester would read.
+set count [bench::count_value $table]
+bench::note "[bench::views], logic in d_cosim, corner $bench::corner, f0 code $fcode, Q code $qcode"
+bench::figure f0_filter_ghz [expr {$f0 / 1e9}]
+bench::figure count $count
+bench::figure expected_count $expected
+bench::figure count_error_ratio [expr {abs($count - $expected) / (0.02 * $expected + 1)}]
+bench::figure amplitude_mv [expr {1e3 * [measure::envelope $time $vx 250e-9 300e-9]}]
+
 # START FROM THE NOISE
 # The tank must have grown tenfold over its noise floor before the noise stops, so that
 # the start is the noise's and not the solver's.
@@ -55,17 +69,10 @@ set grown [measure::envelope $time $vx [expr {$noise_end - 4e-9}] $noise_end]
 if {$grown < 10 * $floor} {
     error "testmode: the tank stood at [format %.3g [expr {$grown * 1e3}]] mV, under ten times its noise floor, when the noise stopped"
 }
-set count [bench::count_value $table]
 set start [measure::start_time $time $vx $t_test {250e-9 300e-9}]
 set fosc [measure::frequency $time $vx 200e-9 300e-9]
 
-bench::note "[bench::views], logic in d_cosim, corner $bench::corner, f0 code $fcode, Q code $qcode"
 bench::figure start_ns [expr {$start * 1e9}]
 bench::figure f_osc_ghz [expr {$fosc / 1e9}]
-bench::figure f0_filter_ghz [expr {$f0 / 1e9}]
 bench::figure f_osc_error_pct [expr {100.0 * ($fosc - $f0) / $f0}]
-bench::figure count $count
-bench::figure expected_count $expected
-bench::figure count_error_ratio [expr {abs($count - $expected) / (0.02 * $expected + 1)}]
 bench::figure noise_growth [expr {$grown / $floor}]
-bench::figure amplitude_mv [expr {1e3 * [measure::envelope $time $vx 250e-9 300e-9]}]
