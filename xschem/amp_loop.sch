@@ -27,15 +27,15 @@ T {BIAS} -20 265 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=Mbp l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=l108 lab=vdd}
 C {lab_pin.sym} -20 340 0 0 {name=l109 lab=vpf}
-C {lab_pin.sym} 20 370 0 1 {name=l110 lab=vcn}
+C {lab_pin.sym} 20 370 0 1 {name=l110 lab=vbd}
 C {lab_pin.sym} 20 340 0 1 {name=l111 lab=vdd}
 T {about 4.3 uA from the fixed reference at tt} -60 382 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 0 {name=Mcr l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 0 {name=Mcr l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 310 0 1 {name=l112 lab=vcn}
 C {lab_pin.sym} 400 340 0 0 {name=l113 lab=vcn}
-C {lab_pin.sym} 440 370 0 1 {name=l114 lab=vbd}
+C {lab_pin.sym} 440 370 0 1 {name=l114 lab=rc}
 C {lab_pin.sym} 440 340 0 1 {name=l115 lab=vss}
-T {cascode gate, wide to sit just above vbd} 360 382 0 0 0.15 0.15 {}
+T {Mdc at its current density: ds sits at the drop on Rc, not on vbd} 360 382 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 340 0 0 {name=Mbd1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 310 0 1 {name=l116 lab=vbd}
 C {lab_pin.sym} 820 340 0 0 {name=l117 lab=vbd}
@@ -47,6 +47,16 @@ C {lab_pin.sym} 1280 310 0 1 {name=l120 lab=vbd}
 C {lab_pin.sym} 1240 340 0 0 {name=l121 lab=vbd}
 C {lab_pin.sym} 1280 370 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 1280 340 0 1 {name=l123 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 340 0 0 {name=Mbc l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 310 0 1 {name=l278 lab=vdd}
+C {lab_pin.sym} 1660 340 0 0 {name=l279 lab=vpf}
+C {lab_pin.sym} 1700 370 0 1 {name=l280 lab=vcn}
+C {lab_pin.sym} 1700 340 0 1 {name=l281 lab=vdd}
+T {about 1 uA, a quarter of the detector's idle current} 1620 382 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2100 340 0 0 {name=Rc w=0.5e-6 l=320e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 310 0 0 {name=l282 lab=rc}
+C {lab_pin.sym} 2100 370 0 0 {name=l283 lab=vss}
+T {holds the detector drains above 4 kT/q at ff, 1.08 V and 85 C} 2040 382 0 0 0.15 0.15 {}
 T {DETECTOR} -20 605 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 680 0 0 {name=Cdp model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 650 0 0 {name=l124 lab=xp}
@@ -72,7 +82,7 @@ C {lab_pin.sym} 440 820 0 1 {name=l136 lab=ds}
 C {lab_pin.sym} 400 850 0 0 {name=l137 lab=gdn}
 C {lab_pin.sym} 440 880 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 440 850 0 1 {name=l139 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 850 0 0 {name=Mdc l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 850 0 0 {name=Mdc l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 820 0 1 {name=l140 lab=int}
 C {lab_pin.sym} 820 850 0 0 {name=l141 lab=vcn}
 C {lab_pin.sym} 860 880 0 1 {name=l142 lab=ds}
@@ -204,12 +214,12 @@ C {lab_pin.sym} 1240 2210 0 0 {name=l235 lab=vcp}
 C {lab_pin.sym} 1280 2240 0 1 {name=l236 lab=int}
 C {lab_pin.sym} 1280 2210 0 1 {name=l237 lab=vdd}
 T {holds the memory drain still} 1200 2252 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2380 0 0 {name=Mcp l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2380 0 0 {name=Mcp l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2350 0 1 {name=l238 lab=vdd}
 C {lab_pin.sym} -20 2380 0 0 {name=l239 lab=vcp}
 C {lab_pin.sym} 20 2410 0 1 {name=l240 lab=vcp}
 C {lab_pin.sym} 20 2380 0 1 {name=l241 lab=vdd}
-T {cascode gate} -60 2422 0 0 0.15 0.15 {}
+T {cascode gate, low enough for Mmc to stay saturated at 1.08 V} -60 2422 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 2380 0 0 {name=Mcn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2350 0 1 {name=l242 lab=vcp}
 C {lab_pin.sym} 400 2380 0 0 {name=l243 lab=vbd}
@@ -246,13 +256,13 @@ C {lab_pin.sym} 400 2890 0 0 {name=l263 lab=en_n}
 C {lab_pin.sym} 440 2920 0 1 {name=l264 lab=vss}
 C {lab_pin.sym} 440 2890 0 1 {name=l265 lab=vss}
 T {BOOST} -20 3155 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3230 0 0 {name=Mlim l=0.3u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3230 0 0 {name=Mlim l=0.3u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3200 0 1 {name=l266 lab=vdd}
 C {lab_pin.sym} -20 3230 0 0 {name=l267 lab=vpb}
 C {lab_pin.sym} 20 3260 0 1 {name=l268 lab=bs}
 C {lab_pin.sym} 20 3230 0 1 {name=l269 lab=vdd}
-T {limit} -60 3272 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 3230 0 0 {name=Msk l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {limit, about 0.4 of the Q full scale: starts ff, 1.08 V, 85 C} -60 3272 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3230 0 0 {name=Msk l=0.5u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 3200 0 1 {name=l270 lab=vq}
 C {lab_pin.sym} 400 3230 0 0 {name=l271 lab=gn}
 C {lab_pin.sym} 440 3260 0 1 {name=l272 lab=vss}

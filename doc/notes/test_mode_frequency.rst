@@ -727,3 +727,153 @@ code 0 the swing was 39.4 mV at 120 to 150 ns and 12.4 mV at 270 to 300 ns, with
 excursion 194% of the late value; on code 63 it was still settling from 78.1 mV at
 150 ns to 42.3 mV at 300 ns. The loop's stability over the envelope response is
 therefore not shown.
+
+Fast transistors, 1.08 V and 85 C
+---------------------------------
+
+The counting transient at ff, 1.08 V, 85 C (``signoff sim benches/crossings/crossings.toml
+testmode_low``, ``testmode_centre`` and ``testmode_high --corner ff_hot_low`` on commit
+e387763, extracted core, logic in d_cosim) never started the tank at f0 codes 28, 37 and 49.
+X stood at 0.86, 0.55 and 0.49 mV when the seeding noise stopped, and the counter timed out
+with a count of 0.
+
+Cause
+~~~~~
+
+``make probe-testmode-window`` measures G1 / gX at full scale in filter mode and, on a copy
+of the cells without the loop's sink, with the loop's whole boost in test mode. On the
+landed loop (2.8 um limit) at ff, 1.08 V, 85 C it read:
+
+========  =============  ==========  ================
+f0 code   crossing f0    full scale  with whole boost
+========  =============  ==========  ================
+27        2.16 GHz       0.875       0.998
+37        2.41 GHz       0.874       0.993
+48        2.65 GHz       0.871       0.985
+========  =============  ==========  ================
+
+so even with the sink off the tank's net conductance stayed positive. At tt the same boost
+reached only 1.021 to 1.037. The boost adds about 13% to G1 for 25% more tail current,
+because G1 grows with about the 0.57th power of the tail current here.
+
+A larger limit alone did not mend the count, because the loop could not take the extra
+boost back at that crossing:
+
+- The detector drains sat at 68 mV there, under 4 kT/q, since the cascode gate sat one
+  Vgs of a wide device above vbd, and vbd is lowest at ff and 85 C. The detector's gain fell and the loop
+  held X at 98 mV with a 5.6 um limit (probe below), and the counting transient counted
+  25, 27 and 32 (ratios 1.60, 2.15 and 1.04).
+- The integrator node is not a perfect integrator. A DC sweep of int in test mode with the
+  memory gate held at its sampled level (scratch deck on variant 8 below, ff, 1.08 V, 85 C)
+  gave a net current into int that grows by about 0.4 nA per mV as int falls, against a set
+  point of 41.5 nA:
+  the memory cascode ran in its linear region (its drain followed int), and the detector
+  current falls with its drain voltage. A larger boost needs a larger sink, so int travels
+  further and the held swing grows with the limit.
+- A stronger sink (16 times the steering current in place of 8) shortens that travel, but
+  the start overshoot at ss_cold (about 126 mV) then drives the sink far past its settled
+  value and the tank dies at about 50 ns, with int recovering only at the set-point current.
+
+Attempts
+~~~~~~~~
+
+Each variant was a scratch copy of ``amp_loop`` run with the deck of ``make
+probe-testmode-core`` (filter_core, boost_en and div_en stepped at 5 ns, the counting
+bench's seeded noise for 30 ns, trapezoidal at 12 ps, 300 ns, extracted core) at the f0
+code nearest 2.44 GHz, or 2.7 GHz where marked. Swing (peak differential mV at X) and pull
+are read over 250 to 300 ns.
+
+===  ===============================================  ============  ============  ============  ============
+#    Change from the landed loop                      ff, 1.08 V,   ss_hot        ss_cold       tt
+                                                      85 C
+===  ===============================================  ============  ============  ============  ============
+0    none                                             no start (1)  34.1, -1.84%  19.3, -1.27%  26.0, -1.78%
+1    limit 5.6 um                                     98.6, -8.26%  53.2, -2.79%  not run       38.8, -2.55%
+2    limit 4.2 um                                     66.6, -4.21%  43.6, -2.26%  24.2, -1.55%  not run
+3    as 2, detector cascode 0.5/1 um                  55.9, -3.29%  42.7, -2.21%  24.1, -1.53%  not run
+4    as 3, sink 16 times                              28.4, -1.72%  38.4, -1.94%  dies          25.9, -1.80%
+5    as 4 with integrator 6 or 8 um, zero 150, 300,   27.6 to 38.8  33.6 to 41.4  dies          26.0 to 30.2
+     900 or 1200 um, or a sink capped near the limit                or dies
+6    as 2, detector drains on a replica over rppd,    42.3, -2.38%  42.7, -2.21%  23.5, -1.51%  32.0, -2.12%
+     sink 8 times
+7    as 6, sink 12 times                              24.3, -1.58%  37.2, -1.93%  dies          27.7, -1.89%
+8    as 6, sink 10 times                              33.8, -1.94%  39.1, -2.04%  27.7, -1.46%  29.6, -1.99%
+9    as 8, limit 4.8 or 5.2 um                        49.6, -2.85%  42.4, -2.21%  24.6, -1.37%  not run
+                                                      and 55.3,     and 44.9,     and 31.0,
+                                                      -3.27%        -2.33%        -1.57%
+10   as 8, limit 4.5 um, memory cascode gate 2/2 um   32.3, -1.84%  41.1, -2.14%  25.9, -1.46%  not run
+                                                      (2.7 GHz)
+===  ===============================================  ============  ============  ============  ============
+
+(1) from the counting run above. "Dies" means that the tank stopped after the start
+overshoot and was not back at a settled swing by 300 ns. About twenty variants were run;
+the table keeps those that decided the design. Variant 8 met the count at the four locked corners (30 at each) and at the codes
+nearest 2.2 and 2.44 GHz at ff, 1.08 V, 85 C (26 and 29), but at the code nearest 2.7 GHz X
+stood at 2.58 mV when the seeding noise stopped, under ten times its floor, so the start
+row could not be read. Variant 10 is kept.
+
+Fix
+~~~
+
+- The boost limit (``Mlim``) is 4.5 um, about 0.4 of the Q full scale, in place of 2.8 um.
+- The detector cascode's gate comes from a replica of the cascode at a quarter of its
+  current over 320 um of rppd (``Mbc``, ``Mcr``, ``Rc``), so the detector drains sit at
+  225 to 255 mV at every corner run, in place of one Vgs above vbd (68 mV at ff, 1.08 V,
+  85 C).
+  The cascode is 0.5 / 1 um. This adds about 1 uA in both modes.
+- The sink mirrors the steering current ten times in place of eight.
+- The memory cascode's gate diode (``Mcp``) is 2 / 2 um in place of 0.5 / 4 um, so the
+  cascode stays saturated at 1.08 V. In the DC sweep the memory's share of the drift fell
+  from 25 to 9 nA over 250 mV of int.
+
+Filter mode does not see the boost, since its switch is off there, so the rows of the
+filter are unchanged by the limit.
+
+``make probe-testmode-window`` on the kept loop (extracted core, each crossing with the
+passives of the locked corner of its process) gives G1 / gX at the codes nearest 2.2, 2.44
+and 2.7 GHz and at both code ends:
+
+=======  =======  ======  ================  ================  ===========  ===========
+Process  Supply   Temp.   Full scale        Whole boost       Code 0       Code 63
+=======  =======  ======  ================  ================  ===========  ===========
+tt       1.08 V   -40 C   0.903 to 0.904    1.079 to 1.085    1.097        1.060
+tt       1.08 V   85 C    0.891 to 0.893    1.055 to 1.077    1.065        1.035
+tt       1.32 V   -40 C   0.926 to 0.939    1.104 to 1.125    1.150        1.067
+tt       1.32 V   85 C    0.924 to 0.927    1.107 to 1.121    1.124        1.091
+ss       1.08 V   -40 C   0.930 to 0.932    1.101 to 1.110    1.109        1.063
+ss       1.08 V   85 C    0.920 to 0.926    1.059 to 1.105    1.083        1.042
+ss       1.32 V   -40 C   0.938 to 0.951    1.114 to 1.135    1.160        1.094
+ss       1.32 V   85 C    0.945 to 0.950    1.132 to 1.141    1.134        1.124
+ff       1.08 V   -40 C   0.898 to 0.904    1.075 to 1.090    1.103        1.049
+ff       1.08 V   85 C    0.871 to 0.875    1.040 to 1.061    1.060        1.017
+ff       1.32 V   -40 C   0.938 to 0.954    1.119 to 1.142    1.169        1.067
+ff       1.32 V   85 C    0.913 to 0.920    1.095 to 1.113    1.125        1.071
+=======  =======  ======  ================  ================  ===========  ===========
+
+The whole boost exceeds the loss at X by at least 4% at the three counted codes of every
+crossing, and by 1.7% on the top code at ff, 1.08 V, 85 C. Full scale alone stays at or
+under 0.954 at the counted codes and 0.971 on code 0, so the tank decays wherever the sink
+has taken the boost back.
+
+Counting transients with the kept loop (``signoff sim ... testmode --corner C --samples
+0`` on the four locked corners, and ``testmode_low``, ``testmode_centre`` and
+``testmode_high`` of ``benches/crossings/crossings.toml`` at ff_hot_low, each on a scratch
+copy of the netlists that is the same as the committed cells, extracted core, logic in
+d_cosim):
+
+==============  =======  ========  ==========  ===========  =====  ========  =====
+Corner          f0 code  Start     f_osc       filter f0    Count  Expected  Ratio
+==============  =======  ========  ==========  ===========  =====  ========  =====
+tt              28       16.4 ns   2.391 GHz   2.442 GHz    30     30.52     0.32
+ss_hot          44       20.3 ns   2.382 GHz   2.435 GHz    30     30.44     0.27
+ss_cold         27       16.9 ns   2.407 GHz   2.447 GHz    30     30.59     0.37
+ff_cold         16       12.1 ns   2.430 GHz   2.476 GHz    30     30.95     0.59
+ff_hot_low      28       27.0 ns   2.154 GHz   2.198 GHz    27     27.48     0.31
+ff_hot_low      37       29.1 ns   2.389 GHz   2.437 GHz    30     30.47     0.29
+ff_hot_low      49       36.6 ns   2.649 GHz   2.700 GHz    33     33.75     0.45
+==============  =======  ========  ==========  ===========  =====  ========  =====
+
+X held 25 to 42 mV over 250 to 300 ns (41.5 mV at ss_hot, against 33.6 mV with the landed
+loop), and the tank ran 1.65 to 2.17% below its filter-mode f0, against 1.19 to 1.70%
+before. The larger pull is the price of the larger sink travel. The set-point step, the
+code ends with the counting bench, and mismatch have not been run on this loop.
