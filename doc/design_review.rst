@@ -229,6 +229,13 @@ the resonator and the Q cell extracted and every other block schematic.
      - testmode.count and testmode.start_ns in the signoff run; ``signoff sim ...
        testends`` and ``make probe-testmode-step``, recorded in that note and in
        ``signoff/pending`` (rows testmode_code_ends and amp_loop)
+   * - R2a
+     - Test mode dead at ff, 1.08 V, 85 C.
+     - high
+     - Full scale plus the whole boost reached G1 / gX 0.99.
+     - Boost limit 4.5 um, detector drains on a replica, sink ten times, saturated memory
+       cascode.
+     - crossings rows osc_start_* and count_*; ``make probe-testmode-window``
    * - R3
      - No swing in the first window satisfies both the frequency pull and the divider.
      - high

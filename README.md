@@ -140,20 +140,28 @@ The count of each tank in test mode has not been taken. The counting transient o
 tanks (`make probe-tsel`, outside CI, since it takes about 45 minutes at tt against the
 20-minute limit of a corner) ran to its end once at tt on commit c1e8880 with the bench's
 later settings, and neither tank started: full scale of the Q reference plus the loop's
-start boost is short of each tank's loss in the fourth-order circuit
-(`doc/notes/fourth_order_test_mode.rst`).
+start boost, then limited by a 2.8 um device, was short of each tank's loss in the
+fourth-order circuit (`doc/notes/fourth_order_test_mode.rst`). It has not been run with the
+4.5 um limit of commit 97f6dc1.
 
 The drawn cells' own configurations, `signoff/resonator.toml` (DRC, LVS, extraction, bare
 tank resonance) and `signoff/qcell.toml` (DRC, LVS, extraction, G1 at X, its layout fault
 and the G2 tail fault of its schematic), passed in the same CI run. The crossings run
-(`doc/crossings.md`, extracted core) misses q_high at ff, 1.08 V, 85 C (9.27 on commit
-e48852f, 8.85 in a qtune run on commit b32fe10).
+(`make crossings` on commit 97f6dc1, `doc/crossings.md`, extracted core) misses q_high at
+ff, 1.08 V, 85 C (8.84) and at ss, 1.08 V, 85 C with fast passives (11.85), and meets every
+other row there, test mode at ff, 1.08 V, 85 C among them.
 
 Test mode runs on an amplitude loop that samples its detector's idle current in filter
-mode, and the divider takes X through a four-stage limiter with an offset loop. At the
-centre codes the count meets its row at every corner, but the loop does not start the tank
-at the f0 code ends at ss_hot, its stability is not shown, and there is no
-amplitude-present flag (`doc/notes/test_mode_frequency.rst`, `signoff/pending`). The Q
+mode, and the divider takes X through a four-stage limiter with an offset loop. The count
+meets its row at the centre codes of the four locked corners, and at fast transistors,
+1.08 V and 85 C, where full-scale G1 against the loss at X is lowest, at the f0 codes
+nearest 2.2, 2.44 and 2.7 GHz (`make crossings` on commit 97f6dc1: 27, 30 and 33 against
+27.5, 30.5 and 33.7, started within 37 ns). There the loop's whole boost exceeds the loss
+at X by 4 to 6% at those codes, and by at least 4% at the counted codes of every crossing
+of tt, ss and ff with 1.08 and 1.32 V and -40 and 85 C (`make probe-testmode-window`).
+Test mode at the f0 code ends has not been run with the present boost, the loop's stability
+is not shown, and there is no amplitude-present flag (`doc/notes/test_mode_frequency.rst`,
+`signoff/pending`). The Q
 cell's full-scale window holds over the locked corners but not at ff, 1.08 V and 85 C, for
 want of the servo on a replica of the loss at X (`doc/notes/q_window.rst`). The other
 notes in `doc/notes/` give the causes and fixes of the first cut's failures, and
@@ -189,8 +197,8 @@ gnuplot (Debian's `gnuplot-nox`, for the datasheet's plots) and the sign-off com
 | `make datasheet` | renews `doc/datasheet.md` and its plots from the last `make test` run |
 | `make flow` | runs the stock OpenROAD flow on test_counter in `build/flow` and prints its slack and route violations |
 | `make layout` | runs the Magic scripts in `layout/` and writes `build/gds/resonator.gds` and `build/gds/qcell.gds`; `make layout-png` renews the layout plots in `doc/` |
-| `make crossings` | runs the core's benches at the crossings of supply, temperature and passives that the locked corners leave out (outside CI, recorded in `doc/crossings.md`) |
-| `make probe-qwindow`, `probe-gyrator`, `probe-cmloop`, `probe-current`, `probe-input`, `probe-divider`, `probe-divider-idle` | block probes outside CI: the Q cell's full-scale window, the gyrator alone, the common-mode loops, the current by block, the input stage, and the divider; their results are recorded in `doc/notes/` |
+| `make crossings` | runs the core's benches at the crossings of supply, temperature and passives that the locked corners leave out, and counts test mode at ff, 1.08 V, 85 C at the f0 codes nearest 2.2, 2.44 and 2.7 GHz (outside CI, recorded in `doc/crossings.md`) |
+| `make probe-qwindow`, `probe-gyrator`, `probe-cmloop`, `probe-current`, `probe-input`, `probe-divider`, `probe-divider-idle`, `probe-testmode-window`, `probe-testmode-core` | block probes outside CI: the Q cell's full-scale window, the gyrator alone, the common-mode loops, the current by block, the input stage, the divider, G1 / gX with the amplitude loop's whole boost at the twelve supply, temperature and process crossings, and the loop's envelope on the extracted core; their results are recorded in `doc/notes/` |
 | `make probe-fourth`, `probe-divider-sel`, `probe-tsel` | fourth-order probes outside CI: the core at the four corners, the limiter selector's block bench, and the fourth-order test-mode benches (`TSEL_BENCH=testmode4` counts both tanks in one transient, at `TSEL_CORNER`); recorded in the two fourth-order notes |
 
 `.ci/run` installs what it needs and calls `make test`.
