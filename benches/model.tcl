@@ -104,12 +104,19 @@ proc block_ac {name drives} {
     set body [join [list $harness $core {*}$drives \
         ".control" "set wr_singlescale" "set wr_vecnames" \
         "op" "let supply_resonator = [current_expression resonator vdd]" \
-        "let supply_qcell = [current_expression qcell vdd]" "print supply_resonator supply_qcell" \
+        "let supply_qcell = [current_expression qcell vdd]" \
+        "print supply_resonator supply_qcell > $name.supply" \
         "ac lin 1 $f_block $f_block" {*}$lets "wrdata $name.dat $vectors" ".endc"] \n]
-    set log [bench::ngspice [bench::deck $name $body] $name.dat]
+    bench::ngspice [bench::deck $name $body] $name.dat $name.supply
     set table [measure::read_table [file join $bench::dir $name.dat]]
+
+    # The supply currents go to a file of their own: in the log, a note that ngspice
+    # writes to stderr during gmin stepping can land inside the printed line.
+    set supply [measure::read_text [file join $bench::dir $name.supply] model]
     foreach key {supply_resonator supply_qcell} {
-        if {![regexp -line "^$key\\s*=\\s*(\\S+)" $log -> value]} {error "model: $name printed no $key"}
+        if {![regexp -line "^$key\\s*=\\s*(\\S+)\\s*$" $supply -> value] || ![string is double -strict $value]} {
+            error "model: $name printed no $key"
+        }
         dict set table $key $value
     }
     return $table

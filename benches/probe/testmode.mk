@@ -124,60 +124,48 @@ probe-tsel-config: build
 probe-tsel: probe-tsel-config
 	signoff sim $(TSEL_CONFIG) $(TSEL_BENCH) --corner $(TSEL_CORNER) --samples 0
 
+# EXTRACTED-CORE PROBES
+# One command bench on the extracted core through a scratch copy of the configuration, at
+# cases corner:vdd:temp (each with the passives of its locked corner), JOBS at a time.
+# $(1) name, $(2) command, $(3) cases, $(4) jobs, $(5) lines to print from each log.
+comma := ,
+PROBE_CELLS := "resonator", "qcell", "gm_input", "buffer", "bias", "div_amp", "cml_div2", "cml2cmos", "tspc_div2", "amp_loop", "lim_x"
+define probe_cases
+	mkdir -p $(BUILD)/probe
+	cp signoff/narrow_gyre.toml $(BUILD)/probe/$(1).toml
+	printf '%s\n' '' '[[bench]]' 'name = "$(1)"' 'command = "$(2)"' 'cell = [$(PROBE_CELLS)]' \
+	    'minutes = 30' >> $(BUILD)/probe/$(1).toml
+	status=0; \
+	echo $(3) | tr ' ' '\n' | xargs -P $(4) -I CASE sh -c \
+	    'set -- $$(echo CASE | tr : " "); \
+	    signoff sim $(BUILD)/probe/$(1).toml $(1) --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
+	        --out $(BUILD)/probe/$(1)_$$1_$$2_$$3 > $(BUILD)/probe/$(1)_$$1_$$2_$$3.log 2>&1' || status=1; \
+	for case in $(3); do \
+	    run=$(BUILD)/probe/$(1)_$$(echo $$case | tr : _); \
+	    echo "$$case:"; \
+	    cat $$run/spec/$(1)/*/command.log 2>/dev/null | grep -E '$(5)' \
+	        || { echo "  no result, see $$run.log"; status=1; }; \
+	done; \
+	exit $$status
+endef
+
 # TEST-MODE WINDOW
 # G1 / gX at full scale in filter mode and with the loop's whole boost in test mode, at the
-# twelve crossings of tt, ss and ff with 1.08 and 1.32 V and -40 and 85 C, on the extracted
-# core through a scratch copy of the configuration. Each crossing keeps the passives of the
-# locked corner of its process.
-WINDOW_CONFIG := $(BUILD)/probe/testmode_window.toml
+# twelve crossings of tt, ss and ff with 1.08 and 1.32 V and -40 and 85 C.
 WINDOW_JOBS ?= 4
 WINDOW_CASES := $(foreach corner,tt ss_hot ff_cold,$(foreach vdd,1.08 1.32,$(foreach temp,-40 85,$(corner):$(vdd):$(temp))))
 
 .PHONY: probe-testmode-window
 probe-testmode-window: build
-	mkdir -p $(BUILD)/probe
-	cp signoff/narrow_gyre.toml $(WINDOW_CONFIG)
-	printf '%s\n' '' '[[bench]]' 'name = "window"' 'command = "tclsh benches/probe/testmode_window.tcl"' \
-	    'cell = ["resonator", "qcell", "gm_input", "buffer", "bias", "div_amp", "cml_div2", "cml2cmos", "tspc_div2", "amp_loop", "lim_x"]' \
-	    'minutes = 30' >> $(WINDOW_CONFIG)
-	status=0; \
-	echo $(WINDOW_CASES) | tr ' ' '\n' | xargs -P $(WINDOW_JOBS) -I CASE sh -c \
-	    'set -- $$(echo CASE | tr : " "); \
-	    signoff sim $(WINDOW_CONFIG) window --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
-	        --out $(BUILD)/probe/window_$$1_$$2_$$3 > $(BUILD)/probe/window_$$1_$$2_$$3.log 2>&1' || status=1; \
-	for case in $(WINDOW_CASES); do \
-	    run=$(BUILD)/probe/window_$$(echo $$case | tr : _); \
-	    echo "$$case:"; \
-	    cat $$run/spec/window/*/command.log 2>/dev/null | grep -E '^(# (low|centre|high|bottom|top),|(code|full_scale|test)_)' \
-	        || { echo "  no result, see $$run.log"; status=1; }; \
-	done; \
-	exit $$status
+	$(call probe_cases,window,tclsh benches/probe/testmode_window.tcl,$(WINDOW_CASES),$(WINDOW_JOBS),^(# (low|centre|high|bottom|top)$(comma)|(code|full_scale|test)_))
 
 # TEST MODE ON THE EXTRACTED CORE
 # The loop's envelope, integrator, sink gate and Q reference over 300 ns at the f0 code
-# nearest CORE_TARGET, one case a corner and crossing, through a scratch copy of the
-# configuration. Cases are corner:vdd:temp, with the passives of the locked corner.
-CORE_CONFIG := $(BUILD)/probe/testmode_core.toml
+# nearest CORE_TARGET.
 CORE_TARGET ?= 2.44e9
 CORE_JOBS ?= 5
 CORE_CASES ?= tt:1.2:27 ss_hot:1.08:85 ss_cold:1.08:-40 ff_cold:1.32:-40 ff_cold:1.08:85
 
 .PHONY: probe-testmode-core
 probe-testmode-core: build
-	mkdir -p $(BUILD)/probe
-	cp signoff/narrow_gyre.toml $(CORE_CONFIG)
-	printf '%s\n' '' '[[bench]]' 'name = "core"' 'command = "tclsh benches/probe/testmode_core.tcl $(CORE_TARGET)"' \
-	    'cell = ["resonator", "qcell", "gm_input", "buffer", "bias", "div_amp", "cml_div2", "cml2cmos", "tspc_div2", "amp_loop", "lim_x"]' \
-	    'minutes = 30' >> $(CORE_CONFIG)
-	status=0; \
-	echo $(CORE_CASES) | tr ' ' '\n' | xargs -P $(CORE_JOBS) -I CASE sh -c \
-	    'set -- $$(echo CASE | tr : " "); \
-	    signoff sim $(CORE_CONFIG) core --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
-	        --out $(BUILD)/probe/core_$$1_$$2_$$3 > $(BUILD)/probe/core_$$1_$$2_$$3.log 2>&1' || status=1; \
-	for case in $(CORE_CASES); do \
-	    run=$(BUILD)/probe/core_$$(echo $$case | tr : _); \
-	    echo "$$case:"; \
-	    cat $$run/spec/core/*/command.log 2>/dev/null | grep -E '^(# |f0_|swing_|pull_)' \
-	        || { echo "  no result, see $$run.log"; status=1; }; \
-	done; \
-	exit $$status
+	$(call probe_cases,core,tclsh benches/probe/testmode_core.tcl $(CORE_TARGET),$(CORE_CASES),$(CORE_JOBS),^(# |f0_|swing_|pull_))
